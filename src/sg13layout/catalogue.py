@@ -1,0 +1,10 @@
+"""Parameter sets signed off in signoff/primitives.toml."""
+
+CELLS = {
+    "pair_nx1_u2": ("pair", {"nx": 1, "units": 2}),
+    "pair_nx2_u4": ("pair", {"nx": 2, "units": 4}),
+    "pair_nx8_u2": ("pair", {"nx": 8, "units": 2}),
+    "mirror_r1_w2_l0p5": ("mirror", {"ratio": 1, "fingers": 1, "w": 2.0, "l": 0.5, "dummies": 1}),
+    "mirror_r2_w4_l1": ("mirror", {"ratio": 2, "fingers": 2, "w": 4.0, "l": 1.0, "dummies": 1}),
+    "mirror_r4_w10_l0p5": ("mirror", {"ratio": 4, "fingers": 4, "w": 10.0, "l": 0.5, "dummies": 2}),
+}

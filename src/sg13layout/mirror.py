@@ -1,0 +1,140 @@
+"""sg13_lv_nmos current mirror, interleaved in common-centroid order, inside a substrate ring."""
+
+import klayout.db as db
+
+from . import pcells
+from .geometry import Drawing, shapes_on
+from .guard_ring import substrate_ring
+from .netlist import Primitive, Subcircuit
+
+MODEL = "sg13_lv_nmos"
+UNIT_GAP = 0.5
+RING_GAP = 1.0
+SOURCE_BAR = 0.8
+BUS_WIDTH = 0.8
+MIN_FINGER_WIDTH = 0.5
+PORTS = ["IN", "OUT", "GND"]
+
+
+class MirrorError(ValueError):
+    pass
+
+
+def unit_counts(ratio):
+    """Input and output unit counts that allow a symmetric order."""
+    reference = 1 if ratio % 2 == 0 else 2
+    return reference, ratio * reference
+
+
+def interleave(count_a, count_b):
+    """A palindromic A/B order, so that both centroids sit at the middle."""
+    if count_a % 2 and count_b % 2:
+        raise MirrorError(f"no common-centroid order for {count_a} and {count_b} units")
+    half_a, half_b = count_a // 2, count_b // 2
+    half = []
+    placed_a = placed_b = 0
+    while placed_a < half_a or placed_b < half_b:
+        share_a = (placed_a + 0.5) / half_a if half_a else 2
+        share_b = (placed_b + 0.5) / half_b if half_b else 2
+        if share_a <= share_b:
+            half.append("A")
+            placed_a += 1
+        else:
+            half.append("B")
+            placed_b += 1
+    middle = "A" if count_a % 2 else ("B" if count_b % 2 else "")
+    return "".join(half) + middle + "".join(reversed(half))
+
+
+def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
+    if not isinstance(ratio, int) or ratio < 1:
+        raise MirrorError(f"{name}: ratio must be a whole number of at least 1, got {ratio}")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise MirrorError(f"{name}: fingers must be a whole number of at least 1, got {fingers}")
+    if not isinstance(dummies, int) or dummies < 0:
+        raise MirrorError(f"{name}: dummies must be a whole number, got {dummies}")
+    if w / fingers < MIN_FINGER_WIDTH:
+        raise MirrorError(f"{name}: finger width {w / fingers:g} um is under {MIN_FINGER_WIDTH} um, "
+                          "which leaves no room for the drain via")
+
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell, tech)
+    device = pcells.place(layout, "nmos", {"w": pcells.length(w), "l": pcells.length(l), "ng": fingers})
+    activ = shapes_on(layout, device, tech.layer("Activ"))
+    outline = db.DBox()
+    for box in activ:
+        outline += box
+    strips = sorted(shapes_on(layout, device, tech.layer("Metal1")), key=lambda box: box.left)
+    gates = sorted(shapes_on(layout, device, tech.layer("GatPoly")), key=lambda box: box.left)
+    if len(strips) != fingers + 1 or len(gates) != fingers:
+        raise MirrorError(f"{name}: nmos cell has {len(strips)} contact strips and {len(gates)} gates "
+                          f"for {fingers} fingers")
+
+    count_in, count_out = unit_counts(ratio)
+    slots = "D" * dummies + interleave(count_in, count_out) + "D" * dummies
+    pitch = tech.snap(outline.width() + UNIT_GAP)
+
+    # Gate bar and contact row above the channel
+    cut = tech.rule("Cnt_a")
+    poly_bottom = max(box.top for box in gates)
+    poly_top = poly_bottom + cut + 2 * 0.15
+    cut_bottom = poly_bottom + 0.15
+    gate_bottom = cut_bottom - 0.05
+    gate_top = gate_bottom + 0.4
+    out_bus = (gate_top + 0.3, gate_top + 0.3 + BUS_WIDTH)
+    source_bar = (outline.bottom - 0.18 - 0.4 - SOURCE_BAR, outline.bottom - 0.18 - 0.4)
+
+    via = tech.rule("V1_a")
+    via_space = tech.rule("V1_b1")
+    via_enclosure = tech.rule("V1_c1")
+    pad_width = via + 2 * via_enclosure
+
+    subcircuit = Subcircuit(name, PORTS)
+    units = []
+    for index, kind in enumerate(slots):
+        offset = tech.snap(index * pitch - outline.left)
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(offset, 0)))
+        units.append((kind, offset))
+        nodes = {"A": ["IN", "IN", "GND", "GND"], "B": ["OUT", "IN", "GND", "GND"], "D": ["GND"] * 4}[kind]
+        subcircuit.device("M", nodes, MODEL, w=pcells.length(w), l=pcells.length(l), ng=fingers)
+
+        drawing.rect("GatPoly", offset + gates[0].left, poly_bottom - 0.01, offset + gates[-1].right, poly_top)
+        for gate in gates:
+            middle = offset + gate.center().x
+            drawing.rect("Cont", middle - cut / 2, cut_bottom, middle + cut / 2, cut_bottom + cut)
+
+        for position, strip in enumerate(strips):
+            left, right = offset + strip.left, offset + strip.right
+            is_drain = position % 2 == 1
+            if kind == "D" or not is_drain:
+                drawing.rect("Metal1", left, source_bar[1] - 0.1, right, strip.bottom + 0.1)
+                continue
+            middle = (left + right) / 2
+            pad = drawing.rect("Metal1", middle - pad_width / 2, strip.top - 0.45,
+                               middle + pad_width / 2, strip.top)
+            drawing.cut_array("Via1", pad, via, via_space, via_enclosure)
+            top = gate_top if kind == "A" else out_bus[1]
+            drawing.rect("Metal2", pad.left, pad.bottom, pad.right, top)
+            if kind == "A":
+                land = db.DBox(pad.left, gate_bottom, pad.right, gate_top)
+                drawing.cut_array("Via1", land, via, via_space, via_enclosure)
+
+    # Common gate line over the active units, a separate tie for each end's dummies
+    actives = [offset for kind, offset in units if kind != "D"]
+    first, last = min(actives) + strips[0].left - 0.1, max(actives) + strips[-1].right + 0.1
+    gate_line = drawing.rect("Metal1", first, gate_bottom, last, gate_top)
+    out_line = drawing.rect("Metal2", first, out_bus[0], last, out_bus[1])
+
+    contents = cell.dbbox()
+    inner = contents.enlarged(RING_GAP, RING_GAP)
+    outer, ground = substrate_ring(drawing, inner)
+    drawing.rect("Metal1", inner.left - 0.1, source_bar[0], inner.right + 0.1, source_bar[1])
+    if dummies:
+        left_end = units[dummies - 1][1] + gates[-1].right
+        right_start = units[-dummies][1] + gates[0].left
+        drawing.rect("Metal1", inner.left - 0.1, gate_bottom, left_end + 0.05, gate_top)
+        drawing.rect("Metal1", right_start - 0.05, gate_bottom, inner.right + 0.1, gate_top)
+
+    pins = [drawing.pin("IN", "Metal1", gate_line), drawing.pin("OUT", "Metal2", out_line), ground]
+    return Primitive(cell, pins, subcircuit, order=slots, pitch=pitch, ratio=ratio,
+                     count_in=count_in, count_out=count_out)

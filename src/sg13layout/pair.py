@@ -1,0 +1,147 @@
+"""npn13G2 pair in ABBA order with a dummy at each end, inside a substrate ring."""
+
+import klayout.db as db
+
+from . import pcells
+from .geometry import Drawing, shapes_on
+from .guard_ring import substrate_ring
+from .netlist import Primitive, Subcircuit
+
+EMITTER_LENGTH = "0.9u"
+EMITTER_WIDTH = "0.07u"
+NX_RANGE = (1, 10)
+DEVICE_GAP = 0.6
+RING_GAP = 0.6
+BUS_WIDTH = 1.0
+BASE_BUS_WIDTH = 0.6
+PORTS = ["CA", "BA", "EA", "CB", "BB", "EB", "GND"]
+
+
+class PairError(ValueError):
+    pass
+
+
+def order(units):
+    """Slot order: a dummy at each end and ABBA repeated."""
+    return "D" + "ABBA" * (units // 2) + "D"
+
+
+def _boxes(layout, cell, tech, name, purpose="drawing"):
+    return shapes_on(layout, cell, tech.layer(name, purpose))
+
+
+def _union(boxes):
+    total = db.DBox()
+    for box in boxes:
+        total += box
+    return total
+
+
+def device_geometry(layout, cell, tech):
+    """Collector and base bars, emitter strap and outline of one npn13G2 cell."""
+    pins = sorted(_boxes(layout, cell, tech, "Metal1", "pin"), key=lambda box: box.center().y)
+    if len(pins) != 2:
+        raise PairError(f"npn13G2 cell has {len(pins)} Metal1 pins, expected collector and base")
+    metal1 = _boxes(layout, cell, tech, "Metal1")
+    base = _union(box for box in metal1 if box.overlaps(pins[0]))
+    collector = _union(box for box in metal1 if box.overlaps(pins[1]))
+    emitter = _union(_boxes(layout, cell, tech, "Metal2"))
+    activ = _union(_boxes(layout, cell, tech, "Activ"))
+    if emitter.empty() or activ.empty():
+        raise PairError("npn13G2 cell has no emitter strap or no Activ")
+    return {"collector": collector, "base": base, "emitter": emitter, "activ": activ}
+
+
+def pair(layout, tech, name, nx, units):
+    if not isinstance(nx, int) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
+        raise PairError(f"{name}: Nx must be a whole number from {NX_RANGE[0]} to {NX_RANGE[1]}, got {nx}")
+    if not isinstance(units, int) or units < 2 or units % 2:
+        raise PairError(f"{name}: units per side must be even and at least 2 for ABBA order, got {units}")
+
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell, tech)
+    device = pcells.place(layout, "npn13G2", {"Nx": nx, "le": EMITTER_LENGTH, "we": EMITTER_WIDTH})
+    shape = device_geometry(layout, device, tech)
+    collector, base, emitter, activ = shape["collector"], shape["base"], shape["emitter"], shape["activ"]
+
+    space1 = tech.rule("M1_e")
+    space2 = tech.rule("Mn_e")
+    via = tech.rule("V1_a")
+    via_space = tech.rule("V1_b1")
+    via_enclosure = tech.rule("V1_c1")
+
+    # Levels measured outward from the centre line, the same for both sides
+    emitter_bus = (collector.top + 0.3, collector.top + 0.3 + BUS_WIDTH)
+    collector_bus = (emitter_bus[1] + space2 + 0.06, emitter_bus[1] + space2 + 0.06 + BUS_WIDTH)
+    base_bus = (collector_bus[1] + space2 + 0.06, collector_bus[1] + space2 + 0.06 + BASE_BUS_WIDTH)
+    strap_left = tech.snap(max(collector.right, emitter.right) + space1 + 0.03)
+    strap_right = strap_left + 0.4
+
+    slots = order(units)
+    pitch = tech.snap(activ.width() + DEVICE_GAP)
+    subcircuit = Subcircuit(name, PORTS)
+    placed = []
+    for index, kind in enumerate(slots):
+        offset = tech.snap(index * pitch - activ.center().x)
+        flipped = kind == "B"
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1, 0, flipped, offset, 0)))
+        placed.append((kind, offset))
+        nodes = {"A": ["CA", "BA", "EA", "GND"], "B": ["CB", "BB", "EB", "GND"], "D": ["GND"] * 4}[kind]
+        subcircuit.device("Q", nodes, "npn13G2", Nx=nx, le=EMITTER_LENGTH, we=EMITTER_WIDTH)
+
+    def side_rect(layer, sign, offset, x0, y0, x1, y1):
+        return drawing.rect(layer, offset + x0, sign * y0, offset + x1, sign * y1)
+
+    # Straps of the active devices, each side the mirror image of the other
+    for kind, offset in placed:
+        if kind == "D":
+            continue
+        sign = 1 if kind == "A" else -1
+        side_rect("Metal2", sign, offset, emitter.left, emitter.top - 0.2, emitter.right, emitter_bus[1])
+        side_rect("Metal1", sign, offset, collector.left, collector.bottom, collector.right, collector_bus[1])
+        side_rect("Metal1", sign, offset, base.right - 0.1, base.bottom, strap_right, base.top)
+        side_rect("Metal1", sign, offset, strap_left, base.bottom, strap_right, base_bus[1])
+        for left, right, level in [(collector.left, collector.right, collector_bus),
+                                   (strap_left, strap_right, base_bus)]:
+            box = db.DBox(offset + left, level[0], offset + right, level[1])
+            if sign < 0:
+                box = db.DBox(box.left, -box.top, box.right, -box.bottom)
+            drawing.cut_array("Via1", box, via, via_space, via_enclosure)
+
+    actives = [offset for kind, offset in placed if kind != "D"]
+    bus_left = min(actives) + min(collector.left, emitter.left)
+    bus_right = max(actives) + strap_right
+    pins = []
+    for sign, suffix in [(1, "A"), (-1, "B")]:
+        for label, level in [("E", emitter_bus), ("C", collector_bus), ("B", base_bus)]:
+            box = drawing.rect("Metal2", bus_left, sign * level[0], bus_right, sign * level[1])
+            pins.append(drawing.pin(label + suffix, "Metal2", box))
+
+    # Bridge the implant between neighbours, which would otherwise leave a pSD gap under the rule
+    implant = db.DBox()
+    for box in shapes_on(layout, device, tech.layer("pSD")):
+        implant += box
+    for (kind, offset), (next_kind, next_offset) in zip(placed, placed[1:]):
+        low = max(implant.bottom if kind != "B" else -implant.top,
+                  implant.bottom if next_kind != "B" else -implant.top)
+        high = min(implant.top if kind != "B" else -implant.bottom,
+                   implant.top if next_kind != "B" else -implant.bottom)
+        drawing.rect("pSD", offset + implant.right - 0.1, low, next_offset + implant.left + 0.1, high)
+
+    # Dummies tied to the ring on all three terminals
+    contents = cell.dbbox()
+    half_height = max(contents.top, -contents.bottom) + RING_GAP
+    inner = db.DBox(contents.left - RING_GAP, -half_height, contents.right + RING_GAP, half_height)
+    outer, ground = substrate_ring(drawing, inner)
+    for position, (kind, offset) in enumerate(placed):
+        if kind != "D":
+            continue
+        left = offset + min(collector.left, base.left)
+        right = offset + max(collector.right, base.right)
+        if position == 0:
+            left = inner.left - 0.1
+        else:
+            right = inner.right + 0.1
+        drawing.rect("Metal1", left, base.bottom, right, collector.top)
+    pins.append(ground)
+    return Primitive(cell, pins, subcircuit, order=slots, pitch=pitch, nx=nx, units=units)
