@@ -28,6 +28,9 @@ def read_table(path, columns):
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(header)})")
 
+    if len(lines) == 1:
+        raise MeasureError(f"{path} has a header but no data")
+
     table = {name: [] for name in columns}
     for number, line in lines[1:]:
         fields = line.split()
@@ -42,8 +45,6 @@ def read_table(path, columns):
         for name in columns:
             table[name].append(values[header.index(name)])
 
-    if not lines[1:]:
-        raise MeasureError(f"{path} has a header but no data")
     return table
 
 

@@ -1,0 +1,38 @@
+# Primitives of sg13layout: layouts, sign-off and tests
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT := KLAYOUT_PATH=$(KLAYOUT_PATH) KLAYOUT_PYTHONPATH=$(CURDIR)/src klayout -zz
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all layouts cells signoff check-layout test clean
+
+all: layouts signoff
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+layouts:
+	$(KLAYOUT) -r scripts/build_primitives.py -rd out=build
+
+# Refresh the committed schematics after a change to a primitive
+cells: layouts
+	cp build/spice/*.spice cells/
+
+signoff: layouts
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check-layout: layouts $(VENV)/installed
+	$(PYTHON) -m sg13layout.checks build/gds/pair_*.gds build/gds/mirror_*.gds
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build spec
