@@ -138,6 +138,11 @@ def units(layout, cell, tech, groups):
     return sorted(found, key=lambda unit: unit.x)
 
 
+def within(value, tolerance):
+    """A magnitude against a tolerance, blind to float rounding far below one database unit."""
+    return abs(value) <= tolerance + 1e-9
+
+
 def centroid(found, group):
     chosen = [unit for unit in found if unit.group == group]
     if not chosen:
@@ -180,9 +185,9 @@ def pins(layout, cell, tech, metals=("Metal1", "Metal2")):
     return found
 
 
-def mirrored_pins(layout, cell, tech, pairs):
+def mirrored_pins(layout, cell, tech, pairs, metals=("Metal1", "Metal2")):
     """Worst misplacement in um of each B pin against its A pin mirrored about the centre line."""
-    found = pins(layout, cell, tech)
+    found = pins(layout, cell, tech, metals)
     axis = cell.dbbox().center().y
     worst = 0.0
     for name_a, name_b in pairs:
@@ -221,7 +226,7 @@ def check_cell(path, tech):
     passed = True
 
     offset_x, offset_y = centroid_offset(found)
-    good = abs(offset_x) <= tolerance and abs(offset_y) <= tolerance
+    good = within(offset_x, tolerance) and within(offset_y, tolerance)
     passed &= good
     lines.append(f"{'pass' if good else 'FAIL'} {cell.name} centroid: B - A = ({offset_x:.4f}, {offset_y:.4f}) um, "
                  f"allowed {tolerance} um")
@@ -239,7 +244,7 @@ def check_cell(path, tech):
 
     if kind == "pair":
         worst = mirrored_pins(layout, cell, tech, PAIR_PINS)
-        good = worst <= tolerance
+        good = within(worst, tolerance)
         passed &= good
         lines.append(f"{'pass' if good else 'FAIL'} {cell.name} pins: A and B mirror within {worst:.4f} um, "
                      f"allowed {tolerance} um")

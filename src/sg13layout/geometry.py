@@ -46,7 +46,7 @@ class Drawing:
     def pin(self, name, layer, box):
         """Pin shape and label on a metal, as the kit's LVS reads them."""
         self.box(layer, box, "pin")
-        text = db.DText(name, db.DTrans(box.center().x, box.center().y))
+        text = db.DText(name, db.DTrans(box.center() - db.DPoint()))
         self.cell.shapes(self.index(layer, "text")).insert(text)
         return Pin(name, layer, box)
 

@@ -1,0 +1,37 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+
+def klayout_environment(**changes):
+    environment = dict(os.environ)
+    pdk_root = environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment["KLAYOUT_PATH"] = f"{pdk_root}/ihp-sg13g2/libs.tech/klayout"
+    environment["KLAYOUT_PYTHONPATH"] = str(ROOT / "src")
+    environment.update(changes)
+    return environment
+
+
+def run_build(out, cells=None, table=None, kit=None, script=None, **environment):
+    command = ["klayout", "-zz", "-r", str(script or ROOT / "scripts" / "build_primitives.py"),
+               "-rd", f"out={out}"]
+    for key, value in (("cells", cells), ("table", table), ("kit", kit)):
+        if value:
+            command += ["-rd", f"{key}={value}"]
+    return subprocess.run(command, capture_output=True, text=True, timeout=300,
+                          env=klayout_environment(**environment))
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every catalogue cell, built once from source for the session."""
+    out = tmp_path_factory.mktemp("build")
+    result = run_build(out)
+    assert result.returncode == 0, result.stderr
+    return out

@@ -1,0 +1,192 @@
+import shutil
+import subprocess
+
+import klayout.db as db
+import pytest
+from conftest import ROOT, run_build
+
+from sg13layout import checks
+from sg13layout.catalogue import CELLS
+from sg13layout.tech import Tech
+
+TECH = Tech()
+GRID = TECH.grid
+PAIRS = [name for name, (kind, _) in CELLS.items() if kind == "pair"]
+MIRRORS = [name for name, (kind, _) in CELLS.items() if kind == "mirror"]
+
+
+def layer(layout, name, purpose="drawing"):
+    return layout.layer(*TECH.layer(name, purpose))
+
+
+def synthetic_pair(path, devices, pins=()):
+    """Emitter windows under labelled Metal1 islands, one instance a device, positions in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("synthetic")
+    for index, (group, x, y) in enumerate(devices):
+        device = layout.create_cell(f"device{index}")
+        device.shapes(layer(layout, "EmWind")).insert(db.DBox(-0.035, -0.45, 0.035, 0.45))
+        device.shapes(layer(layout, "Metal1")).insert(db.DBox(-0.35, -0.8, 0.35, 0.8))
+        device.shapes(layer(layout, "Metal1", "text")).insert(db.DText(group, db.DTrans()))
+        top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
+    for name, box in pins:
+        top.shapes(layer(layout, "Metal2", "pin")).insert(box)
+        top.shapes(layer(layout, "Metal2", "text")).insert(db.DText(name, db.DTrans(box.center() - db.DPoint())))
+    layout.write(str(path))
+    return path
+
+
+def offset_of(path):
+    layout, cell = checks.load(path)
+    found = checks.units(layout, cell, TECH, checks.PAIR_GROUPS)
+    return checks.centroid_offset(found), checks.order(found)
+
+
+@pytest.mark.parametrize("name", PAIRS + MIRRORS)
+def test_drawn_cells_pass_every_check(built, name):
+    passed, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH)
+    assert passed, lines
+
+
+@pytest.mark.parametrize("name", PAIRS)
+def test_pair_order_is_abba_with_end_dummies(built, name):
+    layout, cell = checks.load(built / "gds" / f"{name}.gds")
+    found = checks.units(layout, cell, TECH, checks.PAIR_GROUPS)
+    units = CELLS[name][1]["units"]
+    assert checks.order(found) == "D" + "ABBA" * (units // 2) + "D"
+
+
+@pytest.mark.parametrize("name", PAIRS)
+def test_pair_pins_mirror_about_the_centre_line(built, name):
+    layout, cell = checks.load(built / "gds" / f"{name}.gds")
+    assert checks.within(checks.mirrored_pins(layout, cell, TECH, checks.PAIR_PINS), GRID)
+    labels = checks.pins(layout, cell, TECH)
+    axis = cell.dbbox().center().y
+    assert labels["CA"][1].center().y > axis > labels["CB"][1].center().y
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_mirror_centroids_coincide(built, name):
+    layout, cell = checks.load(built / "gds" / f"{name}.gds")
+    found = checks.units(layout, cell, TECH, checks.MIRROR_GROUPS)
+    offset_x, offset_y = checks.centroid_offset(found)
+    assert checks.within(offset_x, GRID) and checks.within(offset_y, GRID)
+    ratio = CELLS[name][1]["ratio"]
+    count_a = sum(unit.area for unit in found if unit.group == "A")
+    count_b = sum(unit.area for unit in found if unit.group == "B")
+    assert count_b == pytest.approx(ratio * count_a)
+
+
+def test_centroid_by_hand(tmp_path):
+    # A at 0 and 30.010, B at 10 and 20: B - A = 15 - 15.005 = -0.005 um in x, 0 in y
+    path = synthetic_pair(tmp_path / "one_grid.gds",
+                          [("GND", -10, 0), ("EA", 0, 0), ("EB", 10, 0), ("EB", 20, 0), ("EA", 30.010, 0),
+                           ("GND", 40, 0)])
+    (offset_x, offset_y), sequence = offset_of(path)
+    assert offset_x == pytest.approx(-0.005, abs=1e-6)
+    assert offset_y == pytest.approx(0.0, abs=1e-6)
+    assert sequence == "DABBAD"
+
+
+def test_centroid_one_grid_unit_passes_and_just_past_fails(tmp_path):
+    within = synthetic_pair(tmp_path / "within.gds",
+                            [("EA", 0, 0), ("EB", 10, 0), ("EB", 20, 0), ("EA", 30.010, 0)])
+    past = synthetic_pair(tmp_path / "past.gds",
+                          [("EA", 0, 0), ("EB", 10, 0), ("EB", 20, 0), ("EA", 30.012, 0)])
+    (within_x, _), _ = offset_of(within)
+    (past_x, _), _ = offset_of(past)
+    assert checks.within(within_x, GRID)
+    assert not checks.within(past_x, GRID)
+
+
+def test_centroid_sees_a_vertical_shift(tmp_path):
+    path = synthetic_pair(tmp_path / "shifted.gds",
+                          [("EA", 0, 0), ("EB", 10, 0.012), ("EB", 20, 0.012), ("EA", 30, 0)])
+    (offset_x, offset_y), _ = offset_of(path)
+    assert offset_x == pytest.approx(0.0, abs=1e-6)
+    assert offset_y == pytest.approx(0.012, abs=1e-6)
+
+
+def test_side_by_side_order_moves_the_centroid(tmp_path):
+    path = synthetic_pair(tmp_path / "aabb.gds", [("EA", 0, 0), ("EA", 10, 0), ("EB", 20, 0), ("EB", 30, 0)])
+    (offset_x, _), sequence = offset_of(path)
+    assert sequence == "AABB"
+    assert offset_x == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.007), (0.007, 0.002)])
+def test_worst_pin_misplacement_in_both_orders(tmp_path, first, second):
+    # A frame from -10 to 10 um holds the centre line at 0 whatever the pins do
+    pins = [("CA", db.DBox(0, 5, 10, 6)), ("CB", db.DBox(0, -6 + first, 10, -5 + first)),
+            ("EA", db.DBox(0, 3, 10, 4)), ("EB", db.DBox(0, -4 - second, 10, -3 - second)),
+            ("FRAME", db.DBox(-5, -10, -4, 10))]
+    path = synthetic_pair(tmp_path / "pins.gds", [("EA", 0, 0), ("EB", 10, 0)], pins)
+    layout, cell = checks.load(path)
+    assert cell.dbbox().center().y == pytest.approx(0.0)
+    worst = checks.mirrored_pins(layout, cell, TECH, [("CA", "CB"), ("EA", "EB")], metals=("Metal2",))
+    assert worst == pytest.approx(max(first, second), abs=1e-6)
+    assert not checks.within(worst, GRID)
+
+
+def test_missing_pin_fails(tmp_path):
+    path = synthetic_pair(tmp_path / "nopin.gds", [("EA", 0, 0), ("EB", 10, 0)], [("CA", db.DBox(0, 5, 10, 6))])
+    layout, cell = checks.load(path)
+    with pytest.raises(checks.CheckError, match="no pin CB"):
+        checks.mirrored_pins(layout, cell, TECH, [("CA", "CB")], metals=("Metal2",))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(checks.CheckError, match="no layout"):
+        checks.load(tmp_path / "absent.gds")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"this is not a layout\x00\x01")
+    with pytest.raises(checks.CheckError, match="cannot read"):
+        checks.load(path)
+
+
+def test_unknown_cell_fails(built):
+    with pytest.raises(checks.CheckError, match="no cell"):
+        checks.load(built / "gds" / f"{PAIRS[0]}.gds", "nocell")
+
+
+def test_device_on_no_labelled_net_fails(tmp_path):
+    path = synthetic_pair(tmp_path / "stray.gds", [("EA", 0, 0), ("XX", 10, 0)])
+    layout, cell = checks.load(path)
+    with pytest.raises(checks.CheckError, match="reaches none"):
+        checks.units(layout, cell, TECH, checks.PAIR_GROUPS)
+
+
+def test_layout_with_no_devices_fails(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("empty")
+    top.shapes(layer(layout, "Metal1")).insert(db.DBox(0, 0, 1, 1))
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    layout, cell = checks.load(path)
+    with pytest.raises(checks.CheckError, match="no devices"):
+        checks.units(layout, cell, TECH, checks.PAIR_GROUPS)
+
+
+def test_command_fails_on_a_missing_layout(tmp_path):
+    assert checks.main([str(tmp_path / "absent.gds")]) == 1
+
+
+def test_check_fails_on_an_aabb_pair(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "src", copy / "src")
+    shutil.copytree(ROOT / "scripts", copy / "scripts")
+    patch = ROOT / "tests" / "faults" / "pair_side_by_side.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    result = run_build(tmp_path / "build", cells=PAIRS[0], script=copy / "scripts" / "build_primitives.py",
+                       KLAYOUT_PYTHONPATH=str(copy / "src"))
+    assert result.returncode == 0, result.stderr
+    passed, lines = checks.check_cell(tmp_path / "build" / "gds" / f"{PAIRS[0]}.gds", TECH)
+    assert not passed
+    report = "\n".join(lines)
+    assert "FAIL" in report and "order: DAABBD" in report
+    assert [line for line in lines if line.startswith("FAIL") and "centroid" in line]
