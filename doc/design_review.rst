@@ -132,7 +132,7 @@ A cover named for a later step does not exist yet.
      - Not built.
        The bias enable comes in step 4 and the start-up bench in step 5.
        The rule on them is that the amplifier is not sized until ramp transients at -40 C hold every npn13G2 VCE within the vce_startup limit with the pull-down in place.
-       The case is on the pending list as ``review:startup_partial_bias``.
+       The case is on the pending list as ``miller_opamp:review_startup_partial_bias``.
    * - 11
      - The PTAT current budget breaks the 25 mA limit when hot, and no sign-off corner shows it.
        Found by reading the plan, not simulated.
@@ -141,7 +141,7 @@ A cover named for a later step does not exist yet.
        At 85 C with rppd 11% low, inside the stated temperature and process range, the current is 21 x 1.193 / 0.89 = 28.1 mA.
        The gm3 wires, sized for 7.3 mA a side, would carry about 8 mA, and only the crossing study would see it, after layout.
      - High.
-       Our reading of the kit's rppd model (tc1 of 170 ppm/K, bcs sheet of 234 ohm/sq) puts the hot case with typical resistors on the limit rather than over it, at about 24.8 mA, since rppd rises about 1.1% from 27 to 85 C.
+       The kit's rppd model rises 1.0% from 27 to 85 C (an ngspice operating point of a 1 x 14 um rppd at both temperatures), which puts the hot case with typical resistors on the limit rather than over it, at about 24.8 mA.
        The hot case with low rppd still gives about 27.5 mA, well over the binding supply_current row.
      - The typical current with a PTAT reference is at most 18.5 mA, which gives 24.8 mA in the hot, low-rppd case.
        Current classes are sized for the hot, low-rppd case.
@@ -149,7 +149,7 @@ A cover named for a later step does not exist yet.
      - Not built.
        The PTAT reference comes in step 4 and the crossing study in step 7.
        The rule on them is the 18.5 mA typical ceiling, current classes (step 3) taken at the hot, low-rppd current, and the hot, low-rppd crossing run on the schematic in step 4 rather than after layout.
-       The case is on the pending list as ``review:ptat_hot_current``.
+       The case is on the pending list as ``miller_opamp:review_ptat_hot_current``.
    * - 12
      - A block that never starts passes the start-up row.
        Found by reading the plan, not simulated.
@@ -163,4 +163,4 @@ A cover named for a later step does not exist yet.
      - Not built.
        The start-up bench comes in step 5.
        The rule on it is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state.
-       The case is on the pending list as ``review:startup_dead_state``.
+       The case is on the pending list as ``miller_opamp:review_startup_dead_state``.

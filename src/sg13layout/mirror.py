@@ -53,6 +53,13 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
         raise MirrorError(f"{name}: fingers must be a whole number of at least 1, got {fingers}")
     if not isinstance(dummies, int) or dummies < 0:
         raise MirrorError(f"{name}: dummies must be a whole number, got {dummies}")
+    for label, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MirrorError(f"{name}: {label} must be a number of um, got {value!r}")
+    # The kit's PCell draws any length, so the gate rule is checked here
+    if l < tech.rule("Gat_a1"):
+        raise MirrorError(f"{name}: l = {l:g} um is under the kit's minimum gate length of "
+                          f"{tech.rule('Gat_a1'):g} um (rule Gat.a1)")
     if w / fingers < MIN_FINGER_WIDTH:
         raise MirrorError(f"{name}: finger width {w / fingers:g} um is under {MIN_FINGER_WIDTH} um, "
                           "which leaves no room for the drain via")

@@ -1,0 +1,79 @@
+# Primitive parameters at and just past their limits
+[cells.pair_nx0]
+primitive = "pair"
+nx = 0
+units = 2
+
+[cells.pair_nx1]
+primitive = "pair"
+nx = 1
+units = 2
+
+[cells.pair_nx10]
+primitive = "pair"
+nx = 10
+units = 2
+
+[cells.pair_nx11]
+primitive = "pair"
+nx = 11
+units = 2
+
+[cells.pair_units3]
+primitive = "pair"
+nx = 1
+units = 3
+
+[cells.pair_le1p8]
+primitive = "pair"
+nx = 1
+units = 2
+le = 1.8
+
+[cells.mirror_ratio0]
+primitive = "mirror"
+ratio = 0
+fingers = 1
+w = 2.0
+l = 0.5
+dummies = 1
+
+[cells.mirror_finger0p495]
+primitive = "mirror"
+ratio = 1
+fingers = 2
+w = 0.99
+l = 0.5
+dummies = 1
+
+[cells.mirror_finger0p5]
+primitive = "mirror"
+ratio = 1
+fingers = 2
+w = 1.0
+l = 0.5
+dummies = 1
+
+[cells.mirror_l0p125]
+primitive = "mirror"
+ratio = 1
+fingers = 1
+w = 2.0
+l = 0.125
+dummies = 1
+
+[cells.mirror_l0p13]
+primitive = "mirror"
+ratio = 1
+fingers = 1
+w = 2.0
+l = 0.13
+dummies = 1
+
+[cells.mirror_l_text]
+primitive = "mirror"
+ratio = 1
+fingers = 1
+w = 2.0
+l = "0.5u"
+dummies = 1

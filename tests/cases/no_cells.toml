@@ -1,0 +1,2 @@
+# A cells section with no cell in it
+[cells]

@@ -1,0 +1,4 @@
+[cells.pair_rebuilt]
+primitive = "pair"
+nx = 1
+units = 2

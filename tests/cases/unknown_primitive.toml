@@ -1,0 +1,4 @@
+[cells.cascode_nx1]
+primitive = "cascode"
+nx = 1
+units = 2

@@ -1,0 +1,117 @@
+# noafeedbackcells
+
+`sg13layout` is a Python library of matched layout primitives for IHP SG13G2: npn13G2 common-centroid pairs, sg13_lv_nmos mirrors and substrate guard rings so far, with rppd arrays, cap_cmim arrays, the n-well ring and an own two-metal router to follow. Its proof is one block, a fully differential current-mode op-amp with simple-Miller compensation and shunt-shunt global feedback for low two-tone intermodulation at 200 MHz, which later steps design and draw.
+
+Every layout is drawn from source with the kit's PCells, and every rule value and layer number is read from the kit at run time.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` whole on every configuration |
+| `make test` | the test command: creates `.venv` if needed and runs pytest |
+
+Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/`) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff` and `make test`, and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes the DRC, LVS, extraction and specification checks. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of what is not built or not met yet.
+
+| configuration | holds |
+|---|---|
+| `signoff/primitives.toml` | the pair and the mirror at three parameter sets each, and the benches `mirror` and `pair` |
+| `signoff/*.limits.toml` | unchanged copies of the locked specification |
+
+## Tools
+
+| tool | where it lies |
+|---|---|
+| IHP SG13G2 0.3.0 kit | `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk`) |
+| KLayout 0.30 with the kit's PCells (library `SG13_dev`) | `/usr/local/bin/klayout`, run as `klayout -zz -r` with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` |
+| Magic, Netgen | `/usr/local/bin/magic`, `/usr/local/bin/netgen` (called by `signoff`) |
+| ngspice 45 | `/usr/local/bin/ngspice`, with the kit's `.spiceinit` and `PDK=ihp-sg13g2` |
+| xschem, OpenVAF | `/usr/local/bin/xschem`, `/usr/local/bin/openvaf` (for the hand-over views of later steps) |
+
+Python packages, installed into `.venv` from PyPI: `klayout` (the `klayout.db` module for the checks and tests) and `pytest`. Every package that the plan names is served, so none is replaced. Inside `klayout -zz -r` the library runs on the system's Python 3.13, which finds `src/` through `KLAYOUT_PYTHONPATH`.
+
+## Primitives
+
+Each primitive returns one object with its cell, its pins (name, layer, box) and its SPICE subcircuit, so a block never looks inside it. Dummies are listed in the subcircuit as devices with every terminal on GND, as drawn, and no subcircuit of ours is given `m=`.
+
+### npn13G2 pair (`sg13layout.pair`)
+
+Devices sit in a row in the order D, ABBA repeated, D. B devices are flipped about the horizontal centre line, and every A strap has its mirror image on the B side, so the A and B pins mirror each other about that line with straps of equal length. Collector and emitter bars are strapped along their whole length. The emitter is fixed at 0.9 um because the kit's rule npn13G2.a allows nothing else, so it is not a parameter.
+
+| parameter | meaning |
+|---|---|
+| `nx` | emitters per device, 1 to 10 |
+| `units` | devices per side, even, 2 or more |
+
+| pin | layer | meaning |
+|---|---|---|
+| CA, BA, EA | Metal2 | collector, base and emitter of side A, above the centre line |
+| CB, BB, EB | Metal2 | the same of side B, mirrored below it |
+| GND | Metal1 | substrate ring, dummies and substrate terminals |
+
+### sg13_lv_nmos mirror (`sg13layout.mirror`)
+
+Units of equal size are interleaved in a palindromic order with dummies at each end, so the centroids of input and output coincide. The input has one unit where the ratio is even and two where it is odd, and the output has ratio times as many. Sources run straight down into a Metal1 bar tied to the substrate ring, input drains land on the common gate line and output drains reach a Metal2 bus over it.
+
+| parameter | meaning |
+|---|---|
+| `ratio` | output to input current, a whole number |
+| `fingers` | gate fingers of each unit |
+| `w`, `l` | width of each unit over all its fingers, and length, in um; each finger 0.5 um wide or more |
+| `dummies` | dummy units at each end |
+
+| pin | layer | meaning |
+|---|---|---|
+| IN | Metal1 | diode-connected input, the common gate line |
+| OUT | Metal2 | output drain |
+| GND | Metal1 | sources, substrate ring and dummies |
+
+### Substrate ring (`sg13layout.guard_ring`)
+
+A contacted p+ ring of Activ, pSD, Cont and Metal1 around any box, labelled GND. It is what keeps a bare NMOS clear of the kit's latch-up rule LU.b.
+
+## Building
+
+`make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive = "pair"` or `"mirror"` and its parameters. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
+
+## Checks and benches
+
+`python -m sg13layout.checks GDS...` reads the written GDS and checks each matched primitive: the A and B centroids coincide within one grid unit (0.005 um), the order is the common-centroid one, and for the pair the B pins are the A pins mirrored. Devices are grouped by the labelled net that each emitter window or channel reaches.
+
+| bench | cell | prints |
+|---|---|---|
+| `benches/mirror.sp` | `mirror_r4_w10_l0p5` at 0.5 mA in, output held at the input's VGS | `ratio_error_pct` (magnitude), `ratio_deviation_pct` (signed) |
+| `benches/pair.sp` | `pair_nx2_u4` at 1 mA a side, VCE near 1 V | `offset_mv` (signed, positive when side A needs the higher base voltage) |
+
+The arithmetic behind both figures is in `sg13layout.measure`, run as each bench's post script.
+
+## Results
+
+The figures below come from `signoff run signoff/primitives.toml` run by `.ci/run` on a fresh clone on 2026-12-21 (its `spec/table.md`). DRC, LVS and extraction passed on all six cells.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| mirror_ratio | at most 2 % | 7.2e-5 % | fast_cold_high |
+| pair_offset_sigma (stretch) | at most 3 mV | 1.83 mV | typical, sigma of 20 samples |
+| mirror_mismatch_sigma (stretch) | at most 1 % | 0.87 % | typical, sigma of 20 samples |
+
+The mirror's ratio error at the nominal point is only what extraction adds, because both drains sit at the same voltage. Its mismatch sigma is close to the stretch bar. With one reference unit against four output units of the same size, the reference carries four fifths of the variance, so a larger unit is the lever.
+
+B devices of the pair are flipped about the centre line so that their straps mirror the A straps. Effects that depend on a device's orientation, such as implant tilt, are not in the kit's models, so the offset bench can't show them.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `src/sg13layout/` | the library, the build, the checks and the bench measurements |
+| `cells/` | the primitives' subcircuits, generated by `make cells` and compared with the build by sign-off |
+| `benches/` | ngspice decks |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | tests; `tests/cases/` our own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` deliberate test bugs |
+| `doc/` | the design review table |
