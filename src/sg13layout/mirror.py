@@ -12,6 +12,9 @@ UNIT_GAP = 0.5
 RING_GAP = 1.0
 SOURCE_BAR = 0.8
 BUS_WIDTH = 0.8
+GATE_LINE = 0.4
+DRAIN_PAD = 0.45
+WIRE_SPACE = 0.3
 MIN_FINGER_WIDTH = 0.5
 PORTS = ["IN", "OUT", "GND"]
 
@@ -83,13 +86,15 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
 
     # Gate bar and contact row above the channel
     cut = tech.rule("Cnt_a")
+    poly_margin = 2 * tech.rule("Cnt_d")
     poly_bottom = max(box.top for box in gates)
-    poly_top = poly_bottom + cut + 2 * 0.15
-    cut_bottom = poly_bottom + 0.15
-    gate_bottom = cut_bottom - 0.05
-    gate_top = gate_bottom + 0.4
-    out_bus = (gate_top + 0.3, gate_top + 0.3 + BUS_WIDTH)
-    source_bar = (outline.bottom - 0.18 - 0.4 - SOURCE_BAR, outline.bottom - 0.18 - 0.4)
+    poly_top = poly_bottom + cut + 2 * poly_margin
+    cut_bottom = poly_bottom + poly_margin
+    gate_bottom = cut_bottom - tech.rule("M1_c1")
+    gate_top = gate_bottom + GATE_LINE
+    out_bus = (gate_top + WIRE_SPACE, gate_top + WIRE_SPACE + BUS_WIDTH)
+    bar_top = min(box.bottom for box in gates) - WIRE_SPACE
+    source_bar = (bar_top - SOURCE_BAR, bar_top)
 
     via = tech.rule("V1_a")
     via_space = tech.rule("V1_b1")
@@ -117,7 +122,7 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
                 drawing.rect("Metal1", left, source_bar[1] - 0.1, right, strip.bottom + 0.1)
                 continue
             middle = (left + right) / 2
-            pad = drawing.rect("Metal1", middle - pad_width / 2, strip.top - 0.45,
+            pad = drawing.rect("Metal1", middle - pad_width / 2, strip.top - DRAIN_PAD,
                                middle + pad_width / 2, strip.top)
             drawing.cut_array("Via1", pad, via, via_space, via_enclosure)
             top = gate_top if kind == "A" else out_bus[1]
@@ -143,5 +148,4 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
         drawing.rect("Metal1", right_start - 0.05, gate_bottom, inner.right + 0.1, gate_top)
 
     pins = [drawing.pin("IN", "Metal1", gate_line), drawing.pin("OUT", "Metal2", out_line), ground]
-    return Primitive(cell, pins, subcircuit, order=slots, pitch=pitch, ratio=ratio,
-                     count_in=count_in, count_out=count_out)
+    return Primitive(cell, pins, subcircuit)

@@ -31,18 +31,11 @@ class Subcircuit:
 class Primitive:
     """What a primitive hands to the level above: cell, pins and subcircuit."""
 
-    def __init__(self, cell, pins, subcircuit, **facts):
+    def __init__(self, cell, pins, subcircuit):
         self.cell = cell
         self.pins = pins
         self.subcircuit = subcircuit
-        self.facts = facts
 
     @property
     def name(self):
         return self.cell.name
-
-    def pin(self, name):
-        for pin in self.pins:
-            if pin.name == name:
-                return pin
-        raise KeyError(f"{self.name} has no pin {name}")

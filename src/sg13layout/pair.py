@@ -14,6 +14,8 @@ DEVICE_GAP = 0.6
 RING_GAP = 0.6
 BUS_WIDTH = 1.0
 BASE_BUS_WIDTH = 0.6
+BASE_STRAP_WIDTH = 0.4
+WIRE_SPACE = 0.3
 PORTS = ["CA", "BA", "EA", "CB", "BB", "EB", "GND"]
 
 
@@ -71,11 +73,12 @@ def pair(layout, tech, name, nx, units):
     via_enclosure = tech.rule("V1_c1")
 
     # Levels measured outward from the centre line, the same for both sides
-    emitter_bus = (collector.top + 0.3, collector.top + 0.3 + BUS_WIDTH)
-    collector_bus = (emitter_bus[1] + space2 + 0.06, emitter_bus[1] + space2 + 0.06 + BUS_WIDTH)
-    base_bus = (collector_bus[1] + space2 + 0.06, collector_bus[1] + space2 + 0.06 + BASE_BUS_WIDTH)
-    strap_left = tech.snap(max(collector.right, emitter.right) + space1 + 0.03)
-    strap_right = strap_left + 0.4
+    gap = max(WIRE_SPACE, space1, space2)
+    emitter_bus = (collector.top + gap, collector.top + gap + BUS_WIDTH)
+    collector_bus = (emitter_bus[1] + gap, emitter_bus[1] + gap + BUS_WIDTH)
+    base_bus = (collector_bus[1] + gap, collector_bus[1] + gap + BASE_BUS_WIDTH)
+    strap_left = tech.snap(collector.right + gap)
+    strap_right = strap_left + BASE_STRAP_WIDTH
 
     slots = order(units)
     pitch = tech.snap(activ.width() + DEVICE_GAP)
@@ -144,4 +147,4 @@ def pair(layout, tech, name, nx, units):
             right = inner.right + 0.1
         drawing.rect("Metal1", left, base.bottom, right, collector.top)
     pins.append(ground)
-    return Primitive(cell, pins, subcircuit, order=slots, pitch=pitch, nx=nx, units=units)
+    return Primitive(cell, pins, subcircuit)

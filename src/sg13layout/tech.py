@@ -1,6 +1,7 @@
 """Layers, rule values and grid of the kit, read at run time."""
 
 import json
+import math
 import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -30,6 +31,10 @@ class Tech:
         self.klayout_path = self.root / "libs.tech" / "klayout"
         tech_dir = self.klayout_path / "tech"
         self._layers = _read_layer_properties(tech_dir / f"{TECHNOLOGY}.lyp")
+        for key, numbers in _read_layer_map(tech_dir / f"{TECHNOLOGY}.map").items():
+            if self._layers.setdefault(key, numbers) != numbers:
+                raise KitError(f"layer {key} is {numbers} in the kit's layer map "
+                               f"but {self._layers[key]} in its layer properties")
         rule_file = tech_dir / "drc" / "rule_decks" / f"{TECHNOLOGY}_tech_default.json"
         try:
             self._rules = json.loads(rule_file.read_text())["drc_rules"]
@@ -54,12 +59,37 @@ class Tech:
         steps = value / self.grid
         whole = round(steps)
         if abs(steps - whole) > 1e-6:
-            whole = int(steps) + (1 if up and steps > 0 else 0)
+            whole = math.ceil(steps) if up else math.floor(steps)
         return round(whole * self.grid, 6)
 
     def dbu(self, value):
         """A length in um as integer database units."""
         return int(round(value / DBU))
+
+
+def _read_layer_map(path):
+    """Metal and via layers of the kit's stream layer map, which lacks the front-end layers."""
+    purposes = {"NET": "drawing", "VIA": "drawing", "PIN": "pin"}
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise KitError(f"cannot read the kit's layer map {path}: {error}") from error
+    layers = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 4 or line.startswith("#") or not fields[2].isdigit() or not fields[3].isdigit():
+            continue
+        name, kinds, number, datatype = fields[0], fields[1].split(","), int(fields[2]), int(fields[3])
+        if name == "NAME" and kinds[0].endswith("/PIN"):
+            layers[f"{kinds[0][:-4]}.text"] = (number, datatype)
+            continue
+        for kind in kinds:
+            if kind in purposes:
+                layers[f"{name}.{purposes[kind]}"] = (number, datatype)
+                break
+    if "Metal1.drawing" not in layers:
+        raise KitError(f"the kit's layer map {path} has no Metal1")
+    return layers
 
 
 def _read_layer_properties(path):
