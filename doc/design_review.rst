@@ -132,7 +132,7 @@ A cover named for a later step does not exist yet.
      - Not built.
        The bias enable comes in step 4 and the start-up bench in step 5.
        The rule on them is that the amplifier is not sized until ramp transients at -40 C hold every npn13G2 VCE within the vce_startup limit with the pull-down in place.
-       The case is on the pending list as ``miller_opamp:review_startup_partial_bias``.
+       The case is on the pending list as ``miller_opamp:spec:vce_startup``.
    * - 11
      - The PTAT current budget breaks the 25 mA limit when hot, and no sign-off corner shows it.
        Found by reading the plan, not simulated.
@@ -149,7 +149,7 @@ A cover named for a later step does not exist yet.
      - Not built.
        The PTAT reference comes in step 4 and the crossing study in step 7.
        The rule on them is the 18.5 mA typical ceiling, current classes (step 3) taken at the hot, low-rppd current, and the hot, low-rppd crossing run on the schematic in step 4 rather than after layout.
-       The case is on the pending list as ``miller_opamp:review_ptat_hot_current``.
+       The case is on the pending list as ``miller_opamp:spec:supply_current``.
    * - 12
      - A block that never starts passes the start-up row.
        Found by reading the plan, not simulated.
@@ -163,4 +163,5 @@ A cover named for a later step does not exist yet.
      - Not built.
        The start-up bench comes in step 5.
        The rule on it is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state.
-       The case is on the pending list as ``miller_opamp:review_startup_dead_state``.
+       A fault entry that cuts the reference's start-up path must then fail the startup bench.
+       The case is on the pending list as ``miller_opamp:faults:startup_dead_state``.

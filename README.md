@@ -101,6 +101,8 @@ The figures below come from `signoff run signoff/primitives.toml` run by `.ci/ru
 | pair_offset_sigma (stretch) | at most 3 mV | 1.83 mV | typical, sigma of 20 samples |
 | mirror_mismatch_sigma (stretch) | at most 1 % | 0.87 % | typical, sigma of 20 samples |
 
+The pair's offset sigma agrees with a hand estimate. The kit gives each npn13G2 a 10 % sigma on its area factor whatever its size (qarea in its mismatch library), which scales the saturation current. Four devices a side give 5 %, the difference of the two sides 7.1 %, and the offset VT x 7.1 % = 1.83 mV at 27 C.
+
 The mirror's ratio error at the nominal point is only what extraction adds, because both drains sit at the same voltage. Its mismatch sigma is close to the stretch bar. With one reference unit against four output units of the same size, the reference carries four fifths of the variance, so a larger unit is the lever.
 
 B devices of the pair are flipped about the centre line so that their straps mirror the A straps. Effects that depend on a device's orientation, such as implant tilt, are not in the kit's models, so the offset bench can't show them.
