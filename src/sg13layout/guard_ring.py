@@ -6,7 +6,7 @@ RING_WIDTH = 0.8
 
 
 def substrate_ring(drawing, inner, width=RING_WIDTH, net="GND"):
-    """Draw a contacted p+ ring whose inside edge is the box; returns the outer box."""
+    """Draw a contacted p+ ring whose inside edge is the box; returns its outer box and GND pin."""
     tech = drawing.tech
     cut = tech.rule("Cnt_a")
     space = tech.rule("Cnt_b")
