@@ -55,7 +55,7 @@ def _connectivity(layout, cell, tech):
     """Nets of the metal stack down to diffusion and poly, named by the pin labels."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
-    for name in ["Activ", "GatPoly", "pSD", "Cont", "Metal1", "Via1", "Metal2"]:
+    for name in ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"]:
         layers[name] = l2n.make_layer(_layer(layout, tech, name), name)
     texts = [l2n.make_text_layer(_layer(layout, tech, name, "text"), f"{name}_text")
              for name in ["Metal1", "Metal2"]]
@@ -79,7 +79,7 @@ def _net_name(l2n, layer, point):
     return net.name if net is not None and net.name else None
 
 
-def _markers(layout, cell, tech, layers, kind):
+def _markers(layout, cell, tech, kind):
     """Device markers per top-level instance: emitter windows of npn13G2, channels of MOS."""
     if kind == "npn":
         region = db.Region(cell.begin_shapes_rec(_layer(layout, tech, "EmWind")))
@@ -109,7 +109,7 @@ def units(layout, cell, tech, groups):
     l2n, layers, diffusion = _connectivity(layout, cell, tech)
     dbu = layout.dbu
     found = []
-    for polygons in _markers(layout, cell, tech, layers, kind):
+    for polygons in _markers(layout, cell, tech, kind):
         members = set()
         weight = sum_x = sum_y = 0.0
         for polygon in polygons:

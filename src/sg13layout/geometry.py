@@ -73,3 +73,11 @@ def shapes_on(layout, cell, layer, trans=None):
             boxes.append(box.transformed(trans))
         iterator.next()
     return boxes
+
+
+def union(boxes):
+    """Bounding box of several boxes."""
+    total = db.DBox()
+    for box in boxes:
+        total += box
+    return total

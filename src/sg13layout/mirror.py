@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import pcells
-from .geometry import Drawing, shapes_on
+from .geometry import Drawing, shapes_on, union
 from .guard_ring import substrate_ring
 from .netlist import Primitive, Subcircuit
 
@@ -70,10 +70,7 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
     device = pcells.place(layout, "nmos", {"w": pcells.length(w), "l": pcells.length(l), "ng": fingers})
-    activ = shapes_on(layout, device, tech.layer("Activ"))
-    outline = db.DBox()
-    for box in activ:
-        outline += box
+    outline = union(shapes_on(layout, device, tech.layer("Activ")))
     strips = sorted(shapes_on(layout, device, tech.layer("Metal1")), key=lambda box: box.left)
     gates = sorted(shapes_on(layout, device, tech.layer("GatPoly")), key=lambda box: box.left)
     if len(strips) != fingers + 1 or len(gates) != fingers:

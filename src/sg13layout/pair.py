@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import pcells
-from .geometry import Drawing, shapes_on
+from .geometry import Drawing, shapes_on, union
 from .guard_ring import substrate_ring
 from .netlist import Primitive, Subcircuit
 
@@ -32,23 +32,16 @@ def _boxes(layout, cell, tech, name, purpose="drawing"):
     return shapes_on(layout, cell, tech.layer(name, purpose))
 
 
-def _union(boxes):
-    total = db.DBox()
-    for box in boxes:
-        total += box
-    return total
-
-
 def device_geometry(layout, cell, tech):
     """Collector and base bars, emitter strap and outline of one npn13G2 cell."""
     pins = sorted(_boxes(layout, cell, tech, "Metal1", "pin"), key=lambda box: box.center().y)
     if len(pins) != 2:
         raise PairError(f"npn13G2 cell has {len(pins)} Metal1 pins, expected collector and base")
     metal1 = _boxes(layout, cell, tech, "Metal1")
-    base = _union(box for box in metal1 if box.overlaps(pins[0]))
-    collector = _union(box for box in metal1 if box.overlaps(pins[1]))
-    emitter = _union(_boxes(layout, cell, tech, "Metal2"))
-    activ = _union(_boxes(layout, cell, tech, "Activ"))
+    base = union(box for box in metal1 if box.overlaps(pins[0]))
+    collector = union(box for box in metal1 if box.overlaps(pins[1]))
+    emitter = union(_boxes(layout, cell, tech, "Metal2"))
+    activ = union(_boxes(layout, cell, tech, "Activ"))
     if emitter.empty() or activ.empty():
         raise PairError("npn13G2 cell has no emitter strap or no Activ")
     return {"collector": collector, "base": base, "emitter": emitter, "activ": activ}
@@ -121,9 +114,7 @@ def pair(layout, tech, name, nx, units):
             pins.append(drawing.pin(label + suffix, "Metal2", box))
 
     # Bridge the implant between neighbours, which would otherwise leave a pSD gap under the rule
-    implant = db.DBox()
-    for box in shapes_on(layout, device, tech.layer("pSD")):
-        implant += box
+    implant = union(shapes_on(layout, device, tech.layer("pSD")))
     for (kind, offset), (next_kind, next_offset) in zip(placed, placed[1:]):
         low = max(implant.bottom if kind != "B" else -implant.top,
                   implant.bottom if next_kind != "B" else -implant.top)
