@@ -3,7 +3,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-KLAYOUT := KLAYOUT_PATH=$(KLAYOUT_PATH) KLAYOUT_PYTHONPATH=$(CURDIR)/src klayout -zz
+# The kit's PCell library writes fixed file names into the temp folder, so klayout gets its own
+KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) KLAYOUT_PYTHONPATH=$(CURDIR)/src klayout -zz
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml

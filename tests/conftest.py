@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -24,8 +25,12 @@ def run_build(out, cells=None, table=None, kit=None, script=None, **environment)
     for key, value in (("cells", cells), ("table", table), ("kit", kit)):
         if value:
             command += ["-rd", f"{key}={value}"]
-    return subprocess.run(command, capture_output=True, text=True, timeout=300,
-                          env=klayout_environment(**environment))
+    # The kit's PCell library writes and deletes fixed file names in the temp folder at start-up,
+    # so klayout runs started together each get a temp folder of their own.
+    with tempfile.TemporaryDirectory(prefix="klayout-") as temporary:
+        environment.setdefault("TMPDIR", temporary)
+        return subprocess.run(command, capture_output=True, text=True, timeout=300,
+                              env=klayout_environment(**environment))
 
 
 @pytest.fixture(scope="session")
