@@ -29,8 +29,9 @@ cells: layouts
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# Our own geometric checks on every built cell; PYTHONPATH keeps a fault's copy on its own source
 check-layout: layouts $(VENV)/installed
-	$(PYTHON) -m sg13layout.checks build/gds/pair_*.gds build/gds/mirror_*.gds
+	PYTHONPATH=src $(PYTHON) -m sg13layout.checks build/gds/*.gds
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

@@ -40,6 +40,10 @@ REFUSED = {
     # Gate length under the kit's minimum of 0.13 um (rule Gat.a), which the kit's nmos draws anyway
     "mirror_gate_under_minimum": (dict(table=LIMITS, cells="mirror_l0p125"), ["mirror_l0p125", "0.125"]),
     "mirror_length_as_text": (dict(table=LIMITS, cells="mirror_l_text"), ["mirror_l_text", "l must be a number"]),
+    "ring_under_minimum_well": (dict(table=LIMITS, cells="ring_nwell_w0p61"), ["ring_nwell_w0p61", "0.62 um"]),
+    "ring_unknown_kind": (dict(table=LIMITS, cells="ring_pwell"), ["ring_pwell", "'pwell'"]),
+    "ring_without_room_for_contacts": (dict(table=LIMITS, cells="ring_thin"), ["ring_thin", "ring width 0.25"]),
+    "ring_height_as_text": (dict(table=LIMITS, cells="ring_height_text"), ["ring_height_text", "height must be"]),
 }
 
 # Cases of tests/cases/place_pcell.py, and the words of each refusal
@@ -49,7 +53,7 @@ PCELL_REFUSED = {
     "unknown_device": ["no PCell 'mosfet'"],
 }
 
-ACCEPTED = ["pair_nx1", "pair_nx10", "mirror_finger0p5", "mirror_l0p13"]
+ACCEPTED = ["pair_nx1", "pair_nx10", "mirror_finger0p5", "mirror_l0p13", "ring_nwell_w0p62"]
 PAIR_PORTS = ["CA", "BA", "EA", "CB", "BB", "EB", "GND"]
 MIRROR_PORTS = ["IN", "OUT", "GND"]
 
@@ -239,3 +243,9 @@ def test_mirror_netlist(built, name):
     assert nodes.count(["GND"] * 4) == 2 * dummies
     assert len(devices) == count_in + count_out + 2 * dummies
     assert {model for _, model, _ in devices} == {"sg13_lv_nmos"}
+
+
+@pytest.mark.parametrize("name", cells_of("guard_ring"))
+def test_ring_netlist(built, name):
+    net = "VCC" if CELLS[name][1]["kind"] == "nwell" else "GND"
+    assert read_netlist(built / "spice" / f"{name}.spice") == (name, [net], [])

@@ -156,7 +156,7 @@ def test_unknown_cell_fails(built):
 def test_device_on_no_labelled_net_fails(tmp_path):
     path = synthetic_pair(tmp_path / "stray.gds", [("EA", 0, 0), ("XX", 10, 0)])
     layout, cell = checks.load(path)
-    with pytest.raises(checks.CheckError, match="reaches none"):
+    with pytest.raises(checks.CheckError, match="reaches no labelled group"):
         checks.units(layout, cell, TECH, checks.PAIR_GROUPS)
 
 
@@ -190,3 +190,146 @@ def test_check_fails_on_an_aabb_pair(tmp_path):
     report = "\n".join(lines)
     assert "FAIL" in report and "order: DAABBD" in report
     assert [line for line in lines if line.startswith("FAIL") and "centroid" in line]
+
+
+# guard rings
+
+def synthetic_ring(path, tap="pSD", gap=False, contacts=True, label="GND", devices=((-1, 0), (1, 0))):
+    """A 0.8 um Activ and Metal1 ring from -5 to 5 um around emitter windows, one instance each."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ring")
+    outer, inner = db.DBox(-5.8, -5.8, 5.8, 5.8), db.DBox(-5, -5, 5, 5)
+    sides = [db.DBox(-5.8, -5.8, 5.8, -5), db.DBox(-5.8, 5, 5.8, 5.8), db.DBox(-5.8, -5, -5, 5),
+             db.DBox(5, -5, 5.8, 5)]
+    if gap:
+        sides[3] = db.DBox(5, -5, 5.8, -0.5)
+    for side in sides:
+        top.shapes(layer(layout, "Activ")).insert(side)
+        top.shapes(layer(layout, "Metal1")).insert(side)
+    if contacts:
+        top.shapes(layer(layout, "Cont")).insert(db.DBox(-0.08, -5.48, 0.08, -5.32))
+    if tap:
+        top.shapes(layer(layout, tap)).insert(outer.enlarged(0.3, 0.3))
+    if label:
+        top.shapes(layer(layout, "Metal1", "text")).insert(db.DText(label, db.DTrans(db.DVector(0, -5.4))))
+    for index, (x, y) in enumerate(devices):
+        device = layout.create_cell(f"device{index}")
+        device.shapes(layer(layout, "EmWind")).insert(db.DBox(-0.035, -0.45, 0.035, 0.45))
+        top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
+    layout.write(str(path))
+    return checks.load(path)
+
+
+@pytest.mark.parametrize("tap, kind", [("pSD", "substrate"), ("NWell", "nwell")])
+def test_closed_ring_around_the_devices_passes(tmp_path, tap, kind):
+    layout, cell = synthetic_ring(tmp_path / "ring.gds", tap=tap)
+    assert checks.ring_around(layout, cell, TECH) == (kind, 2, ["GND"])
+
+
+@pytest.mark.parametrize("case, arguments", [
+    ("open", dict(gap=True)),
+    ("device_outside", dict(devices=((0, 0), (6.5, 0)))),
+    ("no_contacts", dict(contacts=False)),
+    ("no_tap", dict(tap=None)),
+])
+def test_ring_that_is_no_guard_ring_fails(tmp_path, case, arguments):
+    layout, cell = synthetic_ring(tmp_path / f"{case}.gds", **arguments)
+    with pytest.raises(checks.CheckError, match="no closed guard ring"):
+        checks.ring_around(layout, cell, TECH)
+
+
+def test_device_just_inside_and_on_the_ring(tmp_path):
+    # The emitter window is 0.07 um wide and the ring's inside edge is at 5 um
+    inside = synthetic_ring(tmp_path / "inside.gds", devices=((4.965, 0),))
+    on_ring = synthetic_ring(tmp_path / "on.gds", devices=((4.967, 0),))
+    assert checks.ring_around(*inside, TECH)[0] == "substrate"
+    with pytest.raises(checks.CheckError, match="no closed guard ring"):
+        checks.ring_around(*on_ring, TECH)
+
+
+def test_unlabelled_ring_fails(tmp_path):
+    layout, cell = synthetic_ring(tmp_path / "unlabelled.gds", label=None)
+    with pytest.raises(checks.CheckError, match="carries no pin label"):
+        checks.ring_around(layout, cell, TECH)
+
+
+def test_ring_cells_pass_with_their_nets(built):
+    for name, (kind, parameters) in CELLS.items():
+        if kind != "guard_ring":
+            continue
+        passed, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH)
+        net = "VCC" if parameters["kind"] == "nwell" else "GND"
+        assert passed and f"closed {parameters['kind']} ring on {net}" in lines[0], lines
+
+
+def test_check_fails_on_a_mirror_without_its_ring(tmp_path):
+    mirror = MIRRORS[0]
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "src", copy / "src")
+    shutil.copytree(ROOT / "scripts", copy / "scripts")
+    patch = ROOT / "tests" / "faults" / "guard_ring_removed.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    result = run_build(tmp_path / "build", cells=mirror, script=copy / "scripts" / "build_primitives.py",
+                       KLAYOUT_PYTHONPATH=str(copy / "src"))
+    assert result.returncode == 0, result.stderr
+    passed, lines = checks.check_cell(tmp_path / "build" / "gds" / f"{mirror}.gds", TECH)
+    assert not passed
+    assert lines[0].startswith(f"FAIL {mirror} ring: no closed guard ring")
+    assert all(line.startswith("pass") for line in lines[1:]), lines
+
+
+# orders and groups
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.009), (0.009, 0.003)])
+def test_centroid_spread_takes_the_widest_of_three_groups(first, second):
+    found = [checks.Unit("A", 0, 0, 1), checks.Unit("B", first, 0, 1), checks.Unit("C", 0, second, 1),
+             checks.Unit("D", 50, 50, 1)]
+    assert checks.centroid_spread(found) == (pytest.approx(first), pytest.approx(second))
+
+
+def test_centroid_spread_needs_two_groups():
+    with pytest.raises(checks.CheckError, match="1 active groups"):
+        checks.centroid_spread([checks.Unit("A", 0, 0, 1), checks.Unit("D", 1, 0, 1)])
+
+
+@pytest.mark.parametrize("sequence, good", [
+    ("DABBAD", True), ("DABCBAD", True), ("DDABBADD", True),
+    ("DABABD", False), ("ABBA", False), ("DABDBAD", False), ("DAAD", False),
+])
+def test_row_order(sequence, good):
+    assert checks.row_order_good(sequence, "resistor")[0] is good
+
+
+@pytest.mark.parametrize("rows, good", [
+    (["DDDDDD", "DABBAD", "DABBAD", "DDDDDD"], True),
+    (["DDDD", "DABD", "DBAD", "DDDD"], True),
+    (["DDDDDD", "DAABBD", "DAABBD", "DDDDDD"], False),
+    (["DDDDDD", "DABBAD", "DABDAD", "DDDDDD"], False),
+    (["DDDDDD", "AABBAD", "DABBAD", "DDDDDD"], False),
+    (["DDDDDD", "DABBAD", "DABBD", "DDDDDD"], False),
+    (["DABBAD"], False),
+])
+def test_grid_order(rows, good):
+    assert checks.grid_order_good(rows) is good
+
+
+def test_grid_reads_rows_from_the_top():
+    found = [checks.Unit(group, x, y, 1) for group, x, y in
+             [("D", 0, 0), ("B", 1, 0), ("D", 2, 0), ("D", 0, 1), ("A", 1, 1), ("D", 2, 1.003)]]
+    assert checks.grid(found, GRID) == ["DAD", "DBD"]
+
+
+@pytest.mark.parametrize("label, resistor, capacitor", [
+    ("A1", "A", None), ("B2", "B", None), ("A3", None, None), ("AB1", None, None),
+    ("PLUS_A", None, "A"), ("MINUS_B", None, "B"), ("PLUS_", None, None), ("GND", "D", "D"), ("", None, None),
+])
+def test_group_labels(label, resistor, capacitor):
+    assert checks.resistor_group(label) == resistor
+    assert checks.capacitor_group(label) == capacitor
+
+
+def test_resistor_pins_pair_up_in_letter_order():
+    pairs = checks.mirror_pairs("resistor", ["C1", "A1", "B2", "A2", "B1", "C2", "GND"])
+    assert pairs == [("A1", "B1"), ("A2", "B2")]

@@ -7,4 +7,7 @@ CELLS = {
     "mirror_r1_w2_l0p5": ("mirror", {"ratio": 1, "fingers": 1, "w": 2.0, "l": 0.5, "dummies": 1}),
     "mirror_r2_w4_l1": ("mirror", {"ratio": 2, "fingers": 2, "w": 4.0, "l": 1.0, "dummies": 1}),
     "mirror_r4_w10_l0p5": ("mirror", {"ratio": 4, "fingers": 4, "w": 10.0, "l": 0.5, "dummies": 2}),
+    "ring_nwell_w10_h10": ("guard_ring", {"kind": "nwell", "width": 10.0, "height": 10.0}),
+    "ring_nwell_w30_h4_r1p2": ("guard_ring", {"kind": "nwell", "width": 30.0, "height": 4.0, "ring_width": 1.2}),
+    "ring_substrate_w10_h10": ("guard_ring", {"kind": "substrate", "width": 10.0, "height": 10.0}),
 }

@@ -1,6 +1,7 @@
 """Geometric checks of matched primitives, read from the written GDS."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -51,38 +52,90 @@ def _layer(layout, tech, name, purpose="drawing"):
     return layout.layer(number, datatype)
 
 
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
 def _connectivity(layout, cell, tech):
-    """Nets of the metal stack down to diffusion and poly, named by the pin labels."""
+    """Nets from diffusion and poly up to TopMetal1, named by the pin labels.
+
+    Resistor bodies (PolyRes) conduct here, so a resistor chain is one net holding both its pins,
+    and a MIM top plate connects only through Vmim.
+    """
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
-    for name in ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"]:
+    for name in ["Activ", "GatPoly", "PolyRes", "Cont", "MIM", "Vmim", *METALS, *CUTS]:
         layers[name] = l2n.make_layer(_layer(layout, tech, name), name)
-    texts = [l2n.make_text_layer(_layer(layout, tech, name, "text"), f"{name}_text")
-             for name in ["Metal1", "Metal2"]]
+    texts = {name: l2n.make_text_layer(_layer(layout, tech, name, "text"), f"{name}_text") for name in METALS}
     diffusion = layers["Activ"] - layers["GatPoly"]
     l2n.register(diffusion, "diffusion")
-    stack = [diffusion, layers["GatPoly"], layers["Cont"], layers["Metal1"], layers["Via1"], layers["Metal2"]]
+    poly = layers["GatPoly"] + layers["PolyRes"]
+    l2n.register(poly, "poly")
+    layers["poly"] = poly
+    stack = [diffusion, poly, layers["Cont"], layers["MIM"], layers["Vmim"]]
+    stack += [layers[name] for name in METALS + CUTS]
     for layer in stack:
         l2n.connect(layer)
-    for lower, upper in [(diffusion, layers["Cont"]), (layers["GatPoly"], layers["Cont"]),
-                         (layers["Cont"], layers["Metal1"]), (layers["Metal1"], layers["Via1"]),
-                         (layers["Via1"], layers["Metal2"])]:
+    joins = [(diffusion, layers["Cont"]), (poly, layers["Cont"]), (layers["Cont"], layers["Metal1"]),
+             (layers["MIM"], layers["Vmim"]), (layers["Vmim"], layers["TopMetal1"])]
+    for lower, cut, upper in zip(METALS, CUTS, METALS[1:]):
+        joins += [(layers[lower], layers[cut]), (layers[cut], layers[upper])]
+    for lower, upper in joins:
         l2n.connect(lower, upper)
-    l2n.connect(layers["Metal1"], texts[0])
-    l2n.connect(layers["Metal2"], texts[1])
+    for name in METALS:
+        l2n.connect(layers[name], texts[name])
     l2n.extract_netlist()
     return l2n, layers, diffusion
 
 
-def _net_name(l2n, layer, point):
+def _labels_by_net(l2n, layers, layout, cell, tech):
+    """Every label of the cell, grouped by the net its metal carries."""
+    found = {}
+    for name in METALS:
+        iterator = cell.begin_shapes_rec(_layer(layout, tech, name, "text"))
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                point = iterator.trans() * db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
+                net = l2n.probe_net(layers[name], point)
+                if net is not None:
+                    found.setdefault(_net_key(net), set()).add(shape.text_string)
+            iterator.next()
+    return found
+
+
+def _net_key(net):
+    """Cluster ids count within a circuit, so a net is keyed by both."""
+    return net.circuit().cell_index, net.cluster_id
+
+
+def _net_labels(l2n, labels, layer, point):
     net = l2n.probe_net(layer, point)
-    return net.name if net is not None and net.name else None
+    return labels.get(_net_key(net), set()) if net is not None else set()
+
+
+KINDS = {
+    # kind: marker layer and the layer probed at each marker for its net
+    "npn": ("EmWind", "Metal1"),
+    "capacitor": ("MIM", "MIM"),
+    "resistor": ("PolyRes", "poly"),
+}
+
+
+def device_kind(layout, cell, tech):
+    """The device kind of a matched primitive, or None for a cell with no devices."""
+    for kind, (marker, _) in KINDS.items():
+        if not db.Region(cell.begin_shapes_rec(_layer(layout, tech, marker))).is_empty():
+            return kind
+    channels = (db.Region(cell.begin_shapes_rec(_layer(layout, tech, "Activ")))
+                & db.Region(cell.begin_shapes_rec(_layer(layout, tech, "GatPoly"))))
+    return "mos" if not channels.is_empty() else None
 
 
 def _markers(layout, cell, tech, kind):
-    """Device markers per top-level instance: emitter windows of npn13G2, channels of MOS."""
-    if kind == "npn":
-        region = db.Region(cell.begin_shapes_rec(_layer(layout, tech, "EmWind")))
+    """Device markers per top-level instance: emitter windows, MIM plates, resistor bodies, channels."""
+    if kind in KINDS:
+        region = db.Region(cell.begin_shapes_rec(_layer(layout, tech, KINDS[kind][0])))
     else:
         region = (db.Region(cell.begin_shapes_rec(_layer(layout, tech, "Activ")))
                   & db.Region(cell.begin_shapes_rec(_layer(layout, tech, "GatPoly"))))
@@ -100,13 +153,17 @@ def _markers(layout, cell, tech, kind):
 
 
 def units(layout, cell, tech, groups):
-    """Every device of the cell with its group, by the labelled net its marker reaches.
+    """Every device of the cell with its group, by the labels on the net its marker reaches.
 
-    groups maps a net name to a group letter, e.g. {"EA": "A", "EB": "B", "GND": "D"}.
+    groups maps a label to a group letter, e.g. {"EA": "A", "EB": "B", "GND": "D"}, or is a function
+    of the label that returns a letter or None.
     """
-    has_npn = not db.Region(cell.begin_shapes_rec(_layer(layout, tech, "EmWind"))).is_empty()
-    kind = "npn" if has_npn else "mos"
+    group_of = groups.get if isinstance(groups, dict) else groups
+    kind = device_kind(layout, cell, tech)
+    if kind is None:
+        raise CheckError(f"{cell.name}: no devices found")
     l2n, layers, diffusion = _connectivity(layout, cell, tech)
+    labels = _labels_by_net(l2n, layers, layout, cell, tech)
     dbu = layout.dbu
     found = []
     for polygons in _markers(layout, cell, tech, kind):
@@ -115,16 +172,16 @@ def units(layout, cell, tech, groups):
         for polygon in polygons:
             box = polygon.bbox()
             centre = box.center()
-            if kind == "npn":
-                names = {_net_name(l2n, layers["Metal1"], centre)}
-            else:
+            if kind == "mos":
                 # Probe the diffusion just outside each side of the channel
-                names = {_net_name(l2n, diffusion, db.Point(box.left - 20, centre.y)),
-                         _net_name(l2n, diffusion, db.Point(box.right + 20, centre.y))}
-            letters = {groups[name] for name in names if name in groups}
+                names = (_net_labels(l2n, labels, diffusion, db.Point(box.left - 20, centre.y))
+                         | _net_labels(l2n, labels, diffusion, db.Point(box.right + 20, centre.y)))
+            else:
+                names = _net_labels(l2n, labels, layers[KINDS[kind][1]], centre)
+            letters = {group_of(name) for name in names} - {None}
             if not letters:
                 raise CheckError(f"{cell.name}: device at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) "
-                                 f"reaches none of {sorted(groups)} (nets {sorted(map(str, names))})")
+                                 f"reaches no labelled group (labels {sorted(names)})")
             members |= letters - {"D"} if letters - {"D"} else letters
             area = polygon.area() * dbu * dbu
             weight += area
@@ -135,7 +192,7 @@ def units(layout, cell, tech, groups):
         found.append(Unit(members.pop(), sum_x / weight, sum_y / weight, weight))
     if not found:
         raise CheckError(f"{cell.name}: no devices found")
-    return sorted(found, key=lambda unit: unit.x)
+    return sorted(found, key=lambda unit: (unit.x, unit.y))
 
 
 def within(value, tolerance):
@@ -159,11 +216,54 @@ def centroid_offset(found):
     return b_x - a_x, b_y - a_y
 
 
+def centroid_spread(found):
+    """Largest distance in x and in y between the centroids of any two active groups, in um."""
+    groups = sorted({unit.group for unit in found} - {"D"})
+    if len(groups) < 2:
+        raise CheckError(f"{len(groups)} active groups ({', '.join(groups)}), two or more expected")
+    points = [centroid(found, group) for group in groups]
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    return max(xs) - min(xs), max(ys) - min(ys)
+
+
 def order(found):
     return "".join(unit.group for unit in found)
 
 
-def pins(layout, cell, tech, metals=("Metal1", "Metal2")):
+def grid(found, tolerance):
+    """Groups of a two-dimensional array as rows from the top, each row from the left."""
+    rows = []
+    for unit in sorted(found, key=lambda unit: -unit.y):
+        if rows and abs(rows[-1][0].y - unit.y) <= tolerance:
+            rows[-1].append(unit)
+        else:
+            rows.append([unit])
+    return ["".join(unit.group for unit in sorted(row, key=lambda unit: unit.x)) for row in rows]
+
+
+def row_order_good(sequence, kind):
+    """The common-centroid order of a row of devices, and its description."""
+    active = sequence.strip("D")
+    if kind == "npn":
+        good = bool(active) and sequence == "D" + active + "D" and active == "ABBA" * (len(active) // 4)
+        return good, "D, ABBA repeated, D"
+    groups = set(active)
+    good = sequence.startswith("D") and "D" not in active and active == active[::-1] and len(groups) >= 2
+    return good, "dummies at the ends, a palindrome between"
+
+
+def grid_order_good(rows):
+    """Dummies all round, no dummy inside, and the inside the same when turned half a turn."""
+    if len(rows) < 3 or len({len(row) for row in rows}) != 1 or len(rows[0]) < 3:
+        return False
+    inside = [row[1:-1] for row in rows[1:-1]]
+    border = rows[0] + rows[-1] + "".join(row[0] + row[-1] for row in rows[1:-1])
+    turned = [row[::-1] for row in reversed(inside)]
+    return set(border) == {"D"} and "D" not in "".join(inside) and inside == turned
+
+
+def pins(layout, cell, tech, metals=tuple(METALS)):
     """Pin boxes by label: the pin shape on the label's metal that holds the label."""
     found = {}
     for metal in metals:
@@ -185,7 +285,7 @@ def pins(layout, cell, tech, metals=("Metal1", "Metal2")):
     return found
 
 
-def mirrored_pins(layout, cell, tech, pairs, metals=("Metal1", "Metal2")):
+def mirrored_pins(layout, cell, tech, pairs, metals=tuple(METALS)):
     """Worst misplacement in um of each B pin against its A pin mirrored about the centre line."""
     found = pins(layout, cell, tech, metals)
     axis = cell.dbbox().center().y
@@ -205,50 +305,138 @@ def mirrored_pins(layout, cell, tech, pairs, metals=("Metal1", "Metal2")):
     return worst
 
 
+def guard_rings(layout, cell, tech):
+    """Closed, contacted tap rings of Activ: (kind, ring polygon, region inside it), in dbu."""
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(_layer(layout, tech, name)))
+
+    activ = region("Activ")
+    activ.merge()
+    implant = region("pSD")
+    well = region("NWell")
+    contacts = region("Cont")
+    found = []
+    for polygon in activ.each():
+        if polygon.holes() == 0:
+            continue
+        ring = db.Region(polygon)
+        if (contacts & ring).is_empty():
+            continue
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        if (ring - implant).is_empty() and (ring & well).is_empty():
+            kind = "substrate"
+        elif (hull - well).is_empty() and (ring & implant).is_empty():
+            kind = "nwell"
+        else:
+            continue
+        found.append((kind, polygon, hull - ring))
+    return found
+
+
+def device_markers(layout, cell, tech):
+    """Every device marker of any kind, as one region."""
+    markers = db.Region()
+    for marker, _ in KINDS.values():
+        markers += db.Region(cell.begin_shapes_rec(_layer(layout, tech, marker)))
+    markers += (db.Region(cell.begin_shapes_rec(_layer(layout, tech, "Activ")))
+                & db.Region(cell.begin_shapes_rec(_layer(layout, tech, "GatPoly"))))
+    return markers
+
+
+def ring_around(layout, cell, tech):
+    """The closed guard ring around every device, with its labels; a CheckError names what is wrong."""
+    markers = device_markers(layout, cell, tech)
+    rings = guard_rings(layout, cell, tech)
+    around = [(kind, polygon) for kind, polygon, inside in rings if (markers - inside).is_empty()]
+    if not around:
+        raise CheckError(f"no closed guard ring around the devices ({len(rings)} closed rings, "
+                         f"{markers.count()} device markers)")
+    l2n, layers, diffusion = _connectivity(layout, cell, tech)
+    labels = _labels_by_net(l2n, layers, layout, cell, tech)
+    kind, polygon = around[0]
+    piece = polygon.decompose_trapezoids()[0]
+    ring_labels = _net_labels(l2n, labels, diffusion, piece.bbox().center())
+    if not ring_labels:
+        raise CheckError(f"the {kind} ring around the devices carries no pin label")
+    return kind, markers.count(), sorted(ring_labels)
+
+
+def resistor_group(label):
+    match = re.fullmatch(r"([A-Z])[12]", label)
+    return match.group(1) if match else ("D" if label == "GND" else None)
+
+
+def capacitor_group(label):
+    match = re.fullmatch(r"(?:PLUS|MINUS)_([A-Z])", label)
+    return match.group(1) if match else ("D" if label == "GND" else None)
+
+
 PAIR_GROUPS = {"EA": "A", "EB": "B", "GND": "D"}
 PAIR_PINS = [("CA", "CB"), ("BA", "BB"), ("EA", "EB")]
 MIRROR_GROUPS = {"IN": "A", "OUT": "B", "GND": "D"}
+GROUPS = {"npn": PAIR_GROUPS, "mos": MIRROR_GROUPS, "resistor": resistor_group, "capacitor": capacitor_group}
+
+
+def mirror_pairs(kind, labels):
+    """Pins that must mirror each other about the centre line."""
+    if kind == "npn":
+        return PAIR_PINS
+    if kind == "resistor":
+        letters = sorted({resistor_group(name) for name in labels} - {None, "D"})
+        partners = zip(letters[0::2], letters[1::2])
+        return [(f"{a}{end}", f"{b}{end}") for a, b in partners for end in "12"]
+    if kind == "capacitor":
+        return [("PLUS_A", "PLUS_B"), ("MINUS_A", "MINUS_B")]
+    return []
 
 
 def check_cell(path, tech):
-    """All geometric checks of one matched primitive; returns (passed, lines)."""
+    """All geometric checks of one primitive; returns (passed, lines)."""
     layout, cell = load(path)
-    labels = pins(layout, cell, tech)
-    if "EA" in labels:
-        kind, groups = "pair", PAIR_GROUPS
-    elif "OUT" in labels:
-        kind, groups = "mirror", MIRROR_GROUPS
-    else:
-        raise CheckError(f"{cell.name}: neither pair nor mirror pins ({sorted(labels)})")
-    found = units(layout, cell, tech, groups)
     tolerance = tech.grid
     lines = []
-    passed = True
 
-    offset_x, offset_y = centroid_offset(found)
-    good = within(offset_x, tolerance) and within(offset_y, tolerance)
-    passed &= good
-    lines.append(f"{'pass' if good else 'FAIL'} {cell.name} centroid: B - A = ({offset_x:.4f}, {offset_y:.4f}) um, "
-                 f"allowed {tolerance} um")
+    def report(item, good, text):
+        lines.append(f"{'pass' if good else 'FAIL'} {cell.name} {item}: {text}")
+        return good
 
-    sequence = order(found)
-    active = sequence.strip("D")
-    if kind == "pair":
-        good = sequence == "D" + active + "D" and active == "ABBA" * (len(active) // 4) and active
-        expected = "D, ABBA repeated, D"
+    try:
+        kind, count, ring_labels = ring_around(layout, cell, tech)
+        report("ring", True, f"closed {kind} ring on {', '.join(ring_labels)} around {count} device markers")
+    except CheckError as error:
+        report("ring", False, str(error))
+
+    kind = device_kind(layout, cell, tech)
+    if kind is None:
+        return all(line.startswith("pass") for line in lines), lines
+    try:
+        found = units(layout, cell, tech, GROUPS[kind])
+        spread_x, spread_y = centroid_spread(found)
+    except CheckError as error:
+        report("devices", False, str(error))
+        return False, lines
+
+    good = within(spread_x, tolerance) and within(spread_y, tolerance)
+    report("centroid", good, f"group centroids apart by ({spread_x:.4f}, {spread_y:.4f}) um, "
+                             f"allowed {tolerance} um")
+
+    if kind == "capacitor":
+        rows = grid(found, tolerance)
+        report("order", grid_order_good(rows), f"{'/'.join(rows)} (dummies all round, the inside "
+                                               "unchanged by a half turn)")
     else:
-        good = "D" not in active and active == active[::-1] and "A" in active and "B" in active
-        expected = "dummies at the ends, a palindrome between"
-    passed &= bool(good)
-    lines.append(f"{'pass' if good else 'FAIL'} {cell.name} order: {sequence} ({expected})")
+        sequence = order(found)
+        good, expected = row_order_good(sequence, kind)
+        report("order", good, f"{sequence} ({expected})")
 
-    if kind == "pair":
-        worst = mirrored_pins(layout, cell, tech, PAIR_PINS)
-        good = within(worst, tolerance)
-        passed &= good
-        lines.append(f"{'pass' if good else 'FAIL'} {cell.name} pins: A and B mirror within {worst:.4f} um, "
-                     f"allowed {tolerance} um")
-    return passed, lines
+    try:
+        pairs = mirror_pairs(kind, pins(layout, cell, tech))
+        if pairs:
+            worst = mirrored_pins(layout, cell, tech, pairs)
+            report("pins", within(worst, tolerance), f"A and B mirror within {worst:.4f} um, allowed {tolerance} um")
+    except CheckError as error:
+        report("pins", False, str(error))
+    return all(line.startswith("pass") for line in lines), lines
 
 
 def main(argv=None):

@@ -77,3 +77,35 @@ fingers = 1
 w = 2.0
 l = "0.5u"
 dummies = 1
+
+# n-well box at and just under the kit's minimum n-well width of 0.62 um (rule NW.a)
+[cells.ring_nwell_w0p62]
+primitive = "guard_ring"
+kind = "nwell"
+width = 0.62
+height = 5.0
+
+[cells.ring_nwell_w0p61]
+primitive = "guard_ring"
+kind = "nwell"
+width = 0.61
+height = 5.0
+
+[cells.ring_pwell]
+primitive = "guard_ring"
+kind = "pwell"
+width = 5.0
+height = 5.0
+
+[cells.ring_thin]
+primitive = "guard_ring"
+kind = "substrate"
+width = 5.0
+height = 5.0
+ring_width = 0.25
+
+[cells.ring_height_text]
+primitive = "guard_ring"
+kind = "nwell"
+width = 5.0
+height = "5u"
