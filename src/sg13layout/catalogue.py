@@ -7,4 +7,7 @@ CELLS = {
     "mirror_r1_w2_l0p5": ("mirror", {"ratio": 1, "fingers": 1, "w": 2.0, "l": 0.5, "dummies": 1}),
     "mirror_r2_w4_l1": ("mirror", {"ratio": 2, "fingers": 2, "w": 4.0, "l": 1.0, "dummies": 1}),
     "mirror_r4_w10_l0p5": ("mirror", {"ratio": 4, "fingers": 4, "w": 10.0, "l": 0.5, "dummies": 2}),
+    "capacitor_w5_u2_r1": ("capacitor_array", {"unit": 5.0, "units": 2, "rows": 1}),
+    "capacitor_w5_u4_r2": ("capacitor_array", {"unit": 5.0, "units": 4, "rows": 2}),
+    "capacitor_w10_u8_r2": ("capacitor_array", {"unit": 10.0, "units": 8, "rows": 2}),
 }
