@@ -72,9 +72,36 @@ Units of equal size are interleaved in a palindromic order with dummies at each 
 | OUT | Metal2 | output drain |
 | GND | Metal1 | sources, substrate ring and dummies |
 
-### Substrate ring (`sg13layout.guard_ring`)
+### cap_cmim array (`sg13layout.capacitor_array`)
 
-A contacted p+ ring of Activ, pSD, Cont and Metal1 around any box, labelled GND. It is what keeps a bare NMOS clear of the kit's latch-up rule LU.b.
+Unit MIM capacitors of one size sit in columns, each column all of one capacitor, in the order ABBA repeated. Every column spans the same rows, so the centroids of A and B coincide in x and y. A ring of dummy units at the same pitch surrounds the active block, and the substrate ring surrounds everything. Each column's bottom plates are joined by a Metal5 strip and its top plates by a TopMetal1 strip. A columns leave at the top through the gap on their right, and B columns leave at the bottom as the mirror image, so the A and B pins mirror each other about the centre line. Each dummy's top plate is tied to its own bottom plate, and the dummies reach the ring through a via stack at each corner. Those stacks are the only Metal3 and Metal4 shapes, which leaves both layers to the router.
+
+| parameter | meaning |
+|---|---|
+| `unit` | side of the square MIM in um, a multiple of 0.01 um, from 1.15 um (rules MIM.a and MIM.f) to 75 um (rule MIM.g) |
+| `units` | units per capacitor, even, 2 or more |
+| `rows` | rows of active units; `units / rows` columns per capacitor, which must be even |
+
+| pin | layer | meaning |
+|---|---|---|
+| PLUS_A | TopMetal1 | top plates of capacitor A, a full-width bus above the array |
+| MINUS_A | Metal5 | bottom plates of capacitor A, a full-width bus between the array and PLUS_A |
+| PLUS_B, MINUS_B | TopMetal1, Metal5 | the same for capacitor B, mirrored below the array |
+| GND | Metal1 | substrate ring and dummies |
+
+### Guard rings (`sg13layout.guard_ring`)
+
+The substrate ring is a contacted p+ ring of Activ, pSD, Cont and Metal1 around any box, labelled GND. Every matched primitive sits inside one, and it is what keeps a bare NMOS clear of the kit's latch-up rule LU.b. The n-well ring is the same contacted ring as n+ (Activ with no pSD) inside an n-well that also covers the box, labelled VCC, for the PMOS of the next release. As a primitive of its own, `guard_ring` draws either ring around an empty box centred on the origin.
+
+| parameter | meaning |
+|---|---|
+| `kind` | `substrate` or `nwell` |
+| `width`, `height` | the empty box inside the ring, in um, at least the kit's smallest n-well (0.62 um) or Activ |
+| `ring_width` | width of the ring in um, 0.8 by default, with room for one contact row at least |
+
+| pin | layer | meaning |
+|---|---|---|
+| GND or VCC | Metal1 | the ring, on its lower side |
 
 ## Building
 
