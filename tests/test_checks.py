@@ -43,10 +43,13 @@ def offset_of(path):
     return checks.centroid_offset(found), checks.order(found)
 
 
-@pytest.mark.parametrize("name", PAIRS + MIRRORS)
+@pytest.mark.parametrize("name", [name for name, (kind, _) in CELLS.items() if kind != "guard_ring"])
 def test_drawn_cells_pass_every_check(built, name):
     passed, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH)
     assert passed, lines
+    items = [line.split()[2] for line in lines]
+    mirrored = CELLS[name][0] != "mirror"
+    assert items == ["ring:", "centroid:", "order:"] + (["pins:"] if mirrored else [])
 
 
 @pytest.mark.parametrize("name", PAIRS)
@@ -54,7 +57,7 @@ def test_pair_order_is_abba_with_end_dummies(built, name):
     layout, cell = checks.load(built / "gds" / f"{name}.gds")
     found = checks.units(layout, cell, TECH, checks.PAIR_GROUPS)
     units = CELLS[name][1]["units"]
-    assert checks.order(found) == "D" + "ABBA" * (units // 2) + "D"
+    assert checks.order(found) == checks.DUMMY + "ABBA" * (units // 2) + checks.DUMMY
 
 
 @pytest.mark.parametrize("name", PAIRS)
@@ -86,7 +89,7 @@ def test_centroid_by_hand(tmp_path):
     (offset_x, offset_y), sequence = offset_of(path)
     assert offset_x == pytest.approx(-0.005, abs=1e-6)
     assert offset_y == pytest.approx(0.0, abs=1e-6)
-    assert sequence == "DABBAD"
+    assert sequence == "-ABBA-"
 
 
 def test_centroid_one_grid_unit_passes_and_just_past_fails(tmp_path):
@@ -188,7 +191,7 @@ def test_check_fails_on_an_aabb_pair(tmp_path):
     passed, lines = checks.check_cell(tmp_path / "build" / "gds" / f"{PAIRS[0]}.gds", TECH)
     assert not passed
     report = "\n".join(lines)
-    assert "FAIL" in report and "order: DAABBD" in report
+    assert "FAIL" in report and "order: -AABB-" in report
     assert [line for line in lines if line.startswith("FAIL") and "centroid" in line]
 
 
@@ -285,31 +288,31 @@ def test_check_fails_on_a_mirror_without_its_ring(tmp_path):
 @pytest.mark.parametrize("first, second", [(0.003, 0.009), (0.009, 0.003)])
 def test_centroid_spread_takes_the_widest_of_three_groups(first, second):
     found = [checks.Unit("A", 0, 0, 1), checks.Unit("B", first, 0, 1), checks.Unit("C", 0, second, 1),
-             checks.Unit("D", 50, 50, 1)]
+             checks.Unit(checks.DUMMY, 50, 50, 1)]
     assert checks.centroid_spread(found) == (pytest.approx(first), pytest.approx(second))
 
 
 def test_centroid_spread_needs_two_groups():
     with pytest.raises(checks.CheckError, match="1 active groups"):
-        checks.centroid_spread([checks.Unit("A", 0, 0, 1), checks.Unit("D", 1, 0, 1)])
+        checks.centroid_spread([checks.Unit("A", 0, 0, 1), checks.Unit(checks.DUMMY, 1, 0, 1)])
 
 
 @pytest.mark.parametrize("sequence, good", [
-    ("DABBAD", True), ("DABCBAD", True), ("DDABBADD", True),
-    ("DABABD", False), ("ABBA", False), ("DABDBAD", False), ("DAAD", False),
+    ("-ABBA-", True), ("-ABCBA-", True), ("--ABBA--", True), ("-ABCDDCBA-", True),
+    ("-ABAB-", False), ("ABBA", False), ("-AB-BA-", False), ("-AA-", False),
 ])
 def test_row_order(sequence, good):
     assert checks.row_order_good(sequence, "resistor")[0] is good
 
 
 @pytest.mark.parametrize("rows, good", [
-    (["DDDDDD", "DABBAD", "DABBAD", "DDDDDD"], True),
-    (["DDDD", "DABD", "DBAD", "DDDD"], True),
-    (["DDDDDD", "DAABBD", "DAABBD", "DDDDDD"], False),
-    (["DDDDDD", "DABBAD", "DABDAD", "DDDDDD"], False),
-    (["DDDDDD", "AABBAD", "DABBAD", "DDDDDD"], False),
-    (["DDDDDD", "DABBAD", "DABBD", "DDDDDD"], False),
-    (["DABBAD"], False),
+    (["------", "-ABBA-", "-ABBA-", "------"], True),
+    (["----", "-AB-", "-BA-", "----"], True),
+    (["------", "-AABB-", "-AABB-", "------"], False),
+    (["------", "-ABBA-", "-AB-A-", "------"], False),
+    (["------", "AABBA-", "-ABBA-", "------"], False),
+    (["------", "-ABBA-", "-ABB-", "------"], False),
+    (["-ABBA-"], False),
 ])
 def test_grid_order(rows, good):
     assert checks.grid_order_good(rows) is good
@@ -317,13 +320,13 @@ def test_grid_order(rows, good):
 
 def test_grid_reads_rows_from_the_top():
     found = [checks.Unit(group, x, y, 1) for group, x, y in
-             [("D", 0, 0), ("B", 1, 0), ("D", 2, 0), ("D", 0, 1), ("A", 1, 1), ("D", 2, 1.003)]]
-    assert checks.grid(found, GRID) == ["DAD", "DBD"]
+             [("-", 0, 0), ("B", 1, 0), ("-", 2, 0), ("-", 0, 1), ("A", 1, 1), ("-", 2, 1.003)]]
+    assert checks.grid(found, GRID) == ["-A-", "-B-"]
 
 
 @pytest.mark.parametrize("label, resistor, capacitor", [
     ("A1", "A", None), ("B2", "B", None), ("A3", None, None), ("AB1", None, None),
-    ("PLUS_A", None, "A"), ("MINUS_B", None, "B"), ("PLUS_", None, None), ("GND", "D", "D"), ("", None, None),
+    ("PLUS_A", None, "A"), ("MINUS_B", None, "B"), ("PLUS_", None, None), ("D1", "D", None), ("GND", "-", "-"), ("", None, None),
 ])
 def test_group_labels(label, resistor, capacitor):
     assert checks.resistor_group(label) == resistor
@@ -333,3 +336,8 @@ def test_group_labels(label, resistor, capacitor):
 def test_resistor_pins_pair_up_in_letter_order():
     pairs = checks.mirror_pairs("resistor", ["C1", "A1", "B2", "A2", "B1", "C2", "GND"])
     assert pairs == [("A1", "B1"), ("A2", "B2")]
+
+
+def test_a_fourth_resistor_is_no_dummy():
+    pairs = checks.mirror_pairs("resistor", ["A1", "A2", "B1", "B2", "C1", "C2", "D1", "D2", "GND"])
+    assert pairs == [("A1", "B1"), ("A2", "B2"), ("C1", "D1"), ("C2", "D2")]

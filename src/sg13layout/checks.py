@@ -10,12 +10,16 @@ import klayout.db as db
 from .tech import Tech
 
 
+# Dummies print as '-' because D names the fourth resistor of an array
+DUMMY = "-"
+
+
 class CheckError(RuntimeError):
     pass
 
 
 class Unit:
-    """One drawn device: its group (A, B or D for a dummy) and its marker centroid."""
+    """One drawn device: its group (A, B, ... or DUMMY) and its marker centroid."""
 
     def __init__(self, group, x, y, area):
         self.group = group
@@ -155,7 +159,7 @@ def _markers(layout, cell, tech, kind):
 def units(layout, cell, tech, groups):
     """Every device of the cell with its group, by the labels on the net its marker reaches.
 
-    groups maps a label to a group letter, e.g. {"EA": "A", "EB": "B", "GND": "D"}, or is a function
+    groups maps a label to a group letter, e.g. {"EA": "A", "EB": "B", "GND": DUMMY}, or is a function
     of the label that returns a letter or None.
     """
     group_of = groups.get if isinstance(groups, dict) else groups
@@ -182,7 +186,7 @@ def units(layout, cell, tech, groups):
             if not letters:
                 raise CheckError(f"{cell.name}: device at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) "
                                  f"reaches no labelled group (labels {sorted(names)})")
-            members |= letters - {"D"} if letters - {"D"} else letters
+            members |= letters - {DUMMY} if letters - {DUMMY} else letters
             area = polygon.area() * dbu * dbu
             weight += area
             sum_x += centre.x * dbu * area
@@ -218,7 +222,7 @@ def centroid_offset(found):
 
 def centroid_spread(found):
     """Largest distance in x and in y between the centroids of any two active groups, in um."""
-    groups = sorted({unit.group for unit in found} - {"D"})
+    groups = sorted({unit.group for unit in found} - {DUMMY})
     if len(groups) < 2:
         raise CheckError(f"{len(groups)} active groups ({', '.join(groups)}), two or more expected")
     points = [centroid(found, group) for group in groups]
@@ -244,12 +248,12 @@ def grid(found, tolerance):
 
 def row_order_good(sequence, kind):
     """The common-centroid order of a row of devices, and its description."""
-    active = sequence.strip("D")
+    active = sequence.strip(DUMMY)
     if kind == "npn":
-        good = bool(active) and sequence == "D" + active + "D" and active == "ABBA" * (len(active) // 4)
-        return good, "D, ABBA repeated, D"
+        good = bool(active) and sequence == DUMMY + active + DUMMY and active == "ABBA" * (len(active) // 4)
+        return good, "a dummy, ABBA repeated, a dummy"
     groups = set(active)
-    good = sequence.startswith("D") and "D" not in active and active == active[::-1] and len(groups) >= 2
+    good = sequence.startswith(DUMMY) and DUMMY not in active and active == active[::-1] and len(groups) >= 2
     return good, "dummies at the ends, a palindrome between"
 
 
@@ -260,7 +264,7 @@ def grid_order_good(rows):
     inside = [row[1:-1] for row in rows[1:-1]]
     border = rows[0] + rows[-1] + "".join(row[0] + row[-1] for row in rows[1:-1])
     turned = [row[::-1] for row in reversed(inside)]
-    return set(border) == {"D"} and "D" not in "".join(inside) and inside == turned
+    return set(border) == {DUMMY} and DUMMY not in "".join(inside) and inside == turned
 
 
 def pins(layout, cell, tech, metals=tuple(METALS)):
@@ -363,17 +367,17 @@ def ring_around(layout, cell, tech):
 
 def resistor_group(label):
     match = re.fullmatch(r"([A-Z])[12]", label)
-    return match.group(1) if match else ("D" if label == "GND" else None)
+    return match.group(1) if match else (DUMMY if label == "GND" else None)
 
 
 def capacitor_group(label):
     match = re.fullmatch(r"(?:PLUS|MINUS)_([A-Z])", label)
-    return match.group(1) if match else ("D" if label == "GND" else None)
+    return match.group(1) if match else (DUMMY if label == "GND" else None)
 
 
-PAIR_GROUPS = {"EA": "A", "EB": "B", "GND": "D"}
+PAIR_GROUPS = {"EA": "A", "EB": "B", "GND": DUMMY}
 PAIR_PINS = [("CA", "CB"), ("BA", "BB"), ("EA", "EB")]
-MIRROR_GROUPS = {"IN": "A", "OUT": "B", "GND": "D"}
+MIRROR_GROUPS = {"IN": "A", "OUT": "B", "GND": DUMMY}
 GROUPS = {"npn": PAIR_GROUPS, "mos": MIRROR_GROUPS, "resistor": resistor_group, "capacitor": capacitor_group}
 
 
@@ -382,7 +386,7 @@ def mirror_pairs(kind, labels):
     if kind == "npn":
         return PAIR_PINS
     if kind == "resistor":
-        letters = sorted({resistor_group(name) for name in labels} - {None, "D"})
+        letters = sorted({resistor_group(name) for name in labels} - {None, DUMMY})
         partners = zip(letters[0::2], letters[1::2])
         return [(f"{a}{end}", f"{b}{end}") for a, b in partners for end in "12"]
     if kind == "capacitor":

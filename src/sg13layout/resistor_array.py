@@ -127,6 +127,13 @@ def _check(name, tech, segments, w, l, joining, dummies):
     for letter, count in zip(string.ascii_uppercase, segments):
         if count < 1:
             raise ResistorArrayError(f"{name}: resistor {letter} has {count} segments, not a positive count")
+    # An odd chain ends on the far side, so partners of unlike parity would leave pin 2 unmirrored
+    for index in range(0, len(segments) - 1, 2):
+        if segments[index] % 2 != segments[index + 1] % 2:
+            first, second = string.ascii_uppercase[index:index + 2]
+            raise ResistorArrayError(f"{name}: mirror partners {first} and {second} have segment counts of "
+                                     f"unlike parity ({segments[index]} and {segments[index + 1]}), "
+                                     "so their pins could not mirror")
     if joining not in JOININGS:
         raise ResistorArrayError(f"{name}: joining must be one of {', '.join(JOININGS)}, got {joining!r}")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:

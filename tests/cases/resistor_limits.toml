@@ -7,7 +7,7 @@ l = 0.5
 
 [cells.resistor_odd_middle]
 primitive = "resistor_array"
-segments = [3, 2]
+segments = [2, 2, 1]
 w = 1.0
 l = 2.0
 
