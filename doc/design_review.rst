@@ -3,7 +3,7 @@ Design review
 
 The table below holds one row for each finding against the plan, *SG13G2 feedback amplifier and matched primitives: architecture*, and names no people or meetings.
 Rows 1 to 9 are faults 1 to 9 of the design review of the plan, under the same numbers, and rows 10 to 12 are cases 1 to 3 of a second review, which were found by reading the plan and its specification and were not simulated.
-The last column gives the step of the plan's order of work in which each cover comes, and only step 1 (the skeleton, the npn13G2 pair, the sg13_lv_nmos mirror and the substrate ring) is being built now.
+The last column gives the step of the plan's order of work in which each cover comes. Steps 1 and 2 (the skeleton, the npn13G2 pair, the sg13_lv_nmos mirror, the rppd and cap_cmim arrays, the guard rings, the layout check and the two layout faults) are built.
 A cover named for a later step does not exist yet.
 
 .. list-table::
@@ -69,8 +69,8 @@ A cover named for a later step does not exist yet.
      - The axis is horizontal, along the signal flow, with the P half above and the N half below.
        Every common-centroid cell is centred on it and brings A and B out to mirrored pins with internal straps of equal length.
        The router mirrors in y.
-     - Step 1 covers the primitive half.
-       The pair brings its A and B pins out mirrored about the cell's horizontal centre line, and a test checks this on the written GDS.
+     - Steps 1 and 2 cover the primitive half.
+       The pair, the resistor array and the capacitor array bring their A and B pins out mirrored about the cell's horizontal centre line, and ``make check-layout`` checks this on the written GDS of every such cell.
        The router test holding the P and N routed lengths of every differential net equal comes in step 3, and the feedback length report of the whole block in step 6.
    * - 6
      - Gain window used up by Rpad spread, loop-gain spread and route resistance.
@@ -92,8 +92,8 @@ A cover named for a later step does not exist yet.
      - Medium
      - Binding rows take the magnitude ``ratio_error_pct`` and sigma rows the signed ``ratio_deviation_pct``.
        The locked file was changed before it was first copied.
-     - Step 1.
-       The mirror bench prints both ``ratio_error_pct`` (magnitude, binding row mirror_ratio) and ``ratio_deviation_pct`` (signed, sigma row mirror_mismatch_sigma), and tests of the measurement code check the sign of each.
+     - Steps 1 and 2.
+       The mirror, resistors and capacitors benches each print ``ratio_error_pct`` (magnitude, for the binding rows mirror_ratio, resistor_ratio and capacitor_ratio) and ``ratio_deviation_pct`` (signed, for the three sigma rows), and tests of the measurement code check the sign of each.
    * - 8
      - npn13G2 emitter length offered as a parameter.
      - The kit's rule npn13G2.a fixes the emitter at 0.90 um, but the PCell draws any value, so a parameter set with le = 1.8 um fails DRC.

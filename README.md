@@ -1,6 +1,6 @@
 # noafeedbackcells
 
-`sg13layout` is a Python library of matched layout primitives for IHP SG13G2: npn13G2 common-centroid pairs, sg13_lv_nmos mirrors and substrate guard rings so far, with rppd arrays, cap_cmim arrays, the n-well ring and an own two-metal router to follow. Its proof is one block, a fully differential current-mode op-amp with simple-Miller compensation and shunt-shunt global feedback for low two-tone intermodulation at 200 MHz, which later steps design and draw.
+`sg13layout` is a Python library of matched layout primitives for IHP SG13G2: npn13G2 common-centroid pairs, sg13_lv_nmos mirrors, interdigitated rppd arrays, unit cap_cmim arrays and substrate and n-well guard rings, with an own two-metal router to follow. Its proof is one block, a fully differential current-mode op-amp with simple-Miller compensation and shunt-shunt global feedback for low two-tone intermodulation at 200 MHz, which later steps design and draw.
 
 Every layout is drawn from source with the kit's PCells, and every rule value and layer number is read from the kit at run time.
 
@@ -72,6 +72,24 @@ Units of equal size are interleaved in a palindromic order with dummies at each 
 | OUT | Metal2 | output drain |
 | GND | Metal1 | sources, substrate ring and dummies |
 
+### rppd resistor array (`sg13layout.resistor_array`)
+
+Equal rppd segments stand in one row, with current running vertically, centred on the horizontal centre line. Two or more resistors are interleaved in a palindromic order with dummy segments at each end, so every resistor's centroid sits at the middle of the row. Resistors pair up as (A, B), (C, D) and so on. B is drawn as A's mirror image about the centre line, and an unpaired last resistor is drawn like A. In series, a resistor's segments are linked alternately at the bottom and top ends, so a chain of even length ends on the side where it began. In parallel, every top head of A joins A1 and every bottom head joins A2. Each head has a Metal1 stub to a Metal2 track with a Via1 array, with link tracks nearest the segments and full-width pin buses beyond them at mirrored levels, so Metal3 and Metal4 stay free for the router. Dummy heads are tied to the substrate ring on Metal1, and every substrate terminal is on GND. The segment pitch keeps each implant and block layer of neighbours at its kit space.
+
+| parameter | meaning |
+|---|---|
+| `segments` | segment counts, one per resistor, two or more; at most one odd, and mirror partners of like parity so that their pins mirror |
+| `w`, `l` | width and length of each segment in um, at least the kit's rppd minimum of 0.5 um (rules Rppd.a and Rppd.e), in steps of 0.01 um |
+| `joining` | `series` or `parallel` |
+| `dummies` | dummy segments at each end, 1 or more |
+
+| pin | layer | meaning |
+|---|---|---|
+| A1, A2 | Metal2 | ends of resistor A, with A1 above the centre line |
+| B1, B2 | Metal2 | ends of resistor B, the mirror images of A1 and A2 |
+| C1, C2, ... | Metal2 | further resistors, paired the same way |
+| GND | Metal1 | substrate ring, dummies and substrate terminals |
+
 ### cap_cmim array (`sg13layout.capacitor_array`)
 
 Unit MIM capacitors of one size sit in columns, each column all of one capacitor, in the order ABBA repeated. Every column spans the same rows, so the centroids of A and B coincide in x and y. A ring of dummy units at the same pitch surrounds the active block, and the substrate ring surrounds everything. Each column's bottom plates are joined by a Metal5 strip and its top plates by a TopMetal1 strip. A columns leave at the top through the gap on their right, and B columns leave at the bottom as the mirror image, so the A and B pins mirror each other about the centre line. Each dummy's top plate is tied to its own bottom plate, and the dummies reach the ring through a via stack at each corner. Those stacks are the only Metal3 and Metal4 shapes, which leaves both layers to the router.
@@ -109,28 +127,45 @@ The substrate ring is a contacted p+ ring of Activ, pSD, Cont and Metal1 around 
 
 ## Checks and benches
 
-`python -m sg13layout.checks GDS...` reads the written GDS and checks each matched primitive: the A and B centroids coincide within one grid unit (0.005 um), the order is the common-centroid one, and for the pair the B pins are the A pins mirrored. Devices are grouped by the labelled net that each emitter window or channel reaches.
+`make check-layout` runs our own geometric checks (`python -m sg13layout.checks GDS...`) on every built cell. Each must show a closed, contacted tap ring (pSD for the substrate, n-well for the n-well ring) that surrounds every device and carries a pin label. For each matched primitive the centroids of all its groups (A, B and so on) must coincide within one grid unit (0.005 um), the order must be the common-centroid one, and for the pair, the resistor array and the capacitor array the B pins must be the A pins mirrored about the centre line. Devices are found by their markers (emitter windows, channels, rppd bodies and MIM plates) and grouped by the pin labels on the net each one reaches, with resistor bodies conducting so that a whole chain is one net. Orders print dummies as `-`, for example `-ABBA-` for the smallest pair, and the capacitor array as rows from the top. A missing or unreadable GDS, a cell it cannot place in a group and a device on no labelled net all fail.
+
+The two layout faults of the specification are patches under `tests/faults/`, planted by sign-off in a copy of the project, rebuilt with `make layouts` and caught by `make check-layout`.
+
+| fault | patch | caught as |
+|---|---|---|
+| guard_ring_removed | the mirror drawn without its substrate ring, its source bar labelled GND instead | `FAIL mirror_r1_w2_l0p5 ring: no closed guard ring around the devices` |
+| pair_side_by_side | the pair drawn AABB | `FAIL pair_nx1_u2 order: -AABB-`, and its centroid |
 
 | bench | cell | prints |
 |---|---|---|
 | `benches/mirror.sp` | `mirror_r4_w10_l0p5` at 0.5 mA in, output held at the input's VGS | `ratio_error_pct` (magnitude), `ratio_deviation_pct` (signed) |
 | `benches/pair.sp` | `pair_nx2_u4` at 1 mA a side, VCE near 1 V | `offset_mv` (signed, positive when side A needs the higher base voltage) |
+| `benches/resistors.sp` | `resistor_s6_w4_l16`, extracted with wire resistance, vdd/25 across each resistor | `ratio_error_pct`, `ratio_deviation_pct` = 100 x (R_A / R_B - 1) |
+| `benches/capacitors.sp` | `capacitor_w10_u8_r2`, both plus buses driven by one AC source at 1 MHz, each minus bus held at 0 V | `ratio_error_pct`, `ratio_deviation_pct` = 100 x (C_A / C_B - 1), from the imaginary part of each minus-bus current |
 
-The arithmetic behind both figures is in `sg13layout.measure`, run as each bench's post script.
+The arithmetic behind these figures is in `sg13layout.measure`, run as each bench's post script.
 
 ## Results
 
-The figures below come from `signoff run signoff/primitives.toml` run by `.ci/run` on a fresh clone on 2026-12-21 (its `spec/table.md`). DRC, LVS and extraction passed on all six cells.
+The figures below come from `signoff run signoff/primitives.toml` in `.ci/run` on a fresh clone of main on 2026-12-21 (its `spec/table.md`). DRC and extraction passed on all fifteen cells, and LVS on the twelve cells that hold devices. The three ring cells hold none, and sign-off's LVS refuses a schematic without a device, so those three items stay open as `tool:` rows in `signoff/pending` with `make check-layout` standing in.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | mirror_ratio | at most 2 % | 7.2e-5 % | fast_cold_high |
+| resistor_ratio | at most 0.5 % | 0.048 % | fast_cold_high |
+| capacitor_ratio | at most 1 % | 0.012 % | fast_cold_high |
 | pair_offset_sigma (stretch) | at most 3 mV | 1.83 mV | typical, sigma of 20 samples |
 | mirror_mismatch_sigma (stretch) | at most 1 % | 0.87 % | typical, sigma of 20 samples |
+| resistor_mismatch_sigma (stretch) | at most 0.2 % | 0.131 % | typical, sigma of 20 samples |
+| capacitor_mismatch_sigma (stretch) | at most 0.2 % | 0.043 % | typical, sigma of 20 samples |
 
 The pair's offset sigma agrees with a hand estimate. The kit gives each npn13G2 a 10 % sigma on its area factor whatever its size (qarea in its mismatch library), which scales the saturation current. Four devices a side give 5 %, the difference of the two sides 7.1 %, and the offset VT x 7.1 % = 1.83 mV at 27 C.
 
 The mirror's ratio error at the nominal point is only what extraction adds, because both drains sit at the same voltage. Its mismatch sigma is close to the stretch bar. With one reference unit against four output units of the same size, the reference carries four fifths of the variance, so a larger unit is the lever.
+
+The resistor array's ratio error is wiring. With capacitance-only extraction it read exactly zero at every corner, and with wire resistance A's links span 11 segment pitches against B's 9. One resistor of six 4 x 16 um segments is 6326 ohm from the model (260 ohm/sq over 4 squares a segment, plus 35 ohm um of head resistance over w at each end), and a run of the bench on a capacitance-only extraction, made while the array was drawn, read 6326.4 ohm. The kit scales the rppd mismatch as 1.5 %/sqrt(W L) on the sheet resistance and 0.01 um on each of w and l, which gives 0.20 % a segment, 0.080 % a resistor of six and 0.113 % on the ratio, against the 0.131 % of 20 samples (a sigma from 20 samples is good to about 16 %).
+
+The capacitor array's unit of 10 um is 1.5 fF/um2 x 100 um2 plus 40 aF/um x 40 um = 151.6 fF, so eight units make 1212.8 fF. The bench reads 1233.9 fF at typical, and the 21 fF difference is the extracted plate-to-plate wiring capacitance. The kit gives each unit a sigma of 1 %/sqrt(area in um2), 0.1 % at 10 um, so eight units a side give 0.035 % and the ratio 0.050 %, against the 0.043 % of 20 samples. The remaining ratio error of 0.012 % comes from the exits: every column leaves through the gap on its right, so in ABBAABBA two B exit wires run beside a B strip while the last A column runs beside a dummy.
 
 B devices of the pair are flipped about the centre line so that their straps mirror the A straps. Effects that depend on a device's orientation, such as implant tilt, are not in the kit's models, so the offset bench can't show them.
 
