@@ -21,7 +21,7 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 
 | configuration | holds |
 |---|---|
-| `signoff/primitives.toml` | the pair and the mirror at three parameter sets each, and the benches `mirror` and `pair` |
+| `signoff/primitives.toml` | the five primitives at three parameter sets each, the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
 
 ## Tools
@@ -123,7 +123,9 @@ The substrate ring is a contacted p+ ring of Activ, pSD, Cont and Metal1 around 
 
 ## Building
 
-`make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive = "pair"` or `"mirror"` and its parameters. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
+`make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive` set to `pair`, `mirror`, `resistor_array`, `capacitor_array` or `guard_ring` and its parameters. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
+
+Each klayout run gets a temp folder of its own (`build/tmp` under make, a fresh one for each build in the tests). When it loads, the kit's PCell library writes preprocessed copies of some PCells under fixed names such as `ptap1_code_pre.py` into the temp folder and deletes them again, so two runs started together in one temp folder can lose each other's files and come up without `SG13_dev`.
 
 ## Checks and benches
 
