@@ -7,7 +7,7 @@ from conftest import ROOT, run_build
 
 from sg13layout import checks
 from sg13layout.catalogue import CELLS
-from sg13layout.tech import Tech
+from sg13layout.tech import KitError, Tech
 
 TECH = Tech()
 GRID = TECH.grid
@@ -341,3 +341,17 @@ def test_resistor_pins_pair_up_in_letter_order():
 def test_a_fourth_resistor_is_no_dummy():
     pairs = checks.mirror_pairs("resistor", ["A1", "A2", "B1", "B2", "C1", "C2", "D1", "D2", "GND"])
     assert pairs == [("A1", "B1"), ("A2", "B2"), ("C1", "D1"), ("C2", "D2")]
+
+
+class TechWithoutMim(Tech):
+    def layer(self, name, purpose="drawing"):
+        if name == "MIM":
+            raise KitError("layer MIM.drawing is not in the kit's layer table")
+        return super().layer(name, purpose)
+
+
+def test_unreadable_layer_fails(built):
+    path = built / "gds" / f"{PAIRS[0]}.gds"
+    passed, lines = checks.check_cell(path, TechWithoutMim())
+    assert not passed
+    assert lines[0].startswith(f"FAIL {PAIRS[0]} ring: cannot read layer MIM.drawing")

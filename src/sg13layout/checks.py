@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import Tech
+from .tech import KitError, Tech
 
 
 # Dummies print as '-' because D names the fourth resistor of an array
@@ -52,7 +52,10 @@ def load(path, cell_name=None):
 
 
 def _layer(layout, tech, name, purpose="drawing"):
-    number, datatype = tech.layer(name, purpose)
+    try:
+        number, datatype = tech.layer(name, purpose)
+    except KitError as error:
+        raise CheckError(f"cannot read layer {name}.{purpose}: {error}") from error
     return layout.layer(number, datatype)
 
 
