@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -40,3 +41,25 @@ def built(tmp_path_factory):
     result = run_build(out)
     assert result.returncode == 0, result.stderr
     return out
+
+
+def spec_limit(name):
+    """The max of one row of the locked primitives table."""
+    rows = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["name"] == name]
+    return row["max"]
+
+
+def printed_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def run_measure(module, *arguments):
+    """A bench's post script as sign-off runs it, from the project's root."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
+                          capture_output=True, text=True, env=environment, cwd=ROOT, timeout=60)

@@ -178,17 +178,22 @@ def test_command_fails_on_a_missing_layout(tmp_path):
     assert checks.main([str(tmp_path / "absent.gds")]) == 1
 
 
-def test_check_fails_on_an_aabb_pair(tmp_path):
+def check_with_fault(tmp_path, fault, cell):
+    """Apply a fault patch to a copy of the source, build one cell from it and check that cell."""
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "src", copy / "src")
     shutil.copytree(ROOT / "scripts", copy / "scripts")
-    patch = ROOT / "tests" / "faults" / "pair_side_by_side.patch"
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    result = run_build(tmp_path / "build", cells=PAIRS[0], script=copy / "scripts" / "build_primitives.py",
+    result = run_build(tmp_path / "build", cells=cell, script=copy / "scripts" / "build_primitives.py",
                        KLAYOUT_PYTHONPATH=str(copy / "src"))
     assert result.returncode == 0, result.stderr
-    passed, lines = checks.check_cell(tmp_path / "build" / "gds" / f"{PAIRS[0]}.gds", TECH)
+    return checks.check_cell(tmp_path / "build" / "gds" / f"{cell}.gds", TECH)
+
+
+def test_check_fails_on_an_aabb_pair(tmp_path):
+    passed, lines = check_with_fault(tmp_path, "pair_side_by_side", PAIRS[0])
     assert not passed
     report = "\n".join(lines)
     assert "FAIL" in report and "order: -AABB-" in report
@@ -268,16 +273,7 @@ def test_ring_cells_pass_with_their_nets(built):
 
 def test_check_fails_on_a_mirror_without_its_ring(tmp_path):
     mirror = MIRRORS[0]
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT / "src", copy / "src")
-    shutil.copytree(ROOT / "scripts", copy / "scripts")
-    patch = ROOT / "tests" / "faults" / "guard_ring_removed.patch"
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    result = run_build(tmp_path / "build", cells=mirror, script=copy / "scripts" / "build_primitives.py",
-                       KLAYOUT_PYTHONPATH=str(copy / "src"))
-    assert result.returncode == 0, result.stderr
-    passed, lines = checks.check_cell(tmp_path / "build" / "gds" / f"{mirror}.gds", TECH)
+    passed, lines = check_with_fault(tmp_path, "guard_ring_removed", mirror)
     assert not passed
     assert lines[0].startswith(f"FAIL {mirror} ring: no closed guard ring")
     assert all(line.startswith("pass") for line in lines[1:]), lines

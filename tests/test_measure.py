@@ -1,23 +1,12 @@
 import math
-import os
-import subprocess
-import sys
-import tomllib
-from pathlib import Path
 
 import pytest
 
+from conftest import printed_figures, run_measure, spec_limit
 from sg13layout.measure import MeasureError, read_table
 from sg13layout.measure import mirror, pair
 
-ROOT = Path(__file__).resolve().parents[1]
 THERMAL_VOLTAGE = 0.025852
-
-
-def spec_limit(figure):
-    rows = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())["spec"]
-    (row,) = [row for row in rows if row["figure"] == figure and "samples" not in row]
-    return row["max"]
 
 
 def write_table(path, columns):
@@ -30,29 +19,13 @@ def write_table(path, columns):
     return path
 
 
-def printed_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
-def run_module(module, *arguments):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    return subprocess.run(
-        [sys.executable, "-m", module, *map(str, arguments)],
-        capture_output=True, text=True, env=environment, cwd=ROOT, timeout=60,
-    )
-
-
 # mirror arithmetic
 
 def test_mirror_output_high():
     figures = mirror.ratio_figures(0.5e-3, 2.05e-3, 4)
     assert figures["ratio_deviation_pct"] == pytest.approx(2.5)
     assert figures["ratio_error_pct"] == pytest.approx(2.5)
-    assert figures["ratio_error_pct"] > spec_limit("mirror.ratio_error_pct")
+    assert figures["ratio_error_pct"] > spec_limit("mirror_ratio")
 
 
 def test_mirror_output_low_keeps_sign_in_deviation_only():
@@ -66,13 +39,13 @@ def test_mirror_just_past_limit(deviation):
     figures = mirror.ratio_figures(0.5e-3, 2e-3 * (1 + deviation / 100), 4)
     assert figures["ratio_deviation_pct"] == pytest.approx(deviation)
     assert figures["ratio_error_pct"] == pytest.approx(2.01)
-    assert figures["ratio_error_pct"] > spec_limit("mirror.ratio_error_pct")
+    assert figures["ratio_error_pct"] > spec_limit("mirror_ratio")
 
 
 def test_mirror_just_inside_limit():
     figures = mirror.ratio_figures(0.5e-3, 2e-3 * 0.9801, 4)
     assert figures["ratio_error_pct"] == pytest.approx(1.99)
-    assert figures["ratio_error_pct"] <= spec_limit("mirror.ratio_error_pct")
+    assert figures["ratio_error_pct"] <= spec_limit("mirror_ratio")
 
 
 def test_mirror_ratio_other_than_four():
@@ -113,13 +86,13 @@ def test_mirror_reads_ngspice_output(tmp_path, capsys):
 
 def test_mirror_as_post_script(tmp_path):
     data = write_table(tmp_path / "mirror.dat", {"vdd": [2.5], "iin": [0.5e-3], "iout": [2.05e-3]})
-    result = run_module("sg13layout.measure.mirror", "--ratio", 4, data)
+    result = run_measure("sg13layout.measure.mirror", "--ratio", 4, data)
     assert result.returncode == 0, result.stderr
     assert printed_figures(result.stdout) == pytest.approx({"ratio_error_pct": 2.5, "ratio_deviation_pct": 2.5})
 
 
 def test_mirror_post_script_fails_on_missing_file(tmp_path):
-    result = run_module("sg13layout.measure.mirror", "--ratio", 4, tmp_path / "mirror.dat")
+    result = run_measure("sg13layout.measure.mirror", "--ratio", 4, tmp_path / "mirror.dat")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr
@@ -225,14 +198,14 @@ def test_offset_refuses_collector_current_not_positive():
 def test_pair_as_post_script(tmp_path):
     sweep, side_a, side_b = ideal_pair(1e-17, 1.1e-17)
     data = write_table(tmp_path / "pair.dat", {"v-sweep": sweep, "vdiff": sweep, "ica": side_a, "icb": side_b})
-    result = run_module("sg13layout.measure.pair", data)
+    result = run_measure("sg13layout.measure.pair", data)
     assert result.returncode == 0, result.stderr
     figures = printed_figures(result.stdout)
     assert figures == pytest.approx({"offset_mv": 1000 * THERMAL_VOLTAGE * math.log(1.1)}, abs=1e-3)
 
 
 def test_pair_post_script_fails_on_missing_file(tmp_path):
-    result = run_module("sg13layout.measure.pair", tmp_path / "pair.dat")
+    result = run_measure("sg13layout.measure.pair", tmp_path / "pair.dat")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr

@@ -1,36 +1,10 @@
 import math
-import os
-import subprocess
-import sys
-import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import printed_figures, run_measure, spec_limit
 from sg13layout.measure import MeasureError
 from sg13layout.measure import capacitors
-
-
-def limit(name):
-    rows = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())["spec"]
-    (row,) = [row for row in rows if row["name"] == name]
-    return row["max"]
-
-
-def printed_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
-def run_module(*arguments):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    return subprocess.run(
-        [sys.executable, "-m", "sg13layout.measure.capacitors", *map(str, arguments)],
-        capture_output=True, text=True, env=environment, cwd=ROOT, timeout=60,
-    )
 
 
 # ratio arithmetic
@@ -52,24 +26,24 @@ def test_equal_capacitors():
 
 
 @pytest.mark.parametrize("deviation", [1.01, -1.01])
-def test_just_past_ratio_limit(deviation):
+def test_just_past_ratio_spec_limit(deviation):
     figures = capacitors.ratio_figures(1.2e-12 * (1 + deviation / 100), 1.2e-12)
     assert figures["ratio_deviation_pct"] == pytest.approx(deviation)
     assert figures["ratio_error_pct"] == pytest.approx(1.01)
-    assert figures["ratio_error_pct"] > limit("capacitor_ratio")
+    assert figures["ratio_error_pct"] > spec_limit("capacitor_ratio")
 
 
-def test_just_inside_ratio_limit():
+def test_just_inside_ratio_spec_limit():
     figures = capacitors.ratio_figures(1.2e-12 * 0.9901, 1.2e-12)
     assert figures["ratio_error_pct"] == pytest.approx(0.99)
-    assert figures["ratio_error_pct"] <= limit("capacitor_ratio")
+    assert figures["ratio_error_pct"] <= spec_limit("capacitor_ratio")
 
 
 @pytest.mark.parametrize("deviation", [0.201, -0.201])
 def test_deviation_just_past_sigma_limit_keeps_its_sign(deviation):
     figures = capacitors.ratio_figures(1.2e-12 * (1 + deviation / 100), 1.2e-12)
     assert figures["ratio_deviation_pct"] == pytest.approx(deviation)
-    assert abs(figures["ratio_deviation_pct"]) > limit("capacitor_mismatch_sigma")
+    assert abs(figures["ratio_deviation_pct"]) > spec_limit("capacitor_mismatch_sigma")
 
 
 @pytest.mark.parametrize("values", [(0.0, 1e-12), (1e-12, 0.0), (-1e-12, 1e-12), (1e-12, -1e-12)])
@@ -101,13 +75,13 @@ def test_reads_ngspice_output(tmp_path, capsys):
 def test_post_script(tmp_path):
     data = tmp_path / "capacitors.dat"
     data.write_text(" frequency ca cb\n 1e6 1.212e-12 1.2e-12\n")
-    result = run_module(data)
+    result = run_measure("sg13layout.measure.capacitors", data)
     assert result.returncode == 0, result.stderr
     assert printed_figures(result.stdout) == pytest.approx({"ratio_error_pct": 1.0, "ratio_deviation_pct": 1.0})
 
 
 def test_post_script_fails_on_missing_file(tmp_path):
-    result = run_module(tmp_path / "capacitors.dat")
+    result = run_measure("sg13layout.measure.capacitors", tmp_path / "capacitors.dat")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr

@@ -1,25 +1,14 @@
 # Tests of the resistors bench's arithmetic and its post script
 import math
-import os
-import subprocess
-import sys
-import tomllib
-from pathlib import Path
 
 import pytest
 
+from conftest import printed_figures, run_measure, spec_limit
 from sg13layout.measure import MeasureError
 from sg13layout.measure import resistors
 
-ROOT = Path(__file__).resolve().parents[1]
 VOLTAGE = 0.1
 HEADER = " vdd               va                ia                vb                ib               \n"
-
-
-def spec_limit(name):
-    rows = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())["spec"]
-    (row,) = [row for row in rows if row["name"] == name]
-    return row["max"]
 
 
 def figures_for(resistance_a, resistance_b, ratio=1.0):
@@ -30,20 +19,6 @@ def data_file(path, *rows):
     lines = [HEADER] + ["".join(f" {value: .10e}" for value in row) + " \n" for row in rows]
     path.write_text("".join(lines))
     return path
-
-
-def printed_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
-def run_module(*arguments):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    return subprocess.run([sys.executable, "-m", "sg13layout.measure.resistors", *map(str, arguments)],
-                          capture_output=True, text=True, env=environment, cwd=ROOT, timeout=60)
 
 
 # arithmetic
@@ -123,13 +98,13 @@ def test_reads_ngspice_output(tmp_path, capsys):
 
 def test_as_post_script(tmp_path):
     data = data_file(tmp_path / "resistors.dat", (2.5, 0.1, 0.1 / 1005.01, 0.1, 0.1 / 1000.0))
-    result = run_module("--ratio", 1, data)
+    result = run_measure("sg13layout.measure.resistors", "--ratio", 1, data)
     assert result.returncode == 0, result.stderr
     assert printed_figures(result.stdout) == pytest.approx({"ratio_error_pct": 0.501, "ratio_deviation_pct": 0.501})
 
 
 def test_post_script_fails_on_missing_file(tmp_path):
-    result = run_module("--ratio", 1, tmp_path / "resistors.dat")
+    result = run_measure("sg13layout.measure.resistors", "--ratio", 1, tmp_path / "resistors.dat")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "cannot read" in result.stderr
@@ -137,7 +112,7 @@ def test_post_script_fails_on_missing_file(tmp_path):
 
 def test_post_script_fails_without_a_ratio(tmp_path):
     data = data_file(tmp_path / "resistors.dat", (2.5, 0.1, 1e-5, 0.1, 1e-5))
-    result = run_module(data)
+    result = run_measure("sg13layout.measure.resistors", data)
     assert result.returncode != 0
     assert result.stdout == ""
 
