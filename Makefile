@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts cells signoff check-layout test clean
+.PHONY: all layouts cells signoff check-layout check-current test clean
 
 all: layouts signoff
 
@@ -32,6 +32,13 @@ signoff: layouts
 # Our own geometric checks on every built cell; PYTHONPATH keeps a fault's copy on its own source
 check-layout: layouts $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m sg13layout.checks build/gds/*.gds
+
+# Our own current-density check on every routed cell, against the kit's tech LEF ratings
+check-current: layouts $(VENV)/installed
+	@status=0; for table in build/route/*.nets.toml; do \
+	    cell=$$(basename $$table .nets.toml); \
+	    PYTHONPATH=src $(PYTHON) -m sg13layout.current_check build/gds/$$cell.gds $$table || status=1; \
+	done; exit $$status
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

@@ -25,3 +25,26 @@ def test_multiplier_is_refused():
 def test_repeated_port_is_refused():
     with pytest.raises(NetlistError, match="repeated port"):
         Subcircuit("mirror_test", ["IN", "IN", "GND"])
+
+
+def test_block_writes_each_subcircuit_once_before_its_user():
+    pair = Subcircuit("pair_test", ["C", "B", "E"])
+    pair.device("Q", ["C", "B", "E", "GND"], "npn13G2", Nx=1)
+    block = Subcircuit("block_test", ["OUT", "IN"])
+    block.instance("P", ["OUT", "IN", "0"], pair)
+    block.instance("P", ["OUT", "IN", "1"], pair)
+    text = block.text("generated")
+    assert text.startswith("* generated\n.subckt pair_test C B E\n")
+    assert text.count(".subckt pair_test") == 1
+    assert text.index(".ends pair_test") < text.index(".subckt block_test")
+    assert "XP1 OUT IN 0 pair_test\nXP2 OUT IN 1 pair_test\n.ends block_test\n" in text
+
+
+def test_block_refuses_a_wrong_port_count_and_a_name_clash():
+    pair = Subcircuit("pair_test", ["C", "B", "E"])
+    block = Subcircuit("block_test", ["OUT"])
+    with pytest.raises(NetlistError, match="has 3 ports, got 2 nodes"):
+        block.instance("P", ["OUT", "IN"], pair)
+    block.instance("P", ["OUT", "IN", "0"], pair)
+    with pytest.raises(NetlistError, match="two different subcircuits named pair_test"):
+        block.instance("P", ["OUT", "IN", "0"], Subcircuit("pair_test", ["C", "B", "E"]))

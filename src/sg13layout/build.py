@@ -50,13 +50,23 @@ def write(layout, primitive, out, source="sg13layout.catalogue"):
     options.format = "GDS2"
     options.gds2_max_cellname_length = 255
     layout.write(str(gds) + ".part", options)
-    Path(str(spice) + ".part").write_text(primitive.subcircuit.text(HEADER.format(source=source)))
-    os.replace(str(gds) + ".part", gds)
-    os.replace(str(spice) + ".part", spice)
+    texts = {spice: primitive.subcircuit.text(HEADER.format(source=source))}
+    for relative, text in primitive.files.items():
+        texts[out / relative] = text
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        Path(str(path) + ".part").write_text(text)
+    for path in [gds, *texts]:
+        os.replace(str(path) + ".part", path)
+
+
+def outputs(out, name):
+    return [out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice",
+            out / "route" / f"{name}.txt", out / "route" / f"{name}.nets.toml"]
 
 
 def clear(out, name):
-    for path in (out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice"):
+    for path in outputs(out, name):
         for stale in (path, Path(str(path) + ".part")):
             if stale.exists():
                 stale.unlink()
@@ -80,6 +90,8 @@ def main(kit, out, names, catalogue=CELLS, source="sg13layout.catalogue"):
         layout, primitive = make(tech, name, kind, parameters)
         write(layout, primitive, out, source)
         print(f"built {name}: {kind} {parameters}")
+        for pair, (length_p, length_n) in (primitive.lengths or {}).get("differential", {}).items():
+            print(f"  {name} {pair}: routed length P {length_p:.2f} um, N {length_n:.2f} um")
 
 
 def read_table(path):

@@ -397,9 +397,28 @@ def mirror_pairs(kind, labels):
     return []
 
 
+def parts(layout, cell):
+    """The primitives of a block: child cells that hold instances themselves."""
+    children = [layout.cell(index) for index in cell.each_child_cell()]
+    return [child for child in children if child.child_cells() > 0]
+
+
 def check_cell(path, tech):
-    """All geometric checks of one primitive; returns (passed, lines)."""
+    """All geometric checks of one primitive, or of each primitive in a block; returns (passed, lines)."""
     layout, cell = load(path)
+    found = parts(layout, cell)
+    if not found:
+        return check_primitive(layout, cell, tech)
+    passed, lines = True, []
+    for part in sorted(found, key=lambda part: part.name):
+        good, more = check_primitive(layout, part, tech)
+        passed &= good
+        lines += more
+    return passed, lines
+
+
+def check_primitive(layout, cell, tech):
+    """All geometric checks of one primitive cell; returns (passed, lines)."""
     tolerance = tech.grid
     lines = []
 
