@@ -1,0 +1,333 @@
+import json
+
+import klayout.db as db
+import pytest
+from conftest import ROOT, run_measure
+
+from sg13layout import current_check
+from sg13layout.checks import CheckError
+from sg13layout.ratings import Ratings, class_current
+from sg13layout.tech import Tech
+
+TECH = Tech()
+RATINGS = Ratings()
+PITCH = 0.48
+CUT = 0.19
+
+
+def layer(layout, name):
+    return layout.layer(*TECH.layer(name))
+
+
+def routed_cell(path, shapes, primitive=(), top="amp", route="amp_route", origin=(0, 0)):
+    """A top cell with one primitive instance and the router's child cell; shapes are (layer, DBox) in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(top)
+    device = layout.create_cell("device")
+    device.shapes(layer(layout, "Metal1")).insert(db.DBox(-20, -20, -19, -19))
+    for name, box in primitive:
+        device.shapes(layer(layout, name)).insert(box)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    if route:
+        router = layout.create_cell(route)
+        cell.insert(db.DCellInstArray(router.cell_index(), db.DTrans(db.DVector(*origin))))
+    else:
+        router = cell
+    for name, box in shapes:
+        router.shapes(layer(layout, name)).insert(box)
+    layout.write(str(path))
+    return path
+
+
+def cuts(name, x, y, columns, rows=1, pitch=PITCH):
+    """An array of cuts at the kit's array pitch, its lower left cut at (x, y)."""
+    return [(name, db.DBox(x + pitch * i, y + pitch * j, x + pitch * i + CUT, y + pitch * j + CUT))
+            for i in range(columns) for j in range(rows)]
+
+
+def net_table(path, nets):
+    """nets maps a name to (current in mA, probe), written as the build writes the table."""
+    text = ""
+    for name, (current, probe) in nets.items():
+        text += (f"[nets.{name}]\ncurrent_ma = {current}\nclass_ma = {class_current(current)}\n"
+                 f"probe = {json.dumps(probe)}\n\n")
+    path.write_text(text)
+    return path
+
+
+def run(tmp_path, shapes, nets, **cell):
+    layout = routed_cell(tmp_path / "amp.gds", shapes, **cell)
+    table = net_table(tmp_path / "amp.toml", nets)
+    return {(result.net, result.item): result for result in current_check.check(layout, table, TECH, RATINGS)}
+
+
+def reported(capsys, tmp_path, shapes, table_text, **cell):
+    """Exit status and printed lines of the command on a cell and a table written as given."""
+    layout = routed_cell(tmp_path / "amp.gds", shapes, **cell)
+    table = tmp_path / "amp.toml"
+    table.write_text(table_text)
+    status = current_check.main([str(layout), str(table)])
+    return status, capsys.readouterr().out.splitlines(), layout, table
+
+
+def test_kit_ratings_behind_the_cases():
+    assert RATINGS.metal("Metal3") == pytest.approx(2.0)
+    assert RATINGS.metal("Metal4") == pytest.approx(2.0)
+    assert RATINGS.cut("Via2") == pytest.approx(0.4)
+    assert RATINGS.cut("Via3") == pytest.approx(0.4)
+
+
+# wires
+
+WIRE = {"Metal3": db.DBox(0, 0, 20, 1), "Metal4": db.DBox(0, 0, 1, 20)}
+
+
+@pytest.mark.parametrize("metal", ["Metal3", "Metal4"])
+@pytest.mark.parametrize("width, current, passed, needs", [
+    (1.0, 2.0, True, "1.000"),
+    (1.0, 2.002, False, "1.001"),
+    (0.995, 2.0, False, "1.000"),
+])
+def test_wire_just_within_and_just_past_its_rating(tmp_path, metal, width, current, passed, needs):
+    box = WIRE[metal]
+    box = db.DBox(0, 0, box.right, width) if metal == "Metal3" else db.DBox(0, 0, width, box.top)
+    results = run(tmp_path, [(metal, box)], {"OUTP": (current, [metal, 0.5, 0.5])})
+    assert list(results) == [("OUTP", f"wire {metal}")]
+    result = results["OUTP", f"wire {metal}"]
+    assert result.passed is passed
+    assert result.text.startswith(f"narrowest {width:.3f} um, needs {needs} um at {current:.3f} mA")
+    assert result.margin == pytest.approx(width * 2.0 / current)
+
+
+@pytest.mark.parametrize("narrow", ["x", "y"])
+def test_l_shaped_wire_fails_on_its_narrow_leg(tmp_path, narrow):
+    across, up = (0.8, 1.0) if narrow == "x" else (1.0, 0.8)
+    shapes = [("Metal3", db.DBox(0, 0, 10, across)), ("Metal3", db.DBox(0, 0, up, 10))]
+    result = run(tmp_path, shapes, {"OUTP": (1.8, ["Metal3", 5, 0.4])})["OUTP", "wire Metal3"]
+    assert not result.passed
+    assert result.text.startswith("narrowest 0.800 um, needs 0.900 um at 1.800 mA, near (")
+
+
+def test_primitive_metal_is_not_judged_but_its_route_is(tmp_path):
+    # A wide route piece reaches a narrow one only through the primitive's Metal2 bar
+    shapes = [("Metal3", db.DBox(0, 0, 10, 2)), ("Metal3", db.DBox(20, 0, 30, 0.35))]
+    shapes += cuts("Via2", 8, 0.5, 2) + cuts("Via2", 21, 0.08, 2)
+    primitive = [("Metal2", db.DBox(7.5, 0, 22.5, 2)), ("Metal3", db.DBox(5, 2, 5.2, 6))]
+    results = run(tmp_path, shapes, {"OUTP": (0.8, ["Metal3", 1, 1])}, primitive=primitive)
+    wire = results["OUTP", "wire Metal3"]
+    assert not wire.passed and wire.text.startswith("narrowest 0.350 um, needs 0.400 um")
+    vias = results["OUTP", "via Via2"]
+    assert vias.passed and vias.text == "smallest array 2 cuts, needs 2 cuts at 0.800 mA"
+
+
+def test_route_cell_away_from_the_origin(tmp_path):
+    shapes = [("Metal3", db.DBox(0, 0, 10, 1)), ("Metal4", db.DBox(0, 0, 1.5, 10))] + cuts("Via3", 0.1, 0.4, 3)
+    results = run(tmp_path, shapes, {"OUTP": (2.0, ["Metal3", 25, 5.5])}, origin=(20, 5))
+    assert [key[1] for key in results] == ["wire Metal3", "wire Metal4", "via Via3"]
+    assert results["OUTP", "wire Metal3"].text.startswith("narrowest 1.000 um")
+    assert results["OUTP", "via Via3"].text.startswith("smallest array 3 cuts, needs 5 cuts")
+
+
+# via arrays
+
+def via_stack(cut, count):
+    """A Metal3 wire with a Metal2 pad below (Via2) or a Metal4 wire above (Via3) joined by one array."""
+    other = ("Metal2", db.DBox(0, 0, 1.6, 1)) if cut == "Via2" else ("Metal4", db.DBox(0, 0, 1.6, 20))
+    return [("Metal3", db.DBox(0, 0, 20, 1)), other] + cuts(cut, 0.1, 0.4, count)
+
+
+@pytest.mark.parametrize("cut", ["Via2", "Via3"])
+@pytest.mark.parametrize("count, current, passed, needs", [
+    (3, 1.2, True, 3),
+    (2, 1.2, False, 3),
+    (3, 1.201, False, 4),
+])
+def test_via_array_exact_and_one_cut_short(tmp_path, cut, count, current, passed, needs):
+    result = run(tmp_path, via_stack(cut, count), {"OUTP": (current, ["Metal3", 10, 0.5])})["OUTP", f"via {cut}"]
+    assert result.passed is passed
+    assert result.text.startswith(f"smallest array {count} cuts, needs {needs} cuts at {current:.3f} mA")
+
+
+@pytest.mark.parametrize("left, right", [(4, 2), (2, 4)])
+def test_smallest_of_two_arrays_in_both_orders(tmp_path, left, right):
+    shapes = [("Metal3", db.DBox(0, 0, 20, 1)), ("Metal2", db.DBox(0, 0, 2.5, 1)),
+              ("Metal2", db.DBox(15, 0, 17.5, 1))]
+    shapes += cuts("Via2", 0.1, 0.4, left) + cuts("Via2", 15.1, 0.4, right)
+    result = run(tmp_path, shapes, {"OUTP": (1.0, ["Metal3", 10, 0.5])})["OUTP", "via Via2"]
+    assert not result.passed
+    assert result.text.startswith("smallest array 2 cuts, needs 3 cuts")
+    assert result.text.endswith("near (15.435, 0.495)" if right == 2 else "near (0.435, 0.495)")
+
+
+@pytest.mark.parametrize("gap, smallest", [(0.34, 4), (0.345, 2)])
+def test_cuts_join_up_to_the_array_spacing_and_slack(tmp_path, gap, smallest):
+    # Vn.b1 is 0.29 um and the slack 0.05 um
+    assert TECH.rule("Vn_b1") + current_check.ARRAY_SLACK == pytest.approx(0.34)
+    shapes = [("Metal3", db.DBox(0, 0, 20, 1)), ("Metal2", db.DBox(0, 0, 5, 1))]
+    shapes += cuts("Via2", 0.1, 0.4, 2) + cuts("Via2", 0.1 + PITCH + CUT + gap, 0.4, 2)
+    result = run(tmp_path, shapes, {"OUTP": (1.6, ["Metal3", 10, 0.5])})["OUTP", "via Via2"]
+    assert result.passed is (smallest == 4)
+    assert result.text.startswith(f"smallest array {smallest} cuts, needs 4 cuts")
+
+
+# worst of several nets
+
+@pytest.mark.parametrize("order", [("OUTP", "OUTN"), ("OUTN", "OUTP")])
+def test_least_margin_is_reported_in_both_orders(tmp_path, order):
+    # OUTP is 1.5 um wide and OUTN 1.2 um, both at 2 mA
+    shapes = [("Metal3", db.DBox(0, 0, 20, 1.5)), ("Metal3", db.DBox(0, 10, 20, 11.2))]
+    probes = {"OUTP": ["Metal3", 5, 0.5], "OUTN": ["Metal3", 5, 10.5]}
+    layout = routed_cell(tmp_path / "amp.gds", shapes)
+    table = net_table(tmp_path / "amp.toml", {name: (2.0, probes[name]) for name in order})
+    results = current_check.check(layout, table, TECH, RATINGS)
+    assert [result.net for result in results] == list(order)
+    assert all(result.passed for result in results)
+    assert current_check.summary(results) == ("2 passed, 0 failed, "
+                                              "lowest rating 1.200 times the current on OUTN wire Metal3")
+
+
+@pytest.mark.parametrize("order", [("OUTP", "OUTN"), ("OUTN", "OUTP")])
+def test_failing_net_fails_the_run_in_both_orders(tmp_path, capsys, order):
+    shapes = [("Metal3", db.DBox(0, 0, 20, 1.5)), ("Metal3", db.DBox(0, 10, 20, 10.9))]
+    probes = {"OUTP": ["Metal3", 5, 0.5], "OUTN": ["Metal3", 5, 10.5]}
+    layout = routed_cell(tmp_path / "amp.gds", shapes)
+    table = net_table(tmp_path / "amp.toml", {name: (2.0, probes[name]) for name in order})
+    assert current_check.main([str(layout), str(table)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "pass OUTP wire Metal3: narrowest 1.500 um, needs 1.000 um at 2.000 mA" in lines
+    assert "FAIL OUTN wire Metal3: narrowest 0.900 um, needs 1.000 um at 2.000 mA, near (10.000, 10.450)" in lines
+    assert lines[-1] == "1 passed, 1 failed, lowest rating 0.900 times the current on OUTN wire Metal3"
+
+
+# missing and garbled inputs
+
+GOOD_WIRE = [("Metal3", db.DBox(0, 0, 20, 1))]
+NET = '[nets.OUTP]\n'
+
+
+@pytest.mark.parametrize("text, cause", [
+    (NET + 'probe = ["Metal3", 5, 0.5]\n', "net OUTP has no current_ma"),
+    (NET + 'current_ma = 1.2\n', "net OUTP has no probe"),
+    (NET + 'current_ma = -1.2\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be above zero, got -1.2 mA"),
+    (NET + 'current_ma = 0.0\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be above zero"),
+    (NET + 'current_ma = "1.2 mA"\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be a number of mA"),
+    (NET + 'current_ma = nan\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be a number of mA"),
+    (NET + 'current_ma = true\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be a number of mA"),
+    (NET + 'current_ma = 1.2\nclass_ma = 1.0\nprobe = ["Metal3", 5, 0.5]\n', "class_ma of 1 mA is below current_ma"),
+    (NET + 'current_ma = 1.2\nprobe = ["Metal3", 5]\n', "net OUTP: probe must be [layer, x, y]"),
+    (NET + 'current_ma = 1.2\nprobe = ["Metal3", "5", 0.5]\n', "net OUTP: probe must be [layer, x, y]"),
+    (NET + 'current_ma = 1.2\nprobe = ["TopMetal1", 5, 0.5]\n', "net OUTP: probe on TopMetal1, which this check"),
+    (NET + 'current_ma = 1.2\nprobe = ["GatPoly", 5, 0.5]\n', "net OUTP: probe on GatPoly, which this check"),
+    ('nets.OUTP = 1.2\n', "net OUTP is not a table"),
+])
+def test_garbled_net_fails(tmp_path, capsys, text, cause):
+    status, lines, _, table = reported(capsys, tmp_path, GOOD_WIRE, text)
+    assert status == 1
+    assert len(lines) == 2 and lines[0].startswith(f"FAIL OUTP: {table}: net OUTP")
+    assert cause in lines[0]
+    assert lines[1] == "0 passed, 1 failed"
+
+
+def test_probe_off_the_metal_fails(tmp_path, capsys):
+    text = NET + 'current_ma = 1.2\nprobe = ["Metal3", 5, 3]\n'
+    status, lines, layout, _ = reported(capsys, tmp_path, GOOD_WIRE, text)
+    assert status == 1
+    assert lines[0] == f"FAIL OUTP: {layout}: net OUTP: no Metal3 shape at the probe (5.000, 3.000) um"
+
+
+def test_probe_on_the_wrong_layer_of_a_wire_fails(tmp_path, capsys):
+    text = NET + 'current_ma = 1.2\nprobe = ["Metal4", 5, 0.5]\n'
+    status, lines, layout, _ = reported(capsys, tmp_path, GOOD_WIRE, text)
+    assert status == 1
+    assert lines[0] == f"FAIL OUTP: {layout}: net OUTP: no Metal4 shape at the probe (5.000, 0.500) um"
+
+
+def test_net_with_no_routed_shapes_fails(tmp_path, capsys):
+    # The probe lands on a primitive's Metal3 that no route shape reaches
+    text = NET + 'current_ma = 1.2\nprobe = ["Metal3", 5, 10.5]\n'
+    primitive = [("Metal3", db.DBox(0, 10, 10, 11))]
+    status, lines, layout, _ = reported(capsys, tmp_path, GOOD_WIRE, text, primitive=primitive)
+    assert status == 1
+    assert lines[0] == f"FAIL OUTP: {layout}: net OUTP has no wires or vias in amp_route"
+
+
+def test_two_nets_on_one_wire_fail(tmp_path, capsys):
+    text = (NET + 'current_ma = 1.2\nprobe = ["Metal3", 5, 0.5]\n'
+            '[nets.OUTN]\ncurrent_ma = 1.2\nprobe = ["Metal3", 15, 0.5]\n')
+    status, lines, layout, table = reported(capsys, tmp_path, GOOD_WIRE, text)
+    assert status == 1
+    assert lines[0].startswith("pass OUTP wire Metal3")
+    assert lines[1] == (f"FAIL OUTN: {layout}: nets OUTP and OUTN of {table} "
+                        "probe one traced net (a short or a wrong probe)")
+
+
+@pytest.mark.parametrize("case", ["no_layout", "no_table", "not_toml", "no_nets", "no_route_cell", "route_twice",
+                                  "not_gds"])
+def test_missing_or_garbled_file_fails(tmp_path, capsys, case):
+    layout = routed_cell(tmp_path / "amp.gds", GOOD_WIRE, route=None if case == "no_route_cell" else "amp_route")
+    table = net_table(tmp_path / "amp.toml", {"OUTP": (1.2, ["Metal3", 5, 0.5])})
+    causes = {
+        "no_layout": f"no layout at {tmp_path / 'absent.gds'}",
+        "no_table": f"no net table at {tmp_path / 'absent.toml'}",
+        "not_toml": f"{ROOT / 'tests' / 'cases' / 'current_check_garbled.toml'} is not TOML",
+        "no_nets": f"{table} has no [nets.NAME] entries",
+        "no_route_cell": f"{layout} has no cell amp_route",
+        "route_twice": f"{layout}: amp_route is placed 2 times in amp, expected once",
+        "not_gds": f"cannot read {tmp_path / 'amp.toml'}",
+    }
+    if case == "no_layout":
+        layout = tmp_path / "absent.gds"
+    elif case == "no_table":
+        table = tmp_path / "absent.toml"
+    elif case == "not_toml":
+        table = ROOT / "tests" / "cases" / "current_check_garbled.toml"
+    elif case == "no_nets":
+        table.write_text('title = "amp"\n')
+    elif case == "route_twice":
+        copy = db.Layout()
+        copy.read(str(layout))
+        top = copy.cell("amp")
+        top.insert(db.DCellInstArray(copy.cell("amp_route").cell_index(), db.DTrans(db.DVector(0, 40))))
+        copy.write(str(layout))
+    elif case == "not_gds":
+        layout = table
+    assert current_check.main([str(layout), str(table)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 and lines[0].startswith("FAIL ") and lines[1] == "0 passed, 1 failed"
+    assert causes[case] in lines[0]
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    layout = routed_cell(tmp_path / "amp.gds", GOOD_WIRE)
+    table = net_table(tmp_path / "amp.toml", {"OUTP": (1.2, ["Metal3", 5, 0.5])})
+    assert current_check.main([str(layout), str(table), "--kit", "nokit"]) == 1
+    assert "kit 'nokit' is not supported" in capsys.readouterr().out
+
+
+def test_check_raises_on_a_missing_table(tmp_path):
+    layout = routed_cell(tmp_path / "amp.gds", GOOD_WIRE)
+    with pytest.raises(CheckError, match="no net table"):
+        current_check.check(layout, tmp_path / "absent.toml", TECH, RATINGS)
+
+
+# command line
+
+def test_command_exit_status(tmp_path):
+    layout = routed_cell(tmp_path / "amp.gds", GOOD_WIRE)
+    good = net_table(tmp_path / "good.toml", {"OUTP": (1.215, ["Metal3", 5, 0.5])})
+    bad = net_table(tmp_path / "bad.toml", {"OUTP": (2.002, ["Metal3", 5, 0.5])})
+
+    passed = run_measure("sg13layout.current_check", layout, good)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert passed.stdout.splitlines() == [
+        "pass OUTP wire Metal3: narrowest 1.000 um, needs 0.608 um at 1.215 mA",
+        "1 passed, 0 failed, lowest rating 1.646 times the current on OUTP wire Metal3",
+    ]
+
+    failed = run_measure("sg13layout.current_check", layout, bad)
+    assert failed.returncode == 1
+    assert failed.stdout.splitlines()[0].startswith("FAIL OUTP wire Metal3: narrowest 1.000 um, needs 1.001 um")
+
+    missing = run_measure("sg13layout.current_check", layout)
+    assert missing.returncode == 2
