@@ -209,8 +209,8 @@ NET = '[nets.OUTP]\n'
 @pytest.mark.parametrize("text, cause", [
     (NET + 'probe = ["Metal3", 5, 0.5]\n', "net OUTP has no current_ma"),
     (NET + 'current_ma = 1.2\n', "net OUTP has no probe"),
-    (NET + 'current_ma = -1.2\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be above zero, got -1.2 mA"),
-    (NET + 'current_ma = 0.0\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be above zero"),
+    (NET + 'current_ma = -1.2\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must not be negative, got -1.2 mA"),
+    (NET + 'current_ma = -1e-9\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must not be negative"),
     (NET + 'current_ma = "1.2 mA"\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be a number of mA"),
     (NET + 'current_ma = nan\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be a number of mA"),
     (NET + 'current_ma = true\nprobe = ["Metal3", 5, 0.5]\n', "net OUTP: current_ma must be a number of mA"),
@@ -227,6 +227,13 @@ def test_garbled_net_fails(tmp_path, capsys, text, cause):
     assert len(lines) == 2 and lines[0].startswith(f"FAIL OUTP: {table}: net OUTP")
     assert cause in lines[0]
     assert lines[1] == "0 passed, 1 failed"
+
+
+def test_signal_net_without_current_passes(tmp_path, capsys):
+    text = NET + 'current_ma = 0.0\nprobe = ["Metal3", 5, 0.5]\n'
+    status, lines, _, _ = reported(capsys, tmp_path, GOOD_WIRE, text)
+    assert status == 0, lines
+    assert lines[0].startswith("pass OUTP wire Metal3: narrowest 1.000 um, needs 0.000 um at 0.000 mA")
 
 
 def test_probe_off_the_metal_fails(tmp_path, capsys):

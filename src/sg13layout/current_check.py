@@ -75,8 +75,9 @@ def parse_net(path, name, entry):
     current = entry["current_ma"]
     if not _number(current):
         raise CheckError(f"{where}: current_ma must be a number of mA, got {current!r}")
-    if current <= 0:
-        raise CheckError(f"{where}: current_ma must be above zero, got {current:g} mA")
+    # Zero is a real current for a signal net such as an input; only a sign error is refused
+    if current < 0:
+        raise CheckError(f"{where}: current_ma must not be negative, got {current:g} mA")
     if "class_ma" in entry:
         class_current = entry["class_ma"]
         if not _number(class_current):
@@ -157,6 +158,11 @@ def _where(box, dbu):
     return f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f})"
 
 
+def margin(capacity, current):
+    """Rated current over the net's current; a net without current has all the margin there is."""
+    return capacity / current if current > 0 else math.inf
+
+
 def check_wire(net, layer, region, rating, dbu):
     needed = net.current / rating
     required = math.ceil(needed / dbu - 1e-6)
@@ -169,7 +175,7 @@ def check_wire(net, layer, region, rating, dbu):
     text = f"narrowest {width * dbu:.3f} um, needs {required * dbu:.3f} um at {net.current:.3f} mA"
     if not passed:
         text += f", near {_where(pair.bbox(), dbu)}"
-    return Result(net.name, f"wire {layer}", passed, text, width * dbu * rating / net.current)
+    return Result(net.name, f"wire {layer}", passed, text, margin(width * dbu * rating, net.current))
 
 
 def check_cuts(net, layer, cuts, rating, reach, dbu):
@@ -180,7 +186,7 @@ def check_cuts(net, layer, cuts, rating, reach, dbu):
     text = f"smallest array {count} cuts, needs {needed} cuts at {net.current:.3f} mA"
     if not passed:
         text += f", near {_where(box, dbu)}"
-    return Result(net.name, f"via {layer}", passed, text, count * rating / net.current)
+    return Result(net.name, f"via {layer}", passed, text, margin(count * rating, net.current))
 
 
 def check(layout_path, table_path, tech, ratings):
