@@ -43,13 +43,26 @@ def offset_of(path):
     return checks.centroid_offset(found), checks.order(found)
 
 
-@pytest.mark.parametrize("name", [name for name, (kind, _) in CELLS.items() if kind != "guard_ring"])
+MATCHED = [name for name, (kind, _) in CELLS.items() if kind not in ("guard_ring", "gm_stage")]
+BLOCKS = [name for name, (kind, _) in CELLS.items() if kind == "gm_stage"]
+
+
+@pytest.mark.parametrize("name", MATCHED)
 def test_drawn_cells_pass_every_check(built, name):
     passed, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH)
     assert passed, lines
     items = [line.split()[2] for line in lines]
     mirrored = CELLS[name][0] != "mirror"
     assert items == ["ring:", "centroid:", "order:"] + (["pins:"] if mirrored else [])
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_every_primitive_of_a_block_is_checked(built, name):
+    passed, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH)
+    assert passed, lines
+    checked = {line.split()[1] for line in lines}
+    assert checked == {f"{name}_{part}" for part in ("pair", "load", "degeneration", "tail")}
+    assert sum(line.split()[2] == "ring:" for line in lines) == 4
 
 
 @pytest.mark.parametrize("name", PAIRS)

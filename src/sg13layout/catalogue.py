@@ -17,4 +17,7 @@ CELLS = {
     "ring_nwell_w10_h10": ("guard_ring", {"kind": "nwell", "width": 10.0, "height": 10.0}),
     "ring_nwell_w30_h4_r1p2": ("guard_ring", {"kind": "nwell", "width": 30.0, "height": 4.0, "ring_width": 1.2}),
     "ring_substrate_w10_h10": ("guard_ring", {"kind": "substrate", "width": 10.0, "height": 10.0}),
+    "gm_nx2_u2": ("gm_stage", {"nx": 2, "units": 2, "degeneration": [2, 4.0, 0.8], "load": [2, 2.0, 2.0],
+                               "tail_ratio": 4, "tail_w": 10.0, "tail_l": 0.5, "tail_fingers": 4,
+                               "bias_ma": 0.5}),
 }

@@ -12,7 +12,7 @@ from .router import Router
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCC", "BIAS", "GND"]
 GAP = 2.0
-MARGIN = 6.0
+MARGIN = 8.0
 PORT_LENGTH = 1.0
 # The rppd reference of the plan gives 21.5 % more current at fast_cold_high, which sets the classes
 FAST_FACTOR = 1.215
@@ -73,17 +73,17 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
     bias_fast = bias_ma * FAST_FACTOR
 
     def port(net, x_edge, y, current):
-        """A Metal3 port on the left or right edge of the routing area."""
+        """A Metal3 port left or right of the primitives, inside the routing area."""
         width = max(current_class(current, ratings, tech).widths["Metal3"], PORT_LENGTH)
-        x0 = area.left if x_edge < 0 else area.right - PORT_LENGTH
+        x0 = tech.snap(contents.left - MARGIN / 2 - PORT_LENGTH) if x_edge < 0 else tech.snap(contents.right + MARGIN / 2)
         box = db.DBox(x0, tech.snap(y - width / 2, up=False), x0 + PORT_LENGTH, tech.snap(y + width / 2))
         return Pin(net, "Metal3", box)
 
     def bottom_port(net, x, current):
-        """A Metal4 port on the bottom edge of the routing area."""
+        """A Metal4 port below the primitives, inside the routing area."""
         width = max(current_class(current, ratings, tech).widths["Metal4"], PORT_LENGTH)
-        box = db.DBox(tech.snap(x - width / 2, up=False), area.bottom, tech.snap(x + width / 2),
-                      area.bottom + PORT_LENGTH)
+        bottom = tech.snap(area.bottom + MARGIN / 2 - PORT_LENGTH, up=False)
+        box = db.DBox(tech.snap(x - width / 2, up=False), bottom, tech.snap(x + width / 2), bottom + PORT_LENGTH)
         return Pin(net, "Metal4", box)
 
     base_y = pins["pair"]["BA"].box.center().y
@@ -116,7 +116,9 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
     router.route()
     router.draw(layout, cell)
 
+    # The router reaches a port at one grid node, so the whole port box is drawn as metal too
     for net in PORTS:
+        drawing.box(ports[net].layer, ports[net].box)
         drawing.pin(net, ports[net].layer, ports[net].box)
 
     subcircuit = Subcircuit(name, PORTS)

@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` whole on every configuration |
 | `make test` | the test command: creates `.venv` if needed and runs pytest |
 
-Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/`) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff` and `make test`, and prints `signoff/pending`.
+Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/`) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -21,7 +21,7 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 
 | configuration | holds |
 |---|---|
-| `signoff/primitives.toml` | the five primitives at three parameter sets each, the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
+| `signoff/primitives.toml` | the five primitives at three parameter sets each, the routed gm stage, the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
 
 ## Tools
@@ -121,15 +121,50 @@ The substrate ring is a contacted p+ ring of Activ, pSD, Cont and Metal1 around 
 |---|---|---|
 | GND or VCC | Metal1 | the ring, on its lower side |
 
+## Router and the gm stage
+
+### Router (`sg13layout.router`)
+
+The router is a grid maze router (A* with a via cost of six pitches) that owns Metal3, run in x, and Metal4, run in y, with Via3 between them. Its pitch is 0.5 um, from the kit's Metal3 width, Via3 size and enclosure and metal space, and the grid's origin lies on the block's horizontal axis so that mirroring in y maps nodes onto nodes. Primitives block Metal3 and Metal4 only where they draw there. A pin on Metal2 is reached by a Via2 array and a Metal3 pad, a pin on Metal1 by Via1, a Metal2 pad and Via2, and the capacitor array's Metal5 and TopMetal1 pins by Via4 (and TopVia1) from a Metal4 pad. Every stack site keeps the kit's spaces to what is drawn on its layers.
+
+Each net has a current class, the smallest of 0.5, 1, 2, 4, 8, 16 and 32 mA that covers its largest current at fast_cold_high. The class sets the wire width on Metal2 to Metal4 from the tech LEF's rating of 2 mA/um and the cuts in each via level from its 0.4 mA a cut, two cuts at least (`sg13layout.ratings` reads both from the kit). A 2 mA net gets 1 um wires and arrays of six cuts, a 4 mA net 2 um wires and ten cuts.
+
+Differential nets are routed first, on the upper (P) half, clear of the axis, and mirrored onto the lower (N) half, so both sides have the same length, bends and vias by construction. A net whose pins lie on both sides, such as a tail or a supply, is routed on the upper half and the axis row and mirrored likewise. Other nets follow in the order given. A net that cannot be routed stops the build with the net's name and the pins it could not reach, and nothing of the cell is written.
+
+The build writes `build/route/CELL.txt`, one line a net with its class, routed length, resistance (sheet and cut resistances from the tech LEF), bends and vias, and the lengths of both sides of each differential net, which it also prints. `build/route/CELL.nets.toml` gives each net's current and a point on its routed metal for the current check.
+
+### Current check (`sg13layout.current_check`)
+
+`make check-current` traces each net of every routed cell from the point in its table and judges only the router's own shapes. On Metal3 and Metal4 the narrowest part of the net must carry its current at the LEF rating, and on each of Via1 to Via4 the smallest array (cuts within the kit's array space of each other) must too. A missing or garbled table or GDS, a probe off the metal and a net without routed shapes fail.
+
+### gm stage (`sg13layout.gm_stage`)
+
+A degenerated differential gm stage, the amplifier's basic cell, proves the router. Along the horizontal axis sit an npn13G2 pair, a two-resistor load array, a two-resistor degeneration array and an NMOS tail mirror, each inside its own substrate ring, with the tail's output bus on the axis. The router joins them, and its ports are labelled boxes in the top cell. The subcircuit instances the four primitives' subcircuits, which the same file holds.
+
+| parameter | meaning |
+|---|---|
+| `nx`, `units` | of the pair |
+| `degeneration`, `load` | `[segments, w, l]` of each resistor of a series array |
+| `tail_ratio`, `tail_w`, `tail_l`, `tail_fingers` | of the tail mirror, with one dummy at each end |
+| `bias_ma` | the bias current into BIAS at typical, which sets the current classes at 1.215 times it (the plan's rppd reference at fast_cold_high) |
+
+| pin | layer | meaning |
+|---|---|---|
+| INP, INN | Metal3 | bases, on the left |
+| OUTP, OUTN | Metal3 | collectors and loads, on the right; OUTP is the collector on the P half, so it falls as INP rises |
+| VCC | Metal3 | the loads' far ends, on the axis on the right |
+| BIAS | Metal4 | the tail mirror's diode input, below |
+| GND | Metal4 | every substrate ring, below |
+
 ## Building
 
-`make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive` set to `pair`, `mirror`, `resistor_array`, `capacitor_array` or `guard_ring` and its parameters. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
+`make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive` set to `pair`, `mirror`, `resistor_array`, `capacitor_array`, `guard_ring` or `gm_stage` and its parameters. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
 
 Each klayout run gets a temp folder of its own (`build/tmp` under make, a fresh one for each build in the tests). When it loads, the kit's PCell library writes preprocessed copies of some PCells under fixed names such as `ptap1_code_pre.py` into the temp folder and deletes them again, so two runs started together in one temp folder can lose each other's files and come up without `SG13_dev`.
 
 ## Checks and benches
 
-`make check-layout` runs our own geometric checks (`python -m sg13layout.checks GDS...`) on every built cell. Each must show a closed, contacted tap ring (pSD for the substrate, n-well for the n-well ring) that surrounds every device and carries a pin label. For each matched primitive the centroids of all its groups (A, B and so on) must coincide within one grid unit (0.005 um), the order must be the common-centroid one, and for the pair, the resistor array and the capacitor array the B pins must be the A pins mirrored about the centre line. Devices are found by their markers (emitter windows, channels, rppd bodies and MIM plates) and grouped by the pin labels on the net each one reaches, with resistor bodies conducting so that a whole chain is one net. Orders print dummies as `-`, for example `-ABBA-` for the smallest pair, and the capacitor array as rows from the top. A missing or unreadable GDS, a cell it cannot place in a group and a device on no labelled net all fail.
+`make check-layout` runs our own geometric checks (`python -m sg13layout.checks GDS...`) on every built cell. Each must show a closed, contacted tap ring (pSD for the substrate, n-well for the n-well ring) that surrounds every device and carries a pin label. For each matched primitive the centroids of all its groups (A, B and so on) must coincide within one grid unit (0.005 um), the order must be the common-centroid one, and for the pair, the resistor array and the capacitor array the B pins must be the A pins mirrored about the centre line. Devices are found by their markers (emitter windows, channels, rppd bodies and MIM plates) and grouped by the pin labels on the net each one reaches, with resistor bodies conducting so that a whole chain is one net. Orders print dummies as `-`, for example `-ABBA-` for the smallest pair, and the capacitor array as rows from the top. A missing or unreadable GDS, a cell it cannot place in a group and a device on no labelled net all fail. In a block such as the gm stage, each primitive placed in it is checked the same way.
 
 The two layout faults of the specification are patches under `tests/faults/`, planted by sign-off in a copy of the project, rebuilt with `make layouts` and caught by `make check-layout`.
 
@@ -149,7 +184,7 @@ The arithmetic behind these figures is in `sg13layout.measure`, run as each benc
 
 ## Results
 
-The figures below come from `signoff run signoff/primitives.toml` in `.ci/run` on a fresh clone of main on 2026-12-21 (its `spec/table.md`). DRC and extraction passed on all fifteen cells, and LVS on the twelve cells that hold devices. The three ring cells hold none, and sign-off's LVS refuses a schematic without a device, so those three items stay open as `tool:` rows in `signoff/pending` with `make check-layout` standing in.
+The figures below come from `signoff run signoff/primitives.toml` in `.ci/run` on a fresh clone of main on 2026-12-21 (its `spec/table.md`). DRC and extraction passed on all sixteen cells, and LVS on the thirteen cells that hold devices. The three ring cells hold none, and sign-off's LVS refuses a schematic without a device, so those three items stay open as `tool:` rows in `signoff/pending` with `make check-layout` standing in.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -164,6 +199,20 @@ The figures below come from `signoff run signoff/primitives.toml` in `.ci/run` o
 The pair's offset sigma agrees with a hand estimate. The kit gives each npn13G2 a 10 % sigma on its area factor whatever its size (qarea in its mismatch library), which scales the saturation current. Four devices a side give 5 %, the difference of the two sides 7.1 %, and the offset VT x 7.1 % = 1.83 mV at 27 C.
 
 The mirror's ratio error at the nominal point is only what extraction adds, because both drains sit at the same voltage. Its mismatch sigma is close to the stretch bar. With one reference unit against four output units of the same size, the reference carries four fifths of the variance, so a larger unit is the lever.
+
+The routed gm stage `gm_nx2_u2` (`build/route/gm_nx2_u2.txt` from the same run's `make layouts`) has these routes, and `make check-current` passed every net, the closest being GND's Metal3 at 1.32 times its 3.04 mA.
+
+| net | class | length | resistance | bends | vias |
+|---|---|---|---|---|---|
+| EP, EN | 2 mA | 49.5 um each | 25.1 ohm | 3 | 6 |
+| OUTP, OUTN | 2 mA | 121.0 um each | 42.5 ohm | 5 | 9 |
+| INP, INN | 0.5 mA | 17.0 um each | 17.0 ohm | 0 | 1 |
+| TAIL | 4 mA | 28.0 um | 13.4 ohm | 3 | 6 |
+| VCC | 4 mA | 191.0 um | 27.8 ohm | 7 | 9 |
+| BIAS | 1 mA | 12.0 um | 22.5 ohm | 1 | 3 |
+| GND | 4 mA | 112.0 um | 35.8 ohm | 5 | 15 |
+
+The resistances are mostly via cuts (20 ohm a cut in the tech LEF), so the two-cut stacks of the inputs dominate theirs. A 2 mA wire of 1 um on Metal3 adds 0.103 ohm per 1 um of length.
 
 The resistor array's ratio error is wiring. With capacitance-only extraction it read exactly zero at every corner, and with wire resistance A's links span 11 segment pitches against B's 9. One resistor of six 4 x 16 um segments is 6326 ohm from the model (260 ohm/sq over 4 squares a segment, plus 35 ohm um of head resistance over w at each end), and a run of the bench on a capacitance-only extraction, made while the array was drawn, read 6326.4 ohm. The kit scales the rppd mismatch as 1.5 %/sqrt(W L) on the sheet resistance and 0.01 um on each of w and l, which gives 0.20 % a segment, 0.080 % a resistor of six and 0.113 % on the ratio, against the 0.131 % of 20 samples (a sigma from 20 samples is good to about 16 %).
 
