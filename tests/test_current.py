@@ -2,10 +2,15 @@ import re
 
 import pytest
 
-from sg13layout import mirror
-from sg13layout.tech import kit_root
+from sg13layout import checks
+from sg13layout.catalogue import CELLS
+from sg13layout.mirror import BUS_WIDTH, SOURCE_BAR, widths
+from sg13layout.tech import Tech, kit_root
+
+TECH = Tech()
 
 # Bench currents of the characterised mirror, benches/mirror.sp
+CHARACTERISED = "mirror_r4_w10_l0p5"
 INPUT_MA = 0.5
 RATIO = 4
 
@@ -26,7 +31,23 @@ def test_lef_ratings_read_from_the_kit():
     assert lef_rating("Via1") == pytest.approx(0.4)
 
 
-@pytest.mark.xfail(strict=True, reason="misses:mirror_source_bar_current; widths come with the current classes")
-def test_mirror_source_bar_carries_the_bench_current():
-    total_ma = INPUT_MA * (1 + RATIO)
-    assert mirror.SOURCE_BAR * lef_rating("Metal1") >= total_ma
+def test_characterised_mirror_carries_its_bench_current(built):
+    assert CELLS[CHARACTERISED][1]["current_ma"] == INPUT_MA * RATIO
+    layout, cell = checks.load(built / "gds" / f"{CHARACTERISED}.gds")
+    found = checks.pins(layout, cell, TECH)
+    assert found["GND"][0] == "Metal1" and found["OUT"][0] == "Metal2"
+    assert found["GND"][1].height() * lef_rating("Metal1") >= INPUT_MA * (1 + RATIO) - 1e-9
+    assert found["OUT"][1].height() * lef_rating("Metal2") >= INPUT_MA * RATIO - 1e-9
+
+
+@pytest.mark.parametrize("current, bar, bus", [
+    (None, SOURCE_BAR, BUS_WIDTH),
+    # 0.64 mA out and 0.16 mA in fill the 0.8 um source bar exactly; 0.648 mA needs 0.81 um
+    (0.64, 0.8, 0.8),
+    (0.648, 0.81, 0.8),
+    # 1.6 mA fills the 0.8 um output bus; 1.61 mA needs 0.805 um, drawn 0.81 um in whole grid pairs
+    (1.6, 2.0, 0.8),
+    (1.61, 2.015, 0.81),
+])
+def test_widths_follow_the_current_just_past_each_rating(current, bar, bus):
+    assert widths(TECH, RATIO, current) == (pytest.approx(bar), pytest.approx(bus))

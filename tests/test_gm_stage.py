@@ -74,6 +74,8 @@ GOOD = dict(CELLS[STAGES[0]][1])
     (dict(load=4), "load must be [segments, w, l]"),
     (dict(bias_ma=0), "bias_ma must be a positive number of mA, got 0"),
     (dict(bias_ma="0.5"), "bias_ma must be a positive number"),
+    (dict(tail_ratio=0), "tail_ratio must be a whole number of at least 1, got 0"),
+    (dict(tail_ratio=2.0), "tail_ratio must be a whole number"),
 ])
 def test_refused_before_anything_is_drawn(changes, words):
     layout = db.Layout()

@@ -38,6 +38,8 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
             raise GmStageError(f"{name}: {label} must be [segments, w, l], got {value!r}")
     if isinstance(bias_ma, bool) or not isinstance(bias_ma, (int, float)) or bias_ma <= 0:
         raise GmStageError(f"{name}: bias_ma must be a positive number of mA, got {bias_ma!r}")
+    if isinstance(tail_ratio, bool) or not isinstance(tail_ratio, int) or tail_ratio < 1:
+        raise GmStageError(f"{name}: tail_ratio must be a whole number of at least 1, got {tail_ratio!r}")
 
     parts = {
         "pair": pair(layout, tech, f"{name}_pair", nx, units),
@@ -45,7 +47,7 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
         "degeneration": resistor_array(layout, tech, f"{name}_degeneration", [degeneration[0]] * 2,
                                        degeneration[1], degeneration[2]),
         "tail": mirror(layout, tech, f"{name}_tail", tail_ratio, tail_fingers, tail_w, tail_l,
-                       dummies=1),
+                       dummies=1, current_ma=bias_ma * tail_ratio * FAST_FACTOR),
     }
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)

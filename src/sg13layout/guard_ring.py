@@ -48,14 +48,17 @@ def _tap_ring(drawing, inner, width):
     return inner, outer, sides
 
 
-def substrate_ring(drawing, inner, width=RING_WIDTH, net="GND"):
-    """Draw a contacted p+ ring whose inside edge is the box; returns its outer box and GND pin."""
+def substrate_ring(drawing, inner, width=RING_WIDTH, net="GND", label=True):
+    """Draw a contacted p+ ring whose inside edge is the box; returns its outer box and GND pin.
+
+    With label False the ring gets no pin, for a cell whose GND pin lies on metal tied to it.
+    """
     tech = drawing.tech
     inner, outer, sides = _tap_ring(drawing, inner, width)
     implant = max(tech.rule("pSD_c"), tech.rule("pSD_c1"))
     for side in frame(outer.enlarged(implant, implant), inner.enlarged(-implant, -implant)):
         drawing.box("pSD", side)
-    pin = drawing.pin(net, "Metal1", sides[0])
+    pin = drawing.pin(net, "Metal1", sides[0]) if label else None
     return outer, pin
 
 

@@ -6,6 +6,7 @@ from . import pcells
 from .geometry import Drawing, shapes_on, union
 from .guard_ring import substrate_ring
 from .netlist import Primitive, Subcircuit
+from .ratings import Ratings
 
 MODEL = "sg13_lv_nmos"
 UNIT_GAP = 0.5
@@ -49,7 +50,19 @@ def interleave(count_a, count_b):
     return "".join(half) + middle + "".join(reversed(half))
 
 
-def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
+def widths(tech, ratio, current_ma):
+    """Source bar (Metal1) and output bus (Metal2) widths that carry the output current and its
+    input share at the tech LEF's ratings."""
+    if current_ma is None:
+        return SOURCE_BAR, BUS_WIDTH
+    ratings = Ratings()
+    total = current_ma * (1 + 1 / ratio)
+    # The bus width is an even number of grid steps, so that a block can centre it on its axis
+    bus = 2 * tech.snap(current_ma / ratings.metal("Metal2") / 2)
+    return max(SOURCE_BAR, tech.snap(total / ratings.metal("Metal1"))), max(BUS_WIDTH, bus)
+
+
+def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None):
     if not isinstance(ratio, int) or ratio < 1:
         raise MirrorError(f"{name}: ratio must be a whole number of at least 1, got {ratio}")
     if not isinstance(fingers, int) or fingers < 1:
@@ -63,6 +76,9 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
     if l < tech.rule("Gat_a1"):
         raise MirrorError(f"{name}: l = {l:g} um is under the kit's minimum gate length of "
                           f"{tech.rule('Gat_a1'):g} um (rule Gat.a1)")
+    if current_ma is not None and (isinstance(current_ma, bool) or not isinstance(current_ma, (int, float))
+                                   or not current_ma > 0):
+        raise MirrorError(f"{name}: current_ma must be a positive number of mA, got {current_ma!r}")
     if w / fingers < MIN_FINGER_WIDTH:
         raise MirrorError(f"{name}: finger width {w / fingers:g} um is under {MIN_FINGER_WIDTH} um, "
                           "which leaves no room for the drain via")
@@ -89,9 +105,10 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
     cut_bottom = poly_bottom + poly_margin
     gate_bottom = cut_bottom - tech.rule("M1_c1")
     gate_top = gate_bottom + GATE_LINE
-    out_bus = (gate_top + WIRE_SPACE, gate_top + WIRE_SPACE + BUS_WIDTH)
+    bar_width, bus_width = widths(tech, ratio, current_ma)
+    out_bus = (gate_top + WIRE_SPACE, gate_top + WIRE_SPACE + bus_width)
     bar_top = min(box.bottom for box in gates) - WIRE_SPACE
-    source_bar = (bar_top - SOURCE_BAR, bar_top)
+    source_bar = (bar_top - bar_width, bar_top)
 
     via = tech.rule("V1_a")
     via_space = tech.rule("V1_b1")
@@ -134,10 +151,16 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1):
     gate_line = drawing.rect("Metal1", first, gate_bottom, last, gate_top)
     out_line = drawing.rect("Metal2", first, out_bus[0], last, out_bus[1])
 
+    # The source bar is the GND pin, so the sources' current leaves without crossing the ring
+    bar_left = units[0][1] + strips[0].left - 0.1
+    bar_right = units[-1][1] + strips[-1].right + 0.1
+    source = drawing.rect("Metal1", bar_left, source_bar[0], bar_right, source_bar[1])
     contents = cell.dbbox()
     inner = contents.enlarged(RING_GAP, RING_GAP)
-    outer, ground = substrate_ring(drawing, inner)
-    drawing.rect("Metal1", inner.left - 0.1, source_bar[0], inner.right + 0.1, source_bar[1])
+    substrate_ring(drawing, inner, label=False)
+    drawing.rect("Metal1", inner.left - 0.1, source_bar[0], bar_left + 0.1, source_bar[1])
+    drawing.rect("Metal1", bar_right - 0.1, source_bar[0], inner.right + 0.1, source_bar[1])
+    ground = drawing.pin("GND", "Metal1", source)
     if dummies:
         left_end = units[dummies - 1][1] + gates[-1].right
         right_start = units[-dummies][1] + gates[0].left

@@ -109,3 +109,11 @@ primitive = "guard_ring"
 kind = "nwell"
 width = 5.0
 height = "5u"
+
+[cells.mirror_current_negative]
+primitive = "mirror"
+ratio = 1
+fingers = 1
+w = 2.0
+l = 0.5
+current_ma = -1.0

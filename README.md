@@ -57,7 +57,7 @@ Devices sit in a row in the order D, ABBA repeated, D. B devices are flipped abo
 
 ### sg13_lv_nmos mirror (`sg13layout.mirror`)
 
-Units of equal size are interleaved in a palindromic order with dummies at each end, so the centroids of input and output coincide. The input has one unit where the ratio is even and two where it is odd, and the output has ratio times as many. Sources run straight down into a Metal1 bar tied to the substrate ring, input drains land on the common gate line and output drains reach a Metal2 bus over it.
+Units of equal size are interleaved in a palindromic order with dummies at each end, so the centroids of input and output coincide. The input has one unit where the ratio is even and two where it is odd, and the output has ratio times as many. Sources run straight down into a Metal1 bar, which is the GND pin and is tied to the substrate ring at both ends, so the sources' current leaves without crossing the ring. Input drains land on the common gate line and output drains reach a Metal2 bus over it.
 
 | parameter | meaning |
 |---|---|
@@ -65,12 +65,13 @@ Units of equal size are interleaved in a palindromic order with dummies at each 
 | `fingers` | gate fingers of each unit |
 | `w`, `l` | width of each unit over all its fingers, and length, in um; each finger 0.5 um wide or more |
 | `dummies` | dummy units at each end |
+| `current_ma` | the output current at fast_cold_high, optional; it widens the source bar and the output bus to the tech LEF's ratings (1 mA/um on Metal1, 2 mA/um on Metal2) |
 
 | pin | layer | meaning |
 |---|---|---|
 | IN | Metal1 | diode-connected input, the common gate line |
 | OUT | Metal2 | output drain |
-| GND | Metal1 | sources, substrate ring and dummies |
+| GND | Metal1 | the source bar, tied to the substrate ring and the dummies |
 
 ### rppd resistor array (`sg13layout.resistor_array`)
 
@@ -170,7 +171,7 @@ The two layout faults of the specification are patches under `tests/faults/`, pl
 
 | fault | patch | caught as |
 |---|---|---|
-| guard_ring_removed | the mirror drawn without its substrate ring, its source bar labelled GND instead | `FAIL mirror_r1_w2_l0p5 ring: no closed guard ring around the devices` |
+| guard_ring_removed | the mirror drawn without its substrate ring and the ring's ties to the source bar | `FAIL mirror_r1_w2_l0p5 ring: no closed guard ring around the devices` |
 | pair_side_by_side | the pair drawn AABB | `FAIL pair_nx1_u2 order: -AABB-`, and its centroid |
 
 | bench | cell | prints |
@@ -205,12 +206,12 @@ The routed gm stage `gm_nx2_u2` (`build/route/gm_nx2_u2.txt` from the same run's
 | net | class | length | resistance | bends | vias |
 |---|---|---|---|---|---|
 | EP, EN | 2 mA | 49.5 um each | 25.1 ohm | 3 | 6 |
-| OUTP, OUTN | 2 mA | 121.0 um each | 42.5 ohm | 5 | 9 |
+| OUTP, OUTN | 2 mA | 124.0 um each | 42.8 ohm | 5 | 9 |
 | INP, INN | 0.5 mA | 17.0 um each | 17.0 ohm | 0 | 1 |
 | TAIL | 4 mA | 28.0 um | 13.4 ohm | 3 | 6 |
-| VCC | 4 mA | 191.0 um | 27.8 ohm | 7 | 9 |
-| BIAS | 1 mA | 12.0 um | 22.5 ohm | 1 | 3 |
-| GND | 4 mA | 112.0 um | 35.8 ohm | 5 | 15 |
+| VCC | 4 mA | 197.0 um | 28.1 ohm | 7 | 9 |
+| BIAS | 1 mA | 15.0 um | 23.1 ohm | 1 | 3 |
+| GND | 4 mA | 113.5 um | 33.8 ohm | 5 | 14 |
 
 The resistances are mostly via cuts (20 ohm a cut in the tech LEF), so the two-cut stacks of the inputs dominate theirs. A 2 mA wire of 1 um on Metal3 adds 0.103 ohm per 1 um of length.
 
