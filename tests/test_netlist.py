@@ -1,6 +1,13 @@
+from pathlib import Path
+
 import pytest
 
+from sg13layout import capacitor_array, mirror, pair, resistor_array
+from sg13layout.catalogue import CELLS
 from sg13layout.netlist import NetlistError, Subcircuit
+
+CELLS_FOLDER = Path(__file__).resolve().parents[1] / "cells"
+MODULES = {"pair": pair, "mirror": mirror, "resistor_array": resistor_array, "capacitor_array": capacitor_array}
 
 
 def test_devices_are_numbered_in_drawing_order():
@@ -48,3 +55,12 @@ def test_block_refuses_a_wrong_port_count_and_a_name_clash():
     block.instance("P", ["OUT", "IN", "0"], pair)
     with pytest.raises(NetlistError, match="two different subcircuits named pair_test"):
         block.instance("P", ["OUT", "IN", "0"], Subcircuit("pair_test", ["C", "B", "E"]))
+
+
+@pytest.mark.parametrize("name", [name for name, (kind, _) in CELLS.items() if kind in MODULES])
+def test_netlist_without_layout_equals_the_committed_schematic(name):
+    kind, parameters = CELLS[name]
+    # The current only widens metal, so the netlist takes no current
+    parameters = {key: value for key, value in parameters.items() if key != "current_ma"}
+    committed = (CELLS_FOLDER / f"{name}.spice").read_text()
+    assert MODULES[kind].netlist(name, **parameters).text() == committed.split("\n", 1)[1]

@@ -6,6 +6,7 @@ from . import pcells
 from .geometry import Drawing, shapes_on, union
 from .guard_ring import substrate_ring
 from .netlist import Primitive, Subcircuit
+from .tech import Tech
 
 MODEL = "cap_cmim"
 BUS_WIDTH = 1.0
@@ -65,8 +66,31 @@ def _check(tech, name, unit, units, rows):
         raise CapacitorArrayError(f"{name}: unit = {unit:g} um is not a multiple of {2 * tech.grid:g} um")
 
 
+def grid(units, rows):
+    """Group of each unit by (row, column), dummies all round."""
+    active = order(units // rows)
+    columns, levels = len(active) + 2, rows + 2
+
+    def kind(row, column):
+        if row in (0, levels - 1) or column in (0, columns - 1):
+            return "D"
+        return active[column - 1]
+
+    return [[kind(row, column) for column in range(columns)] for row in range(levels)]
+
+
+def netlist(name, unit, units, rows=1, tech=None):
+    """The array's subcircuit, units in drawing order, without drawing anything."""
+    _check(tech or Tech(), name, unit, units, rows)
+    subcircuit = Subcircuit(name, PORTS)
+    for line in grid(units, rows):
+        for kind in line:
+            subcircuit.device("C", NODES[kind], MODEL, w=pcells.length(unit), l=pcells.length(unit))
+    return subcircuit
+
+
 def capacitor_array(layout, tech, name, unit, units, rows=1):
-    _check(tech, name, unit, units, rows)
+    subcircuit = netlist(name, unit, units, rows, tech)
 
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
@@ -109,17 +133,15 @@ def capacitor_array(layout, tech, name, unit, units, rows=1):
     xs = [tech.snap(index * pitch_x - ((columns - 1) * pitch_x + unit) / 2) for index in range(columns)]
     ys = [tech.snap(index * pitch_y - ((levels - 1) * pitch_y + unit) / 2) for index in range(levels)]
 
-    def kind(row, column):
-        if row in (0, levels - 1) or column in (0, columns - 1):
-            return "D"
-        return active[column - 1]
+    groups = grid(units, rows)
 
-    subcircuit = Subcircuit(name, PORTS)
+    def kind(row, column):
+        return groups[row][column]
+
     for row in range(levels):
         for column in range(columns):
             placement = db.DCplxTrans(xs[column] + shift.x, ys[row] + shift.y)
             cell.insert(db.DCellInstArray(device.cell_index(), placement))
-            subcircuit.device("C", NODES[kind(row, column)], MODEL, w=pcells.length(unit), l=pcells.length(unit))
 
     # Column strips
     first, last = ys[1], ys[rows]

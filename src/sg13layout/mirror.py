@@ -7,6 +7,7 @@ from .geometry import Drawing, shapes_on, union
 from .guard_ring import substrate_ring
 from .netlist import Primitive, Subcircuit
 from .ratings import Ratings
+from .tech import Tech
 
 MODEL = "sg13_lv_nmos"
 UNIT_GAP = 0.5
@@ -62,8 +63,19 @@ def widths(tech, ratio, current_ma):
     return max(SOURCE_BAR, tech.snap(total / ratings.metal("Metal1"))), max(BUS_WIDTH, bus)
 
 
-def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None):
-    if not isinstance(ratio, int) or ratio < 1:
+def netlist(name, ratio, fingers, w, l, dummies=1, tech=None):
+    """The mirror's subcircuit, units in drawing order, without drawing anything."""
+    _check(name, ratio, fingers, w, l, dummies, None, tech)
+    count_in, count_out = unit_counts(ratio)
+    subcircuit = Subcircuit(name, PORTS)
+    for kind in "D" * dummies + interleave(count_in, count_out) + "D" * dummies:
+        nodes = {"A": ["IN", "IN", "GND", "GND"], "B": ["OUT", "IN", "GND", "GND"], "D": ["GND"] * 4}[kind]
+        subcircuit.device("M", nodes, MODEL, w=pcells.length(w), l=pcells.length(l), ng=fingers)
+    return subcircuit
+
+
+def _check(name, ratio, fingers, w, l, dummies, current_ma, tech):
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
         raise MirrorError(f"{name}: ratio must be a whole number of at least 1, got {ratio}")
     if not isinstance(fingers, int) or fingers < 1:
         raise MirrorError(f"{name}: fingers must be a whole number of at least 1, got {fingers}")
@@ -73,6 +85,7 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise MirrorError(f"{name}: {label} must be a number of um, got {value!r}")
     # The kit's PCell draws any length, so the gate rule is checked here
+    tech = tech or Tech()
     if l < tech.rule("Gat_a1"):
         raise MirrorError(f"{name}: l = {l:g} um is under the kit's minimum gate length of "
                           f"{tech.rule('Gat_a1'):g} um (rule Gat.a1)")
@@ -83,6 +96,10 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None)
         raise MirrorError(f"{name}: finger width {w / fingers:g} um is under {MIN_FINGER_WIDTH} um, "
                           "which leaves no room for the drain via")
 
+
+def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None):
+    _check(name, ratio, fingers, w, l, dummies, current_ma, tech)
+    subcircuit = netlist(name, ratio, fingers, w, l, dummies, tech)
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
     device = pcells.place(layout, "nmos", {"w": pcells.length(w), "l": pcells.length(l), "ng": fingers})
@@ -115,14 +132,11 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None)
     via_enclosure = tech.rule("V1_c1")
     pad_width = via + 2 * via_enclosure
 
-    subcircuit = Subcircuit(name, PORTS)
     units = []
     for index, kind in enumerate(slots):
         offset = tech.snap(index * pitch - outline.left)
         cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(offset, 0)))
         units.append((kind, offset))
-        nodes = {"A": ["IN", "IN", "GND", "GND"], "B": ["OUT", "IN", "GND", "GND"], "D": ["GND"] * 4}[kind]
-        subcircuit.device("M", nodes, MODEL, w=pcells.length(w), l=pcells.length(l), ng=fingers)
 
         drawing.rect("GatPoly", offset + gates[0].left, poly_bottom - 0.01, offset + gates[-1].right, poly_top)
         for gate in gates:

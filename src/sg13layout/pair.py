@@ -47,12 +47,21 @@ def device_geometry(layout, cell, tech):
     return {"collector": collector, "base": base, "emitter": emitter, "activ": activ}
 
 
-def pair(layout, tech, name, nx, units):
-    if not isinstance(nx, int) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
+def netlist(name, nx, units):
+    """The pair's subcircuit, devices in drawing order, without drawing anything."""
+    if isinstance(nx, bool) or not isinstance(nx, int) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
         raise PairError(f"{name}: Nx must be a whole number from {NX_RANGE[0]} to {NX_RANGE[1]}, got {nx}")
-    if not isinstance(units, int) or units < 2 or units % 2:
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
         raise PairError(f"{name}: units per side must be even and at least 2 for ABBA order, got {units}")
+    subcircuit = Subcircuit(name, PORTS)
+    for kind in order(units):
+        nodes = {"A": ["CA", "BA", "EA", "GND"], "B": ["CB", "BB", "EB", "GND"], "D": ["GND"] * 4}[kind]
+        subcircuit.device("Q", nodes, "npn13G2", Nx=nx, le=EMITTER_LENGTH, we=EMITTER_WIDTH)
+    return subcircuit
 
+
+def pair(layout, tech, name, nx, units):
+    subcircuit = netlist(name, nx, units)
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
     device = pcells.place(layout, "npn13G2", {"Nx": nx, "le": EMITTER_LENGTH, "we": EMITTER_WIDTH})
@@ -75,15 +84,12 @@ def pair(layout, tech, name, nx, units):
 
     slots = order(units)
     pitch = tech.snap(activ.width() + DEVICE_GAP)
-    subcircuit = Subcircuit(name, PORTS)
     placed = []
     for index, kind in enumerate(slots):
         offset = tech.snap(index * pitch - activ.center().x)
         flipped = kind == "B"
         cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1, 0, flipped, offset, 0)))
         placed.append((kind, offset))
-        nodes = {"A": ["CA", "BA", "EA", "GND"], "B": ["CB", "BB", "EB", "GND"], "D": ["GND"] * 4}[kind]
-        subcircuit.device("Q", nodes, "npn13G2", Nx=nx, le=EMITTER_LENGTH, we=EMITTER_WIDTH)
 
     def side_rect(layer, sign, offset, x0, y0, x1, y1):
         return drawing.rect(layer, offset + x0, sign * y0, offset + x1, sign * y1)

@@ -9,6 +9,7 @@ from . import pcells
 from .geometry import Drawing, shapes_on, union
 from .guard_ring import substrate_ring
 from .netlist import Primitive, Subcircuit
+from .tech import Tech
 
 DEVICE = "rppd"
 JOININGS = ("series", "parallel")
@@ -154,7 +155,7 @@ def _check(name, tech, segments, w, l, joining, dummies):
                                      f"{2 * tech.grid:g} um, twice the grid")
 
 
-def resistor_array(layout, tech, name, segments, w, l, joining="series", dummies=1):
+def _slots(name, tech, segments, w, l, joining, dummies):
     _check(name, tech, segments, w, l, joining, dummies)
     counts = list(segments)
     try:
@@ -162,7 +163,23 @@ def resistor_array(layout, tech, name, segments, w, l, joining="series", dummies
     except ResistorArrayError as error:
         raise ResistorArrayError(f"{name}: {error}") from error
     slots = [None] * dummies + order + [None] * dummies
-    nets = head_nets(slots, counts, joining)
+    return counts, slots, head_nets(slots, counts, joining)
+
+
+def netlist(name, segments, w, l, joining="series", dummies=1, tech=None):
+    """The array's subcircuit, segments in drawing order, without drawing anything."""
+    counts, slots, nets = _slots(name, tech or Tech(), segments, w, l, joining, dummies)
+    subcircuit = Subcircuit(name, pin_names(len(counts)))
+    for index in range(len(slots)):
+        ends = nets.get(index, {TOP: "GND", BOTTOM: "GND"})
+        subcircuit.device("R", [ends[TOP], ends[BOTTOM], "GND"], DEVICE,
+                          w=pcells.length(w), l=pcells.length(l), b=0)
+    return subcircuit
+
+
+def resistor_array(layout, tech, name, segments, w, l, joining="series", dummies=1):
+    counts, slots, nets = _slots(name, tech, segments, w, l, joining, dummies)
+    subcircuit = netlist(name, segments, w, l, joining, dummies, tech)
 
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
@@ -181,15 +198,11 @@ def resistor_array(layout, tech, name, segments, w, l, joining="series", dummies
     shift_y = -body.center().y
     head = {BOTTOM: heads[0].moved(0, shift_y), TOP: heads[1].moved(0, shift_y)}
 
-    subcircuit = Subcircuit(name, pin_names(len(counts)))
     offsets = []
     for index in range(len(slots)):
         offset = tech.snap(index * pitch - body.left)
         offsets.append(offset)
         cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(offset, shift_y)))
-        ends = nets.get(index, {TOP: "GND", BOTTOM: "GND"})
-        subcircuit.device("R", [ends[TOP], ends[BOTTOM], "GND"], DEVICE,
-                          w=pcells.length(w), l=pcells.length(l), b=0)
 
     # Every head net on one side: pins by name, links by their slot range
     sides, members = {}, {}
