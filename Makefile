@@ -7,9 +7,9 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) KLAYOUT_PYTHONPATH=$(CURDIR)/src klayout -zz
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/miller_opamp.toml
 
-.PHONY: all layouts cells signoff check-layout check-current test clean
+.PHONY: all layouts schematic hand-model cells signoff check-layout check-current test clean
 
 all: layouts signoff
 
@@ -22,11 +22,19 @@ $(VENV)/installed: pyproject.toml
 layouts:
 	$(KLAYOUT) -r scripts/build_primitives.py -rd out=build
 
-# Refresh the committed schematics after a change to a primitive
-cells: layouts
-	cp build/spice/*.spice cells/
+# The amplifier's schematic and VCE net list, from its parameter set
+schematic: $(VENV)/installed
+	PYTHONPATH=src $(PYTHON) -m opamp.schematic --out build/opamp
 
-signoff: layouts
+# The hand model's sizing and predicted figures at the three corners
+hand-model: $(VENV)/installed
+	PYTHONPATH=src $(PYTHON) -m opamp.hand_model
+
+# Refresh the committed schematics after a change to a primitive or to the sizing
+cells: layouts schematic
+	cp build/spice/*.spice build/opamp/* cells/
+
+signoff: layouts schematic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Our own geometric checks on every built cell; PYTHONPATH keeps a fault's copy on its own source

@@ -3,7 +3,7 @@ Design review
 
 The table below holds one row for each finding against the plan, *SG13G2 feedback amplifier and matched primitives: architecture*, and names no people or meetings.
 Rows 1 to 9 are faults 1 to 9 of the design review of the plan, under the same numbers, and rows 10 to 12 are cases 1 to 3 of a second review, which were found by reading the plan and its specification and were not simulated.
-The last column gives the step of the plan's order of work in which each cover comes. Steps 1 and 2 (the skeleton, the npn13G2 pair, the sg13_lv_nmos mirror, the rppd and cap_cmim arrays, the guard rings, the layout check and the two layout faults) are built.
+The last column gives the step of the plan's order of work in which each cover comes. Steps 1 to 4 are built: the skeleton and the primitives, the layout check and the two layout faults, the router with a routed gm stage, and the amplifier's hand model, schematic and op, ac and loop benches, held to the schematic.
 A cover named for a later step does not exist yet.
 
 .. list-table::
@@ -130,8 +130,9 @@ A cover named for a later step does not exist yet.
      - A start-up pull-down holds both gm3 collectors near their final voltage until the tails have settled, and then releases.
        It is proved in ramp transients at -40 C before the amplifier is sized.
      - Not built.
-       The bias enable comes in step 4 and the start-up bench in step 5.
-       The rule on them is that the amplifier is not sized until ramp transients at -40 C hold every npn13G2 VCE within the vce_startup limit with the pull-down in place.
+       The bias enable was built in step 4 (a VCC divider into an NMOS detector that releases the tails' gate line), and the start-up bench comes in step 5.
+       The hand model's VCE3 at partial bias confirms the case: 1.53 V at 5 to 10% of the final bias at typical and 1.78 V at fast_cold_high, so the pull-down is still needed.
+       The rule on step 5 is that ramp transients at -40 C must hold every npn13G2 VCE within the vce_startup limit with the pull-down in place.
        The case is on the pending list as ``miller_opamp:spec:vce_startup``.
    * - 11
      - The PTAT current budget breaks the 25 mA limit when hot, and no sign-off corner shows it.
@@ -146,10 +147,10 @@ A cover named for a later step does not exist yet.
      - The typical current with a PTAT reference is at most 18.5 mA, which gives 24.8 mA in the hot, low-rppd case.
        Current classes are sized for the hot, low-rppd case.
        The crossing cases run on the schematic in step 4.
-     - Not built.
-       The PTAT reference comes in step 4 and the crossing study in step 7.
-       The rule on them is the 18.5 mA typical ceiling, current classes (step 3) taken at the hot, low-rppd current, and the hot, low-rppd crossing run on the schematic in step 4 rather than after layout.
-       The case is on the pending list as ``miller_opamp:spec:supply_current``.
+     - Handled in step 4 by the choice of reference.
+       The bias is an rppd reference into NMOS diode units, not a PTAT one, and draws 19.0 mA at typical on the schematic.
+       Its current barely moves with temperature, because the falling VGS offsets the rising rppd.
+       The hot, low-rppd case is a row of the project's own configuration, supply_current_hot (85 C at each corner's process, resistors and supply), and reads 23.12 mA at worst, with ff, bcs and 2.625 V.
    * - 12
      - A block that never starts passes the start-up row.
        Found by reading the plan, not simulated.
@@ -162,6 +163,6 @@ A cover named for a later step does not exist yet.
      - The startup bench fails unless, after the sweep and after each ramp, the supply current and the output common mode match the live operating point within a few percent.
      - Not built.
        The start-up bench comes in step 5.
-       The rule on it is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state.
-       A fault entry that cuts the reference's start-up path must then fail the startup bench.
-       The case is on the pending list as ``miller_opamp:faults:startup_dead_state``.
+       The rppd reference of step 4 has no zero-current state of its own, but an enable that never releases holds the tails off the same way.
+       The rule on step 5 is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state, and a fault entry that keeps the enable from releasing must then fail the startup bench.
+       The case is on the pending list under ``plan:bench_startup``.

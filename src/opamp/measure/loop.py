@@ -28,14 +28,19 @@ SPOT_HZ = 200e6
 DEFAULT_VICM = 1.55
 
 ERROR_LINE = re.compile(r"\berror\b|abort|singular|too small", re.IGNORECASE)
+SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
 
 DESCRIPTION = __doc__ + """
-On each half the feedback resistor's terminal on the base net (FBP, FBN) is moved onto a new
-node, found by a walk from the collector net (COLP, COLN) through resistors only, and a voltage
-injection in series and a current injection in shunt are placed there. The N half is driven in
-opposite phase, so the differential-mode loop is measured. A net that is missing, a path that
-is not found and a path closed by more than one device are errors.
-"""
+The block is driven as in the ac bench: VCC from the corner's supply, both inputs at VICM from
+ideal sources, and a 100 ohm differential load. On each half the feedback resistor's terminal
+on the base net (FBP, FBN) is found by a walk from the collector net (COLP, COLN) through
+resistors only and moved onto a new node, and a voltage injection in series and a current
+injection in shunt are placed there. The N half is driven in opposite phase, so the
+differential-mode loop is measured. A missing net, a path not found and a path closed by more
+than one device are errors. The sweep runs from {start:g} kHz to {stop:g} GHz at {points} points
+a decade.
+""".format(start=START_HZ / 1e3, stop=STOP_HZ / 1e9, points=POINTS_PER_DECADE)
 
 EPILOG = """
 figures:
@@ -141,8 +146,7 @@ def parse_device(number, tokens):
                     if "=" in token or token.lower() == "params:"), len(tokens))
         if end < 3:
             raise MeasureError(f"line {number}: {name} has no nodes or no subcircuit name")
-        device = Device(name, tokens[1:end - 1], tokens[end - 1:], tokens[end - 1].lower())
-        return device
+        return Device(name, tokens[1:end - 1], tokens[end - 1:], tokens[end - 1].lower())
     elif letter == ".":
         raise MeasureError(f"line {number}: {name} inside a subcircuit is not carried into the probed copy")
     else:
@@ -276,10 +280,10 @@ def feedback_terminal(devices, ports, collector, base):
 
 
 def probed_copy(cell, ports, devices, moves):
-    """Subcircuit CELL_tian with each moved terminal on a new node, both probe nodes as extra ports.
+    """Text of subcircuit CELL_tian, with each moved terminal on a new node.
 
-    moves maps each half to its (device index, terminal index); returns the text and, for each
-    half, the new node (resistor side) and the old node (base side) in port order.
+    moves maps each half to its (device index, terminal index). Each half adds two ports after
+    the cell's own, the new node (resistor side) and then the old node (base side).
     """
     nodes = {node.lower() for device in devices for node in device.nodes}
     devices = [Device(device.name, list(device.nodes), device.tail, device.model) for device in devices]
@@ -311,10 +315,10 @@ def deck_text(header, netlist, copy, cell, ports, vicm):
 
     columns = []
     for half in ("p", "n"):
-        for vector, quantity in ((f"va_{half}", f"v(tian_a_{half})"), (f"vb_{half}", f"v(tian_b_{half})"),
-                                 (f"i_{half}", f"i(vtian_{half})")):
-            columns.append((vector, quantity))
-    lets = [f"let {vector}_re = real({quantity})\nlet {vector}_im = imag({quantity})" for vector, quantity in columns]
+        columns += [(f"va_{half}", f"v(tian_a_{half})"), (f"vb_{half}", f"v(tian_b_{half})"),
+                    (f"i_{half}", f"i(vtian_{half})")]
+    lets = [f"let {vector}_{part} = {function}({quantity})"
+            for vector, quantity in columns for part, function in (("re", "real"), ("im", "imag"))]
     names = " ".join(f"{vector}_re {vector}_im" for vector, _ in columns)
     sweep = f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
     spot = f"ac lin 1 {SPOT_HZ:g} {SPOT_HZ:g}"
@@ -323,8 +327,6 @@ def deck_text(header, netlist, copy, cell, ports, vicm):
         return "\n".join([sweep, *lets, f"wrdata {mode}_sweep.dat {names}",
                           spot, *lets, f"wrdata {mode}_spot.dat {names}"])
 
-    # The two 50 ohm halves of the load meet on a node of their own, since a differential
-    # load carries no common-mode current; the node has its DC path through them.
     return f"""* loop bench: differential Tian probe in both feedback paths of {cell}
 .include {header}
 .include {netlist}
@@ -333,6 +335,7 @@ def deck_text(header, netlist, copy, cell, ports, vicm):
 Vcc vcc 0 {{vdd}}
 Vinp inp 0 dc {vicm:g}
 Vinn inn 0 dc {vicm:g}
+* load centre left floating, since a differential load draws no common-mode current
 Rload_p outp load_centre 50
 Rload_n outn load_centre 50
 Xdut {' '.join(connections)} {cell}_tian
@@ -376,10 +379,27 @@ def run_ngspice(directory, deck):
     log = directory / "loop.log"
     text = result.stdout + result.stderr
     log.write_text(text)
-    problems = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    problems = log_problems(text)
     if result.returncode != 0 or problems:
         said = f" after '{problems[0]}'" if problems else ""
         raise MeasureError(f"ngspice failed with status {result.returncode}{said}, see {log}")
+
+
+def log_problems(text):
+    """Error lines of an ngspice log.
+
+    A singular matrix that ngspice then clears by gmin stepping is a recovered operating-point step,
+    as the kit's shorted dummy npn13G2 give at some corners, and is no problem; one left open is.
+    """
+    problems, open_singular = [], None
+    for line in text.splitlines():
+        if SINGULAR.search(line):
+            open_singular = open_singular or line.strip()
+        elif RECOVERED.search(line):
+            open_singular = None
+        elif ERROR_LINE.search(line):
+            problems.append(line.strip())
+    return problems + ([open_singular] if open_singular else [])
 
 
 # Tian algebra

@@ -1,0 +1,96 @@
+"""The one parameter set of the simple-Miller amplifier; every view reads it."""
+
+from dataclasses import dataclass
+
+SUPPLY = 2.5
+VICM = 1.55
+LOAD = 100.0
+
+# rppd model values of the kit at typical (resistors_mod.lib): sheet, head and width offset
+SHEET = 260.0
+HEAD = 35.0
+WIDTH_OFFSET = 0.006
+CAP_AREA = 1.5e-3
+CAP_PERIMETER = 40e-6
+
+
+@dataclass(frozen=True)
+class Stage:
+    """A differential pair of npn13G2 and its tail: devices of nx emitters, units per side."""
+    nx: int
+    units: int
+    tail_ma: float
+
+    @property
+    def emitters(self):
+        return self.nx * self.units
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """Two matched resistors of one rppd array: segments per resistor, each w x l um."""
+    segments: int
+    w: float
+    l: float
+    joining: str = "series"
+
+    @property
+    def segment_ohms(self):
+        return SHEET * self.l / (self.w + WIDTH_OFFSET) + 2 * HEAD / self.w
+
+    @property
+    def ohms(self):
+        if self.joining == "series":
+            return self.segments * self.segment_ohms
+        return self.segment_ohms / self.segments
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """Two matched capacitors of one cap_cmim array: units of unit x unit um."""
+    unit: float
+    units: int
+    rows: int
+
+    @property
+    def farads(self):
+        return self.units * (CAP_AREA * self.unit ** 2 + CAP_PERIMETER * 4 * self.unit) * 1e-12
+
+
+# Signal path, P and N halves in one primitive each
+GM1 = Stage(nx=2, units=2, tail_ma=3.0)
+GM2 = Stage(nx=1, units=2, tail_ma=1.0)
+FOLLOWER = Stage(nx=1, units=2, tail_ma=1.0)
+GM3 = Stage(nx=5, units=2, tail_ma=12.0)
+
+LOAD1 = Resistor(2, 2.0, 1.47)
+SHUNT = Resistor(4, 1.0, 1.66)
+LOAD2 = Resistor(2, 2.0, 1.85)
+LOAD3 = Resistor(2, 10.0, 2.62)
+FEEDBACK = Resistor(2, 4.0, 1.58)
+INPUT = Resistor(2, 4.0, 1.21, "parallel")
+PADDING = Resistor(2, 10.0, 0.5, "parallel")
+ZERO = Resistor(2, 4.0, 0.81, "parallel")
+CINT = Capacitor(5.0, 10, 5)
+
+# Bias: every tail mirrors one unit NMOS, and each mirror's input unit hangs on the common gate line
+BIAS_UNIT_MA = 0.25
+BIAS_W, BIAS_L, BIAS_FINGERS = 5.0, 0.5, 2
+REFERENCE = Resistor(2, 1.0, 1.24)
+
+# Enable: a VCC divider of 2 to 8 segments drives the detector, which pulls the switch gate low
+ENABLE = (6, 2, 8)
+ENABLE_W, ENABLE_L = 0.5, 4.56
+DETECTOR_W, SWITCH_W, ENABLE_GATE_L = 10.0, 2.0, 0.5
+
+
+def ratio(stage_ma):
+    """Mirror ratio that gives a tail current from bias units."""
+    units = stage_ma / BIAS_UNIT_MA
+    if abs(units - round(units)) > 1e-9:
+        raise ValueError(f"tail of {stage_ma} mA is not a whole number of {BIAS_UNIT_MA} mA units")
+    return round(units)
+
+
+TAILS = {"E1": GM1.tail_ma, "E2": GM2.tail_ma, "B3P": FOLLOWER.tail_ma, "B3N": FOLLOWER.tail_ma,
+         "E3": GM3.tail_ma}

@@ -157,6 +157,36 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 | BIAS | Metal4 | the tail mirror's diode input, below |
 | GND | Metal4 | every substrate ring, below |
 
+## The amplifier (`opamp`)
+
+`miller_opamp` is the fully differential current-mode amplifier of the plan, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line, fed by an rppd reference from VCC, and an enable (a VCC divider into an NMOS detector that drives a switch on the gate line) holds the tails off until VCC is near 2 V.
+
+`src/opamp/sizing.py` is the one parameter set, and `python -m opamp.schematic` (`make schematic`) writes `cells/miller_opamp.spice` from it and from the primitives' own netlist code, with `cells/miller_opamp.vce`, the collector and emitter nets of every npn13G2 that the op bench reads.
+
+| part | sizing |
+|---|---|
+| gm1 | pair of 2 x Nx=2 a side, 3 mA tail, 2 x 225 ohm loads, 4 x 500 ohm shunt |
+| gm2 | pair of 2 x Nx=1 a side, 1 mA tail, 2 x 275 ohm loads |
+| follower | pair of 2 x Nx=1 a side, 1 mA sink a side |
+| gm3 | pair of 2 x Nx=5 a side, 12 mA tail, 2 x 75 ohm pull-ups |
+| Rf, Rin, Rpad | 240, 48 and 10 ohm, so Rf/Rin = 5 makes up for the padding's loss into 100 ohm |
+| Cint, zero resistor | 10 units of 5 x 5 um (0.38 pF), 35 ohm |
+| bias | 0.235 mA a unit at typical, the reference 1.18 mA through 1.56 kohm |
+
+| pin | meaning |
+|---|---|
+| INP, INN | differential input, at VICM = 1.55 V |
+| OUTP, OUTN | output after the padding resistors, for 100 ohm differential; OUTP is on the half of INP and falls as INP rises |
+| VCC, GND | 2.5 V supply and ground |
+
+`make hand-model` prints the hand analysis at the three corners. It follows the reference paper (*InP DHBT op-amps with strong global feedback*, Section II): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf), the inner unity-gain frequency gm3/(2 pi Cint), and OIP3 from the output stage's intercept current, referred to the load and raised by 10 log10(1 + T). It also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30% of the final bias. Tests hold it to ngspice at one point each: the reference current at all three corners within 5% and its spread within a quarter, the closed-loop gain within 0.5 dB, the crossover within a factor of 1.5 of the loop bench, and gm3's VCE within 0.15 V.
+
+| bench | how | prints |
+|---|---|---|
+| `benches/op.sp` | operating point with the inputs at VICM and 100 ohm differential load; `opamp.measure.op` reads every npn13G2's collector and emitter from the VCE list | `idd_ma`, `vce_max_v` |
+| `benches/ac.sp` | ideal differential source at the input pins, 100 ohm differential load, 1 MHz to 100 GHz | `gain_db` at 20 MHz, `bw_ghz`, `peaking_db` |
+| `opamp.measure.loop` | command bench: finds Rf's terminal on FBP and FBN by a walk from COLP and COLN through resistors, moves it onto a new node and inserts a differential Tian probe (series voltage and shunt current injection, the N half in opposite phase), then T = (Tv Ti - 1)/(Tv + Ti + 2) | `pm_deg`, `crossover_ghz`, `t200_db`, `gm_db`, `t0_db` |
+
 ## Building
 
 `make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive` set to `pair`, `mirror`, `resistor_array`, `capacitor_array`, `guard_ring` or `gm_stage` and its parameters. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
@@ -220,6 +250,23 @@ The resistor array's ratio error is wiring. With capacitance-only extraction it 
 The capacitor array's unit of 10 um is 1.5 fF/um2 x 100 um2 plus 40 aF/um x 40 um = 151.6 fF, so eight units make 1212.8 fF. The bench reads 1233.9 fF at typical, and the 21 fF difference is the extracted plate-to-plate wiring capacitance. The kit gives each unit a sigma of 1 %/sqrt(area in um2), 0.1 % at 10 um, so eight units a side give 0.035 % and the ratio 0.050 %, against the 0.043 % of 20 samples. The remaining ratio error of 0.012 % comes from the exits: every column leaves through the gap on its right, so in ABBAABBA two B exit wires run beside a B strip while the last A column runs beside a dummy.
 
 B devices of the pair are flipped about the centre line so that their straps mirror the A straps. Effects that depend on a device's orientation, such as implant tilt, are not in the kit's models, so the offset bench can't show them.
+
+### Amplifier on the schematic
+
+`signoff run signoff/miller_opamp.toml` in the same CI run measured every row that has a bench on the schematic, since the block has no layout yet. Each is met at every corner, and each stays on the pending list until the layout exists. The hand model's figures are beside them.
+
+| row | limit | worst on the schematic | where | hand model at that corner |
+|---|---|---|---|---|
+| gain | 11.54 to 12.54 dB | 12.01 to 12.32 dB | slow_hot_low, fast_cold_high | 12.08, 12.41 dB |
+| bandwidth | at least 1 GHz | 5.10 GHz | slow_hot_low | |
+| phase_margin | at least 50 deg | 71.1 deg | fast_cold_high | 77.3 deg |
+| supply_current | at most 25 mA | 23.09 mA | fast_cold_high | 22.31 mA |
+| supply_current_hot (own row) | at most 25 mA | 23.12 mA | fast_cold_high at 85 C | |
+| vce | at most 1.499 V | 1.340 V | fast_cold_high | |
+| gain_mismatch | 11.54 to 12.54 dB | 12.11 to 12.22 dB | typical, 5 samples | |
+| vce_mismatch | at most 1.499 V | 1.249 V | typical, 5 samples | |
+
+The hand model puts the loop gain at 200 MHz at 31.8, 25.6 and 39.1 dB and OIP3 at 19.9, 15.4 and 24.8 dBm at typical, slow_hot_low and fast_cold_high, so OIP3 at slow_hot_low is the figure to watch when the two-tone bench comes in the next step.
 
 ## Layout of the repository
 
