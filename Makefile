@@ -32,7 +32,7 @@ hand-model: $(VENV)/installed
 
 # Refresh the committed schematics after a change to a primitive or to the sizing
 cells: layouts schematic
-	cp build/spice/*.spice build/opamp/* cells/
+	cp build/spice/*.spice cells/ && cp build/opamp/* cells/opamp/
 
 signoff: layouts schematic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -55,7 +55,7 @@ echo "unit_vgs = $&unit_vgs"
 
 
 def test_reference_spread_matches_ngspice(tmp_path):
-    schematic = (ROOT / "cells" / "miller_opamp.spice").read_text()
+    schematic = (ROOT / "cells" / "opamp" / "miller_opamp.spice").read_text()
     found = {}
     for name in LIBRARIES:
         diodes = "\n".join(f"Xdiode{index} gate gate 0 0 sg13_lv_nmos w={sizing.BIAS_W}u l={sizing.BIAS_L}u "
@@ -85,7 +85,7 @@ echo "reference_ma = $&reference_ma"
 
 
 def test_closed_loop_gain_matches_ngspice(tmp_path):
-    deck = header("typical") + (ROOT / "cells" / "miller_opamp.spice").read_text() + "\n"
+    deck = header("typical") + (ROOT / "cells" / "opamp" / "miller_opamp.spice").read_text() + "\n"
     deck += "\n".join(line for line in (ROOT / "benches" / "ac.sp").read_text().splitlines()[1:])
     figures = ngspice(tmp_path, "ac\n" + deck)
     assert hand_model.analyse(CORNERS["typical"])["gain_db"] == pytest.approx(figures["gain_db"], abs=0.5)
@@ -94,7 +94,7 @@ def test_closed_loop_gain_matches_ngspice(tmp_path):
 def test_crossover_within_a_factor_of_two_of_the_loop_bench(tmp_path):
     (tmp_path / "header.spice").write_text(header("typical"))
     result = run_measure("opamp.measure.loop", "--header", tmp_path / "header.spice",
-                         "--netlist", ROOT / "cells" / "miller_opamp.spice", "--dir", tmp_path,
+                         "--netlist", ROOT / "cells" / "opamp" / "miller_opamp.spice", "--dir", tmp_path,
                          "--vicm", sizing.VICM)
     assert result.returncode == 0, result.stderr
     simulated = printed_figures(result.stdout)["crossover_ghz"]
@@ -110,7 +110,7 @@ def test_table_holds_every_corner():
 
 
 def test_output_stage_vce_at_full_bias_matches_ngspice(tmp_path):
-    deck = header("typical") + (ROOT / "cells" / "miller_opamp.spice").read_text() + f"""
+    deck = header("typical") + (ROOT / "cells" / "opamp" / "miller_opamp.spice").read_text() + f"""
 Vvcc vcc 0 {{vdd}}
 Vcm cm 0 {sizing.VICM}
 Xdut cm cm outp outn vcc 0 miller_opamp

@@ -73,7 +73,7 @@ def test_reads_a_typical_operating_point(tmp_path, capsys):
 
 def test_reads_the_committed_net_list(tmp_path, capsys):
     data = write_op(tmp_path / "op.dat", TYPICAL)
-    assert op.main([str(data), "--nets", str(ROOT / "cells" / "miller_opamp.vce")]) == 0
+    assert op.main([str(data), "--nets", str(ROOT / "cells" / "opamp" / "miller_opamp.vce")]) == 0
     assert printed_figures(capsys.readouterr().out) == pytest.approx({"vce_max_v": TYPICAL_VCE}, rel=1e-5)
 
 

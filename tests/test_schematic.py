@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT
 from opamp import schematic, sizing
 
-CELLS = ROOT / "cells"
+CELLS = ROOT / "cells" / "opamp"
 
 
 @pytest.fixture(scope="module")

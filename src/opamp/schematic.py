@@ -102,7 +102,7 @@ def write(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m opamp.schematic")
-    parser.add_argument("--out", default="cells")
+    parser.add_argument("--out", default="cells/opamp")
     arguments = parser.parse_args(argv)
     write(arguments.out)
     return 0

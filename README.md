@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` whole on every configuration |
 | `make test` | the test command: creates `.venv` if needed and runs pytest |
 
-Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/`) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`.
+Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -161,7 +161,7 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 
 `miller_opamp` is the fully differential current-mode amplifier of the plan, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line, fed by an rppd reference from VCC, and an enable (a VCC divider into an NMOS detector that drives a switch on the gate line) holds the tails off until VCC is near 2 V.
 
-`src/opamp/sizing.py` is the one parameter set, and `python -m opamp.schematic` (`make schematic`) writes `cells/miller_opamp.spice` from it and from the primitives' own netlist code, with `cells/miller_opamp.vce`, the collector and emitter nets of every npn13G2 that the op bench reads.
+`src/opamp/sizing.py` is the one parameter set, and `python -m opamp.schematic` (`make schematic`) writes `cells/opamp/miller_opamp.spice` from it and from the primitives' own netlist code, with `cells/opamp/miller_opamp.vce`, the collector and emitter nets of every npn13G2 that the op bench reads.
 
 | part | sizing |
 |---|---|
@@ -179,7 +179,7 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 | OUTP, OUTN | output after the padding resistors, for 100 ohm differential; OUTP is on the half of INP and falls as INP rises |
 | VCC, GND | 2.5 V supply and ground |
 
-`make hand-model` prints the hand analysis at the three corners. It follows the reference paper (*InP DHBT op-amps with strong global feedback*, Section II): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf), the inner unity-gain frequency gm3/(2 pi Cint), and OIP3 from the output stage's intercept current, referred to the load and raised by 10 log10(1 + T). It also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30% of the final bias. Tests hold it to ngspice at one point each: the reference current at all three corners within 5% and its spread within a quarter, the closed-loop gain within 0.5 dB, the crossover within a factor of 1.5 of the loop bench, and gm3's VCE within 0.15 V.
+`make hand-model` prints the hand analysis at the three corners. It follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf), the inner unity-gain frequency gm3/(2 pi Cint), and OIP3 from the output stage's intercept current, referred to the load and raised by 10 log10(1 + T). It also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30% of the final bias. Tests hold it to ngspice at one point each: the reference current at all three corners within 5% and its spread within a quarter, the closed-loop gain within 0.5 dB, the crossover within a factor of 1.5 of the loop bench, and gm3's VCE within 0.15 V.
 
 | bench | how | prints |
 |---|---|---|
@@ -273,7 +273,7 @@ The hand model puts the loop gain at 200 MHz at 31.8, 25.6 and 39.1 dB and OIP3 
 | folder | holds |
 |---|---|
 | `src/sg13layout/` | the library, the build, the checks and the bench measurements |
-| `cells/` | the primitives' subcircuits, generated by `make cells` and compared with the build by sign-off |
+| `cells/` | the primitives' subcircuits and, in `cells/opamp/`, the amplifier's schematic and VCE list, generated by `make cells` and compared with the build by sign-off |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | tests; `tests/cases/` our own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` deliberate test bugs |
