@@ -114,14 +114,14 @@ def analyse(corner):
     gain = ideal * loop0 / (1 + loop0)
 
     # Output stage: its intercept current is twice the side current, seen through the collector node
-    intercept_ma = 2 * tails["E3"] / 2
+    side3_ma = tails["E3"] / 2
+    intercept_ma = 2 * side3_ma
     open_volts = intercept_ma * 1e-3 * output_ohms * sizing.LOAD / (sizing.LOAD + 2 * r["PADDING"])
     open_dbm = 10 * math.log10((2 * open_volts) ** 2 / (2 * sizing.LOAD) / 1e-3)
     oip3 = {f: open_dbm + 10 * math.log10(1 + loop_at[f]) for f in TONES_HZ}
     im3 = {f: 3 * TONE_DBM - 2 * oip3[f] for f in TONES_HZ}
 
     # VCE of gm3 while the tails come up: the drops shrink with the bias while the VBEs barely move
-    vt = thermal_voltage(corner.temp)
     vce3 = {}
     for fraction in (0.05, 0.1, 0.2, 0.3, 1.0):
         follower = vbe(tails["B3P"] * fraction / sizing.FOLLOWER.emitters, corner)

@@ -1,6 +1,6 @@
 # noafeedbackcells
 
-`sg13layout` is a Python library of matched layout primitives for IHP SG13G2: npn13G2 common-centroid pairs, sg13_lv_nmos mirrors, interdigitated rppd arrays, unit cap_cmim arrays and substrate and n-well guard rings, with an own two-metal router to follow. Its proof is one block, a fully differential current-mode op-amp with simple-Miller compensation and shunt-shunt global feedback for low two-tone intermodulation at 200 MHz, which later steps design and draw.
+`sg13layout` is a Python library of matched layout primitives for IHP SG13G2: npn13G2 common-centroid pairs, sg13_lv_nmos mirrors, interdigitated rppd arrays, unit cap_cmim arrays, substrate and n-well guard rings, and an own two-metal router, proved so far on a routed gm stage. Its real proof is one block, a fully differential current-mode op-amp with simple-Miller compensation and shunt-shunt global feedback for low two-tone intermodulation at 200 MHz (package `opamp`), which is designed and measured on its schematic and is drawn in a later step.
 
 Every layout is drawn from source with the kit's PCells, and every rule value and layer number is read from the kit at run time.
 
