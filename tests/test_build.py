@@ -40,6 +40,11 @@ REFUSED = {
     # Gate length under the kit's minimum of 0.13 um (rule Gat.a), which the kit's nmos draws anyway
     "mirror_gate_under_minimum": (dict(table=LIMITS, cells="mirror_l0p125"), ["mirror_l0p125", "0.125"]),
     "mirror_length_as_text": (dict(table=LIMITS, cells="mirror_l_text"), ["mirror_l_text", "l must be a number"]),
+    "pair_current_over_straps": (dict(table=LIMITS, cells="pair_current_over_straps"),
+                                 ["pair_current_over_straps", "collector strap of each device is rated 1.85 mA",
+                                  "share of 2 mA"]),
+    "pair_current_negative": (dict(table=LIMITS, cells="pair_current_negative"),
+                              ["pair_current_negative", "current_ma must be a positive number", "-1.0"]),
     "mirror_current_negative": (dict(table=LIMITS, cells="mirror_current_negative"),
                                 ["mirror_current_negative", "current_ma must be a positive number", "-1.0"]),
     "ring_under_minimum_well": (dict(table=LIMITS, cells="ring_nwell_w0p61"), ["ring_nwell_w0p61", "0.62 um"]),

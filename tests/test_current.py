@@ -4,6 +4,7 @@ import pytest
 
 from sg13layout import checks
 from sg13layout.catalogue import CELLS
+from sg13layout import pair
 from sg13layout.mirror import BUS_WIDTH, SOURCE_BAR, widths
 from sg13layout.tech import Tech, kit_root
 
@@ -51,3 +52,25 @@ def test_characterised_mirror_carries_its_bench_current(built):
 ])
 def test_widths_follow_the_current_just_past_each_rating(current, bar, bus):
     assert widths(TECH, RATIO, current) == (pytest.approx(bar), pytest.approx(bus))
+
+
+OUTPUT_PAIR = "pair_nx5_u2_i7p3"
+
+
+def test_output_pair_buses_carry_their_side_current(built):
+    current = CELLS[OUTPUT_PAIR][1]["current_ma"]
+    layout, cell = checks.load(built / "gds" / f"{OUTPUT_PAIR}.gds")
+    found = checks.pins(layout, cell, TECH)
+    for name in ("CA", "EA", "CB", "EB"):
+        assert found[name][1].height() * lef_rating("Metal2") >= current - 1e-9, name
+
+
+@pytest.mark.parametrize("current, width", [
+    (None, pair.BUS_WIDTH),
+    # 2 mA fills the 1 um bus; 2.01 mA needs 1.005 um, drawn 1.01 um in whole grid pairs
+    (2.0, 1.0),
+    (2.01, 1.01),
+    (7.3, 3.65),
+])
+def test_pair_bus_follows_the_current_just_past_the_rating(current, width):
+    assert pair.bus_width(TECH, current) == pytest.approx(width)

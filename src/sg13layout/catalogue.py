@@ -4,6 +4,8 @@ CELLS = {
     "pair_nx1_u2": ("pair", {"nx": 1, "units": 2}),
     "pair_nx2_u4": ("pair", {"nx": 2, "units": 4}),
     "pair_nx8_u2": ("pair", {"nx": 8, "units": 2}),
+    # The amplifier's output pair, at its 7.3 mA a side at fast_cold_high
+    "pair_nx5_u2_i7p3": ("pair", {"nx": 5, "units": 2, "current_ma": 7.3}),
     "mirror_r1_w2_l0p5": ("mirror", {"ratio": 1, "fingers": 1, "w": 2.0, "l": 0.5, "dummies": 1}),
     "mirror_r2_w4_l1": ("mirror", {"ratio": 2, "fingers": 2, "w": 4.0, "l": 1.0, "dummies": 1}),
     # Characterised by the mirror bench at 0.5 mA in and 2 mA out

@@ -41,8 +41,9 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
     if isinstance(tail_ratio, bool) or not isinstance(tail_ratio, int) or tail_ratio < 1:
         raise GmStageError(f"{name}: tail_ratio must be a whole number of at least 1, got {tail_ratio!r}")
 
+    side_ma = bias_ma * tail_ratio / 2 * FAST_FACTOR
     parts = {
-        "pair": pair(layout, tech, f"{name}_pair", nx, units),
+        "pair": pair(layout, tech, f"{name}_pair", nx, units, current_ma=side_ma),
         "load": resistor_array(layout, tech, f"{name}_load", [load[0]] * 2, load[1], load[2]),
         "degeneration": resistor_array(layout, tech, f"{name}_degeneration", [degeneration[0]] * 2,
                                        degeneration[1], degeneration[2]),
@@ -70,7 +71,6 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
     area = contents.enlarged(MARGIN, MARGIN)
     area = db.DBox(area.left, -max(area.top, -area.bottom), area.right, max(area.top, -area.bottom))
     ratings = Ratings()
-    side_ma = bias_ma * tail_ratio / 2 * FAST_FACTOR
     tail_ma = 2 * side_ma
     bias_fast = bias_ma * FAST_FACTOR
 

@@ -6,6 +6,7 @@ from . import pcells
 from .geometry import Drawing, shapes_on, union
 from .guard_ring import substrate_ring
 from .netlist import Primitive, Subcircuit
+from .ratings import Ratings
 
 EMITTER_LENGTH = "0.9u"
 EMITTER_WIDTH = "0.07u"
@@ -60,8 +61,36 @@ def netlist(name, nx, units):
     return subcircuit
 
 
-def pair(layout, tech, name, nx, units):
+def _check_straps(name, tech, device_ma, collector_cuts, collector, emitter):
+    """Each device's collector strap, its via array and its emitter strap against the LEF ratings."""
+    ratings = Ratings()
+    limits = [("collector via array", collector_cuts * ratings.cut("Via1")),
+              ("collector strap", collector.width() * ratings.metal("Metal1")),
+              ("emitter strap", emitter.width() * ratings.metal("Metal2"))]
+    for part, rating in limits:
+        if rating < device_ma - 1e-9:
+            raise PairError(f"{name}: the {part} of each device is rated {rating:g} mA, "
+                            f"under its share of {device_ma:g} mA")
+
+
+def bus_width(tech, current_ma):
+    """Collector and emitter bus width that carries a side's current at the tech LEF's Metal2 rating.
+
+    The width is an even number of grid steps, so that both sides stay mirror images on the grid.
+    """
+    if current_ma is None:
+        return BUS_WIDTH
+    if isinstance(current_ma, bool) or not isinstance(current_ma, (int, float)) or not current_ma > 0:
+        raise PairError(f"current_ma must be a positive number of mA, got {current_ma!r}")
+    return max(BUS_WIDTH, 2 * tech.snap(current_ma / Ratings().metal("Metal2") / 2))
+
+
+def pair(layout, tech, name, nx, units, current_ma=None):
     subcircuit = netlist(name, nx, units)
+    try:
+        width = bus_width(tech, current_ma)
+    except PairError as error:
+        raise PairError(f"{name}: {error}") from error
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
     device = pcells.place(layout, "npn13G2", {"Nx": nx, "le": EMITTER_LENGTH, "we": EMITTER_WIDTH})
@@ -76,8 +105,8 @@ def pair(layout, tech, name, nx, units):
 
     # Levels measured outward from the centre line, the same for both sides
     gap = max(WIRE_SPACE, space1, space2)
-    emitter_bus = (collector.top + gap, collector.top + gap + BUS_WIDTH)
-    collector_bus = (emitter_bus[1] + gap, emitter_bus[1] + gap + BUS_WIDTH)
+    emitter_bus = (collector.top + gap, collector.top + gap + width)
+    collector_bus = (emitter_bus[1] + gap, emitter_bus[1] + gap + width)
     base_bus = (collector_bus[1] + gap, collector_bus[1] + gap + BASE_BUS_WIDTH)
     strap_left = tech.snap(collector.right + gap)
     strap_right = strap_left + BASE_STRAP_WIDTH
@@ -103,12 +132,15 @@ def pair(layout, tech, name, nx, units):
         side_rect("Metal1", sign, offset, collector.left, collector.bottom, collector.right, collector_bus[1])
         side_rect("Metal1", sign, offset, base.right - 0.1, base.bottom, strap_right, base.top)
         side_rect("Metal1", sign, offset, strap_left, base.bottom, strap_right, base_bus[1])
+        cuts = []
         for left, right, level in [(collector.left, collector.right, collector_bus),
                                    (strap_left, strap_right, base_bus)]:
             box = db.DBox(offset + left, level[0], offset + right, level[1])
             if sign < 0:
                 box = db.DBox(box.left, -box.top, box.right, -box.bottom)
-            drawing.cut_array("Via1", box, via, via_space, via_enclosure)
+            cuts.append(drawing.cut_array("Via1", box, via, via_space, via_enclosure))
+        if current_ma is not None:
+            _check_straps(name, tech, current_ma / units, cuts[0], collector, emitter)
 
     actives = [offset for kind, offset in placed if kind != "D"]
     bus_left = min(actives) + min(collector.left, emitter.left)

@@ -117,3 +117,16 @@ fingers = 1
 w = 2.0
 l = 0.5
 current_ma = -1.0
+
+# Nx=1 devices share 4 mA a side two ways, over the 1.85 mA of their 1.85 um collector straps
+[cells.pair_current_over_straps]
+primitive = "pair"
+nx = 1
+units = 2
+current_ma = 4.0
+
+[cells.pair_current_negative]
+primitive = "pair"
+nx = 1
+units = 2
+current_ma = -1.0

@@ -48,6 +48,7 @@ Devices sit in a row in the order D, ABBA repeated, D. B devices are flipped abo
 |---|---|
 | `nx` | emitters per device, 1 to 10 |
 | `units` | devices per side, even, 2 or more |
+| `current_ma` | the side current at fast_cold_high, optional; it widens the collector and emitter buses to the tech LEF's 2 mA/um on Metal2, and the build refuses a device whose collector strap, strap via array or emitter strap is rated under its share |
 
 | pin | layer | meaning |
 |---|---|---|
@@ -215,7 +216,7 @@ The arithmetic behind these figures is in `sg13layout.measure`, run as each benc
 
 ## Results
 
-The figures below come from `signoff run signoff/primitives.toml` in `.ci/run` on a fresh clone of main on 2026-12-21 (its `spec/table.md`). DRC and extraction passed on all sixteen cells, and LVS on the thirteen cells that hold devices. The three ring cells hold none, and sign-off's LVS refuses a schematic without a device, so those three items stay open as `tool:` rows in `signoff/pending` with `make check-layout` standing in.
+The figures below come from `signoff run signoff/primitives.toml` in `.ci/run` on a fresh clone of main on 2026-12-21 (its `spec/table.md`). DRC and extraction passed on all seventeen cells, and LVS on the fourteen cells that hold devices. The three ring cells hold none, and sign-off's LVS refuses a schematic without a device, so those three items stay open as `tool:` rows in `signoff/pending` with `make check-layout` standing in.
 
 | row | limit | worst | where |
 |---|---|---|---|
