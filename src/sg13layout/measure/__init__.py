@@ -48,6 +48,15 @@ def read_table(path, columns):
     return table
 
 
+def read_point(path, columns, kind="operating points"):
+    """One row of a wrdata table, as a value for each column; more or fewer rows are an error."""
+    table = read_table(path, columns)
+    rows = len(table[columns[0]])
+    if rows != 1:
+        raise MeasureError(f"{path}: {rows} {kind} where one was expected")
+    return {name: values[0] for name, values in table.items()}
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

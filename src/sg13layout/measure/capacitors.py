@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from sg13layout.measure import MeasureError, read_table, run
+from sg13layout.measure import MeasureError, read_point, run
 
 
 def ratio_figures(capacitance_a, capacitance_b):
@@ -20,10 +20,8 @@ def ratio_figures(capacitance_a, capacitance_b):
 
 
 def figures_from_file(path):
-    table = read_table(path, ["ca", "cb"])
-    if len(table["ca"]) != 1:
-        raise MeasureError(f"{path}: {len(table['ca'])} frequency points where one was expected")
-    return ratio_figures(table["ca"][0], table["cb"][0])
+    point = read_point(path, ["ca", "cb"], kind="frequency points")
+    return ratio_figures(point["ca"], point["cb"])
 
 
 def main(argv=None):

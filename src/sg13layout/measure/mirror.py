@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from sg13layout.measure import MeasureError, read_table, run
+from sg13layout.measure import MeasureError, read_point, run
 
 
 def ratio_figures(input_current, output_current, ratio):
@@ -22,10 +22,8 @@ def ratio_figures(input_current, output_current, ratio):
 
 
 def figures_from_file(path, ratio):
-    table = read_table(path, ["iin", "iout"])
-    if len(table["iin"]) != 1:
-        raise MeasureError(f"{path}: {len(table['iin'])} operating points where one was expected")
-    return ratio_figures(table["iin"][0], table["iout"][0], ratio)
+    point = read_point(path, ["iin", "iout"])
+    return ratio_figures(point["iin"], point["iout"], ratio)
 
 
 def main(argv=None):

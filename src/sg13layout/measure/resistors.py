@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from sg13layout.measure import MeasureError, read_table, run
+from sg13layout.measure import MeasureError, read_point, run
 
 
 def resistance(label, voltage, current):
@@ -27,10 +27,8 @@ def ratio_figures(voltage_a, current_a, voltage_b, current_b, ratio):
 
 
 def figures_from_file(path, ratio):
-    table = read_table(path, ["va", "ia", "vb", "ib"])
-    if len(table["va"]) != 1:
-        raise MeasureError(f"{path}: {len(table['va'])} operating points where one was expected")
-    return ratio_figures(table["va"][0], table["ia"][0], table["vb"][0], table["ib"][0], ratio)
+    point = read_point(path, ["va", "ia", "vb", "ib"])
+    return ratio_figures(point["va"], point["ia"], point["vb"], point["ib"], ratio)
 
 
 def main(argv=None):
