@@ -215,25 +215,36 @@ def test_check_fails_on_an_aabb_pair(tmp_path):
 
 # guard rings
 
-def synthetic_ring(path, tap="pSD", gap=False, contacts=True, label="GND", devices=((-1, 0), (1, 0))):
-    """A 0.8 um Activ and Metal1 ring from -5 to 5 um around emitter windows, one instance each."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("ring")
-    outer, inner = db.DBox(-5.8, -5.8, 5.8, 5.8), db.DBox(-5, -5, 5, 5)
-    sides = [db.DBox(-5.8, -5.8, 5.8, -5), db.DBox(-5.8, 5, 5.8, 5.8), db.DBox(-5.8, -5, -5, 5),
-             db.DBox(5, -5, 5.8, 5)]
+def draw_ring(layout, top, inner, tap="pSD", gap=False, contacts=True, label="GND", width=0.8):
+    """An Activ and Metal1 ring around the inner box, with one contact and a label on its lower side."""
+    outer = inner.enlarged(width, width)
+    sides = [db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+             db.DBox(outer.left, inner.top, outer.right, outer.top),
+             db.DBox(outer.left, inner.bottom, inner.left, inner.top),
+             db.DBox(inner.right, inner.bottom, outer.right, inner.top)]
     if gap:
-        sides[3] = db.DBox(5, -5, 5.8, -0.5)
+        sides[3] = db.DBox(inner.right, inner.bottom, outer.right, inner.center().y - 0.5)
     for side in sides:
         top.shapes(layer(layout, "Activ")).insert(side)
         top.shapes(layer(layout, "Metal1")).insert(side)
+    low = db.DPoint(inner.center().x, inner.bottom - width / 2)
     if contacts:
-        top.shapes(layer(layout, "Cont")).insert(db.DBox(-0.08, -5.48, 0.08, -5.32))
+        top.shapes(layer(layout, "Cont")).insert(db.DBox(low, low).enlarged(0.08, 0.08))
     if tap:
         top.shapes(layer(layout, tap)).insert(outer.enlarged(0.3, 0.3))
     if label:
-        top.shapes(layer(layout, "Metal1", "text")).insert(db.DText(label, db.DTrans(db.DVector(0, -5.4))))
+        top.shapes(layer(layout, "Metal1", "text")).insert(db.DText(label, db.DTrans(low - db.DPoint())))
+
+
+def synthetic_ring(path, tap="pSD", gap=False, contacts=True, label="GND", devices=((-1, 0), (1, 0)),
+                   rings=()):
+    """A 0.8 um ring from -5 to 5 um around emitter windows, one instance each; rings adds (box, label)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ring")
+    draw_ring(layout, top, db.DBox(-5, -5, 5, 5), tap, gap, contacts, label)
+    for box, name in rings:
+        draw_ring(layout, top, box, label=name)
     for index, (x, y) in enumerate(devices):
         device = layout.create_cell(f"device{index}")
         device.shapes(layer(layout, "EmWind")).insert(db.DBox(-0.035, -0.45, 0.035, 0.45))
@@ -269,6 +280,21 @@ def test_device_just_inside_and_on_the_ring(tmp_path):
         checks.ring_around(*on_ring, TECH)
 
 
+@pytest.mark.parametrize("extra, guard", [(7, "GND"), (3, "SUB")])
+def test_innermost_of_two_rings_guards_the_devices(tmp_path, extra, guard):
+    # A second ring labelled SUB, drawn after the main one, outside it or inside it
+    layout, cell = synthetic_ring(tmp_path / "nested.gds", rings=[(db.DBox(-extra, -extra, extra, extra), "SUB")])
+    assert checks.ring_around(layout, cell, TECH) == ("substrate", 2, [guard])
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_ring_beside_the_devices_is_passed_over(tmp_path, side):
+    # The main ring holds the devices, and a second one stands clear of it on either side
+    layout, cell = synthetic_ring(tmp_path / "beside.gds",
+                                  rings=[(db.DBox(min(side * 8, side * 12), -2, max(side * 8, side * 12), 2), "SUB")])
+    assert checks.ring_around(layout, cell, TECH) == ("substrate", 2, ["GND"])
+
+
 def test_unlabelled_ring_fails(tmp_path):
     layout, cell = synthetic_ring(tmp_path / "unlabelled.gds", label=None)
     with pytest.raises(checks.CheckError, match="carries no pin label"):
@@ -279,9 +305,38 @@ def test_ring_cells_pass_with_their_nets(built):
     for name, (kind, parameters) in CELLS.items():
         if kind != "guard_ring":
             continue
-        passed, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH)
+        passed, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH, ring_only=True)
         net = "VCC" if parameters["kind"] == "nwell" else "GND"
         assert passed and f"closed {parameters['kind']} ring on {net}" in lines[0], lines
+
+
+def test_pair_without_emitter_windows_fails(built, tmp_path):
+    layout, cell = checks.load(built / "gds" / f"{PAIRS[0]}.gds")
+    layout.clear_layer(layer(layout, "EmWind"))
+    path = tmp_path / "windowless.gds"
+    layout.write(str(path))
+    passed, lines = checks.check_cell(path, TECH)
+    assert not passed
+    assert lines[-1] == f"FAIL {PAIRS[0]} devices: no device markers", lines
+
+
+def test_bare_ring_passes_only_when_said(tmp_path):
+    layout, cell = synthetic_ring(tmp_path / "bare.gds", devices=())
+    assert checks.check_primitive(layout, cell, TECH, ring_only=True)[0]
+    passed, lines = checks.check_primitive(layout, cell, TECH)
+    assert not passed and lines[-1] == "FAIL ring devices: no device markers"
+
+
+def test_ring_said_bare_that_holds_devices_fails(tmp_path):
+    layout, cell = synthetic_ring(tmp_path / "ring.gds")
+    passed, lines = checks.check_primitive(layout, cell, TECH, ring_only=True)
+    assert not passed and lines[-1] == "FAIL ring devices: a bare ring holds npn devices"
+
+
+def test_lone_device_in_its_ring_needs_no_groups(tmp_path):
+    layout, cell = synthetic_ring(tmp_path / "lone.gds", devices=((0, 0),))
+    passed, lines = checks.check_primitive(layout, cell, TECH)
+    assert passed and lines[-1] == "pass ring devices: one npn device", lines
 
 
 def test_check_fails_on_a_mirror_without_its_ring(tmp_path):
@@ -306,12 +361,23 @@ def test_centroid_spread_needs_two_groups():
         checks.centroid_spread([checks.Unit("A", 0, 0, 1), checks.Unit(checks.DUMMY, 1, 0, 1)])
 
 
+@pytest.mark.parametrize("kind", ["resistor", "mos"])
 @pytest.mark.parametrize("sequence, good", [
     ("-ABBA-", True), ("-ABCBA-", True), ("--ABBA--", True), ("-ABCDDCBA-", True),
     ("-ABAB-", False), ("ABBA", False), ("-AB-BA-", False), ("-AA-", False),
+    ("-ABBA", False), ("ABBA-", False), ("--ABBA-", False), ("-ABBA--", False), ("--", False),
 ])
-def test_row_order(sequence, good):
-    assert checks.row_order_good(sequence, "resistor")[0] is good
+def test_row_order(sequence, kind, good):
+    assert checks.row_order_good(sequence, kind)[0] is good
+
+
+@pytest.mark.parametrize("sequence, good", [
+    ("-ABBA-", True), ("-ABBAABBA-", True),
+    ("-AABB-", False), ("-ABBA", False), ("ABBA-", False), ("--ABBA--", False), ("-ABBAAB-", False),
+    ("-BAAB-", False), ("--", False),
+])
+def test_pair_row_order(sequence, good):
+    assert checks.row_order_good(sequence, "npn")[0] is good
 
 
 @pytest.mark.parametrize("rows, good", [
@@ -325,6 +391,12 @@ def test_row_order(sequence, good):
 ])
 def test_grid_order(rows, good):
     assert checks.grid_order_good(rows) is good
+
+
+@pytest.mark.parametrize("step, rows", [(GRID, ["AB"]), (GRID + 0.001, ["B", "A"])])
+def test_grid_row_tolerance(step, rows):
+    found = [checks.Unit("A", 0, 0, 1), checks.Unit("B", 1, step, 1)]
+    assert checks.grid(found, GRID) == rows
 
 
 def test_grid_reads_rows_from_the_top():

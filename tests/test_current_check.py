@@ -74,8 +74,8 @@ def reported(capsys, tmp_path, shapes, table_text, **cell):
 def test_kit_ratings_behind_the_cases():
     assert RATINGS.metal("Metal3") == pytest.approx(2.0)
     assert RATINGS.metal("Metal4") == pytest.approx(2.0)
-    assert RATINGS.cut("Via2") == pytest.approx(0.4)
-    assert RATINGS.cut("Via3") == pytest.approx(0.4)
+    for cut in ("Via1", "Via2", "Via3", "Via4"):
+        assert RATINGS.cut(cut) == pytest.approx(0.4)
 
 
 # wires
@@ -132,12 +132,20 @@ def test_route_cell_away_from_the_origin(tmp_path):
 # via arrays
 
 def via_stack(cut, count):
-    """A Metal3 wire with a Metal2 pad below (Via2) or a Metal4 wire above (Via3) joined by one array."""
-    other = ("Metal2", db.DBox(0, 0, 1.6, 1)) if cut == "Via2" else ("Metal4", db.DBox(0, 0, 1.6, 20))
-    return [("Metal3", db.DBox(0, 0, 20, 1)), other] + cuts(cut, 0.1, 0.4, count)
+    """A Metal3 wire joined by one array of count cuts on the cut layer, and four cuts on any between."""
+    wire = [("Metal3", db.DBox(0, 0, 20, 1))]
+    if cut == "Via1":
+        return wire + [("Metal2", db.DBox(0, 0, 2.5, 1)), ("Metal1", db.DBox(0, 0, 2.5, 1))] + \
+            cuts("Via2", 0.1, 0.4, 4) + cuts(cut, 0.1, 0.4, count)
+    if cut == "Via2":
+        return wire + [("Metal2", db.DBox(0, 0, 1.6, 1))] + cuts(cut, 0.1, 0.4, count)
+    if cut == "Via3":
+        return wire + [("Metal4", db.DBox(0, 0, 1.6, 20))] + cuts(cut, 0.1, 0.4, count)
+    return wire + [("Metal4", db.DBox(0, 0, 2.5, 20)), ("Metal5", db.DBox(0, 0, 2.5, 1))] + \
+        cuts("Via3", 0.1, 0.4, 4) + cuts(cut, 0.1, 0.4, count)
 
 
-@pytest.mark.parametrize("cut", ["Via2", "Via3"])
+@pytest.mark.parametrize("cut", ["Via1", "Via2", "Via3", "Via4"])
 @pytest.mark.parametrize("count, current, passed, needs", [
     (3, 1.2, True, 3),
     (2, 1.2, False, 3),

@@ -188,6 +188,15 @@ def test_offset_positive_when_side_a_needs_more_base_voltage(weaker):
     assert offset == pytest.approx(expected if weaker == "A" else -expected, abs=1e-3)
 
 
+@pytest.mark.parametrize("offset", [3.01, -3.01, 2.99, -2.99])
+def test_offset_either_side_of_the_sigma_bar(offset):
+    # Side A's saturation current is exp(-offset / VT) of side B's, so A needs offset more base voltage
+    weak = 1e-17 * math.exp(-offset / 1000 / THERMAL_VOLTAGE)
+    measured = pair.offset_mv(*ideal_pair(weak, 1e-17))
+    assert measured == pytest.approx(offset, abs=1e-3)
+    assert (abs(measured) > spec_limit("pair_offset_sigma")) is (abs(offset) > 3)
+
+
 def test_offset_refuses_collector_current_not_positive():
     with pytest.raises(MeasureError, match="side B"):
         pair.offset_mv([-1e-3, 1e-3], [0.9e-3, 1.1e-3], [1.1e-3, 0.0])

@@ -255,9 +255,11 @@ def row_order_good(sequence, kind):
     if kind == "npn":
         good = bool(active) and sequence == DUMMY + active + DUMMY and active == "ABBA" * (len(active) // 4)
         return good, "a dummy, ABBA repeated, a dummy"
-    groups = set(active)
-    good = sequence.startswith(DUMMY) and DUMMY not in active and active == active[::-1] and len(groups) >= 2
-    return good, "dummies at the ends, a palindrome between"
+    leading = len(sequence) - len(sequence.lstrip(DUMMY))
+    trailing = len(sequence) - len(sequence.rstrip(DUMMY))
+    good = (leading >= 1 and leading == trailing and DUMMY not in active and active == active[::-1]
+            and len(set(active)) >= 2)
+    return good, "as many dummies at each end, a palindrome between"
 
 
 def grid_order_good(rows):
@@ -354,13 +356,14 @@ def ring_around(layout, cell, tech):
     """The closed guard ring around every device, with its labels; a CheckError names what is wrong."""
     markers = device_markers(layout, cell, tech)
     rings = guard_rings(layout, cell, tech)
-    around = [(kind, polygon) for kind, polygon, inside in rings if (markers - inside).is_empty()]
+    around = [(inside.area(), kind, polygon) for kind, polygon, inside in rings if (markers - inside).is_empty()]
     if not around:
         raise CheckError(f"no closed guard ring around the devices ({len(rings)} closed rings, "
                          f"{markers.count()} device markers)")
     l2n, layers, diffusion = _connectivity(layout, cell, tech)
     labels = _labels_by_net(l2n, layers, layout, cell, tech)
-    kind, polygon = around[0]
+    # The innermost ring is the one that guards the devices
+    _, kind, polygon = min(around, key=lambda ring: ring[0])
     piece = polygon.decompose_trapezoids()[0]
     ring_labels = _net_labels(l2n, labels, diffusion, piece.bbox().center())
     if not ring_labels:
@@ -403,12 +406,12 @@ def parts(layout, cell):
     return [child for child in children if child.child_cells() > 0]
 
 
-def check_cell(path, tech):
+def check_cell(path, tech, ring_only=False):
     """All geometric checks of one primitive, or of each primitive in a block; returns (passed, lines)."""
     layout, cell = load(path)
     found = parts(layout, cell)
     if not found:
-        return check_primitive(layout, cell, tech)
+        return check_primitive(layout, cell, tech, ring_only)
     passed, lines = True, []
     for part in sorted(found, key=lambda part: part.name):
         good, more = check_primitive(layout, part, tech)
@@ -417,8 +420,11 @@ def check_cell(path, tech):
     return passed, lines
 
 
-def check_primitive(layout, cell, tech):
-    """All geometric checks of one primitive cell; returns (passed, lines)."""
+def check_primitive(layout, cell, tech, ring_only=False):
+    """All geometric checks of one primitive cell; returns (passed, lines).
+
+    With ring_only the cell is a bare guard ring around an empty box, and holds no devices.
+    """
     tolerance = tech.grid
     lines = []
 
@@ -433,9 +439,18 @@ def check_primitive(layout, cell, tech):
         report("ring", False, str(error))
 
     kind = device_kind(layout, cell, tech)
-    if kind is None:
+    if ring_only:
+        if kind is not None:
+            report("devices", False, f"a bare ring holds {kind} devices")
         return all(line.startswith("pass") for line in lines), lines
+    if kind is None:
+        report("devices", False, "no device markers")
+        return False, lines
     try:
+        # A lone device inside its ring has nothing to match
+        if len(_markers(layout, cell, tech, kind)) == 1:
+            report("devices", True, f"one {kind} device")
+            return all(line.startswith("pass") for line in lines), lines
         found = units(layout, cell, tech, GROUPS[kind])
         spread_x, spread_y = centroid_spread(found)
     except CheckError as error:
