@@ -1,4 +1,4 @@
-# Primitives of sg13layout: layouts, sign-off and tests
+# sg13layout and the amplifier
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2

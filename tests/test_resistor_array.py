@@ -1,4 +1,4 @@
-# Tests of the rppd resistor array: order, wiring plan, refusals and the built cells
+# Tests of the rppd resistor array
 import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor

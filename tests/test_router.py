@@ -1,4 +1,4 @@
-# Tests of the grid router: mirrored routes, obstacles, failures, current classes, stacks and DRC of a routed cell
+# Tests of the grid router
 import random
 import subprocess
 import sys

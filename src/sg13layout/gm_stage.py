@@ -14,7 +14,7 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "VCC", "BIAS", "GND"]
 GAP = 2.0
 MARGIN = 8.0
 PORT_LENGTH = 1.0
-# The rppd reference of the plan gives 21.5 % more current at fast_cold_high, which sets the classes
+# The rppd reference gives 21.5 % more current at fast_cold_high, which sets the classes
 FAST_FACTOR = 1.215
 
 
