@@ -12,7 +12,9 @@ ac dec 40 1meg 100g
 let gain = db(v(outp) - v(outn))
 meas ac gain_db find gain at=20e6
 let target = gain_db - 3
-meas ac bw_hz when gain=target fall=last
+* Take the first fall, since a dip ends the band even where the gain recovers after it.
+* With no fall in the sweep bw_hz stays undefined, and the next line's error voids the run.
+meas ac bw_hz when gain=target fall=1
 let bw_ghz = bw_hz / 1e9
 let peaking_db = vecmax(gain) - gain_db
 echo "bw_ghz = $&bw_ghz"
