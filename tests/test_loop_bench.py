@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import time
 import tomllib
 
 import pytest
@@ -14,6 +15,7 @@ from sg13layout.measure import MeasureError, read_table
 CASES = ROOT / "tests" / "cases"
 HEADER = CASES / "loop_header.spice"
 STANDIN = CASES / "loop_standin.spice"
+TWO_POLES = CASES / "loop_two_poles.spice"
 
 # Element values of the stand-in, per half
 RIN, RF, RO, RPAD, HALF_LOAD = 250.0, 1000.0, 50.0, 10.0, 50.0
@@ -84,12 +86,14 @@ def kit_header(path):
     return path
 
 
-def run_bench(directory, netlist, header=HEADER):
+def run_bench(directory, netlist, header=HEADER, options=(), path=None):
     """The loop command as sign-off runs it, from the project's root with its variables set."""
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(directory), SIGNOFF_CORNER="typical",
                        SIGNOFF_VDD="2.5", SIGNOFF_TEMP="27", SIGNOFF_SEED="")
-    return subprocess.run(["python3", "-m", "opamp.measure.loop"], capture_output=True, text=True,
+    if path:
+        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
+    return subprocess.run(["python3", "-m", "opamp.measure.loop", *options], capture_output=True, text=True,
                           env=environment, cwd=ROOT, timeout=120)
 
 
@@ -129,8 +133,9 @@ def test_standin_matches_hand_analysis(standin):
 
 def test_standin_phase_crosses_inside_sweep(standin):
     frequencies, gains, _ = standin
-    *_, inside = loop.margins(frequencies, gains)
+    *_, gain_margin, inside = loop.margins(frequencies, gains)
     assert inside
+    assert gain_margin == pytest.approx(hand_figures()["gm_db"], abs=0.05)
 
 
 def test_standin_through_command(tmp_path):
@@ -142,6 +147,53 @@ def test_standin_through_command(tmp_path):
     assert figures["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.1)
     assert figures["crossover_ghz"] == pytest.approx(hand["crossover_ghz"], rel=0.002)
     assert (tmp_path / ".spiceinit").is_file()
+
+
+def test_two_poles_print_no_gain_margin(tmp_path):
+    result = run_bench(tmp_path, TWO_POLES)
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert list(figures) == ["pm_deg", "crossover_ghz", "t200_db", "t0_db"]
+    assert figures["t0_db"] == pytest.approx(hand_figures()["t0_db"], abs=0.01)
+
+
+@pytest.fixture
+def hung_ngspice(tmp_path):
+    """A folder holding a stand-in for ngspice that hangs."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    # exec, so that the process killed at the time-out is the one holding the pipes
+    (folder / "ngspice").write_text("#!/bin/sh\nexec sleep 60\n")
+    (folder / "ngspice").chmod(0o755)
+    return folder
+
+
+def test_hung_ngspice_times_out(tmp_path, hung_ngspice):
+    run = tmp_path / "run"
+    run.mkdir()
+    started = time.monotonic()
+    result = run_bench(run, STANDIN, options=["--timeout", "1"], path=hung_ngspice)
+    assert time.monotonic() - started < 30
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert re.search(r"^loop: ngspice did not finish within 1 s, see .*loop\.log$", result.stderr)
+    assert (run / "loop.log").is_file()
+
+
+def test_measure_times_out(tmp_path, hung_ngspice, monkeypatch):
+    monkeypatch.setenv("PATH", f"{hung_ngspice}{os.pathsep}{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(MeasureError, match="did not finish within 0.5 s"):
+        loop.measure(HEADER, STANDIN, run, timeout=0.5)
+
+
+@pytest.mark.parametrize("value", ["0", "-5", "nan", "inf", "soon"])
+def test_timeout_must_be_positive_seconds(tmp_path, value):
+    result = run_bench(tmp_path, STANDIN, options=["--timeout", value])
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "--timeout" in result.stderr
 
 
 def test_tian_matches_closed_loop_estimate(standin, tmp_path):
@@ -300,11 +352,27 @@ def test_least_gain_margin_over_two_phase_crossings(magnitudes, margin):
     assert gain_margin == pytest.approx(margin)
 
 
-def test_gain_margin_without_phase_crossing_is_last_attenuation():
+def test_no_gain_margin_without_phase_crossing():
     *_, gain_margin, inside = loop.margins(DECADES, response([20, 10, -10, -20, -30],
                                                              [-10, -90, -120, -150, -170]))
     assert not inside
-    assert gain_margin == pytest.approx(30)
+    assert gain_margin is None
+
+
+@pytest.mark.parametrize("magnitudes, phases, gain_margin", [
+    ([20, 10, -10, -20, -30], [-10, -90, -120, -150, -170], None),
+    ([20, 10, -10, -20, -30], [-10, -90, -120, -170, -190], 25),
+    ([20, -12, -8, -6, -10], [-10, -180, -170, -180, -200], 6),
+    ([20, -6, -8, -12, -14], [-10, -180, -170, -180, -200], 6),
+    ([20, 10, -10, -20, -30], [-10, -90, -120, -150, -180], 30),
+])
+def test_gm_db_printed_only_where_the_phase_crosses(magnitudes, phases, gain_margin):
+    found = loop.figures(DECADES, response(magnitudes, phases), 10)
+    if gain_margin is None:
+        assert list(found) == ["pm_deg", "crossover_ghz", "t200_db", "t0_db"]
+    else:
+        assert list(found) == ["pm_deg", "crossover_ghz", "t200_db", "gm_db", "t0_db"]
+        assert found["gm_db"] == pytest.approx(gain_margin)
 
 
 @pytest.mark.parametrize("phase, below", [(-130.1, True), (-129.9, False)])

@@ -26,6 +26,8 @@ STOP_HZ = 1e11
 POINTS_PER_DECADE = 40
 SPOT_HZ = 200e6
 DEFAULT_VICM = 1.55
+# A guard only, since a run of the amplifier takes about a second
+TIMEOUT_SECONDS = 300
 
 ERROR_LINE = re.compile(r"\berror\b|abort|singular|too small", re.IGNORECASE)
 SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
@@ -48,7 +50,7 @@ figures:
   crossover_ghz  the crossing that sets pm_deg
   t200_db        |T| at 200 MHz, from an analysis at exactly that frequency
   gm_db          gain margin where the phase of T passes -180 deg inside the sweep (the least one);
-                 when it never does, the attenuation of T at the highest swept frequency
+                 not printed when the phase never passes it
   t0_db          |T| at the lowest swept frequency
 """
 
@@ -361,7 +363,7 @@ alter @itian_n[acmag] = 1
 """
 
 
-def run_ngspice(directory, deck):
+def run_ngspice(directory, deck, timeout=TIMEOUT_SECONDS):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise MeasureError("PDK_ROOT is not set, so the kit's .spiceinit cannot be found")
@@ -370,13 +372,17 @@ def run_ngspice(directory, deck):
         raise MeasureError(f"no kit .spiceinit at {spiceinit}")
     shutil.copyfile(spiceinit, directory / ".spiceinit")
 
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log = directory / "loop.log"
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
-                                text=True, env=environment)
+                                text=True, env=environment, timeout=timeout)
     except FileNotFoundError as error:
         raise MeasureError("ngspice is not installed") from error
-    log = directory / "loop.log"
+    except subprocess.TimeoutExpired as error:
+        # The output of a run that timed out comes as bytes, whatever text= says
+        log.write_bytes((error.stdout or b"") + (error.stderr or b""))
+        raise MeasureError(f"ngspice did not finish within {timeout:g} s, see {log}") from error
     text = result.stdout + result.stderr
     log.write_text(text)
     problems = log_problems(text)
@@ -489,7 +495,8 @@ def margins(frequencies, gains):
     """Phase margin, its crossover in Hz, gain margin in dB, and whether the phase crossed -180 deg.
 
     Every 0 dB crossing is judged and the least phase margin kept; likewise the least gain
-    margin over every crossing of an odd multiple of 180 deg.
+    margin over every crossing of an odd multiple of 180 deg. Where the phase crosses none
+    inside the sweep, the gain margin is None.
     """
     if len(frequencies) != len(gains):
         raise MeasureError(f"{len(frequencies)} frequencies but {len(gains)} values of T")
@@ -522,23 +529,25 @@ def margins(frequencies, gains):
                 for index, fraction in crossings(phases, level)]
     if inverted:
         return phase_margin, crossover, min(inverted), True
-    return phase_margin, crossover, -magnitudes[-1], False
+    return phase_margin, crossover, None, False
 
 
 def figures(frequencies, gains, spot):
-    phase_margin, crossover, gain_margin, _ = margins(frequencies, gains)
-    return {
+    phase_margin, crossover, gain_margin, crossed = margins(frequencies, gains)
+    found = {
         "pm_deg": phase_margin,
         "crossover_ghz": crossover / 1e9,
         "t200_db": 20 * math.log10(abs(spot)),
-        "gm_db": gain_margin,
-        "t0_db": 20 * math.log10(abs(gains[0])),
     }
+    if crossed:
+        found["gm_db"] = gain_margin
+    found["t0_db"] = 20 * math.log10(abs(gains[0]))
+    return found
 
 
 # Bench
 
-def measure(header, netlist, directory, cell=CELL, vicm=DEFAULT_VICM):
+def measure(header, netlist, directory, cell=CELL, vicm=DEFAULT_VICM, timeout=TIMEOUT_SECONDS):
     """Insert the probe into a copy of the netlist, simulate in directory and return the loop gain."""
     header, netlist, directory = Path(header).resolve(), Path(netlist).resolve(), Path(directory).resolve()
     for path in (header, netlist):
@@ -565,7 +574,7 @@ def measure(header, netlist, directory, cell=CELL, vicm=DEFAULT_VICM):
     except OSError as error:
         raise MeasureError(f"cannot write in {directory}: {error.strerror}") from error
 
-    run_ngspice(directory, deck)
+    run_ngspice(directory, deck, timeout)
     return loop_gain(directory)
 
 
@@ -573,6 +582,13 @@ def from_environment(value, variable):
     value = value or os.environ.get(variable)
     if not value:
         raise MeasureError(f"neither an option nor ${variable} names the file or folder")
+    return value
+
+
+def seconds(text):
+    value = float(text)
+    if not value > 0 or math.isinf(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number of seconds")
     return value
 
 
@@ -586,13 +602,15 @@ def main(argv=None):
     parser.add_argument("--vicm", type=float, default=DEFAULT_VICM,
                         help=f"input common-mode voltage in V (default {DEFAULT_VICM}, "
                              "a placeholder until the sizing sets it)")
+    parser.add_argument("--timeout", type=seconds, default=TIMEOUT_SECONDS,
+                        help=f"seconds that ngspice may take before the bench fails (default {TIMEOUT_SECONDS})")
     arguments = parser.parse_args(argv)
 
     def compute():
         header = from_environment(arguments.header, "SIGNOFF_HEADER")
         netlist = from_environment(arguments.netlist, "SIGNOFF_NETLIST")
         directory = from_environment(arguments.dir, "SIGNOFF_DIR")
-        return figures(*measure(header, netlist, directory, arguments.cell, arguments.vicm))
+        return figures(*measure(header, netlist, directory, arguments.cell, arguments.vicm, arguments.timeout))
 
     return run("loop", compute)
 
