@@ -9,6 +9,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT, printed_figures
+from opamp import sizing
 from opamp.measure import loop
 from sg13layout.measure import MeasureError, read_table
 
@@ -147,6 +148,9 @@ def test_standin_through_command(tmp_path):
     assert figures["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.1)
     assert figures["crossover_ghz"] == pytest.approx(hand["crossover_ghz"], rel=0.002)
     assert (tmp_path / ".spiceinit").is_file()
+    deck = (tmp_path / "loop.sp").read_text()
+    assert f"Vinp inp 0 dc {sizing.VICM:g}\n" in deck
+    assert f"Vinn inn 0 dc {sizing.VICM:g}\n" in deck
 
 
 def test_two_poles_print_no_gain_margin(tmp_path):

@@ -141,7 +141,7 @@ def test_ratio_refuses_part_of_a_unit(tail_ma):
 def test_benches_share_the_common_mode_voltage():
     assert bench_vicm(ROOT / "benches" / "op.sp") == sizing.VICM
     assert bench_vicm(ROOT / "benches" / "ac.sp") == sizing.VICM
+    # The loop command takes the sizing's value unless sign-off's configuration gives another
     benches = tomllib.loads((ROOT / "signoff" / "miller_opamp.toml").read_text())["bench"]
     (loop,) = [bench for bench in benches if bench["name"] == "loop"]
-    (value,) = re.findall(r"--vicm[ =](\S+)", loop["command"])
-    assert float(value) == sizing.VICM
+    assert all(float(value) == sizing.VICM for value in re.findall(r"--vicm[ =](\S+)", loop["command"]))

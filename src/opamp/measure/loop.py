@@ -12,6 +12,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+from opamp.sizing import VICM
 from sg13layout.measure import MeasureError, read_table, run
 
 CELL = "miller_opamp"
@@ -25,7 +26,6 @@ START_HZ = 1e5
 STOP_HZ = 1e11
 POINTS_PER_DECADE = 40
 SPOT_HZ = 200e6
-DEFAULT_VICM = 1.55
 # A guard only, since a run of the amplifier takes about a second
 TIMEOUT_SECONDS = 300
 
@@ -547,7 +547,7 @@ def figures(frequencies, gains, spot):
 
 # Bench
 
-def measure(header, netlist, directory, cell=CELL, vicm=DEFAULT_VICM, timeout=TIMEOUT_SECONDS):
+def measure(header, netlist, directory, cell=CELL, vicm=VICM, timeout=TIMEOUT_SECONDS):
     """Insert the probe into a copy of the netlist, simulate in directory and return the loop gain."""
     header, netlist, directory = Path(header).resolve(), Path(netlist).resolve(), Path(directory).resolve()
     for path in (header, netlist):
@@ -599,9 +599,8 @@ def main(argv=None):
     parser.add_argument("--netlist", help="netlist holding the cell (default $SIGNOFF_NETLIST)")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--cell", default=CELL, help=f"subcircuit to probe (default {CELL})")
-    parser.add_argument("--vicm", type=float, default=DEFAULT_VICM,
-                        help=f"input common-mode voltage in V (default {DEFAULT_VICM}, "
-                             "a placeholder until the sizing sets it)")
+    parser.add_argument("--vicm", type=float, default=VICM,
+                        help=f"input common-mode voltage in V (default {VICM}, from opamp.sizing)")
     parser.add_argument("--timeout", type=seconds, default=TIMEOUT_SECONDS,
                         help=f"seconds that ngspice may take before the bench fails (default {TIMEOUT_SECONDS})")
     arguments = parser.parse_args(argv)
