@@ -86,7 +86,7 @@ def figure(log, name):
 # Hand analysis of the stand-ins
 
 def test_dip_falls_before_the_limit_and_again_after_it():
-    first, *_, last = hand_falls(DIP_TRAP_OHMS)
+    first, last = hand_falls(DIP_TRAP_OHMS)
     assert first == pytest.approx(0.80e9, rel=0.01)
     assert first < bandwidth_limit() * 1e9 < last
     assert last == pytest.approx(5.08e9, rel=0.01)
@@ -101,7 +101,7 @@ def test_shallow_dip_stays_above_minus_3_db():
 
 def test_dip_ends_the_band(tmp_path):
     log = run_bench(tmp_path, CASES / "ac_dip.spice")
-    first, *_ = hand_falls(DIP_TRAP_OHMS)
+    first, _ = hand_falls(DIP_TRAP_OHMS)
     assert figure(log, "gain_db") == pytest.approx(hand_gain_db(REFERENCE_HZ, DIP_TRAP_OHMS), abs=0.01)
     assert figure(log, "bw_ghz") == pytest.approx(first / 1e9, rel=0.01)
     assert figure(log, "bw_ghz") < bandwidth_limit()
