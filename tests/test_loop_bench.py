@@ -167,7 +167,7 @@ def hung_ngspice(tmp_path):
     folder = tmp_path / "bin"
     folder.mkdir()
     # exec, so that the process killed at the time-out is the one holding the pipes
-    (folder / "ngspice").write_text("#!/bin/sh\nexec sleep 60\n")
+    (folder / "ngspice").write_text("#!/bin/sh\necho 'Circuit: hung stand-in'\nexec sleep 60\n")
     (folder / "ngspice").chmod(0o755)
     return folder
 
@@ -181,7 +181,7 @@ def test_hung_ngspice_times_out(tmp_path, hung_ngspice):
     assert result.returncode == 1
     assert result.stdout == ""
     assert re.search(r"^loop: ngspice did not finish within 1 s, see .*loop\.log$", result.stderr)
-    assert (run / "loop.log").is_file()
+    assert "hung stand-in" in (run / "loop.log").read_text()
 
 
 def test_measure_times_out(tmp_path, hung_ngspice, monkeypatch):

@@ -380,8 +380,9 @@ def run_ngspice(directory, deck, timeout=TIMEOUT_SECONDS):
     except FileNotFoundError as error:
         raise MeasureError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
-        # The output of a run that timed out comes as bytes, whatever text= says
-        log.write_bytes((error.stdout or b"") + (error.stderr or b""))
+        # The output of a run that timed out may come as bytes, whatever text= says
+        log.write_text("".join(part.decode(errors="replace") if isinstance(part, bytes) else part or ""
+                               for part in (error.stdout, error.stderr)))
         raise MeasureError(f"ngspice did not finish within {timeout:g} s, see {log}") from error
     text = result.stdout + result.stderr
     log.write_text(text)
