@@ -1,4 +1,6 @@
 # The hand model against ngspice, one point each
+import dataclasses
+import math
 import os
 import re
 import shutil
@@ -107,6 +109,30 @@ def test_table_holds_every_corner():
     head = text.splitlines()[0].split()
     assert head == ["figure", "typical", "slow_hot_low", "fast_cold_high"]
     assert re.search(r"^crossover_ghz\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+$", text, re.M)
+
+
+# Loop gain below one
+
+def emitter_factor(factor):
+    return dataclasses.replace(CORNERS["typical"], emitter=factor)
+
+
+@pytest.mark.parametrize("factor", [13.5, 400.0])
+def test_loop_gain_of_one_or_less_is_refused(factor):
+    with pytest.raises(hand_model.ModelError, match=r"T0 = [0-9.e-]+ at typical is 1 or less"):
+        hand_model.analyse(emitter_factor(factor))
+
+
+def test_loop_gain_just_above_one_has_a_crossover():
+    figures = hand_model.analyse(emitter_factor(13.0))
+    assert 0 < figures["t0_db"] < 20 * math.log10(1.1)
+    assert 0 < figures["crossover_ghz"] < 1
+
+
+def test_hand_model_command_fails_on_a_loop_gain_below_one(monkeypatch, capsys):
+    monkeypatch.setattr(hand_model, "CORNERS", [emitter_factor(400.0)])
+    assert hand_model.main([]) == 1
+    assert "T0" in capsys.readouterr().err
 
 
 def test_output_stage_vce_at_full_bias_matches_ngspice(tmp_path):

@@ -1,7 +1,6 @@
 """Hand analysis of the simple-Miller amplifier at the three corners, from the parameter set."""
 
 import argparse
-import cmath
 import math
 import sys
 from dataclasses import dataclass
@@ -37,6 +36,10 @@ CORNERS = [
     Corner("slow_hot_low", 2.375, 85.0, 286.0, 1.1, 1.27, 0.7354),
     Corner("fast_cold_high", 2.625, -40.0, 234.0, 0.9, 0.73, 0.5947),
 ]
+
+
+class ModelError(ValueError):
+    """A parameter set that the hand model cannot analyse."""
 
 
 def thermal_voltage(temp):
@@ -90,30 +93,33 @@ def analyse(corner):
     gm2 = gm(sizing.GM2, tails["E2"] / 2, corner)
     gm3 = gm(sizing.GM3, tails["E3"] / 2, corner)
 
-    # Transimpedance input stage and the share of the fed-back current that it takes
+    # Transimpedance input stage
     input_ohms = (r["SHUNT"] + r["LOAD1"]) / (1 + gm1 * r["LOAD1"])
     share = r["INPUT"] / (r["INPUT"] + input_ohms)
     transimpedance = r["SHUNT"] * gm1 * r["LOAD1"] / (1 + gm1 * r["LOAD1"])
     node = parallel(r["INPUT"], input_ohms)
 
-    # Output node of one half: pull-up, the load half with its padding, and the feedback path
+    # Output node of one half
     load_half = sizing.LOAD / 2 + r["PADDING"]
     output_ohms = parallel(r["LOAD3"], load_half, r["FEEDBACK"] + node)
     gain3 = gm3 * output_ohms
     loop0 = share * transimpedance / (r["FEEDBACK"] + node) * gm2 * r["LOAD2"] * gain3
+    if loop0 <= 1:
+        raise ModelError(f"DC loop gain T0 = {loop0:.3g} at {corner.name} is 1 or less, "
+                         "so the loop has no crossover and no phase margin")
 
-    # Miller integrator: the dominant pole at the gm2 collector, and the loop's crossover
+    # Miller pole and loop crossover
     pole = 1.0 / (2 * math.pi * r["LOAD2"] * cint * (1 + gain3))
-    crossover = pole * math.sqrt(max(loop0 ** 2 - 1, 0.0))
+    crossover = pole * math.sqrt(loop0 ** 2 - 1)
     inner = gm3 / (2 * math.pi * cint)
     loop_at = {f: abs(loop0 / (1 + 1j * f / pole)) for f in TONES_HZ}
-    # The zero resistor moves the right-half-plane zero out of the way, so only the inner loop takes phase
+    # Only the inner loop takes phase, as the zero resistor moves the right-half-plane zero away
     margin = 90.0 - math.degrees(math.atan(crossover / inner))
 
     ideal = r["FEEDBACK"] / r["INPUT"] * sizing.LOAD / (sizing.LOAD + 2 * r["PADDING"])
     gain = ideal * loop0 / (1 + loop0)
 
-    # Output stage: its intercept current is twice the side current, seen through the collector node
+    # gm3 intercept at the load
     side3_ma = tails["E3"] / 2
     intercept_ma = 2 * side3_ma
     open_volts = intercept_ma * 1e-3 * output_ohms * sizing.LOAD / (sizing.LOAD + 2 * r["PADDING"])
@@ -121,7 +127,7 @@ def analyse(corner):
     oip3 = {f: open_dbm + 10 * math.log10(1 + loop_at[f]) for f in TONES_HZ}
     im3 = {f: 3 * TONE_DBM - 2 * oip3[f] for f in TONES_HZ}
 
-    # VCE of gm3 while the tails come up: the drops shrink with the bias while the VBEs barely move
+    # gm3 VCE at partial bias
     vce3 = {}
     for fraction in (0.05, 0.1, 0.2, 0.3, 1.0):
         follower = vbe(tails["B3P"] * fraction / sizing.FOLLOWER.emitters, corner)
@@ -157,7 +163,12 @@ def table(results):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python -m opamp.hand_model", description=__doc__).parse_args(argv)
-    print(table({corner.name: analyse(corner) for corner in CORNERS}))
+    try:
+        results = {corner.name: analyse(corner) for corner in CORNERS}
+    except ModelError as error:
+        print(f"hand_model: {error}", file=sys.stderr)
+        return 1
+    print(table(results))
     return 0
 
 
