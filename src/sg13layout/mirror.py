@@ -3,8 +3,9 @@
 import klayout.db as db
 
 from . import pcells
-from .geometry import Drawing, shapes_on, union
+from .geometry import Drawing
 from .guard_ring import substrate_ring
+from .mos import DRAIN_PAD, GATE_LINE, WIRE_SPACE, Device, MosError, check_size
 from .netlist import Primitive, Subcircuit
 from .ratings import Ratings
 from .tech import Tech
@@ -14,10 +15,6 @@ UNIT_GAP = 0.5
 RING_GAP = 1.0
 SOURCE_BAR = 0.8
 BUS_WIDTH = 0.8
-GATE_LINE = 0.4
-DRAIN_PAD = 0.45
-WIRE_SPACE = 0.3
-MIN_FINGER_WIDTH = 0.5
 PORTS = ["IN", "OUT", "GND"]
 
 
@@ -77,24 +74,15 @@ def netlist(name, ratio, fingers, w, l, dummies=1, tech=None):
 def _check(name, ratio, fingers, w, l, dummies, current_ma, tech):
     if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
         raise MirrorError(f"{name}: ratio must be a whole number of at least 1, got {ratio}")
-    if not isinstance(fingers, int) or fingers < 1:
-        raise MirrorError(f"{name}: fingers must be a whole number of at least 1, got {fingers}")
     if not isinstance(dummies, int) or dummies < 0:
         raise MirrorError(f"{name}: dummies must be a whole number, got {dummies}")
-    for label, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise MirrorError(f"{name}: {label} must be a number of um, got {value!r}")
-    # The kit's PCell draws any length, so the gate rule is checked here
-    tech = tech or Tech()
-    if l < tech.rule("Gat_a1"):
-        raise MirrorError(f"{name}: l = {l:g} um is under the kit's minimum gate length of "
-                          f"{tech.rule('Gat_a1'):g} um (rule Gat.a1)")
     if current_ma is not None and (isinstance(current_ma, bool) or not isinstance(current_ma, (int, float))
                                    or not current_ma > 0):
         raise MirrorError(f"{name}: current_ma must be a positive number of mA, got {current_ma!r}")
-    if w / fingers < MIN_FINGER_WIDTH:
-        raise MirrorError(f"{name}: finger width {w / fingers:g} um is under {MIN_FINGER_WIDTH} um, "
-                          "which leaves no room for the drain via")
+    try:
+        check_size(tech or Tech(), w, l, fingers)
+    except MosError as error:
+        raise MirrorError(f"{name}: {error}") from error
 
 
 def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None):
@@ -102,25 +90,18 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None)
     subcircuit = netlist(name, ratio, fingers, w, l, dummies, tech)
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
-    device = pcells.place(layout, "nmos", {"w": pcells.length(w), "l": pcells.length(l), "ng": fingers})
-    outline = union(shapes_on(layout, device, tech.layer("Activ")))
-    strips = sorted(shapes_on(layout, device, tech.layer("Metal1")), key=lambda box: box.left)
-    gates = sorted(shapes_on(layout, device, tech.layer("GatPoly")), key=lambda box: box.left)
-    if len(strips) != fingers + 1 or len(gates) != fingers:
-        raise MirrorError(f"{name}: nmos cell has {len(strips)} contact strips and {len(gates)} gates "
-                          f"for {fingers} fingers")
+    try:
+        device = Device(layout, tech, "nmos", w, l, fingers)
+    except MosError as error:
+        raise MirrorError(f"{name}: {error}") from error
+    outline, strips, gates = device.outline, device.strips, device.gates
 
     count_in, count_out = unit_counts(ratio)
     slots = "D" * dummies + interleave(count_in, count_out) + "D" * dummies
     pitch = tech.snap(outline.width() + UNIT_GAP)
 
-    # Gate bar and contact row above the channel
-    cut = tech.rule("Cnt_a")
-    poly_margin = 2 * tech.rule("Cnt_d")
-    poly_bottom = max(box.top for box in gates)
-    poly_top = poly_bottom + cut + 2 * poly_margin
-    cut_bottom = poly_bottom + poly_margin
-    gate_bottom = cut_bottom - tech.rule("M1_c1")
+    # Gate line over the contact row above the channel
+    gate_bottom = device.contacts.metal_bottom()
     gate_top = gate_bottom + GATE_LINE
     bar_width, bus_width = widths(tech, ratio, current_ma)
     out_bus = (gate_top + WIRE_SPACE, gate_top + WIRE_SPACE + bus_width)
@@ -135,13 +116,9 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None)
     units = []
     for index, kind in enumerate(slots):
         offset = tech.snap(index * pitch - outline.left)
-        cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(offset, 0)))
+        cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DCplxTrans(offset, 0)))
         units.append((kind, offset))
-
-        drawing.rect("GatPoly", offset + gates[0].left, poly_bottom - 0.01, offset + gates[-1].right, poly_top)
-        for gate in gates:
-            middle = offset + gate.center().x
-            drawing.rect("Cont", middle - cut / 2, cut_bottom, middle + cut / 2, cut_bottom + cut)
+        device.contacts.draw(drawing, offset)
 
         for position, strip in enumerate(strips):
             left, right = offset + strip.left, offset + strip.right
