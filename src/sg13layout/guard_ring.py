@@ -32,6 +32,10 @@ def _tap_ring(drawing, inner, width):
     if width < cut + 2 * enclosure:
         raise RingError(f"ring width {width} um leaves no room for a contact")
     width = tech.snap(width)
+    # A wide ring's arrays have more rows and columns than rule Cnt.b1 allows at the plain space
+    rows = int((width - 2 * enclosure + space) / (cut + space) + 1e-9)
+    if rows > tech.rule("Cnt_b1_nr"):
+        space = tech.rule("Cnt_b1")
     inner = db.DBox(tech.snap(inner.left, up=False), tech.snap(inner.bottom, up=False),
                     tech.snap(inner.right), tech.snap(inner.top))
     outer = inner.enlarged(width, width)
