@@ -51,6 +51,16 @@ REFUSED = {
     "ring_unknown_kind": (dict(table=LIMITS, cells="ring_pwell"), ["ring_pwell", "'pwell'"]),
     "ring_without_room_for_contacts": (dict(table=LIMITS, cells="ring_thin"), ["ring_thin", "ring width 0.25"]),
     "ring_height_as_text": (dict(table=LIMITS, cells="ring_height_text"), ["ring_height_text", "height must be"]),
+    "ring_box_narrower_than_device": (dict(table=LIMITS, cells="ring_box_narrow"),
+                                      ["ring_box_narrow", "need a box of 3.24 x 7.05 um", "got 3.235 x 7.05"]),
+    "ring_box_lower_than_device": (dict(table=LIMITS, cells="ring_box_low"),
+                                   ["ring_box_low", "need a box of 3.24 x 7.05 um", "got 3.24 x 7.045"]),
+    "ring_device_without_length": (dict(table=LIMITS, cells="ring_device_without_length"),
+                                   ["ring_device_without_length", "needs both w and l"]),
+    "ring_fingers_without_device": (dict(table=LIMITS, cells="ring_fingers_without_device"),
+                                    ["ring_fingers_without_device", "fingers = 2", "without a device"]),
+    "ring_gate_under_minimum": (dict(table=LIMITS, cells="ring_gate_under_minimum"),
+                                ["ring_gate_under_minimum", "0.125", "Gat.a1"]),
 }
 
 # Cases of tests/cases/place_pcell.py, and the words of each refusal
@@ -60,7 +70,7 @@ PCELL_REFUSED = {
     "unknown_device": ["no PCell 'mosfet'"],
 }
 
-ACCEPTED = ["pair_nx1", "pair_nx10", "mirror_finger0p5", "mirror_l0p13", "ring_nwell_w0p62"]
+ACCEPTED = ["pair_nx1", "pair_nx10", "mirror_finger0p5", "mirror_l0p13", "ring_nwell_w0p62", "ring_box_fits"]
 PAIR_PORTS = ["CA", "BA", "EA", "CB", "BB", "EB", "GND"]
 MIRROR_PORTS = ["IN", "OUT", "GND"]
 

@@ -1,12 +1,21 @@
-"""Substrate (ptap) and n-well (ntap) guard rings around any box."""
+"""Substrate (ptap) and n-well (ntap) guard rings around any box, or around one MOS device."""
 
 import klayout.db as db
 
+from . import pcells
 from .geometry import Drawing
+from .mos import DRAIN_PAD, GATE_LINE, MODELS, WIRE_SPACE, Device, MosError, check_size
 from .netlist import Primitive, Subcircuit
 
 RING_WIDTH = 0.8
 KINDS = ("substrate", "nwell")
+# The device each ring guards, and the ring's net, which is the device's bulk
+DEVICES = {"substrate": "nmos", "nwell": "pmos"}
+NETS = {"substrate": "GND", "nwell": "VCC"}
+DEVICE_GAP = 1.0
+SOURCE_BAR = 0.8
+DRAIN_BUS = 0.8
+DEVICE_PORTS = ["D", "G", "S"]
 
 
 class RingError(ValueError):
@@ -79,8 +88,48 @@ def nwell_ring(drawing, inner, width=RING_WIDTH, net="VCC"):
     return well, pin
 
 
-def guard_ring(layout, tech, name, kind, width, height, ring_width=RING_WIDTH):
-    """A ring alone around an empty box of width x height um, centred on the origin."""
+def guarded_device(drawing, kind, w, l, fingers):
+    """One device with its source bar below and its gate line and drain bus above, centred on the origin.
+
+    Returns the device and its Metal2 drain bus, Metal1 gate line and Metal1 source bar, in that order.
+    """
+    tech = drawing.tech
+    device = Device(drawing.layout, tech, DEVICES[kind], w, l, fingers)
+    strips, gates = device.strips, device.gates
+    drawing.cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DCplxTrans()))
+    device.contacts.draw(drawing, 0.0)
+
+    gate_bottom = device.contacts.metal_bottom()
+    gate_top = gate_bottom + GATE_LINE
+    bus_bottom = gate_top + WIRE_SPACE
+    bar_top = min(gate.bottom for gate in gates) - WIRE_SPACE
+    left, right = strips[0].left - 0.1, strips[-1].right + 0.1
+
+    # Sources run down into the bar, drains up through Via1 to the bus over the gate line
+    via = tech.rule("V1_a")
+    via_space = tech.rule("V1_b1")
+    via_enclosure = tech.rule("V1_c1")
+    pad_width = via + 2 * via_enclosure
+    for position, strip in enumerate(strips):
+        if position % 2 == 0:
+            drawing.rect("Metal1", strip.left, bar_top - 0.1, strip.right, strip.bottom + 0.1)
+            continue
+        middle = strip.center().x
+        pad = drawing.rect("Metal1", middle - pad_width / 2, strip.top - DRAIN_PAD, middle + pad_width / 2, strip.top)
+        drawing.cut_array("Via1", pad, via, via_space, via_enclosure)
+        drawing.rect("Metal2", pad.left, pad.bottom, pad.right, bus_bottom + DRAIN_BUS)
+    source = drawing.rect("Metal1", left, bar_top - SOURCE_BAR, right, bar_top)
+    gate = drawing.rect("Metal1", left, gate_bottom, right, gate_top)
+    drain = drawing.rect("Metal2", left, bus_bottom, right, bus_bottom + DRAIN_BUS)
+
+    # Centre everything drawn on the origin, on the grid
+    contents = drawing.cell.dbbox()
+    shift = db.DVector(-tech.snap(contents.center().x), -tech.snap(contents.center().y))
+    drawing.cell.transform(db.DTrans(shift))
+    return device, [box.moved(shift) for box in (drain, gate, source)]
+
+
+def _check(name, kind, width, height, ring_width, w, l, fingers, tech):
     if kind not in KINDS:
         raise RingError(f"{name}: kind must be one of {', '.join(KINDS)}, got {kind!r}")
     for label, value in (("width", width), ("height", height), ("ring_width", ring_width)):
@@ -89,15 +138,57 @@ def guard_ring(layout, tech, name, kind, width, height, ring_width=RING_WIDTH):
     smallest = tech.rule("NW_a") if kind == "nwell" else tech.rule("Act_a")
     if min(width, height) < smallest:
         raise RingError(f"{name}: the box must be {smallest:g} um or more on each side, got {width:g} x {height:g}")
+    if (w is None) != (l is None):
+        raise RingError(f"{name}: a guarded device needs both w and l, got w = {w!r} and l = {l!r}")
+    if w is None and fingers != 1:
+        raise RingError(f"{name}: fingers = {fingers!r} is given without a device")
+    if w is not None:
+        try:
+            check_size(tech, w, l, fingers)
+        except MosError as error:
+            raise RingError(f"{name}: {error}") from error
 
+
+def netlist(name, kind, w=None, l=None, fingers=1):
+    """The ring's subcircuit: its net alone, or the guarded device with its bulk on the ring."""
+    net = NETS[kind]
+    if w is None:
+        return Subcircuit(name, [net])
+    subcircuit = Subcircuit(name, DEVICE_PORTS + [net])
+    subcircuit.device("M", DEVICE_PORTS + [net], MODELS[DEVICES[kind]],
+                      w=pcells.length(w), l=pcells.length(l), ng=fingers)
+    return subcircuit
+
+
+def guard_ring(layout, tech, name, kind, width, height, ring_width=RING_WIDTH, w=None, l=None, fingers=1):
+    """A ring around a box of width x height um centred on the origin, empty or around one device.
+
+    The substrate ring guards an sg13_lv_nmos and the n-well ring an sg13_lv_pmos in its well, each
+    with its bulk on the ring's net.
+    """
+    _check(name, kind, width, height, ring_width, w, l, fingers, tech)
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
     box = db.DBox(-width / 2, -height / 2, width / 2, height / 2)
+    pins = []
+    if w is not None:
+        try:
+            device, wires = guarded_device(drawing, kind, w, l, fingers)
+        except MosError as error:
+            raise RingError(f"{name}: {error}") from error
+        contents = cell.dbbox()
+        needed_width = 2 * (max(-contents.left, contents.right) + DEVICE_GAP)
+        needed_height = 2 * (max(-contents.bottom, contents.top) + DEVICE_GAP)
+        if width < needed_width - 1e-9 or height < needed_height - 1e-9:
+            raise RingError(f"{name}: the {device.model} and its wires need a box of {needed_width:g} x "
+                            f"{needed_height:g} um, got {width:g} x {height:g}")
+        pins = [drawing.pin(pin, layer, wire)
+                for pin, layer, wire in zip(DEVICE_PORTS, ("Metal2", "Metal1", "Metal1"), wires)]
     try:
         if kind == "nwell":
-            _, pin = nwell_ring(drawing, box, ring_width)
+            _, ring = nwell_ring(drawing, box, ring_width)
         else:
-            _, pin = substrate_ring(drawing, box, ring_width)
+            _, ring = substrate_ring(drawing, box, ring_width)
     except RingError as error:
         raise RingError(f"{name}: {error}") from error
-    return Primitive(cell, [pin], Subcircuit(name, [pin.name]))
+    return Primitive(cell, pins + [ring], netlist(name, kind, w, l, fingers))

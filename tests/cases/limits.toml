@@ -130,3 +130,50 @@ primitive = "pair"
 nx = 1
 units = 2
 current_ma = -1.0
+
+# The smallest box around a 2/0.5 um nmos and its wires is 3.24 x 7.05 um
+[cells.ring_box_fits]
+primitive = "guard_ring"
+kind = "substrate"
+width = 3.24
+height = 7.05
+w = 2.0
+l = 0.5
+
+[cells.ring_box_narrow]
+primitive = "guard_ring"
+kind = "substrate"
+width = 3.235
+height = 7.05
+w = 2.0
+l = 0.5
+
+[cells.ring_box_low]
+primitive = "guard_ring"
+kind = "substrate"
+width = 3.24
+height = 7.045
+w = 2.0
+l = 0.5
+
+[cells.ring_device_without_length]
+primitive = "guard_ring"
+kind = "nwell"
+width = 5.0
+height = 8.0
+w = 2.0
+
+[cells.ring_fingers_without_device]
+primitive = "guard_ring"
+kind = "nwell"
+width = 5.0
+height = 8.0
+fingers = 2
+
+[cells.ring_gate_under_minimum]
+primitive = "guard_ring"
+kind = "nwell"
+width = 5.0
+height = 8.0
+w = 2.0
+l = 0.125
