@@ -263,6 +263,14 @@ def test_mirror_netlist(built, name):
 
 
 @pytest.mark.parametrize("name", cells_of("guard_ring"))
-def test_ring_netlist(built, name):
-    net = "VCC" if CELLS[name][1]["kind"] == "nwell" else "GND"
-    assert read_netlist(built / "spice" / f"{name}.spice") == (name, [net], [])
+def test_ring_netlist_has_the_device_on_the_ring(built, name):
+    parameters = CELLS[name][1]
+    net, model = {"substrate": ("GND", "sg13_lv_nmos"), "nwell": ("VCC", "sg13_lv_pmos")}[parameters["kind"]]
+    sizes = {"w": f"{parameters['w']:g}u", "l": f"{parameters['l']:g}u", "ng": str(parameters.get("fingers", 1))}
+    devices = [(["D", "G", "S", net], model, sizes)]
+    assert read_netlist(built / "spice" / f"{name}.spice") == (name, ["D", "G", "S", net], devices)
+
+
+def test_empty_ring_netlist(builds):
+    done = builds("limits_accepted")
+    assert read_netlist(done.out / "spice" / "ring_nwell_w0p62.spice") == ("ring_nwell_w0p62", ["VCC"], [])

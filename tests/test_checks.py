@@ -275,13 +275,37 @@ def test_unlabelled_ring_fails(tmp_path):
         checks.ring_around(layout, cell, TECH)
 
 
-def test_ring_cells_pass_with_their_nets(built):
-    for name, (kind, parameters) in CELLS.items():
-        if kind != "guard_ring":
-            continue
-        passed, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH)
-        net = "VCC" if parameters["kind"] == "nwell" else "GND"
-        assert passed and f"closed {parameters['kind']} ring on {net}" in lines[0], lines
+EMPTY_RINGS = ROOT / "tests" / "cases" / "empty_rings.toml"
+
+
+@pytest.fixture(scope="module")
+def empty_rings(tmp_path_factory):
+    """The rings around an empty box, which the catalogue no longer holds."""
+    out = tmp_path_factory.mktemp("empty_rings")
+    result = run_build(out, table=EMPTY_RINGS)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.mark.parametrize("name, kind", [("ring_nwell_w10_h10", "nwell"), ("ring_nwell_w30_h4_r1p2", "nwell"),
+                                        ("ring_substrate_w10_h10", "substrate"),
+                                        ("ring_substrate_w10_h10_r2", "substrate")])
+def test_empty_ring_passes_with_its_net(empty_rings, name, kind):
+    passed, lines = checks.check_cell(empty_rings / "gds" / f"{name}.gds", TECH)
+    net = "VCC" if kind == "nwell" else "GND"
+    assert passed and f"closed {kind} ring on {net}" in lines[0], lines
+
+
+@pytest.mark.parametrize("name", [name for name, (kind, _) in CELLS.items() if kind == "guard_ring"])
+def test_ring_closes_around_its_device(built, name):
+    parameters = CELLS[name][1]
+    _, lines = checks.check_cell(built / "gds" / f"{name}.gds", TECH)
+    net = "VCC" if parameters["kind"] == "nwell" else "GND"
+    channels = parameters.get("fingers", 1)
+    assert lines[0] == (f"pass {name} ring: closed {parameters['kind']} ring on {net} "
+                        f"around {channels} device markers"), lines
+    layout, cell = checks.load(built / "gds" / f"{name}.gds")
+    assert cell.child_instances() == 1
 
 
 def test_check_fails_on_a_mirror_without_its_ring(tmp_path):
