@@ -11,6 +11,8 @@ CELLS = {
     # Characterised by the mirror bench at 0.5 mA in and 2 mA out
     "mirror_r4_w10_l0p5": ("mirror", {"ratio": 4, "fingers": 4, "w": 10.0, "l": 0.5, "dummies": 2,
                                       "current_ma": 2.0}),
+    # The kit's minimum gate length (rule Gat.a1), where the gate contacts need their poly pads
+    "mirror_r2_w2_l0p13": ("mirror", {"ratio": 2, "fingers": 2, "w": 2.0, "l": 0.13, "dummies": 1}),
     "resistor_s2_w0p5_l2": ("resistor_array", {"segments": [2, 2], "w": 0.5, "l": 2.0}),
     "resistor_s6_w4_l16": ("resistor_array", {"segments": [6, 6], "w": 4.0, "l": 16.0}),
     "resistor_r3_s2_w1_l4_parallel": ("resistor_array", {"segments": [2, 2, 2], "w": 1.0, "l": 4.0,
