@@ -268,12 +268,14 @@ def tone_dbm(samples, bin_index):
     return 10 * math.log10(amplitude ** 2 / (2 * sizing.LOAD) / 1e-3)
 
 
-def test_oip3_matches_a_two_tone_transient(tmp_path):
+@pytest.mark.parametrize("name", ["typical", "slow_hot_low", pytest.param("fast_cold_high", marks=pytest.mark.xfail(
+    strict=True, reason="misses:hand_oip3_fast_cold_high"))])
+def test_oip3_matches_a_two_tone_transient(tmp_path, name):
     """Tones at 190 and 210 MHz in a short coherent window, a cross-check until the two-tone bench comes."""
     low, high = TONE_BINS
     window = 1 / TONE_SPACING_HZ
-    amplitude = math.sqrt(2 * sizing.LOAD * 1e-3 * 10 ** (TONE_DBM / 10)) / 10 ** (hand("typical")["gain_db"] / 20)
-    deck = "two-tone\n" + header("typical") + SCHEMATIC.read_text() + f"""
+    amplitude = math.sqrt(2 * sizing.LOAD * 1e-3 * 10 ** (TONE_DBM / 10)) / 10 ** (hand(name)["gain_db"] / 20)
+    deck = "two-tone\n" + header(name) + SCHEMATIC.read_text() + f"""
 Vvcc vcc 0 {{vdd}}
 Vcm cm 0 {sizing.VICM}
 Vlow diff middle dc 0 sin(0 {amplitude:.6g} {low * TONE_SPACING_HZ:g})
@@ -314,5 +316,6 @@ wrdata two_tone.dat out
     tone = sum(fundamental) / 2
     simulated = min(tone + (tone - product) / 2 for product in products)
     # The model reads about 2 dB low, so an even window would miss it reading 3 dB higher
-    difference = hand("typical")["oip3_dbm"] - simulated
+    print(f"{name}: OIP3 {simulated:.2f} dBm, hand model {hand(name)['oip3_dbm']:.2f} dBm")
+    difference = hand(name)["oip3_dbm"] - simulated
     assert -2.5 < difference < 0.5, difference

@@ -21,7 +21,8 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 
 | configuration | holds |
 |---|---|
-| `signoff/primitives.toml` | the five primitives at three parameter sets each, the routed gm stage, the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
+| `signoff/primitives.toml` | twenty-one cells: four pairs, four mirrors (one at the kit's minimum gate length), three resistor arrays, three capacitor arrays, six guard rings (three of each kind, each around the device it guards) and the routed gm stage; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
+| `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac` and `loop` |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
 
 ## Tools
@@ -34,7 +35,7 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 | ngspice 45 | `/usr/local/bin/ngspice`, with the kit's `.spiceinit` and `PDK=ihp-sg13g2` |
 | xschem, OpenVAF | `/usr/local/bin/xschem`, `/usr/local/bin/openvaf` (for the hand-over views of later steps) |
 
-Python packages, installed into `.venv` from PyPI: `klayout` (the `klayout.db` module for the checks and tests) and `pytest`. Every package that the plan names is served, so none is replaced. Inside `klayout -zz -r` the library runs on the system's Python 3.13, which finds `src/` through `KLAYOUT_PYTHONPATH`.
+Python packages, installed into `.venv` from PyPI: `klayout` (the `klayout.db` module for the checks and tests) and `pytest`. Every package that the project names is served, so none is replaced. Inside `klayout -zz -r` the library runs on the system's Python 3.13, which finds `src/` through `KLAYOUT_PYTHONPATH`.
 
 ## Primitives
 
@@ -60,11 +61,13 @@ Devices sit in a row in the order D, ABBA repeated, D. B devices are flipped abo
 
 Units of equal size are interleaved in a palindromic order with dummies at each end, so the centroids of input and output coincide. The input has one unit where the ratio is even and two where it is odd, and the output has ratio times as many. Sources run straight down into a Metal1 bar, which is the GND pin and is tied to the substrate ring at both ends, so the sources' current leaves without crossing the ring. Input drains land on the common gate line and output drains reach a Metal2 bus over it.
 
+Each gate has one contact on a GatPoly bar above the channel. Under a gate shorter than the contact and the kit's GatPoly enclosure on both sides (0.3 um, rules Cnt.a and Cnt.d), the poly is widened to that width under the contact, so every length from the kit's minimum of 0.13 um (rule Gat.a1) is drawn clean. Longer gates keep a bar as wide as the gates. The guard ring's device uses the same gate contacts (`sg13layout.mos`).
+
 | parameter | meaning |
 |---|---|
 | `ratio` | output to input current, a whole number |
 | `fingers` | gate fingers of each unit |
-| `w`, `l` | width of each unit over all its fingers, and length, in um; each finger 0.5 um wide or more |
+| `w`, `l` | width of each unit over all its fingers, and length, in um; `l` at least 0.13 um (rule Gat.a1), each finger 0.5 um wide or more |
 | `dummies` | dummy units at each end |
 | `current_ma` | the output current at fast_cold_high, optional; it widens the source bar and the output bus to the tech LEF's ratings (1 mA/um on Metal1, 2 mA/um on Metal2) |
 
@@ -111,17 +114,26 @@ Unit MIM capacitors of one size sit in columns, each column all of one capacitor
 
 ### Guard rings (`sg13layout.guard_ring`)
 
-The substrate ring is a contacted p+ ring of Activ, pSD, Cont and Metal1 around any box, labelled GND. Every matched primitive sits inside one, and it is what keeps a bare NMOS clear of the kit's latch-up rule LU.b. The n-well ring is the same contacted ring as n+ (Activ with no pSD) inside an n-well that also covers the box, labelled VCC, for the PMOS of the next release. As a primitive of its own, `guard_ring` draws either ring around an empty box centred on the origin.
+The substrate ring is a contacted p+ ring of Activ, pSD, Cont and Metal1 around a box, labelled GND. Every matched primitive sits inside one, and it is what keeps a bare NMOS clear of the kit's latch-up rule LU.b. The n-well ring is the same contacted ring as n+ (Activ with no pSD) inside an n-well that also covers the box, labelled VCC. A ring wide enough for more than four contact rows spaces its contacts by the array rule Cnt.b1.
+
+As a primitive of its own, `guard_ring` draws either ring around a box centred on the origin, with the device it guards inside: an sg13_lv_nmos in the substrate ring and an sg13_lv_pmos in the n-well ring, each with its bulk on the ring's net, so that LVS judges the tie. As in the mirror, the sources run down into a Metal1 bar, the gate contacts sit above the channel under a Metal1 gate line, and the drains rise through Via1 to a Metal2 bus over the gate line. The device and its wires are centred in the box at least 1 um from its inside edge, and a box too small for them is refused with the size they need. Without `w` and `l` the box stays empty, which only the layout check's tests use.
 
 | parameter | meaning |
 |---|---|
-| `kind` | `substrate` or `nwell` |
-| `width`, `height` | the empty box inside the ring, in um, at least the kit's smallest n-well (0.62 um) or Activ |
+| `kind` | `substrate` (around an sg13_lv_nmos) or `nwell` (around an sg13_lv_pmos) |
+| `width`, `height` | the box inside the ring, in um, at least the kit's smallest n-well (0.62 um) or Activ, and with a device at least the device and its wires plus 1 um on each side |
 | `ring_width` | width of the ring in um, 0.8 by default, with room for one contact row at least |
+| `w`, `l` | width over all fingers and length of the guarded device, in um, both or neither; `l` at least the kit's 0.13 um (rule Gat.a1), each finger 0.5 um wide or more |
+| `fingers` | gate fingers of the device, 1 by default |
 
 | pin | layer | meaning |
 |---|---|---|
-| GND or VCC | Metal1 | the ring, on its lower side |
+| D | Metal2 | drain bus above the gate line |
+| G | Metal1 | gate line over the gate contacts |
+| S | Metal1 | source bar below the channel |
+| GND or VCC | Metal1 | the ring, on its lower side, which is also the device's bulk |
+
+The subcircuit holds the one device with its bulk on the ring's net, for example `XM1 D G S GND sg13_lv_nmos w=8u l=0.13u ng=4`. An empty ring has only the ring's pin. Under the n-well ring the substrate has no tie. Magic extracts it as a net of its own with no device terminal, and sign-off's extraction ties it to ground. The cell holds no NMOS, so rule LU.b asks for no substrate tie, and in a block the rings around it tie the substrate.
 
 ## Router and the gm stage
 
@@ -176,17 +188,19 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 
 | pin | meaning |
 |---|---|
-| INP, INN | differential input, at VICM = 1.55 V |
+| INP, INN | differential input, at VICM = 1.55 V (`opamp.sizing.VICM`, which a test holds every bench to) |
 | OUTP, OUTN | output after the padding resistors, for 100 ohm differential; OUTP is on the half of INP and falls as INP rises |
 | VCC, GND | 2.5 V supply and ground |
 
-`make hand-model` prints the hand analysis at the three corners. It follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf), the inner unity-gain frequency gm3/(2 pi Cint), and OIP3 from the output stage's intercept current, referred to the load and raised by 10 log10(1 + T). It also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30% of the final bias. Tests hold it to ngspice at one point each: the reference current at all three corners within 5% and its spread within a quarter, the closed-loop gain within 0.5 dB, the crossover within a factor of 1.5 of the loop bench, and gm3's VCE within 0.15 V.
+`make hand-model` prints the hand analysis at the three corners. It follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf), the inner unity-gain frequency gm3/(2 pi Cint), and OIP3 from the output stage's intercept current, referred to the load and raised by 10 log10(1 + T). It also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30% of the final bias. It refuses a parameter set whose DC loop gain is 1 or less, which has no crossover.
+
+Tests in `tests/test_hand_model.py` hold it to ngspice at one point each, at typical unless a corner is named. The reference current is held within 5 % at all three corners and its spread within a quarter, and the closed-loop gain within 0.15 dB of the ac bench. Against the loop bench, the crossover is held within a factor of 1.5, the phase margin within 4.5 deg, and T at 200 MHz within 3 dB, the last also at fast_cold_high. The supply current is held within 6 % of the op bench. gm3's VCE is held within 0.1 V of op points with the reference current forced to 100, 30 and 5 % of its own value. OIP3 must read no more than 2.5 dB under and 0.5 dB over a short coherent two-tone transient of the schematic (tones at 190 and 210 MHz, -20 dBm a tone, a 100 ns window), which stands in until the two-tone bench is written. The phase margin at fast_cold_high (77.3 against 71.1 deg) and the VCE at 5 and 30 % (1.531 and 1.477 V against 1.193 and 1.208 V, because the model leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM) miss, and stay as listed misses.
 
 | bench | how | prints |
 |---|---|---|
 | `benches/op.sp` | operating point with the inputs at VICM and 100 ohm differential load; `opamp.measure.op` reads every npn13G2's collector and emitter from the VCE list | `idd_ma`, `vce_max_v` |
-| `benches/ac.sp` | ideal differential source at the input pins, 100 ohm differential load, 1 MHz to 100 GHz | `gain_db` at 20 MHz, `bw_ghz`, `peaking_db` |
-| `opamp.measure.loop` | command bench: finds Rf's terminal on FBP and FBN by a walk from COLP and COLN through resistors, moves it onto a new node and inserts a differential Tian probe (series voltage and shunt current injection, the N half in opposite phase), then T = (Tv Ti - 1)/(Tv + Ti + 2) | `pm_deg`, `crossover_ghz`, `t200_db`, `gm_db`, `t0_db` |
+| `benches/ac.sp` | ideal differential source at the input pins, 100 ohm differential load, 1 MHz to 100 GHz | `gain_db` at 20 MHz, `bw_ghz` (the first fall 3 dB below that gain; a run with no fall in the sweep fails), `peaking_db` |
+| `opamp.measure.loop` | command bench: finds Rf's terminal on FBP and FBN by a walk from COLP and COLN through resistors, moves it onto a new node and inserts a differential Tian probe (series voltage and shunt current injection, the N half in opposite phase), then T = (Tv Ti - 1)/(Tv + Ti + 2); an ngspice run that takes over 300 s fails (`--timeout`) | `pm_deg`, `crossover_ghz`, `t200_db`, `gm_db` (only where the phase of T passes -180 deg inside the sweep), `t0_db` |
 
 ## Building
 
@@ -196,7 +210,7 @@ Each klayout run gets a temp folder of its own (`build/tmp` under make, a fresh 
 
 ## Checks and benches
 
-`make check-layout` runs our own geometric checks (`python -m sg13layout.checks GDS...`) on every built cell. Each must show a closed, contacted tap ring (pSD for the substrate, n-well for the n-well ring) that surrounds every device and carries a pin label. For each matched primitive the centroids of all its groups (A, B and so on) must coincide within one grid unit (0.005 um), the order must be the common-centroid one, and for the pair, the resistor array and the capacitor array the B pins must be the A pins mirrored about the centre line. Devices are found by their markers (emitter windows, channels, rppd bodies and MIM plates) and grouped by the pin labels on the net each one reaches, with resistor bodies conducting so that a whole chain is one net. Orders print dummies as `-`, for example `-ABBA-` for the smallest pair, and the capacitor array as rows from the top. A missing or unreadable GDS, a cell it cannot place in a group and a device on no labelled net all fail. In a block such as the gm stage, each primitive placed in it is checked the same way.
+`make check-layout` runs our own geometric checks (`python -m sg13layout.checks GDS...`) on every built cell. Each must show a closed, contacted tap ring (pSD for the substrate, n-well for the n-well ring) that surrounds every device and carries a pin label. Every cell must hold devices, and a guard ring with its one device needs nothing more. For each matched primitive the centroids of all its groups (A, B and so on) must coincide within one grid unit (0.005 um), the order must be the common-centroid one (as many dummies at each end), and for the pair, the resistor array and the capacitor array the B pins must be the A pins mirrored about the centre line. Devices are found by their markers (emitter windows, channels, rppd bodies and MIM plates) and grouped by the pin labels on the net each one reaches, with resistor bodies conducting so that a whole chain is one net. Orders print dummies as `-`, for example `-ABBA-` for the smallest pair, and the capacitor array as rows from the top. A missing or unreadable GDS, a cell with no device markers, a cell it cannot place in a group and a device on no labelled net all fail. Where rings nest, the innermost one around every device is judged. In a block such as the gm stage, each primitive placed in it is checked the same way.
 
 The two layout faults of the specification are patches under `tests/faults/`, planted by sign-off in a copy of the project, rebuilt with `make layouts` and caught by `make check-layout`.
 
@@ -216,7 +230,7 @@ The arithmetic behind these figures is in `sg13layout.measure`, run as each benc
 
 ## Results
 
-The figures below come from `signoff run signoff/primitives.toml` in `.ci/run` on a fresh clone of main on 2026-12-21 (its `spec/table.md`). DRC and extraction passed on all seventeen cells, and LVS on the fourteen cells that hold devices. The three ring cells hold none, and sign-off's LVS refuses a schematic without a device, so those three items stay open as `tool:` rows in `signoff/pending` with `make check-layout` standing in.
+The figures below come from `signoff run signoff/primitives.toml` in `.ci/run` on a fresh clone of commit b0b2e05 (its `spec/table.md`). DRC, LVS and extraction passed on all twenty-one cells, and the configuration ended `SIGNOFF PASS`. LVS judges each guard ring's tie through the bulk of the device inside it.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -254,20 +268,20 @@ B devices of the pair are flipped about the centre line so that their straps mir
 
 ### Amplifier on the schematic
 
-`signoff run signoff/miller_opamp.toml` in the same CI run measured every row that has a bench on the schematic, since the block has no layout yet. Each is met at every corner, and each stays on the pending list until the layout exists. The hand model's figures are beside them.
+`signoff run signoff/miller_opamp.toml` in the same CI run (commit b0b2e05) measured every row that has a bench on the schematic, since the block has no layout yet. Each is met at every corner, and each stays on the pending list until the layout exists. The hand model's figures are beside them.
 
 | row | limit | worst on the schematic | where | hand model at that corner |
 |---|---|---|---|---|
 | gain | 11.54 to 12.54 dB | 12.01 to 12.32 dB | slow_hot_low, fast_cold_high | 12.08, 12.41 dB |
 | bandwidth | at least 1 GHz | 5.10 GHz | slow_hot_low | |
-| phase_margin | at least 50 deg | 71.1 deg | fast_cold_high | 77.3 deg |
+| phase_margin | at least 50 deg | 71.1 deg | fast_cold_high | 77.3 deg (a listed miss) |
 | supply_current | at most 25 mA | 23.09 mA | fast_cold_high | 22.31 mA |
 | supply_current_hot (own row) | at most 25 mA | 23.12 mA | fast_cold_high at 85 C | |
 | vce | at most 1.499 V | 1.340 V | fast_cold_high | |
 | gain_mismatch | 11.54 to 12.54 dB | 12.11 to 12.22 dB | typical, 5 samples | |
 | vce_mismatch | at most 1.499 V | 1.249 V | typical, 5 samples | |
 
-The hand model puts the loop gain at 200 MHz at 31.8, 25.6 and 39.1 dB and OIP3 at 19.9, 15.4 and 24.8 dBm at typical, slow_hot_low and fast_cold_high, so OIP3 at slow_hot_low is the figure to watch when the two-tone bench comes in the next step.
+The hand model puts the loop gain at 200 MHz at 31.8, 25.6 and 39.1 dB and OIP3 at 19.9, 15.4 and 24.8 dBm at typical, slow_hot_low and fast_cold_high. The short two-tone transient of `tests/test_hand_model.py` (`pytest -s -k oip3`, on the schematic of commit b0b2e05) reads OIP3 of 22.08, 17.13 and 27.45 dBm at the same corners, so slow_hot_low misses the 18 dBm row by 0.9 dB on the schematic before the two-tone bench exists, and the hand model reads 1.7 to 2.6 dB low.
 
 ## Layout of the repository
 
@@ -277,5 +291,5 @@ The hand model puts the loop gain at 200 MHz at 31.8, 25.6 and 39.1 dB and OIP3 
 | `cells/` | the primitives' subcircuits and, in `cells/opamp/`, the amplifier's schematic and VCE list, generated by `make cells` and compared with the build by sign-off |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, locked limits and the pending list |
-| `tests/` | tests; `tests/cases/` our own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` deliberate test bugs |
+| `tests/` | tests; `tests/cases/` our own inputs, `tests/faults/` deliberate test bugs; no test uses a file from elsewhere yet, and `tests/fixtures/` will be made for the first one |
 | `doc/` | the design review table |
