@@ -281,7 +281,7 @@ B devices of the pair are flipped about the centre line so that their straps mir
 | gain_mismatch | 11.54 to 12.54 dB | 12.11 to 12.22 dB | typical, 5 samples | |
 | vce_mismatch | at most 1.499 V | 1.249 V | typical, 5 samples | |
 
-The hand model puts the loop gain at 200 MHz at 31.8, 25.6 and 39.1 dB and OIP3 at 19.9, 15.4 and 24.8 dBm at typical, slow_hot_low and fast_cold_high. The short two-tone transient of `tests/test_hand_model.py` (`pytest -s -k oip3`, on the schematic of commit b0b2e05) reads OIP3 of 22.08, 17.13 and 27.45 dBm at the same corners, so slow_hot_low misses the 18 dBm row by 0.9 dB on the schematic before the two-tone bench exists, and the hand model reads 1.7 to 2.6 dB low.
+The hand model puts the loop gain at 200 MHz at 31.8, 25.6 and 39.1 dB and OIP3 at 19.9, 15.4 and 24.8 dBm at typical, slow_hot_low and fast_cold_high. The short two-tone transient of `tests/test_hand_model.py` (`pytest -s -k oip3` at commit 96354ff) reads OIP3 of 22.08, 17.13 and 27.45 dBm at the same corners, so slow_hot_low misses the 18 dBm row by 0.9 dB on the schematic before the two-tone bench exists, and the hand model reads 1.7 to 2.6 dB low.
 
 ## Layout of the repository
 
