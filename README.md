@@ -160,7 +160,7 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 | `nx`, `units` | of the pair |
 | `degeneration`, `load` | `[segments, w, l]` of each resistor of a series array |
 | `tail_ratio`, `tail_w`, `tail_l`, `tail_fingers` | of the tail mirror, with one dummy at each end |
-| `bias_ma` | the bias current into BIAS at typical, which sets the current classes at 1.215 times it (the plan's rppd reference at fast_cold_high) |
+| `bias_ma` | the bias current into BIAS at typical, which sets the current classes at 1.215 times it (the rppd reference's rise at fast_cold_high) |
 
 | pin | layer | meaning |
 |---|---|---|
@@ -172,7 +172,7 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 
 ## The amplifier (`opamp`)
 
-`miller_opamp` is the fully differential current-mode amplifier of the plan, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line, fed by an rppd reference from VCC, and an enable (a VCC divider into an NMOS detector that drives a switch on the gate line) holds the tails off until VCC is near 2 V.
+`miller_opamp` is a fully differential current-mode amplifier with simple-Miller compensation and shunt-shunt global feedback, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line, fed by an rppd reference from VCC, and an enable (a VCC divider into an NMOS detector that drives a switch on the gate line) holds the tails off until VCC is near 2 V.
 
 `src/opamp/sizing.py` is the one parameter set, and `python -m opamp.schematic` (`make schematic`) writes `cells/opamp/miller_opamp.spice` from it and from the primitives' own netlist code, with `cells/opamp/miller_opamp.vce`, the collector and emitter nets of every npn13G2 that the op bench reads.
 
