@@ -34,13 +34,24 @@ def run_build(out, cells=None, table=None, kit=None, script=None, **environment)
                               env=klayout_environment(**environment))
 
 
+def build_into(tmp_path_factory, name, **arguments):
+    """A build into a fresh folder, which must succeed."""
+    out = tmp_path_factory.mktemp(name)
+    result = run_build(out, **arguments)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """Every catalogue cell, built once from source for the session."""
-    out = tmp_path_factory.mktemp("build")
-    result = run_build(out)
-    assert result.returncode == 0, result.stderr
-    return out
+    return build_into(tmp_path_factory, "build")
+
+
+@pytest.fixture(scope="session")
+def empty_rings(tmp_path_factory):
+    """Rings around an empty box, which the catalogue does not hold."""
+    return build_into(tmp_path_factory, "empty_rings", table=ROOT / "tests" / "cases" / "empty_rings.toml")
 
 
 def spec_limit(name):

@@ -301,18 +301,6 @@ def test_unlabelled_ring_fails(tmp_path):
         checks.ring_around(layout, cell, TECH)
 
 
-EMPTY_RINGS = ROOT / "tests" / "cases" / "empty_rings.toml"
-
-
-@pytest.fixture(scope="module")
-def empty_rings(tmp_path_factory):
-    """The rings around an empty box, which the catalogue no longer holds."""
-    out = tmp_path_factory.mktemp("empty_rings")
-    result = run_build(out, table=EMPTY_RINGS)
-    assert result.returncode == 0, result.stderr
-    return out
-
-
 @pytest.mark.parametrize("name, kind", [("ring_nwell_w10_h10", "nwell"), ("ring_nwell_w30_h4_r1p2", "nwell"),
                                         ("ring_substrate_w10_h10", "substrate"),
                                         ("ring_substrate_w10_h10_r2", "substrate")])

@@ -4,7 +4,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, run_build
+from conftest import ROOT, build_into
 from sg13layout.tech import Tech
 
 SHORT_GATES = ROOT / "tests" / "cases" / "short_gates.toml"
@@ -14,10 +14,7 @@ TECH = Tech()
 
 @pytest.fixture(scope="module")
 def short_gates(tmp_path_factory):
-    out = tmp_path_factory.mktemp("short_gates")
-    result = run_build(out, table=SHORT_GATES)
-    assert result.returncode == 0, result.stderr
-    return out
+    return build_into(tmp_path_factory, "short_gates", table=SHORT_GATES)
 
 
 def regions(path, *names):

@@ -1,13 +1,11 @@
-# Tests of the guard ring primitive: refusals before any PCell is placed, and the contact space
+# Tests of the guard ring primitive
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, run_build
 from sg13layout.guard_ring import RingError, guard_ring
 from sg13layout.tech import Tech
 
 TECH = Tech()
-EMPTY_RINGS = ROOT / "tests" / "cases" / "empty_rings.toml"
 
 
 @pytest.mark.parametrize("arguments, words", [
@@ -29,14 +27,6 @@ def test_refused(arguments, words):
     for word in words:
         assert word in message
     assert layout.cells() == 0
-
-
-@pytest.fixture(scope="module")
-def empty_rings(tmp_path_factory):
-    out = tmp_path_factory.mktemp("empty_rings")
-    result = run_build(out, table=EMPTY_RINGS)
-    assert result.returncode == 0, result.stderr
-    return out
 
 
 def contacts(path):

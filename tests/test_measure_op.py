@@ -5,7 +5,6 @@ import pytest
 
 from conftest import ROOT, printed_figures, run_measure
 from opamp.measure import op
-from sg13layout.measure import MeasureError
 
 # Node voltages of a typical-corner run of the op bench
 TYPICAL = {

@@ -11,7 +11,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
-from conftest import ROOT, klayout_environment, run_build
+from conftest import ROOT, build_into, klayout_environment
 from sg13layout.geometry import Drawing, Pin
 from sg13layout.ratings import Ratings, current_class
 from sg13layout.router import RouteError, Router
@@ -528,10 +528,7 @@ def test_a_grid_of_three_hundred_nodes_square_routes_every_net_apart():
 
 @pytest.fixture(scope="module")
 def routed_cell(tmp_path_factory):
-    out = tmp_path_factory.mktemp("router_cell")
-    result = run_build(out, script=CELL)
-    assert result.returncode == 0, result.stderr
-    return out
+    return build_into(tmp_path_factory, "router_cell", script=CELL)
 
 
 def test_routed_cell_pairs_have_equal_lengths(routed_cell):
