@@ -13,6 +13,8 @@ TECH = Tech()
     (dict(kind="substrate", l=0.5), ["needs both w and l", "w = None"]),
     (dict(kind="nwell", fingers=3), ["fingers = 3", "without a device"]),
     (dict(kind="nwell", w=2.0, l=0.125), ["0.125 um", "Gat.a1"]),
+    (dict(kind="nwell", w=2.0, l=0.1325), ["l = 0.1325 um is off the kit's 0.005 um grid"]),
+    (dict(kind="substrate", w=2.0025, l=0.5), ["w = 2.0025 um is off the kit's 0.005 um grid"]),
     (dict(kind="substrate", w=0.99, l=0.5, fingers=2), ["finger width 0.495"]),
     (dict(kind="substrate", w=2.0, l=0.5, fingers=0), ["fingers must be a whole number", "got 0"]),
     (dict(kind="substrate", w="2u", l=0.5), ["w must be a number", "'2u'"]),

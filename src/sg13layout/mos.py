@@ -27,6 +27,9 @@ def check_size(tech, w, l, fingers):
     for label, value in (("w", w), ("l", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise MosError(f"{label} must be a number of um, got {value!r}")
+        # The kit's PCell draws an off-grid size as given
+        if abs(value / tech.grid - round(value / tech.grid)) > 1e-6:
+            raise MosError(f"{label} = {value:g} um is off the kit's {tech.grid:g} um grid")
     # The kit's PCell draws any length, so the gate rule is checked here
     if l < tech.rule("Gat_a1"):
         raise MosError(f"l = {l:g} um is under the kit's minimum gate length of "

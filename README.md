@@ -67,7 +67,7 @@ Each gate has one contact on a GatPoly bar above the channel. Under a gate short
 |---|---|
 | `ratio` | output to input current, a whole number |
 | `fingers` | gate fingers of each unit |
-| `w`, `l` | width of each unit over all its fingers, and length, in um; `l` at least 0.13 um (rule Gat.a1), each finger 0.5 um wide or more |
+| `w`, `l` | width of each unit over all its fingers, and length, in um, on the kit's 0.005 um grid; `l` at least 0.13 um (rule Gat.a1), each finger 0.5 um wide or more |
 | `dummies` | dummy units at each end |
 | `current_ma` | the output current at fast_cold_high, optional; it widens the source bar and the output bus to the tech LEF's ratings (1 mA/um on Metal1, 2 mA/um on Metal2) |
 
@@ -123,7 +123,7 @@ As a primitive of its own, `guard_ring` draws either ring around a box centred o
 | `kind` | `substrate` (around an sg13_lv_nmos) or `nwell` (around an sg13_lv_pmos) |
 | `width`, `height` | the box inside the ring, in um, at least the kit's smallest n-well (0.62 um) or Activ, and with a device at least the device and its wires plus 1 um on each side |
 | `ring_width` | width of the ring in um, 0.8 by default, with room for one contact row at least |
-| `w`, `l` | width over all fingers and length of the guarded device, in um, both or neither; `l` at least the kit's 0.13 um (rule Gat.a1), each finger 0.5 um wide or more |
+| `w`, `l` | width over all fingers and length of the guarded device, in um on the kit's 0.005 um grid, both or neither; `l` at least the kit's 0.13 um (rule Gat.a1), each finger 0.5 um wide or more |
 | `fingers` | gate fingers of the device, 1 by default |
 
 | pin | layer | meaning |
