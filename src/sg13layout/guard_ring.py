@@ -4,7 +4,8 @@ import klayout.db as db
 
 from . import pcells
 from .geometry import Drawing
-from .mos import DRAIN_PAD, GATE_LINE, MODELS, WIRE_SPACE, Device, MosError, check_size
+from .mos import (BUS_WIDTH, GATE_LINE, MODELS, RING_GAP, SOURCE_BAR, WIRE_SPACE, Device, MosError,
+                  check_size, drain_riser, source_strap)
 from .netlist import Primitive, Subcircuit
 
 RING_WIDTH = 0.8
@@ -12,9 +13,6 @@ KINDS = ("substrate", "nwell")
 # The device each ring guards, and the ring's net, which is the device's bulk
 DEVICES = {"substrate": "nmos", "nwell": "pmos"}
 NETS = {"substrate": "GND", "nwell": "VCC"}
-DEVICE_GAP = 1.0
-SOURCE_BAR = 0.8
-DRAIN_BUS = 0.8
 DEVICE_PORTS = ["D", "G", "S"]
 
 
@@ -106,21 +104,14 @@ def guarded_device(drawing, kind, w, l, fingers):
     left, right = strips[0].left - 0.1, strips[-1].right + 0.1
 
     # Sources run down into the bar, drains up through Via1 to the bus over the gate line
-    via = tech.rule("V1_a")
-    via_space = tech.rule("V1_b1")
-    via_enclosure = tech.rule("V1_c1")
-    pad_width = via + 2 * via_enclosure
     for position, strip in enumerate(strips):
         if position % 2 == 0:
-            drawing.rect("Metal1", strip.left, bar_top - 0.1, strip.right, strip.bottom + 0.1)
-            continue
-        middle = strip.center().x
-        pad = drawing.rect("Metal1", middle - pad_width / 2, strip.top - DRAIN_PAD, middle + pad_width / 2, strip.top)
-        drawing.cut_array("Via1", pad, via, via_space, via_enclosure)
-        drawing.rect("Metal2", pad.left, pad.bottom, pad.right, bus_bottom + DRAIN_BUS)
+            source_strap(drawing, strip, 0.0, bar_top)
+        else:
+            drain_riser(drawing, strip, 0.0, bus_bottom + BUS_WIDTH)
     source = drawing.rect("Metal1", left, bar_top - SOURCE_BAR, right, bar_top)
     gate = drawing.rect("Metal1", left, gate_bottom, right, gate_top)
-    drain = drawing.rect("Metal2", left, bus_bottom, right, bus_bottom + DRAIN_BUS)
+    drain = drawing.rect("Metal2", left, bus_bottom, right, bus_bottom + BUS_WIDTH)
 
     # Centre everything drawn on the origin, on the grid
     contents = drawing.cell.dbbox()
@@ -177,8 +168,8 @@ def guard_ring(layout, tech, name, kind, width, height, ring_width=RING_WIDTH, w
         except MosError as error:
             raise RingError(f"{name}: {error}") from error
         contents = cell.dbbox()
-        needed_width = 2 * (max(-contents.left, contents.right) + DEVICE_GAP)
-        needed_height = 2 * (max(-contents.bottom, contents.top) + DEVICE_GAP)
+        needed_width = 2 * (max(-contents.left, contents.right) + RING_GAP)
+        needed_height = 2 * (max(-contents.bottom, contents.top) + RING_GAP)
         if width < needed_width - 1e-9 or height < needed_height - 1e-9:
             raise RingError(f"{name}: the {device.model} and its wires need a box of {needed_width:g} x "
                             f"{needed_height:g} um, got {width:g} x {height:g}")

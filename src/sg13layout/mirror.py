@@ -5,16 +5,14 @@ import klayout.db as db
 from . import pcells
 from .geometry import Drawing
 from .guard_ring import substrate_ring
-from .mos import DRAIN_PAD, GATE_LINE, WIRE_SPACE, Device, MosError, check_size
+from .mos import (BUS_WIDTH, GATE_LINE, RING_GAP, SOURCE_BAR, WIRE_SPACE, Device, MosError, check_size,
+                  drain_riser, source_strap, via1)
 from .netlist import Primitive, Subcircuit
 from .ratings import Ratings
 from .tech import Tech
 
 MODEL = "sg13_lv_nmos"
 UNIT_GAP = 0.5
-RING_GAP = 1.0
-SOURCE_BAR = 0.8
-BUS_WIDTH = 0.8
 PORTS = ["IN", "OUT", "GND"]
 
 
@@ -108,11 +106,6 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None)
     bar_top = min(box.bottom for box in gates) - WIRE_SPACE
     source_bar = (bar_top - bar_width, bar_top)
 
-    via = tech.rule("V1_a")
-    via_space = tech.rule("V1_b1")
-    via_enclosure = tech.rule("V1_c1")
-    pad_width = via + 2 * via_enclosure
-
     units = []
     for index, kind in enumerate(slots):
         offset = tech.snap(index * pitch - outline.left)
@@ -121,20 +114,12 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None)
         device.contacts.draw(drawing, offset)
 
         for position, strip in enumerate(strips):
-            left, right = offset + strip.left, offset + strip.right
-            is_drain = position % 2 == 1
-            if kind == "D" or not is_drain:
-                drawing.rect("Metal1", left, source_bar[1] - 0.1, right, strip.bottom + 0.1)
+            if kind == "D" or position % 2 == 0:
+                source_strap(drawing, strip, offset, source_bar[1])
                 continue
-            middle = (left + right) / 2
-            pad = drawing.rect("Metal1", middle - pad_width / 2, strip.top - DRAIN_PAD,
-                               middle + pad_width / 2, strip.top)
-            drawing.cut_array("Via1", pad, via, via_space, via_enclosure)
-            top = gate_top if kind == "A" else out_bus[1]
-            drawing.rect("Metal2", pad.left, pad.bottom, pad.right, top)
+            pad = drain_riser(drawing, strip, offset, gate_top if kind == "A" else out_bus[1])
             if kind == "A":
-                land = db.DBox(pad.left, gate_bottom, pad.right, gate_top)
-                drawing.cut_array("Via1", land, via, via_space, via_enclosure)
+                via1(drawing, db.DBox(pad.left, gate_bottom, pad.right, gate_top))
 
     # Common gate line over the active units, a separate tie for each end's dummies
     actives = [offset for kind, offset in units if kind != "D"]

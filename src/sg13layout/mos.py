@@ -7,6 +7,9 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 GATE_LINE = 0.4
 DRAIN_PAD = 0.45
 WIRE_SPACE = 0.3
+SOURCE_BAR = 0.8
+BUS_WIDTH = 0.8
+RING_GAP = 1.0
 MIN_FINGER_WIDTH = 0.5
 
 
@@ -37,6 +40,28 @@ def check_size(tech, w, l, fingers):
     if w / fingers < MIN_FINGER_WIDTH:
         raise MosError(f"finger width {w / fingers:g} um is under {MIN_FINGER_WIDTH} um, "
                        "which leaves no room for the drain via")
+
+
+def via1(drawing, box):
+    """A Via1 array over the box at the kit's array space and enclosure."""
+    tech = drawing.tech
+    drawing.cut_array("Via1", box, tech.rule("V1_a"), tech.rule("V1_b1"), tech.rule("V1_c1"))
+
+
+def source_strap(drawing, strip, offset, bar_top):
+    """Metal1 from a source strip down into the source bar below it."""
+    return drawing.rect("Metal1", offset + strip.left, bar_top - 0.1, offset + strip.right, strip.bottom + 0.1)
+
+
+def drain_riser(drawing, strip, offset, top):
+    """A Metal1 pad at the top of a drain strip, Via1 up, and Metal2 from the pad to top; returns the pad."""
+    tech = drawing.tech
+    half = (tech.rule("V1_a") + 2 * tech.rule("V1_c1")) / 2
+    middle = (offset + strip.left + offset + strip.right) / 2
+    pad = drawing.rect("Metal1", middle - half, strip.top - DRAIN_PAD, middle + half, strip.top)
+    via1(drawing, pad)
+    drawing.rect("Metal2", pad.left, pad.bottom, pad.right, top)
+    return pad
 
 
 class Device:
