@@ -139,8 +139,8 @@ def test_ratio_refuses_part_of_a_unit(tail_ma):
 
 
 def test_benches_share_the_common_mode_voltage():
-    assert bench_vicm(ROOT / "benches" / "op.sp") == sizing.VICM
-    assert bench_vicm(ROOT / "benches" / "ac.sp") == sizing.VICM
+    for deck in ("op.sp", "ac.sp", "twotone.sp", "twotone_1ghz.sp"):
+        assert bench_vicm(ROOT / "benches" / deck) == sizing.VICM, deck
     # The loop command takes the sizing's value unless sign-off's configuration gives another
     benches = tomllib.loads((ROOT / "signoff" / "miller_opamp.toml").read_text())["bench"]
     (loop,) = [bench for bench in benches if bench["name"] == "loop"]
