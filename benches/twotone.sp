@@ -1,7 +1,7 @@
 twotone bench: miller_opamp intermodulation with tones at 200 and 205 MHz into 100 ohm differential
 * Both tones and both IM3 products (195 and 210 MHz) are whole multiples of 5 MHz, so the 200 ns
-* window holds whole periods of each. The 100 ns before it covers the loop and about 20 thermal time
-* constants of the npn13G2 self-heating. 8192 samples of 24.414 ps, no window function.
+* window holds whole periods of each. The 100 ns before it lets the loop and the npn13G2 self-heating
+* settle (a thermal time constant near 5 ns at Nx=1). 8192 samples of 24.414 ps, no window function.
 .param level = -15
 * Input amplitude of each tone for the output level in dBm a tone, at the nominal gain of 4
 .param tone = {sqrt(2 * 100 * 1e-3 * pow(10, level / 10)) / 4}

@@ -22,7 +22,7 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 | configuration | holds |
 |---|---|
 | `signoff/primitives.toml` | twenty-one cells: four pairs, four mirrors (one at the kit's minimum gate length), three resistor arrays, three capacitor arrays, six guard rings (three of each kind, each around the device it guards) and the routed gm stage; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
-| `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac` and `loop` |
+| `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac`, `loop`, `twotone` and `twotone_1ghz` |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
 
 ## Tools
@@ -200,6 +200,8 @@ Tests in `tests/test_hand_model.py` hold it to ngspice at one point each, at typ
 |---|---|---|
 | `benches/op.sp` | operating point with the inputs at VICM and 100 ohm differential load; `opamp.measure.op` reads every npn13G2's collector and emitter from the VCE list | `idd_ma`, `vce_max_v` |
 | `benches/ac.sp` | ideal differential source at the input pins, 100 ohm differential load, 1 MHz to 100 GHz | `gain_db` at 20 MHz, `bw_ghz` (the first fall 3 dB below that gain; a run with no fall in the sweep fails), `peaking_db` |
+| `benches/twotone.sp` | two ideal tones at 200 and 205 MHz at the input pins, 100 ohm differential load, at -25, -20 and -15 dBm a tone at the load (input set for the nominal gain of 4); 100 ns of settling, then a window of 200 ns in 8192 samples, which holds whole periods of both tones and both IM3 products (195 and 210 MHz), no window function; `opamp.measure.twotone` takes the DFT at the exact bins | `oip3_dbm` = Pfund + (Pfund - PIM3)/2 at -15 dBm with the worse sideband, `fund_dbm`, `im3_dbm`, `oip3_fit_dbm` where line fits over the three levels meet, `fund_slope`, `im3_slope` |
+| `benches/twotone_1ghz.sp` | the same at 1000 and 1005 MHz, -15 dBm a tone alone, 32768 samples | `oip3_dbm`, `fund_dbm`, `im3_dbm` |
 | `opamp.measure.loop` | command bench: finds Rf's terminal on FBP and FBN by a walk from COLP and COLN through resistors, moves it onto a new node and inserts a differential Tian probe (series voltage and shunt current injection, the N half in opposite phase), then T = (Tv Ti - 1)/(Tv + Ti + 2); an ngspice run that takes over 300 s fails (`--timeout`) | `pm_deg`, `crossover_ghz`, `t200_db`, `gm_db` (only where the phase of T passes -180 deg inside the sweep), `t0_db` |
 
 ## Building
