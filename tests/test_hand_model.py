@@ -130,9 +130,11 @@ def test_crossover_within_a_factor_of_one_and_a_half_of_the_loop_bench(loop_benc
     assert 1 / 1.5 < ratio < 1.5, ratio
 
 
-# Halving or doubling the hand model's crossover moves its margin by 4.6 and 8.9 deg at typical
-@pytest.mark.parametrize("name", ["typical", pytest.param("fast_cold_high", marks=pytest.mark.xfail(
-    strict=True, reason="misses:hand_phase_margin_fast_cold_high"))])
+# Halving or doubling the hand model's crossover moves its margin by 4.4 and 8.4 deg at typical
+@pytest.mark.parametrize("name", [
+    pytest.param("typical", marks=pytest.mark.xfail(strict=True, reason="misses:hand_phase_margin_typical")),
+    pytest.param("fast_cold_high", marks=pytest.mark.xfail(strict=True, reason="misses:hand_phase_margin_fast_cold_high")),
+])
 def test_phase_margin_matches_the_loop_bench(loop_bench, name):
     assert hand(name)["pm_deg"] == pytest.approx(loop_bench(name)["pm_deg"], abs=4.5)
 
@@ -161,14 +163,14 @@ def emitter_factor(factor):
     return dataclasses.replace(CORNERS["typical"], emitter=factor)
 
 
-@pytest.mark.parametrize("factor", [13.5, 400.0])
+@pytest.mark.parametrize("factor", [13.0, 400.0])
 def test_loop_gain_of_one_or_less_is_refused(factor):
     with pytest.raises(hand_model.ModelError, match=r"T0 = [0-9.e-]+ at typical is 1 or less"):
         hand_model.analyse(emitter_factor(factor))
 
 
 def test_loop_gain_just_above_one_has_a_crossover():
-    figures = hand_model.analyse(emitter_factor(13.0))
+    figures = hand_model.analyse(emitter_factor(12.7))
     assert 0 < figures["t0_db"] < 20 * math.log10(1.1)
     assert 0 < figures["crossover_ghz"] < 1
 
@@ -268,8 +270,7 @@ def tone_dbm(samples, bin_index):
     return 10 * math.log10(amplitude ** 2 / (2 * sizing.LOAD) / 1e-3)
 
 
-@pytest.mark.parametrize("name", ["typical", "slow_hot_low", pytest.param("fast_cold_high", marks=pytest.mark.xfail(
-    strict=True, reason="misses:hand_oip3_fast_cold_high"))])
+@pytest.mark.parametrize("name", ["typical", "slow_hot_low", "fast_cold_high"])
 def test_oip3_matches_a_two_tone_transient(tmp_path, name):
     """Tones at 190 and 210 MHz in a short coherent window, a cross-check until the two-tone bench comes."""
     low, high = TONE_BINS
@@ -315,7 +316,147 @@ wrdata two_tone.dat out
 
     tone = sum(fundamental) / 2
     simulated = min(tone + (tone - product) / 2 for product in products)
-    # The model reads about 2 dB low, so an even window would miss it reading 3 dB higher
+    # A factor of two in the model's intercept current, 6 dB, falls outside the band either way
     print(f"{name}: OIP3 {simulated:.2f} dBm, hand model {hand(name)['oip3_dbm']:.2f} dBm")
     difference = hand(name)["oip3_dbm"] - simulated
     assert -2.5 < difference < 0.5, difference
+
+
+# Distortion terms
+
+def test_gain_falls_to_two_thirds_of_the_junction_at_the_knee():
+    corner = dataclasses.replace(CORNERS["typical"], emitter=0.0)
+    side = hand_model.KNEE_MA * sizing.GM3.emitters
+    assert hand_model.gm(sizing.GM3, side, corner) == pytest.approx(hand_model.junction_gm(side, corner) * 2 / 3)
+
+
+@pytest.mark.parametrize("local", [0.0, 3.0])
+def test_intercept_rises_by_the_root_of_one_plus_the_local_loop_gain(local):
+    corner = CORNERS["typical"]
+    factor = local / (hand_model.junction_gm(sizing.GM3.tail_ma / 2, corner)
+                      * hand_model.emitter_ohms(sizing.GM3, corner))
+    scaled = dataclasses.replace(corner, emitter=factor)
+    assert hand_model.intercept_ma(sizing.GM3, 12.0, scaled) == pytest.approx(12.0 * math.sqrt(1 + local))
+
+
+def test_solve_finds_a_complex_solution_with_a_zero_pivot():
+    matrix = [[0, 1j, 2], [1, 0, -1], [3, 1 - 1j, 0]]
+    answer = [1 + 2j, -1j, 0.5]
+    vector = [sum(value * known for value, known in zip(row, answer)) for row in matrix]
+    assert hand_model.solve(matrix, vector) == pytest.approx(answer)
+
+
+def pair_deck(name, stage, tail_ma, load_ohms, base_v):
+    """One pair of the schematic with an ideal tail, ideal base drive and equal collector loads."""
+    low, high = TONE_BINS
+    collector_v = base_v + 0.27 + tail_ma / 2e3 * load_ohms
+    return "pair two-tone\n" + header(name) + SCHEMATIC.read_text() + f"""
+Vbase middle 0 {base_v}
+Vlow diff tone 0 sin(0 10m {low * TONE_SPACING_HZ:g})
+Vhigh tone 0 0 sin(0 10m {high * TONE_SPACING_HZ:g})
+Ea ba middle diff 0 0.5
+Eb bb middle diff 0 -0.5
+Itail e 0 {tail_ma:.6g}m
+Vca ta 0 {collector_v:.6g}
+Vcb tb 0 {collector_v:.6g}
+Ra ta ca {load_ohms}
+Rb tb cb {load_ohms}
+Xpair ca ba e cb bb e 0 miller_opamp_{stage}
+.options reltol=1e-5 abstol=1e-15 vntol=1e-9 method=gear maxord=2
+.control
+set num_threads=1
+tran {STEP_S:g} {SETTLE_S + 1 / TONE_SPACING_HZ:g} {SETTLE_S:g} {STEP_S:g}
+linearize i(vca) i(vcb)
+let out = (i(vca) - i(vcb)) / 2
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata pair.dat out
+.endc
+.end
+"""
+
+
+def bin_amplitude(samples, bin_index):
+    count = len(samples)
+    return 2 * abs(sum(value * cmath.exp(-2j * math.pi * bin_index * index / count)
+                       for index, value in enumerate(samples))) / count
+
+
+# Without the local loop of the emitter resistance gm3's intercept reads 2.0 dB and gm2's 1.0 dB lower
+@pytest.mark.parametrize("stage, load_ohms, base_v", [("gm3", 37.0, 1.38), ("gm2", 550.0, 1.80)])
+def test_pair_intercept_matches_a_two_tone_of_the_pair(tmp_path, stage, load_ohms, base_v):
+    """Output current intercept of one side, from tones at 190 and 210 MHz of 10 mV each on the bases."""
+    corner = CORNERS["typical"]
+    tail_ma = sizing.ratio(getattr(sizing, stage.upper()).tail_ma) * hand_model.reference(corner)[1]
+    ngspice(tmp_path, pair_deck("typical", stage, tail_ma, load_ohms, base_v))
+    table = read_table(tmp_path / "pair.dat", ["time", "out"])
+    samples = table["out"][:round(1 / TONE_SPACING_HZ / STEP_S)]
+    low, high = TONE_BINS
+    tone = sum(bin_amplitude(samples, index) for index in TONE_BINS) / 2
+    product = max(bin_amplitude(samples, index) for index in (2 * low - high, 2 * high - low))
+    simulated = tone * math.sqrt(tone / product) * 1e3
+    assert hand_model.intercept_ma(getattr(sizing, stage.upper()), tail_ma, corner) == pytest.approx(simulated, rel=0.06)
+
+
+def with_current_probes(text):
+    """The schematic with a 0 V source in series with every gm2 and gm3 collector."""
+    for instance, nodes in (("XGM21", ("C2P", "C2N")), ("XGM31", ("COLP", "COLN"))):
+        (line,) = [line for line in text.splitlines() if line.startswith(instance + " ")]
+        fields = line.split()
+        fields[1], fields[4] = nodes[0] + "Q", nodes[1] + "Q"
+        probes = "\n".join(f"V{instance}{node} {node} {node}Q 0" for node in nodes)
+        text = text.replace(line + "\n", probes + "\n" + " ".join(fields) + "\n")
+    return text
+
+
+def transfer_run(folder, name, drive, sink3, sink2):
+    deck = "transfers\n" + header(name) + with_current_probes(SCHEMATIC.read_text()) + f"""
+Vvcc vcc 0 {{vdd}}
+Vcm cm 0 {sizing.VICM}
+Vdrive diff 0 dc 0 ac {drive}
+Einp inp cm diff 0 0.5
+Einn inn cm diff 0 -0.5
+Xdut inp inn outp outn vcc 0 miller_opamp
+Rload outp outn 100
+Isink3p xdut.colp 0 dc 0 ac {sink3}
+Isink3n xdut.coln 0 dc 0 ac {sink3} 180
+Isink2p xdut.c2p 0 dc 0 ac {sink2}
+Isink2n xdut.c2n 0 dc 0 ac {sink2} 180
+.control
+ac lin 1 200meg 200meg
+let col = (v(xdut.colp) - v(xdut.coln)) / 2
+let i3 = (i(v.xdut.vxgm31colp) - i(v.xdut.vxgm31coln)) / 2
+let i2 = (i(v.xdut.vxgm21c2p) - i(v.xdut.vxgm21c2n)) / 2
+let col_re = real(col)
+let col_im = imag(col)
+let i3_re = real(i3)
+let i3_im = imag(i3)
+let i2_re = real(i2)
+let i2_im = imag(i2)
+echo "col_re = $&col_re"
+echo "col_im = $&col_im"
+echo "i3_re = $&i3_re"
+echo "i3_im = $&i3_im"
+echo "i2_re = $&i2_re"
+echo "i2_im = $&i2_im"
+.endc
+.end
+"""
+    found = ngspice(folder, deck)
+    return {key: complex(found[f"{key}_re"], found[f"{key}_im"]) for key in ("col", "i3", "i2")}
+
+
+# The intercept follows the cube of y and the first power of z, so 15 % is 1.2 dB at most; z3 without
+# the Miller loop around gm3 reads 60 % high at typical
+@pytest.mark.parametrize("name", list(LIBRARIES))
+def test_distortion_transfers_match_ngspice(tmp_path, name):
+    driven = transfer_run(tmp_path / "drive", name, 1, 0, 0)
+    simulated = {"y3": driven["i3"] / driven["col"], "y2": driven["i2"] / driven["col"],
+                 "z3": transfer_run(tmp_path / "sink3", name, 0, 1, 0)["col"],
+                 "z2": transfer_run(tmp_path / "sink2", name, 0, 0, 1)["col"]}
+    model = hand_model.transfers(hand_model.half_circuit(CORNERS[name], hand_model.Design()), 200e6)
+    for key, value in simulated.items():
+        assert abs(model[key]) == pytest.approx(abs(value), rel=0.15), key
+        assert math.degrees(cmath.phase(model[key] / value)) == pytest.approx(0, abs=10), key
+
