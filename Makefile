@@ -26,9 +26,11 @@ layouts:
 schematic: $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m opamp.schematic --out build/opamp
 
-# The hand model's sizing and predicted figures at the three corners
+# The hand model's figures at the three corners, then its sizing from the specification, which fails
+# while a target cannot be met within the supply current
 hand-model: $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m opamp.hand_model
+	PYTHONPATH=src $(PYTHON) -m opamp.hand_model --size
 
 # Refresh the committed schematics after a change to a primitive or to the sizing
 cells: layouts schematic

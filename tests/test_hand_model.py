@@ -133,7 +133,8 @@ def test_crossover_within_a_factor_of_one_and_a_half_of_the_loop_bench(loop_benc
 # Halving or doubling the hand model's crossover moves its margin by 4.4 and 8.4 deg at typical
 @pytest.mark.parametrize("name", [
     pytest.param("typical", marks=pytest.mark.xfail(strict=True, reason="misses:hand_phase_margin_typical")),
-    pytest.param("fast_cold_high", marks=pytest.mark.xfail(strict=True, reason="misses:hand_phase_margin_fast_cold_high")),
+    pytest.param("fast_cold_high",
+                 marks=pytest.mark.xfail(strict=True, reason="misses:hand_phase_margin_fast_cold_high")),
 ])
 def test_phase_margin_matches_the_loop_bench(loop_bench, name):
     assert hand(name)["pm_deg"] == pytest.approx(loop_bench(name)["pm_deg"], abs=4.5)
@@ -396,7 +397,8 @@ def test_pair_intercept_matches_a_two_tone_of_the_pair(tmp_path, stage, load_ohm
     tone = sum(bin_amplitude(samples, index) for index in TONE_BINS) / 2
     product = max(bin_amplitude(samples, index) for index in (2 * low - high, 2 * high - low))
     simulated = tone * math.sqrt(tone / product) * 1e3
-    assert hand_model.intercept_ma(getattr(sizing, stage.upper()), tail_ma, corner) == pytest.approx(simulated, rel=0.06)
+    model = hand_model.intercept_ma(getattr(sizing, stage.upper()), tail_ma, corner)
+    assert model == pytest.approx(simulated, rel=0.06)
 
 
 def with_current_probes(text):
@@ -460,3 +462,164 @@ def test_distortion_transfers_match_ngspice(tmp_path, name):
         assert abs(model[key]) == pytest.approx(abs(value), rel=0.15), key
         assert math.degrees(cmath.phase(model[key] / value)) == pytest.approx(0, abs=10), key
 
+
+# Sizing direction
+
+def spec_targets():
+    return hand_model.specification_targets(ROOT / "signoff" / "miller_opamp.limits.toml")
+
+
+def test_targets_carry_the_stated_margins():
+    targets = spec_targets()
+    assert targets.gain_db == pytest.approx((11.54 + 12.54) / 2)
+    assert (targets.pm_deg, targets.oip3_dbm, targets.supply_ma) == pytest.approx((70, 19, 24))
+    assert targets.crossover_ghz == pytest.approx(321 * 25 / 350)
+
+
+# Values of sizing.py that differ from the direction's result on the specification: the derived value
+# and why the committed one stands. The set predates the direction, and the redesign is the next issue.
+MOVED = {
+    "INPUT.l": (1.24, "Rf/Rin = 5 was set to make up for the padding's loss into 100 ohm; it puts the model's "
+                      "gain 0.16 dB above the window's middle, and the ac bench read 12.01 to 12.32 dB, inside the "
+                      "window"),
+    "CINT.units": (8, "the crossover limit allows 8 units, but the committed 10 units hold the 71.1 deg that the "
+                      "loop bench measured at fast_cold_high, and 8 units lower it"),
+    "GM3.tail_ma": (14.0, "12 mA is short of the OIP3 target by the model (17.08 dBm at slow_hot_low), and the "
+                          "14 mA that meets it is refused for the supply current"),
+}
+
+
+def test_direction_holds_the_committed_set_or_names_each_value_moved():
+    result = hand_model.size(spec_targets())
+    design = result.design
+    # Each derived value, and whether the committed one is it within the rounding
+    found = {"INPUT.l": (design.input.l, abs(sizing.INPUT.l - result.input_exact_um) <= 0.005),
+             "CINT.units": (design.cint.units, design.cint.units == sizing.CINT.units),
+             "GM3.tail_ma": (design.gm3.tail_ma, design.gm3.tail_ma == sizing.GM3.tail_ma)}
+    for key, (value, held) in found.items():
+        if key in MOVED:
+            assert not held and value == pytest.approx(MOVED[key][0]), key
+        else:
+            assert held, (key, value)
+    assert len(result.refusals) == 1
+    assert result.refusals[0].startswith("the gm3 tail of 14 mA puts the supply current at 24.59 mA at "
+                                         "fast_cold_high, over the 24 mA allowed; the most that fits is 13 mA")
+
+
+def test_direction_meets_the_targets_it_was_given():
+    targets = spec_targets()
+    figures = hand_model.size(targets).figures
+    assert min(found["oip3_dbm"] for found in figures.values()) >= targets.oip3_dbm
+    assert min(found["pm_deg"] for found in figures.values()) >= targets.pm_deg
+    assert max(found["crossover_ghz"] for found in figures.values()) <= targets.crossover_ghz
+    gains = [found["gain_db"] for found in figures.values()]
+    assert (min(gains) + max(gains)) / 2 == pytest.approx(targets.gain_db, abs=0.02)
+
+
+def test_direction_does_not_hang_on_the_order_of_the_corners():
+    forward = hand_model.size(spec_targets())
+    backward = hand_model.size(spec_targets(), list(reversed(hand_model.CORNERS)))
+    assert backward.design == forward.design and backward.refusals == forward.refusals
+
+
+@pytest.mark.parametrize("least", [True, False])
+def test_worst_picks_either_way_in_either_order(least):
+    for figures in ({"a": {"x": 1.0}, "b": {"x": 2.0}}, {"b": {"x": 2.0}, "a": {"x": 1.0}}):
+        assert hand_model.worst(figures, "x", least) == (("a", 1.0) if least else ("b", 2.0))
+
+
+@pytest.mark.parametrize("tail_ma, odd", [(14.0, False), (13.75, True)])
+def test_odd_mirror_ratio_is_refused(tail_ma, odd):
+    design = hand_model.with_tail(hand_model.Design(), round(tail_ma / sizing.BIAS_UNIT_MA))
+    if odd:
+        with pytest.raises(hand_model.ModelError, match="mirror ratio of 55 is odd"):
+            hand_model.analyse(CORNERS["typical"], design)
+    else:
+        assert hand_model.analyse(CORNERS["typical"], design)["oip3_dbm"] > 0
+
+
+def relaxed(**changes):
+    """Spec targets with an OIP3 that fits the supply current, and other changes."""
+    return dataclasses.replace(spec_targets(), **dict({"oip3_dbm": 18.0}, **changes))
+
+
+def test_supply_current_just_within_the_limit_is_accepted_and_just_past_it_refused():
+    result = hand_model.size(relaxed())
+    assert result.refusals == []
+    supply = max(found["supply_ma"] for found in result.figures.values())
+    assert hand_model.size(relaxed(supply_ma=supply)).refusals == []
+    (refusal,) = hand_model.size(relaxed(supply_ma=supply - 0.01)).refusals
+    assert refusal.startswith(f"the gm3 tail of {result.design.gm3.tail_ma:g} mA puts the supply current")
+
+
+def test_oip3_out_of_reach_of_the_largest_tail_is_refused(monkeypatch):
+    monkeypatch.setattr(hand_model, "MOST_TAIL_UNITS", 56)
+    design = hand_model.with_tail(hand_model.size(relaxed(supply_ma=100.0)).design, 56)
+    reach = min(hand_model.analyse(corner, design)["oip3_dbm"] for corner in hand_model.CORNERS)
+    accepted = hand_model.size(relaxed(oip3_dbm=reach, supply_ma=100.0))
+    assert accepted.refusals == [] and accepted.design.gm3.tail_ma == 14.0
+    refusals = hand_model.size(relaxed(oip3_dbm=reach + 0.01, supply_ma=100.0)).refusals
+    assert refusals == [f"no gm3 tail up to 14 mA gives OIP3 of {reach + 0.01:g} dBm"]
+
+
+def test_crossover_out_of_reach_of_the_largest_cint_is_refused():
+    refusals = hand_model.size(relaxed(crossover_ghz=0.01)).refusals
+    assert "no Cint up to 400 units holds the crossover to 0.0 GHz" in refusals
+
+
+@pytest.mark.parametrize("step, refused", [(0.0, False), (0.01, True)])
+def test_input_segment_just_under_the_kit_minimum_is_refused(monkeypatch, step, refused):
+    length = hand_model.size(relaxed()).design.input.l
+    monkeypatch.setattr(hand_model, "SEGMENT_MINIMUM_UM", length + step)
+    refusals = hand_model.size(relaxed()).refusals
+    assert any(refusal.startswith("Rin needs segments of") for refusal in refusals) == refused
+
+
+@pytest.mark.parametrize("changes", [{"gain_db": math.nan}, {"pm_deg": 90.0}, {"pm_deg": 0.0}, {"supply_ma": 0.0},
+                                     {"crossover_ghz": -1.0}, {"oip3_dbm": True}, {"oip3_dbm": "19"}])
+def test_nonsense_targets_are_refused(changes):
+    with pytest.raises(hand_model.SizingError):
+        dataclasses.replace(spec_targets(), **changes)
+
+
+def limits_without(tmp_path, old, new):
+    text = (ROOT / "signoff" / "miller_opamp.limits.toml").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('name = "oip3"\n', 'name = "oip3_typical"\n', "0 rows named oip3"),
+    ('name = "gain"\nfigure = "ac.gain_db"\nmin = 11.54\nmax = 12.54',
+     'name = "gain"\nfigure = "ac.gain_db"\nmin = 12.54\nmax = 11.54',
+     "window 12.54 to 11.54 dB is empty"),
+    ('figure = "op.idd_ma"\nmax = 25', 'figure = "op.idd_ma"\nmax = "25"', "row supply_current has no number max"),
+    ('name = "vce"\n', 'name = "gain"\n', "2 rows named gain"),
+])
+def test_missing_or_garbled_rows_are_refused(tmp_path, old, new, words):
+    with pytest.raises(hand_model.SizingError, match=re.escape(words)):
+        hand_model.specification_targets(limits_without(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("path", [ROOT / "tests" / "cases" / "garbled.toml", ROOT / "tests" / "cases" / "missing.toml"])
+def test_unreadable_specification_is_refused(path):
+    with pytest.raises(hand_model.SizingError, match="no specification rows"):
+        hand_model.specification_targets(path)
+
+
+def test_size_command_prints_the_chain_and_fails_on_a_refusal(capsys):
+    assert hand_model.main(["--size"]) == 1
+    printed = capsys.readouterr()
+    assert re.search(r"^1\. crossover -> Cint: 8 units", printed.out, re.M)
+    assert re.search(r"^3\. OIP3 -> gm3 tail: at slow_hot_low", printed.out, re.M)
+    committed = hand_model.analyse(CORNERS["slow_hot_low"])
+    assert re.search(rf"^im3_dbm committed\s+\S+\s+{committed['im3_dbm']:.3f}\s", printed.out, re.M)
+    assert committed["im3_dbm"] == pytest.approx(3 * hand_model.TONE_DBM - 2 * committed["oip3_dbm"])
+    assert "hand_model: refused: the gm3 tail of 14 mA" in printed.err
+
+
+def test_size_command_fails_on_an_unreadable_specification(capsys):
+    assert hand_model.main(["--size", "--limits", str(ROOT / "tests" / "cases" / "garbled.toml")]) == 1
+    assert "no specification rows" in capsys.readouterr().err

@@ -1,9 +1,12 @@
-"""Hand analysis of the simple-Miller amplifier at the three corners, from the parameter set."""
+"""Hand analysis of the simple-Miller amplifier at the three corners, and its sizing from the specification."""
 
 import argparse
+import dataclasses
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import sizing
 
@@ -179,7 +182,12 @@ def intercepts(half, frequency):
 def half_circuit(corner, design):
     """Resistors, Cint, transconductances and stage gains of one half at a corner."""
     total_ref, unit, diodes = reference(corner)
-    tails = {node: sizing.ratio(stage_ma) * unit for node, stage_ma in design.tails.items()}
+    ratios = {node: sizing.ratio(stage_ma) for node, stage_ma in design.tails.items()}
+    for node, ratio in ratios.items():
+        if ratio % 2:
+            raise ModelError(f"the {node} tail's mirror ratio of {ratio} is odd, so the mirror puts two input units "
+                             "on the gate line and the reference's split is not the model's")
+    tails = {node: ratio * unit for node, ratio in ratios.items()}
     r = {name: resistance(getattr(sizing, name), corner)
          for name in ("LOAD1", "SHUNT", "LOAD2", "LOAD3", "FEEDBACK", "PADDING", "ZERO")}
     r["INPUT"] = resistance(design.input, corner)
@@ -260,6 +268,250 @@ def analyse(corner, design=Design()):
     }
 
 
+# Sizing direction
+
+SPECIFICATION = Path(__file__).resolve().parents[2] / "signoff" / "miller_opamp.limits.toml"
+# On the committed and the derived sets the model's margin reads 4.5 to 16 deg above the loop bench,
+# its OIP3 up to 0.6 dB above two-tone transients, and its supply current up to 0.8 mA under the op
+# bench at fast_cold_high
+MARGIN_DEG = 20.0
+OIP3_MARGIN_DB = 1.0
+SUPPLY_MARGIN_MA = 1.0
+# Section II of the reference paper on InP DHBT op-amps finds a loop of 25 to 40 GHz feasible with a
+# 350 GHz fT; the low end, scaled to the npn13G2's fT (kit notes), is the highest crossover we allow
+FT_GHZ = 321.0
+CROSSOVER_SHARE = 25.0 / 350.0
+MOST_CINT_UNITS = 400
+MOST_TAIL_UNITS = 200
+SETTLE_STEPS = 20
+# rppd segments at least 0.5 um long (rules Rppd.a and Rppd.e)
+SEGMENT_MINIMUM_UM = 0.5
+
+
+class SizingError(ValueError):
+    """Targets that the sizing direction cannot read or that make no sense."""
+
+
+@dataclass(frozen=True)
+class Targets:
+    gain_db: float
+    pm_deg: float
+    oip3_dbm: float
+    supply_ma: float
+    crossover_ghz: float
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"target {field.name} = {value!r} is not a finite number")
+        if not 0 < self.pm_deg < 90:
+            raise SizingError(f"a phase margin of {self.pm_deg} deg cannot be asked of a loop with one dominant pole")
+        for name in ("supply_ma", "crossover_ghz"):
+            if getattr(self, name) <= 0:
+                raise SizingError(f"target {name} = {getattr(self, name)} is not positive")
+
+
+def specification_targets(path=SPECIFICATION):
+    """The targets from the locked specification, with our margins."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SizingError(f"{path}: no specification rows ({error})") from error
+
+    def bound(name, key):
+        found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+        if len(found) != 1:
+            raise SizingError(f"{path}: {len(found)} rows named {name} where one was expected")
+        value = found[0].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{path}: row {name} has no number {key}")
+        return float(value)
+
+    low, high = bound("gain", "min"), bound("gain", "max")
+    if low >= high:
+        raise SizingError(f"{path}: the gain row's window {low} to {high} dB is empty")
+    return Targets(gain_db=(low + high) / 2, pm_deg=bound("phase_margin", "min") + MARGIN_DEG,
+                   oip3_dbm=bound("oip3", "min") + OIP3_MARGIN_DB,
+                   supply_ma=bound("supply_current", "max") - SUPPLY_MARGIN_MA,
+                   crossover_ghz=FT_GHZ * CROSSOVER_SHARE)
+
+
+def worst(figures, key, least):
+    """The corner with the least (or greatest) figure, and that figure."""
+    name = (min if least else max)(figures, key=lambda corner: figures[corner][key])
+    return name, figures[name][key]
+
+
+def figures_of(design, corners):
+    """The model at every corner, or None where a corner has no loop to analyse."""
+    try:
+        return {corner.name: analyse(corner, design) for corner in corners}
+    except ModelError:
+        return None
+
+
+def with_tail(design, units):
+    return dataclasses.replace(design, gm3=dataclasses.replace(design.gm3, tail_ma=units * sizing.BIAS_UNIT_MA))
+
+
+def with_cint(design, units):
+    return dataclasses.replace(design, cint=dataclasses.replace(design.cint, units=units))
+
+
+def least_count(counts, build, meets, corners):
+    """The first count whose design meets a test at every corner, with its figures."""
+    for count in counts:
+        figures = figures_of(build(count), corners)
+        if figures is not None and meets(figures):
+            return count, figures
+    return None, None
+
+
+def segment_length(resistor, ohms):
+    """Segment length in um that gives a resistor of this value at typical, before rounding."""
+    segment = ohms / resistor.segments if resistor.joining == "series" else ohms * resistor.segments
+    return (segment - 2 * sizing.HEAD / resistor.w) * (resistor.w + sizing.WIDTH_OFFSET) / sizing.SHEET
+
+
+@dataclass
+class Sizing:
+    targets: Targets
+    design: Design
+    input_exact_um: float
+    floors: dict
+    refusals: list
+    figures: dict
+
+
+def size(targets, corners=None):
+    """The gm3 tail, Cint and Rin that the targets need by the model; the rest is taken as given."""
+    corners = list(CORNERS if corners is None else corners)
+    design = Design()
+    for _ in range(SETTLE_STEPS):
+        start = design
+        refusals = []
+
+        # Crossover at the worst corner sets Cint; the array takes an even number of units
+        units, _ = least_count(range(2, MOST_CINT_UNITS + 1, 2), lambda count: with_cint(design, count),
+                               lambda found: worst(found, "crossover_ghz", False)[1] <= targets.crossover_ghz,
+                               corners)
+        if units is None:
+            refusals.append(f"no Cint up to {MOST_CINT_UNITS} units holds the crossover to "
+                            f"{targets.crossover_ghz:.1f} GHz")
+        else:
+            design = with_cint(design, units)
+
+        # Margin and OIP3 at their worst corners set gm3's tail, in even numbers of bias units since a
+        # mirror of odd ratio takes two input units
+        tails = range(2, MOST_TAIL_UNITS + 1, 2)
+        margin_units, _ = least_count(tails, lambda count: with_tail(design, count),
+                                      lambda found: worst(found, "pm_deg", True)[1] >= targets.pm_deg, corners)
+        oip3_units, _ = least_count(tails, lambda count: with_tail(design, count),
+                                    lambda found: worst(found, "oip3_dbm", True)[1] >= targets.oip3_dbm, corners)
+        if margin_units is None:
+            refusals.append(f"no gm3 tail up to {MOST_TAIL_UNITS * sizing.BIAS_UNIT_MA:g} mA gives a margin of "
+                            f"{targets.pm_deg:g} deg")
+        if oip3_units is None:
+            refusals.append(f"no gm3 tail up to {MOST_TAIL_UNITS * sizing.BIAS_UNIT_MA:g} mA gives OIP3 of "
+                            f"{targets.oip3_dbm:g} dBm")
+        floors = {"margin": margin_units, "oip3": oip3_units}
+        if margin_units is not None and oip3_units is not None:
+            design = with_tail(design, max(margin_units, oip3_units))
+
+        # Gain in the middle of the window at the two extreme corners sets Rin, since Rf/Rin tracks
+        found = figures_of(design, corners)
+        if found is None:
+            raise SizingError("the derived set has no loop gain at some corner")
+        middle = (worst(found, "gain_db", True)[1] + worst(found, "gain_db", False)[1]) / 2
+        exact = segment_length(design.input, design.input.ohms * 10 ** ((middle - targets.gain_db) / 20))
+        design = dataclasses.replace(design, input=dataclasses.replace(design.input, l=round(exact, 2)))
+        if design == start:
+            break
+    else:
+        raise SizingError(f"the sizing did not settle in {SETTLE_STEPS} steps")
+
+    figures = figures_of(design, corners)
+    if figures is None:
+        raise SizingError("the derived set has no loop gain at some corner")
+    if design.input.l < SEGMENT_MINIMUM_UM:
+        refusals.append(f"Rin needs segments of {design.input.l} um, under the kit's {SEGMENT_MINIMUM_UM} um")
+    name, supply = worst(figures, "supply_ma", False)
+    if supply > targets.supply_ma:
+        within, _ = least_count(range(MOST_TAIL_UNITS // 2 * 2, 0, -2), lambda count: with_tail(design, count),
+                                lambda found: worst(found, "supply_ma", False)[1] <= targets.supply_ma, corners)
+        text = (f"the gm3 tail of {design.gm3.tail_ma:g} mA puts the supply current at {supply:.2f} mA at {name}, "
+                f"over the {targets.supply_ma:g} mA allowed")
+        if within is not None:
+            held = figures_of(with_tail(design, within), corners)
+            corner, oip3 = worst(held, "oip3_dbm", True)
+            text += (f"; the most that fits is {within * sizing.BIAS_UNIT_MA:g} mA, "
+                     f"with OIP3 of {oip3:.2f} dBm at {corner}")
+        refusals.append(text)
+    return Sizing(targets, design, exact, floors, refusals, figures)
+
+
+def steps(result):
+    """The chain from the targets to the values, as lines."""
+    design, figures, targets = result.design, result.figures, result.targets
+    floors = {key: "none" if units is None else f"{units * sizing.BIAS_UNIT_MA:g} mA"
+              for key, units in result.floors.items()}
+    lines = []
+    corner, crossover = worst(figures, "crossover_ghz", False)
+    lines.append(f"crossover -> Cint: {design.cint.units} units of {design.cint.unit:g} um put the crossover at "
+                 f"{crossover:.2f} GHz at {corner} (at most {targets.crossover_ghz:.2f} GHz)")
+    corner, margin = worst(figures, "pm_deg", True)
+    found = figures[corner]
+    lines.append(f"margin -> gm3/Cint -> gm3 tail: the inner loop at {found['inner_ghz']:.1f} GHz over a "
+                 f"{found['crossover_ghz']:.2f} GHz crossover leaves {margin:.1f} deg at {corner}; "
+                 f"{targets.pm_deg:g} deg needs a tail of {floors['margin']}")
+    corner, oip3 = worst(figures, "oip3_dbm", True)
+    found = figures[corner]
+    lines.append(f"OIP3 -> gm3 tail: at {corner} a tail of {design.gm3.tail_ma:g} mA gives gm3 an intercept of "
+                 f"{found['gm3_intercept_ma']:.2f} mA, {found['oip3_gm3_open_dbm']:.2f} dBm at the load without the "
+                 f"loop; the loop raises it by {found['oip3_gm3_dbm'] - found['oip3_gm3_open_dbm']:.2f} dB "
+                 f"(10 log10(1 + T) at 200 MHz would give {10 * math.log10(1 + 10 ** (found['t200_db'] / 20)):.2f}) "
+                 f"to {found['oip3_gm3_dbm']:.2f} dBm, and with gm2's {found['oip3_gm2_dbm']:.2f} dBm OIP3 is "
+                 f"{oip3:.2f} dBm; {targets.oip3_dbm:g} dBm needs a tail of {floors['oip3']}")
+    low, high = worst(figures, "gain_db", True), worst(figures, "gain_db", False)
+    ratio = sizing.FEEDBACK.ohms / design.input.ohms
+    lines.append(f"gain -> Rf/Rin: {ratio:.3f} with Rin of {design.input.ohms:.2f} ohm ({design.input.segments} "
+                 f"segments of {design.input.w:g} x {design.input.l:.2f} um, {design.input.joining}) puts the gain "
+                 f"at {low[1]:.2f} dB at {low[0]} and {high[1]:.2f} dB at {high[0]} "
+                 f"(middle {targets.gain_db:.2f} dB)")
+    return lines
+
+
+def sizing_report(result):
+    committed = {corner.name: analyse(corner) for corner in CORNERS if corner.name in result.figures}
+    t = result.targets
+    lines = [
+        "targets",
+        f"  gain {t.gain_db:.2f} dB, the middle of the gain row",
+        f"  phase margin {t.pm_deg:g} deg, the row's limit and {MARGIN_DEG:g} deg",
+        f"  OIP3 {t.oip3_dbm:g} dBm at the worst corner, the row's limit and {OIP3_MARGIN_DB:g} dB",
+        f"  supply current {t.supply_ma:g} mA at the worst corner, the row's limit less {SUPPLY_MARGIN_MA:g} mA",
+        f"  crossover at most {t.crossover_ghz:.2f} GHz at the worst corner",
+        "taken as given: the gm1, gm2 and follower tails, Rf and every other resistor of sizing.py",
+        "",
+    ]
+    lines += [f"{index}. {line}" for index, line in enumerate(steps(result), 1)]
+    d = result.design
+    ratios = sizing.FEEDBACK.ohms / d.input.ohms, sizing.FEEDBACK.ohms / sizing.INPUT.ohms
+    lines += ["", f"{'value':<16}{'derived':>12}{'committed':>12}",
+              f"{'Rf/Rin':<16}{ratios[0]:12.3f}{ratios[1]:12.3f}",
+              f"{'INPUT l um':<16}{d.input.l:12.2f}{sizing.INPUT.l:12.2f}",
+              f"{'CINT units':<16}{d.cint.units:12d}{sizing.CINT.units:12d}",
+              f"{'GM3 tail mA':<16}{d.gm3.tail_ma:12.2f}{sizing.GM3.tail_ma:12.2f}", ""]
+    names = list(result.figures)
+    lines.append(f"{'figure':<24}" + "".join(f"{name:>16}" for name in names))
+    for key in ("oip3_dbm", "im3_dbm", "pm_deg", "crossover_ghz", "gain_db", "supply_ma"):
+        for which, found in (("derived", result.figures), ("committed", committed)):
+            lines.append(f"{key + ' ' + which:<24}" + "".join(f"{found[name][key]:16.3f}" for name in names))
+    lines.append(f"im3_dbm is IM3 at {TONE_DBM:g} dBm a tone at the load, tones at 200 and 205 MHz")
+    return "\n".join(lines)
+
+
 def table(results):
     names = [corner.name for corner in CORNERS]
     lines = [f"{'figure':<18}" + "".join(f"{name:>16}" for name in names)]
@@ -274,14 +526,23 @@ def table(results):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(prog="python -m opamp.hand_model", description=__doc__).parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python -m opamp.hand_model", description=__doc__)
+    parser.add_argument("--size", action="store_true",
+                        help="derive Rin, Cint and gm3's tail from the specification's targets")
+    parser.add_argument("--limits", default=SPECIFICATION, help="the locked specification (default %(default)s)")
+    arguments = parser.parse_args(argv)
     try:
-        results = {corner.name: analyse(corner) for corner in CORNERS}
-    except ModelError as error:
+        if not arguments.size:
+            print(table({corner.name: analyse(corner) for corner in CORNERS}))
+            return 0
+        result = size(specification_targets(arguments.limits))
+    except (ModelError, SizingError) as error:
         print(f"hand_model: {error}", file=sys.stderr)
         return 1
-    print(table(results))
-    return 0
+    print(sizing_report(result))
+    for refusal in result.refusals:
+        print(f"hand_model: refused: {refusal}", file=sys.stderr)
+    return 1 if result.refusals else 0
 
 
 if __name__ == "__main__":
