@@ -449,8 +449,8 @@ echo "i2_im = $&i2_im"
     return {key: complex(found[f"{key}_re"], found[f"{key}_im"]) for key in ("col", "i3", "i2")}
 
 
-# The intercept follows the cube of y and the first power of z, so 15 % is 1.2 dB at most; z3 without
-# the Miller loop around gm3 reads 60 % high at typical
+# OIP3 moves by 10 log10 of y cubed times z, so 15 % is 1.8 dB through y and 0.6 dB through z; z3
+# without the Miller loop around gm3 reads 60 % high at typical
 @pytest.mark.parametrize("name", list(LIBRARIES))
 def test_distortion_transfers_match_ngspice(tmp_path, name):
     driven = transfer_run(tmp_path / "drive", name, 1, 0, 0)
