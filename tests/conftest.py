@@ -1,4 +1,6 @@
 import os
+import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -9,6 +11,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+
+from opamp import hand_model
+
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+LIBRARIES = {
+    "typical": ("tt", "typ"),
+    "slow_hot_low": ("ss", "wcs"),
+    "fast_cold_high": ("ff", "bcs"),
+}
+CORNERS = {corner.name: corner for corner in hand_model.CORNERS}
+SCHEMATIC = ROOT / "cells" / "opamp" / "miller_opamp.spice"
 
 
 def klayout_environment(**changes):
@@ -74,3 +87,35 @@ def run_measure(module, *arguments):
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
                           capture_output=True, text=True, env=environment, cwd=ROOT, timeout=60)
+
+
+# The amplifier in ngspice
+
+def header(name):
+    """Models, temperature and supply of a corner, as sign-off writes them."""
+    mos, passive = LIBRARIES[name]
+    corner = CORNERS[name]
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{mos}", f".lib {MODELS}/cornerRES.lib res_{passive}",
+             f".lib {MODELS}/cornerCAP.lib cap_{passive}", f".lib {MODELS}/cornerHBT.lib hbt_{passive}",
+             f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+
+
+def bench(name, deck):
+    """A deck of benches/ at a corner, with the schematic."""
+    title, *body = (ROOT / "benches" / deck).read_text().splitlines()
+    return "\n".join([title, header(name) + SCHEMATIC.read_text(), *body]) + "\n"
+
+
+def hand(name):
+    return hand_model.analyse(CORNERS[name])

@@ -2,58 +2,16 @@
 import cmath
 import dataclasses
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, printed_figures, run_measure
+from conftest import CORNERS, LIBRARIES, ROOT, SCHEMATIC, bench, hand, header, ngspice, printed_figures, run_measure
 from opamp import hand_model, sizing
 from sg13layout.measure import read_table
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-LIBRARIES = {
-    "typical": ("tt", "typ"),
-    "slow_hot_low": ("ss", "wcs"),
-    "fast_cold_high": ("ff", "bcs"),
-}
-CORNERS = {corner.name: corner for corner in hand_model.CORNERS}
-SCHEMATIC = ROOT / "cells" / "opamp" / "miller_opamp.spice"
-
 # Halving every tail moves VCE3 by 0.26 V at full bias
 VCE_TOLERANCE = 0.1
-
-
-def header(name):
-    """Models, temperature and supply of a corner, as sign-off writes them."""
-    mos, passive = LIBRARIES[name]
-    corner = CORNERS[name]
-    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{mos}", f".lib {MODELS}/cornerRES.lib res_{passive}",
-             f".lib {MODELS}/cornerCAP.lib cap_{passive}", f".lib {MODELS}/cornerHBT.lib hbt_{passive}",
-             f".temp {corner.temp}", f".param vdd={corner.vdd}"]
-    return "\n".join(lines) + "\n"
-
-
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
-
-
-def bench(name, deck):
-    """A deck of benches/ at a corner, with the schematic."""
-    title, *body = (ROOT / "benches" / deck).read_text().splitlines()
-    return "\n".join([title, header(name) + SCHEMATIC.read_text(), *body]) + "\n"
-
-
-def hand(name):
-    return hand_model.analyse(CORNERS[name])
 
 
 @pytest.fixture(scope="module")
@@ -256,71 +214,11 @@ def test_output_stage_vce_at_partial_bias_matches_ngspice(partial_bias, share):
 
 # OIP3
 
+# Tones at 190 and 210 MHz in a 100 ns window, for the pair-alone runs
 TONE_SPACING_HZ = 10e6
 TONE_BINS = (19, 21)
 SETTLE_S = 20e-9
 STEP_S = 20e-12
-TONE_DBM = -20.0
-
-
-def tone_dbm(samples, bin_index):
-    """Power of one DFT bin into the 100 ohm differential load."""
-    count = len(samples)
-    total = sum(value * cmath.exp(-2j * math.pi * bin_index * index / count) for index, value in enumerate(samples))
-    amplitude = 2 * abs(total) / count
-    return 10 * math.log10(amplitude ** 2 / (2 * sizing.LOAD) / 1e-3)
-
-
-@pytest.mark.parametrize("name", ["typical", "slow_hot_low", "fast_cold_high"])
-def test_oip3_matches_a_two_tone_transient(tmp_path, name):
-    """Tones at 190 and 210 MHz in a short coherent window, a cross-check until the two-tone bench comes."""
-    low, high = TONE_BINS
-    window = 1 / TONE_SPACING_HZ
-    amplitude = math.sqrt(2 * sizing.LOAD * 1e-3 * 10 ** (TONE_DBM / 10)) / 10 ** (hand(name)["gain_db"] / 20)
-    deck = "two-tone\n" + header(name) + SCHEMATIC.read_text() + f"""
-Vvcc vcc 0 {{vdd}}
-Vcm cm 0 {sizing.VICM}
-Vlow diff middle dc 0 sin(0 {amplitude:.6g} {low * TONE_SPACING_HZ:g})
-Vhigh middle 0 dc 0 sin(0 {amplitude:.6g} {high * TONE_SPACING_HZ:g})
-Einp inp cm diff 0 0.5
-Einn inn cm diff 0 -0.5
-Xdut inp inn outp outn vcc 0 miller_opamp
-Rload outp outn 100
-* IM3 sits about 85 dB under the tones, so the tolerances are far below ngspice's defaults
-.options reltol=1e-5 abstol=1e-15 vntol=1e-9 method=gear maxord=2
-.control
-set num_threads=1
-tran {STEP_S:g} {SETTLE_S + window:g} {SETTLE_S:g} {STEP_S:g}
-linearize v(outp) v(outn)
-let out = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata two_tone.dat out
-.endc
-.end
-"""
-    ngspice(tmp_path, deck)
-    table = read_table(tmp_path / "two_tone.dat", ["time", "out"])
-    points = round(window / STEP_S)
-    assert len(table["time"]) == points + 1
-    assert table["time"][0] == pytest.approx(SETTLE_S, abs=STEP_S / 100)
-    assert table["time"][-1] == pytest.approx(SETTLE_S + window, abs=STEP_S / 100)
-    samples = table["out"][:points]
-
-    fundamental = [tone_dbm(samples, index) for index in TONE_BINS]
-    products = [tone_dbm(samples, index) for index in (2 * low - high, 2 * high - low)]
-    floor = max(tone_dbm(samples, index) for index in (low - 1, (low + high) // 2, high + 1))
-    for level in fundamental:
-        assert level == pytest.approx(TONE_DBM, abs=1.0)
-    assert min(products) > floor + 20, (products, floor)
-
-    tone = sum(fundamental) / 2
-    simulated = min(tone + (tone - product) / 2 for product in products)
-    # A factor of two in the model's intercept current, 6 dB, falls outside the band either way
-    print(f"{name}: OIP3 {simulated:.2f} dBm, hand model {hand(name)['oip3_dbm']:.2f} dBm")
-    difference = hand(name)["oip3_dbm"] - simulated
-    assert -2.5 < difference < 0.5, difference
 
 
 # Distortion terms
@@ -532,7 +430,7 @@ def test_worst_picks_either_way_in_either_order(least):
 def test_odd_mirror_ratio_is_refused(tail_ma, odd):
     design = hand_model.with_tail(hand_model.Design(), round(tail_ma / sizing.BIAS_UNIT_MA))
     if odd:
-        with pytest.raises(hand_model.ModelError, match="mirror ratio of 55 is odd"):
+        with pytest.raises(hand_model.ModelError, match="55 bias units, an odd count"):
             hand_model.analyse(CORNERS["typical"], design)
     else:
         assert hand_model.analyse(CORNERS["typical"], design)["oip3_dbm"] > 0

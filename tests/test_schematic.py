@@ -138,6 +138,12 @@ def test_ratio_refuses_part_of_a_unit(tail_ma):
         sizing.ratio(tail_ma)
 
 
+@pytest.mark.parametrize("tail_ma", [0.25, 13.75])
+def test_ratio_refuses_an_odd_count(tail_ma):
+    with pytest.raises(ValueError, match="odd count"):
+        sizing.ratio(tail_ma)
+
+
 def test_benches_share_the_common_mode_voltage():
     for deck in ("op.sp", "ac.sp", "twotone.sp", "twotone_1ghz.sp"):
         assert bench_vicm(ROOT / "benches" / deck) == sizing.VICM, deck

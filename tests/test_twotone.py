@@ -8,11 +8,10 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, printed_figures, run_measure
+from conftest import LIBRARIES, ROOT, bench, hand, header, printed_figures, run_measure
 from opamp import sizing
 from opamp.measure import twotone
 from sg13layout.measure import MeasureError
-from test_hand_model import LIBRARIES, bench, hand, header
 
 LOW, HIGH = 200e6, 205e6
 SPAN = 200e-9
@@ -298,16 +297,18 @@ def test_formula_matches_the_slope_fit_at_typical(bench_figures):
     assert figures["oip3_dbm"] == pytest.approx(figures["oip3_fit_dbm"], abs=1.0)
 
 
-# 3 dB of intercept is a factor of 2 in power, and 6 dB of IM3 at a fixed output level
+# A factor of 2 in power is 3 dB of intercept and 6 dB of IM3; the model's third-order intercept
+# reads about 0.5 dB over the bench at -15 dBm a tone, where higher orders already show
 @pytest.mark.parametrize("name", list(LIBRARIES))
 def test_hand_model_intercept_matches_the_bench(bench_figures, name):
     print(f"{name}: bench {bench_figures[name]['oip3_dbm']:.2f} dBm, hand model {hand(name)['oip3_dbm']:.2f} dBm")
-    assert hand(name)["oip3_dbm"] == pytest.approx(bench_figures[name]["oip3_dbm"], abs=3.0)
+    assert hand(name)["oip3_dbm"] == pytest.approx(bench_figures[name]["oip3_dbm"], abs=1.0)
 
 
 @pytest.mark.parametrize("name", list(LIBRARIES))
 def test_hand_model_predicts_the_im3_level(bench_figures, name):
-    assert hand(name)["im3_dbm"] == pytest.approx(bench_figures[name]["im3_dbm"], abs=6.0)
+    print(f"{name}: bench {bench_figures[name]['im3_dbm']:.2f} dBm, hand model {hand(name)['im3_dbm']:.2f} dBm")
+    assert hand(name)["im3_dbm"] == pytest.approx(bench_figures[name]["im3_dbm"], abs=2.5)
 
 
 # Sign-off's configuration

@@ -182,11 +182,10 @@ def intercepts(half, frequency):
 def half_circuit(corner, design):
     """Resistors, Cint, transconductances and stage gains of one half at a corner."""
     total_ref, unit, diodes = reference(corner)
-    ratios = {node: sizing.ratio(stage_ma) for node, stage_ma in design.tails.items()}
-    for node, ratio in ratios.items():
-        if ratio % 2:
-            raise ModelError(f"the {node} tail's mirror ratio of {ratio} is odd, so the mirror puts two input units "
-                             "on the gate line and the reference's split is not the model's")
+    try:
+        ratios = {node: sizing.ratio(stage_ma) for node, stage_ma in design.tails.items()}
+    except ValueError as error:
+        raise ModelError(str(error)) from error
     tails = {node: ratio * unit for node, ratio in ratios.items()}
     r = {name: resistance(getattr(sizing, name), corner)
          for name in ("LOAD1", "SHUNT", "LOAD2", "LOAD3", "FEEDBACK", "PADDING", "ZERO")}

@@ -89,6 +89,10 @@ def ratio(stage_ma):
     units = stage_ma / BIAS_UNIT_MA
     if abs(units - round(units)) > 1e-9:
         raise ValueError(f"tail of {stage_ma} mA is not a whole number of {BIAS_UNIT_MA} mA units")
+    # The mirror draws an odd ratio with two input units, and on the shared gate line that doubles the tail
+    if round(units) % 2:
+        raise ValueError(f"tail of {stage_ma} mA is {round(units)} bias units, an odd count, which the mirror "
+                         "draws with two input units on the shared gate line")
     return round(units)
 
 
