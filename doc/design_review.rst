@@ -4,6 +4,7 @@ Design review
 The table below holds one row for each finding against the plan, *SG13G2 feedback amplifier and matched primitives: architecture*, and names no people or meetings.
 Rows 1 to 9 are faults 1 to 9 of the design review of the plan, under the same numbers, and rows 10 to 12 are cases 1 to 3 of a second review, which were found by reading the plan and its specification and were not simulated.
 The last column gives the step of the plan's order of work in which each cover comes. Steps 1 to 4 are built: the skeleton and the primitives, the layout check and the two layout faults, the router with a routed gm stage, and the amplifier's hand model, schematic and op, ac and loop benches, held to the schematic.
+Of step 5 the two-tone bench, its cross-checks and the hand model's sizing direction are built.
 A cover named for a later step does not exist yet.
 
 .. list-table::
@@ -33,8 +34,8 @@ A cover named for a later step does not exist yet.
      - High
      - The hand model uses 10 log10(1 + T) and refers each stage's intercept to the load.
        The budget is set at slow_hot_low, with 1 + T near 20 there (about 30 dB of T at 200 MHz at typical) and gm3 Re near 2.
-     - A test holding the hand model's OIP3 within 2 dB of the two-tone bench at typical, step 5.
-       The oip3 row at slow_hot_low, from the two-tone bench of step 5 and on the extracted block in step 6.
+     - ``tests/test_twotone.py``, which holds the hand model's OIP3 within 1 dB of the two-tone bench at all three corners, step 5.
+       The oip3 row at slow_hot_low, from the two-tone bench of step 5 (unmet on the schematic so far) and on the extracted block in step 6.
    * - 3
      - Loop gain, crossover and phase margin could not all close.
      - T at 200 MHz can never exceed the DC loop gain T0, which the first quick study put near 10 (20 dB).

@@ -192,9 +192,11 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 | OUTP, OUTN | output after the padding resistors, for 100 ohm differential; OUTP is on the half of INP and falls as INP rises |
 | VCC, GND | 2.5 V supply and ground |
 
-`make hand-model` prints the hand analysis at the three corners. It follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf), the inner unity-gain frequency gm3/(2 pi Cint), and OIP3 from the output stage's intercept current, referred to the load and raised by 10 log10(1 + T). It also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30% of the final bias. It refuses a parameter set whose DC loop gain is 1 or less, which has no crossover.
+`make hand-model` prints the hand analysis at the three corners, then the sizing direction. The analysis follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf) and the inner unity-gain frequency gm3/(2 pi Cint). Each transconductance takes the npn13G2 model card's high injection, ideality and the temperature exponent of its emitter resistance. OIP3 comes from the distortion of gm3 and gm2 with the loop closed. Each pair's output intercept is its tail current raised by sqrt(1 + gm re), since its emitter resistance is local feedback. A three-node solve of one half at the tone frequency gives the current each stage carries per output volt (gm2's is mostly Cint's current) and the transimpedance from each collector to the output. Through the Miller loop and the global loop together, gm3's distortion is held down by about the DC loop gain rather than by T at 200 MHz. The model also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30 % of the final bias. It refuses a DC loop gain of 1 or less, and `opamp.sizing` refuses a tail of an odd number of bias units, which the mirror would draw with two input units on the shared gate line and so at twice the current.
 
-Tests in `tests/test_hand_model.py` hold it to ngspice at one point each, at typical unless a corner is named. The reference current is held within 5 % at all three corners and its spread within a quarter, and the closed-loop gain within 0.15 dB of the ac bench. Against the loop bench, the crossover is held within a factor of 1.5, the phase margin within 4.5 deg, and T at 200 MHz within 3 dB, the last also at fast_cold_high. The supply current is held within 6 % of the op bench. gm3's VCE is held within 0.1 V of op points with the reference current forced to 100, 30 and 5 % of its own value. OIP3 must read no more than 2.5 dB under and 0.5 dB over a short coherent two-tone transient of the schematic (tones at 190 and 210 MHz, -20 dBm a tone, a 100 ns window), which stands in until the two-tone bench is written. The phase margin at fast_cold_high (77.3 against 71.1 deg) and the VCE at 5 and 30 % (1.531 and 1.477 V against 1.193 and 1.208 V, because the model leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM) miss, and stay as listed misses.
+`python -m opamp.hand_model --size` sizes the amplifier from the specification's rows with our margins: the gain in the middle of its window, 70 deg of phase margin by the model (which reads 4.5 to 7 deg above the loop bench), 19 dBm of OIP3 at the worst corner and at most 24 mA of supply current. The highest crossover allowed, 22.9 GHz, is Section II's 25 GHz loop at 350 GHz fT scaled to the npn13G2's fT. The crossover sets Cint, margin and OIP3 set gm3's tail, and the gain sets Rin. The gm1, gm2 and follower tails, Rf and the other resistors are taken as given. On the specification it derives 8 units of Cint (10 committed), a gm3 tail of 14 mA (12 committed) and Rf/Rin of 4.90 (5.00 committed). It refuses the tail, because the model then puts the supply current at 24.59 mA at fast_cold_high, and the most that fits is 13 mA with 18.44 dBm at slow_hot_low. While a refusal stands the command exits 1, and so does `make hand-model`. `tests/test_hand_model.py` names each committed value that differs from the derived one, with the reason it stands.
+
+Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each, at typical unless a corner is named. The reference current is held within 5 % at all three corners and its spread within a quarter, and the closed-loop gain within 0.15 dB of the ac bench. Against the loop bench, the crossover is held within a factor of 1.5, the phase margin within 4.5 deg, and T at 200 MHz within 3 dB, the last also at fast_cold_high. The supply current is held within 6 % of the op bench. gm3's VCE is held within 0.1 V of op points with the reference current forced to 100, 30 and 5 % of its own value. Each pair's intercept is held within 6 % of a two-tone run of the pair alone, and the distortion transfers within 15 % and 10 deg of an ngspice ac run at 200 MHz at all three corners. `tests/test_twotone.py` holds the model's OIP3 within 1 dB of the two-tone bench and its IM3 at -15 dBm a tone within 2.5 dB, at all three corners. The phase margin at typical (81.2 against 76.7 deg) and at fast_cold_high (78.1 against 71.1 deg) and the VCE at 5 and 30 % (1.531 and 1.477 V against 1.193 and 1.208 V, because the model leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM) miss, and stay as listed misses.
 
 | bench | how | prints |
 |---|---|---|
@@ -203,6 +205,8 @@ Tests in `tests/test_hand_model.py` hold it to ngspice at one point each, at typ
 | `benches/twotone.sp` | two ideal tones at 200 and 205 MHz at the input pins, 100 ohm differential load, at -25, -20 and -15 dBm a tone at the load (input set for the nominal gain of 4); 100 ns of settling, then a window of 200 ns in 8192 samples, which holds whole periods of both tones and both IM3 products (195 and 210 MHz), no window function; `opamp.measure.twotone` takes the DFT at the exact bins | `oip3_dbm` = Pfund + (Pfund - PIM3)/2 at -15 dBm with the worse sideband, `fund_dbm`, `im3_dbm`, `oip3_fit_dbm` where line fits over the three levels meet, `fund_slope`, `im3_slope` |
 | `benches/twotone_1ghz.sp` | the same at 1000 and 1005 MHz, -15 dBm a tone alone, 32768 samples | `oip3_dbm`, `fund_dbm`, `im3_dbm` |
 | `opamp.measure.loop` | command bench: finds Rf's terminal on FBP and FBN by a walk from COLP and COLN through resistors, moves it onto a new node and inserts a differential Tian probe (series voltage and shunt current injection, the N half in opposite phase), then T = (Tv Ti - 1)/(Tv + Ti + 2); an ngspice run that takes over 300 s fails (`--timeout`) | `pm_deg`, `crossover_ghz`, `t200_db`, `gm_db` (only where the phase of T passes -180 deg inside the sweep), `t0_db` |
+
+The two-tone measurement refuses a record whose samples are off a uniform grid, whose count is not a power of two or whose window does not hold whole periods of both tones, and a run whose fitted slopes lie outside 1 +- 0.1 for the tones and 3 +- 0.3 for IM3. `tests/test_twotone.py` holds it to two tones through y = a1 x - a3 x^3, whose intercept is known exactly from the input intercept amplitude sqrt(4 a1 / (3 a3)), and runs the deck at the three corners. In that run (`pytest -s tests/test_twotone.py` at commit 2288998) the numerical floor at the IM3 bins of a linear stand-in sat at -208.6 dBm, 79 dB under the least IM3 of any corner and level (-129.4 dBm), and 200 ns of settling or half the step moved OIP3 at typical by 0.001 dB or less. The stand-in has the amplifier's ports, a gain of 4 and a 5 GHz pole, and is not a small-signal copy of every device, so it gives the floor of the method (step, interpolation and DFT) and not that of the amplifier's own fast nodes. A run of the 1 GHz deck on the stand-in sits at least 20 dB under the same least IM3.
 
 ## Building
 
