@@ -483,25 +483,25 @@ def steps(result):
 
 def sizing_report(result):
     committed = {corner.name: analyse(corner) for corner in CORNERS if corner.name in result.figures}
-    t = result.targets
+    targets = result.targets
     lines = [
         "targets",
-        f"  gain {t.gain_db:.2f} dB, the middle of the gain row",
-        f"  phase margin {t.pm_deg:g} deg, the row's limit and {MARGIN_DEG:g} deg",
-        f"  OIP3 {t.oip3_dbm:g} dBm at the worst corner, the row's limit and {OIP3_MARGIN_DB:g} dB",
-        f"  supply current {t.supply_ma:g} mA at the worst corner, the row's limit less {SUPPLY_MARGIN_MA:g} mA",
-        f"  crossover at most {t.crossover_ghz:.2f} GHz at the worst corner",
+        f"  gain {targets.gain_db:.2f} dB, the middle of the gain row",
+        f"  phase margin {targets.pm_deg:g} deg, the row's limit and {MARGIN_DEG:g} deg",
+        f"  OIP3 {targets.oip3_dbm:g} dBm at the worst corner, the row's limit and {OIP3_MARGIN_DB:g} dB",
+        f"  supply current {targets.supply_ma:g} mA at the worst corner, the row's limit less {SUPPLY_MARGIN_MA:g} mA",
+        f"  crossover at most {targets.crossover_ghz:.2f} GHz at the worst corner",
         "taken as given: the gm1, gm2 and follower tails, Rf and every other resistor of sizing.py",
         "",
     ]
     lines += [f"{index}. {line}" for index, line in enumerate(steps(result), 1)]
-    d = result.design
-    ratios = sizing.FEEDBACK.ohms / d.input.ohms, sizing.FEEDBACK.ohms / sizing.INPUT.ohms
+    design = result.design
+    ratios = sizing.FEEDBACK.ohms / design.input.ohms, sizing.FEEDBACK.ohms / sizing.INPUT.ohms
     lines += ["", f"{'value':<16}{'derived':>12}{'committed':>12}",
               f"{'Rf/Rin':<16}{ratios[0]:12.3f}{ratios[1]:12.3f}",
-              f"{'INPUT l um':<16}{d.input.l:12.2f}{sizing.INPUT.l:12.2f}",
-              f"{'CINT units':<16}{d.cint.units:12d}{sizing.CINT.units:12d}",
-              f"{'GM3 tail mA':<16}{d.gm3.tail_ma:12.2f}{sizing.GM3.tail_ma:12.2f}", ""]
+              f"{'INPUT l um':<16}{design.input.l:12.2f}{sizing.INPUT.l:12.2f}",
+              f"{'CINT units':<16}{design.cint.units:12d}{sizing.CINT.units:12d}",
+              f"{'GM3 tail mA':<16}{design.gm3.tail_ma:12.2f}{sizing.GM3.tail_ma:12.2f}", ""]
     names = list(result.figures)
     lines.append(f"{'figure':<24}" + "".join(f"{name:>16}" for name in names))
     for key in ("oip3_dbm", "im3_dbm", "pm_deg", "crossover_ghz", "gain_db", "supply_ma"):

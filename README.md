@@ -194,7 +194,7 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 
 `make hand-model` prints the hand analysis at the three corners, then the sizing direction. The analysis follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf) and the inner unity-gain frequency gm3/(2 pi Cint). Each transconductance takes the npn13G2 model card's high injection, ideality and the temperature exponent of its emitter resistance. OIP3 comes from the distortion of gm3 and gm2 with the loop closed. Each pair's output intercept is its tail current raised by sqrt(1 + gm re), since its emitter resistance is local feedback. A three-node solve of one half at the tone frequency gives the current each stage carries per output volt (gm2's is mostly Cint's current) and the transimpedance from each collector to the output. Through the Miller loop and the global loop together, gm3's distortion is held down by about the DC loop gain rather than by T at 200 MHz. The model also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30 % of the final bias. It refuses a DC loop gain of 1 or less, and `opamp.sizing` refuses a tail of an odd number of bias units, which the mirror would draw with two input units on the shared gate line and so at twice the current.
 
-`python -m opamp.hand_model --size` sizes the amplifier from the specification's rows with our margins: the gain in the middle of its window, 70 deg of phase margin by the model (which reads 4.5 to 7 deg above the loop bench), 19 dBm of OIP3 at the worst corner and at most 24 mA of supply current. The highest crossover allowed, 22.9 GHz, is Section II's 25 GHz loop at 350 GHz fT scaled to the npn13G2's fT. The crossover sets Cint, margin and OIP3 set gm3's tail, and the gain sets Rin. The gm1, gm2 and follower tails, Rf and the other resistors are taken as given. On the specification it derives 8 units of Cint (10 committed), a gm3 tail of 14 mA (12 committed) and Rf/Rin of 4.90 (5.00 committed). It refuses the tail, because the model then puts the supply current at 24.59 mA at fast_cold_high, and the most that fits is 13 mA with 18.44 dBm at slow_hot_low. While a refusal stands the command exits 1, and so does `make hand-model`. `tests/test_hand_model.py` names each committed value that differs from the derived one, with the reason it stands.
+`python -m opamp.hand_model --size` sizes the amplifier from the specification's rows with our margins: the gain in the middle of its window, 70 deg of phase margin by the model (which reads 4.5 to 16 deg above the loop bench on the committed and derived sets), 19 dBm of OIP3 at the worst corner and at most 24 mA of supply current. The highest crossover allowed, 22.9 GHz, is Section II's 25 GHz loop at 350 GHz fT scaled to the npn13G2's fT. The crossover sets Cint, margin and OIP3 set gm3's tail, and the gain sets Rin. The gm1, gm2 and follower tails, Rf and the other resistors are taken as given. On the specification it derives 8 units of Cint (10 committed), a gm3 tail of 14 mA (12 committed) and Rf/Rin of 4.90 (5.00 committed). It refuses the tail, because the model then puts the supply current at 24.59 mA at fast_cold_high, and the most that fits is 13 mA with 18.44 dBm at slow_hot_low. While a refusal stands the command exits 1, and so does `make hand-model`. `tests/test_hand_model.py` names each committed value that differs from the derived one, with the reason it stands.
 
 Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each, at typical unless a corner is named. The reference current is held within 5 % at all three corners and its spread within a quarter, and the closed-loop gain within 0.15 dB of the ac bench. Against the loop bench, the crossover is held within a factor of 1.5, the phase margin within 4.5 deg, and T at 200 MHz within 3 dB, the last also at fast_cold_high. The supply current is held within 6 % of the op bench. gm3's VCE is held within 0.1 V of op points with the reference current forced to 100, 30 and 5 % of its own value. Each pair's intercept is held within 6 % of a two-tone run of the pair alone, and the distortion transfers within 15 % and 10 deg of an ngspice ac run at 200 MHz at all three corners. `tests/test_twotone.py` holds the model's OIP3 within 1 dB of the two-tone bench and its IM3 at -15 dBm a tone within 2.5 dB, at all three corners. The phase margin at typical (81.2 against 76.7 deg) and at fast_cold_high (78.1 against 71.1 deg) and the VCE at 5 and 30 % (1.531 and 1.477 V against 1.193 and 1.208 V, because the model leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM) miss, and stay as listed misses.
 
@@ -274,20 +274,34 @@ B devices of the pair are flipped about the centre line so that their straps mir
 
 ### Amplifier on the schematic
 
-`signoff run signoff/miller_opamp.toml` in the same CI run (commit b0b2e05) measured every row that has a bench on the schematic, since the block has no layout yet. Each is met at every corner, and each stays on the pending list until the layout exists. The hand model's figures are beside them.
+`signoff run signoff/miller_opamp.toml` in `.ci/run` on a fresh clone of commit b9066a2 measured every row that has a bench on the schematic, since the block has no layout yet. Every row but oip3 is met at every corner, and each stays on the pending list until the layout exists. The hand model's figures are beside them.
 
 | row | limit | worst on the schematic | where | hand model at that corner |
 |---|---|---|---|---|
-| gain | 11.54 to 12.54 dB | 12.01 to 12.32 dB | slow_hot_low, fast_cold_high | 12.08, 12.41 dB |
+| gain | 11.54 to 12.54 dB | 12.01 to 12.32 dB | slow_hot_low, fast_cold_high | 12.01, 12.39 dB |
 | bandwidth | at least 1 GHz | 5.10 GHz | slow_hot_low | |
-| phase_margin | at least 50 deg | 71.1 deg | fast_cold_high | 77.3 deg (a listed miss) |
+| phase_margin | at least 50 deg | 71.1 deg | fast_cold_high | 78.1 deg (a listed miss) |
+| oip3 | at least 18 dBm | 16.59 dBm, missed | slow_hot_low | 17.08 dBm |
 | supply_current | at most 25 mA | 23.09 mA | fast_cold_high | 22.31 mA |
 | supply_current_hot (own row) | at most 25 mA | 23.12 mA | fast_cold_high at 85 C | |
 | vce | at most 1.499 V | 1.340 V | fast_cold_high | |
 | gain_mismatch | 11.54 to 12.54 dB | 12.11 to 12.22 dB | typical, 5 samples | |
+| oip3_mismatch | at least 18 dBm | 21.21 to 21.56 dBm | typical, 5 samples | |
 | vce_mismatch | at most 1.499 V | 1.249 V | typical, 5 samples | |
+| oip3_1ghz (stretch) | at least 18 dBm | 3.02 dBm, missed | slow_hot_low | 4.52 dBm |
 
-The hand model puts the loop gain at 200 MHz at 31.8, 25.6 and 39.1 dB and OIP3 at 19.9, 15.4 and 24.8 dBm at typical, slow_hot_low and fast_cold_high. The short two-tone transient of `tests/test_hand_model.py` (`pytest -s -k oip3` at commit 96354ff) reads OIP3 of 22.08, 17.13 and 27.45 dBm at the same corners, so slow_hot_low misses the 18 dBm row by 0.9 dB on the schematic before the two-tone bench exists, and the hand model reads 1.7 to 2.6 dB low.
+The two-tone records of the same run give OIP3 by the formula at each level, and the fits over the three levels.
+
+| OIP3 | typical | slow_hot_low | fast_cold_high |
+|---|---|---|---|
+| at -25 dBm a tone | 22.26 dBm | 17.36 dBm | 27.63 dBm |
+| at -20 dBm a tone | 22.13 dBm | 17.19 dBm | 27.53 dBm |
+| at -15 dBm a tone (the oip3 row) | 21.68 dBm | 16.59 dBm | 27.18 dBm |
+| where the fitted lines meet | 19.72 dBm | 14.42 dBm | 25.42 dBm |
+| fitted IM3 slope | 3.12 | 3.15 | 3.09 |
+| at 1000 and 1005 MHz, -15 dBm a tone | 9.85 dBm | 3.02 dBm | 16.84 dBm |
+
+IM3 grows a little faster than the third power over these levels, since higher orders add to it near -15 dBm a tone, so the formula reads lower as the level rises and the lines of free slope meet 1.8 to 2.2 dB under it. The test that holds the formula within 1 dB of the fit at typical is a listed miss. The hand model puts T at 200 MHz at 29.9, 24.0 and 36.6 dB and its third-order intercept at 22.20, 17.08 and 27.77 dBm at typical, slow_hot_low and fast_cold_high, 0.5 to 0.6 dB over the formula at -15 dBm a tone and within 0.3 dB of it at -20 dBm. slow_hot_low misses the oip3 row by 1.4 dB, and the sizing direction puts the cure at a 14 mA gm3 tail, which its supply margin refuses. The redesign comes next.
 
 ## Layout of the repository
 
