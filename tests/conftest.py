@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from opamp import hand_model
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS = NGSPICE / "models"
 LIBRARIES = {
     "typical": ("tt", "typ"),
     "slow_hot_low": ("ss", "wcs"),
@@ -101,20 +102,31 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
-def ngspice(folder, deck):
+def start_ngspice(folder, deck):
+    """ngspice on one thread in a run folder of its own, with the kit's .spiceinit."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    shutil.copy(NGSPICE / ".spiceinit", folder)
     (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+    return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
 
 
-def bench(name, deck):
-    """A deck of benches/ at a corner, with the schematic."""
+def finish_ngspice(process, timeout=300):
+    """The printed figures of a run, which must end cleanly."""
+    output, _ = process.communicate(timeout=timeout)
+    # ngspice can print an error and still exit 0, for example on a wrdata file name it misread
+    assert process.returncode == 0 and "Error" not in output, output[-4000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.M)}
+
+
+def ngspice(folder, deck):
+    return finish_ngspice(start_ngspice(folder, deck))
+
+
+def bench(name, deck, cells=None):
+    """A deck of benches/ at a corner, with the schematic or other cells."""
     title, *body = (ROOT / "benches" / deck).read_text().splitlines()
-    return "\n".join([title, header(name) + SCHEMATIC.read_text(), *body]) + "\n"
+    return "\n".join([title, header(name) + (cells or SCHEMATIC.read_text()), *body]) + "\n"
 
 
 def hand(name):

@@ -8,6 +8,7 @@ import pytest
 
 from conftest import CORNERS, LIBRARIES, ROOT, SCHEMATIC, bench, hand, header, ngspice, printed_figures, run_measure
 from opamp import hand_model, sizing
+from opamp.measure import twotone
 from sg13layout.measure import read_table
 
 # Halving every tail moves VCE3 by 0.26 V at full bias
@@ -276,12 +277,6 @@ wrdata pair.dat out
 """
 
 
-def bin_amplitude(samples, bin_index):
-    count = len(samples)
-    return 2 * abs(sum(value * cmath.exp(-2j * math.pi * bin_index * index / count)
-                       for index, value in enumerate(samples))) / count
-
-
 # Without the local loop of the emitter resistance gm3's intercept reads 2.0 dB and gm2's 1.0 dB lower
 @pytest.mark.parametrize("stage, load_ohms, base_v", [("gm3", 37.0, 1.38), ("gm2", 550.0, 1.80)])
 def test_pair_intercept_matches_a_two_tone_of_the_pair(tmp_path, stage, load_ohms, base_v):
@@ -292,8 +287,8 @@ def test_pair_intercept_matches_a_two_tone_of_the_pair(tmp_path, stage, load_ohm
     table = read_table(tmp_path / "pair.dat", ["time", "out"])
     samples = table["out"][:round(1 / TONE_SPACING_HZ / STEP_S)]
     low, high = TONE_BINS
-    tone = sum(bin_amplitude(samples, index) for index in TONE_BINS) / 2
-    product = max(bin_amplitude(samples, index) for index in (2 * low - high, 2 * high - low))
+    tone = sum(twotone.bin_amplitude(samples, index) for index in TONE_BINS) / 2
+    product = max(twotone.bin_amplitude(samples, index) for index in (2 * low - high, 2 * high - low))
     simulated = tone * math.sqrt(tone / product) * 1e3
     model = hand_model.intercept_ma(getattr(sizing, stage.upper()), tail_ma, corner)
     assert model == pytest.approx(simulated, rel=0.06)

@@ -1,14 +1,11 @@
 # The two-tone measurement on synthetic records, and the bench against the hand model
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 
-from conftest import LIBRARIES, ROOT, bench, hand, header, printed_figures, run_measure
+from conftest import LIBRARIES, ROOT, bench, finish_ngspice, hand, printed_figures, run_measure, start_ngspice
 from opamp import sizing
 from opamp.measure import twotone
 from sg13layout.measure import MeasureError
@@ -213,11 +210,6 @@ TRAN = "tran 24.4140625p 300n 100n 24.4140625p"
 LEVEL_LOOP = "foreach loss 25 20 15"
 
 
-def linear_bench(deck):
-    title, *body = (ROOT / "benches" / deck).read_text().splitlines()
-    return "\n".join([title, header("typical") + LINEAR_COPY, *body]) + "\n"
-
-
 def variant(deck, *changes):
     """The typical deck at -15 dBm a tone alone, with the transient changed."""
     text = bench("typical", deck)
@@ -231,21 +223,14 @@ def variant(deck, *changes):
 def bench_runs(tmp_path_factory):
     """The two-tone deck at each corner and on the linear copy, run side by side, by name."""
     decks = {name: bench(name, "twotone.sp") for name in LIBRARIES}
-    decks["linear"] = linear_bench("twotone.sp")
-    decks["linear_1ghz"] = linear_bench("twotone_1ghz.sp")
+    decks["linear"] = bench("typical", "twotone.sp", LINEAR_COPY)
+    decks["linear_1ghz"] = bench("typical", "twotone_1ghz.sp", LINEAR_COPY)
     decks["settle_200ns"] = variant("twotone.sp", (TRAN, "tran 24.4140625p 400n 200n 24.4140625p"))
     decks["half_step"] = variant("twotone.sp", (TRAN, "tran 12.20703125p 300n 100n 12.20703125p"))
-    folders, processes = {}, {}
-    for name, deck in decks.items():
-        folder = folders[name] = tmp_path_factory.mktemp(f"twotone_{name}")
-        shutil.copy(f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-        (folder / "deck.sp").write_text(deck)
-        processes[name] = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                                           stderr=subprocess.STDOUT, text=True,
-                                           env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    for name, process in processes.items():
-        output, _ = process.communicate(timeout=900)
-        assert process.returncode == 0 and "Error" not in output, output[-2000:]
+    folders = {name: tmp_path_factory.mktemp(f"twotone_{name}") for name in decks}
+    processes = {name: start_ngspice(folders[name], deck) for name, deck in decks.items()}
+    for process in processes.values():
+        finish_ngspice(process, timeout=900)
     return folders
 
 

@@ -196,6 +196,7 @@ def half_circuit(corner, design):
     input_ohms = (r["SHUNT"] + r["LOAD1"]) / (1 + gm1 * r["LOAD1"])
     transimpedance = r["SHUNT"] * gm1 * r["LOAD1"] / (1 + gm1 * r["LOAD1"])
 
+    load_half = sizing.LOAD / 2 + r["PADDING"]
     return {
         "reference_ma": total_ref, "unit_ma": unit, "tails": tails, "r": r,
         "cint": design.cint.farads * corner.cap,
@@ -203,8 +204,8 @@ def half_circuit(corner, design):
         "gm2_intercept_ma": intercept_ma(sizing.GM2, tails["E2"], corner),
         "gm3_intercept_ma": intercept_ma(design.gm3, tails["E3"], corner),
         "input_ohms": input_ohms, "transimpedance": transimpedance, "gain1": transimpedance / input_ohms,
-        "load_half": sizing.LOAD / 2 + r["PADDING"],
-        "output_ohms": parallel(r["LOAD3"], sizing.LOAD / 2 + r["PADDING"],
+        "load_half": load_half,
+        "output_ohms": parallel(r["LOAD3"], load_half,
                                 r["FEEDBACK"] + parallel(r["INPUT"], input_ohms)),
     }
 

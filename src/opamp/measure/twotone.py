@@ -61,18 +61,22 @@ def check_coherent(span, frequencies):
                                f"{frequency / 1e6:.6g} MHz, not a whole number")
 
 
-def tone_dbm(samples, span, frequency):
-    """Power of the tone at one frequency into the load, from the DFT at its exact bin."""
-    count = len(samples)
-    index = round(frequency * span)
-    if not 0 < index < count / 2:
-        raise MeasureError(f"{frequency / 1e6:.6g} MHz lies outside the record's band")
-    turn = cmath.exp(-2j * math.pi * index / count)
+def bin_amplitude(samples, index):
+    """Peak amplitude of one DFT bin of a record that holds whole periods."""
+    turn = cmath.exp(-2j * math.pi * index / len(samples))
     total, phase = 0j, 1 + 0j
     for value in samples:
         total += value * phase
         phase *= turn
-    amplitude = 2 * abs(total) / count
+    return 2 * abs(total) / len(samples)
+
+
+def tone_dbm(samples, span, frequency):
+    """Power of the tone at one frequency into the load, from the DFT at its exact bin."""
+    index = round(frequency * span)
+    if not 0 < index < len(samples) / 2:
+        raise MeasureError(f"{frequency / 1e6:.6g} MHz lies outside the record's band")
+    amplitude = bin_amplitude(samples, index)
     if amplitude == 0:
         raise MeasureError(f"no signal at all at {frequency / 1e6:.6g} MHz")
     return 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
