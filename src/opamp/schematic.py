@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from sg13layout import capacitor_array, mirror, pair, resistor_array
+from sg13layout import capacitor_array, mirror, mos, pair, resistor_array
 from sg13layout.netlist import Subcircuit
 
 from . import sizing
@@ -57,17 +57,35 @@ def build():
     block.instance("CINT", ["C2P", "ZP", "C2N", "ZN", "GND"],
                    capacitor_array.netlist(f"{NAME}_cint", cint.unit, cint.units, cint.rows))
 
-    # Bias: the reference's two resistors in series feed the gate line of every tail mirror
-    block.instance("REFERENCE", ["VCC", "REFMID", "REFMID", "GATE", "GND"],
-                   resistors(f"{NAME}_reference", sizing.REFERENCE))
+    # Reference: a delta-VBE current into DELTAE and a VBE current into VBEE, summed by the PMOS mirror
+    pmos = dict(w=f"{sizing.REFERENCE_PMOS_W}u", l=f"{sizing.REFERENCE_PMOS_L}u", ng=sizing.REFERENCE_PMOS_FINGERS)
+    npn = dict(Nx=1, le="0.9u", we="0.07u")
+    block.device("MP", ["PGATE", "PGATE", "VCC", "VCC"], mos.MODELS["pmos"], **pmos)
+    block.device("MP", ["STACK", "PGATE", "VCC", "VCC"], mos.MODELS["pmos"], **pmos)
+    for _ in range(sizing.REFERENCE_OUTPUT_UNITS):
+        block.device("MP", ["GATE", "PGATE", "VCC", "VCC"], mos.MODELS["pmos"], **pmos)
+
+    # Two diodes stacked, eight units under the lower one and a follower under the upper one
+    block.device("Q", ["STACK", "STACK", "MIDDLE", "GND"], "npn13G2", **npn)
+    block.device("Q", ["MIDDLE", "MIDDLE", "GND", "GND"], "npn13G2", **npn)
+    for _ in range(sizing.DELTA_UNITS):
+        block.device("Q", ["DELTAC", "MIDDLE", "DELTAE", "GND"], "npn13G2", **npn)
+    block.device("Q", ["PGATE", "STACK", "VBEE", "GND"], "npn13G2", **npn)
+    segments = sizing.REFERENCE_SEGMENTS
+    block.instance("REFERENCE", ["DELTAE", "GND", "VBEE", "GND", "PGATE", "DELTAC", "GND"],
+                   resistor_array.netlist(f"{NAME}_reference", [segments["delta"], segments["vbe"],
+                                          segments["collector"]], sizing.REFERENCE_W, sizing.REFERENCE_L))
+
+    # Tails: every mirror's input unit hangs on the gate line
     for node, stage_ma in sizing.TAILS.items():
         block.instance("TAIL", ["GATE", node, "GND"], tail(f"{NAME}_tail_{node.lower()}", stage_ma))
 
     # Enable: the switch holds the gate line low until the divider lifts the detector's gate
+    # The same array holds the reference's start-up resistor, which keeps the stack out of the zero-current state
     top, bottom, pull_up = sizing.ENABLE
-    block.instance("ENABLE", ["VCC", "DET", "DET", "GND", "VCC", "ENB", "GND"],
-                   resistor_array.netlist(f"{NAME}_enable", [top, bottom, pull_up], sizing.ENABLE_W,
-                                          sizing.ENABLE_L))
+    block.instance("ENABLE", ["VCC", "DET", "DET", "GND", "VCC", "ENB", "VCC", "STACK", "GND"],
+                   resistor_array.netlist(f"{NAME}_enable", [top, bottom, pull_up, sizing.STARTUP_SEGMENTS],
+                                          sizing.ENABLE_W, sizing.ENABLE_L))
     length = f"{sizing.ENABLE_GATE_L}u"
     block.device("M", ["ENB", "DET", "GND", "GND"], mirror.MODEL, w=f"{sizing.DETECTOR_W}u", l=length, ng=1)
     block.device("M", ["GATE", "ENB", "GND", "GND"], mirror.MODEL, w=f"{sizing.SWITCH_W}u", l=length, ng=1)
@@ -79,6 +97,9 @@ def npn_nets(block):
     found = []
     for line in block.lines:
         fields = line.split()
+        if fields[5:6] == ["npn13G2"]:
+            found.append((fields[1], fields[3]))
+            continue
         child = next((child for child in block.children if child.name == fields[-1]), None)
         if child is None:
             continue

@@ -61,22 +61,30 @@ class Capacitor:
 GM1 = Stage(nx=2, units=2, tail_ma=3.0)
 GM2 = Stage(nx=1, units=2, tail_ma=1.0)
 FOLLOWER = Stage(nx=1, units=2, tail_ma=1.0)
-GM3 = Stage(nx=5, units=2, tail_ma=12.0)
+GM3 = Stage(nx=5, units=2, tail_ma=14.5)
 
 LOAD1 = Resistor(2, 2.0, 1.47)
 SHUNT = Resistor(4, 1.0, 1.66)
 LOAD2 = Resistor(2, 2.0, 1.85)
 LOAD3 = Resistor(2, 10.0, 2.62)
 FEEDBACK = Resistor(2, 4.0, 1.58)
-INPUT = Resistor(2, 4.0, 1.21, "parallel")
+INPUT = Resistor(2, 4.0, 1.24, "parallel")
 PADDING = Resistor(2, 10.0, 0.5, "parallel")
 ZERO = Resistor(2, 4.0, 0.81, "parallel")
-CINT = Capacitor(5.0, 10, 5)
+CINT = Capacitor(5.0, 8, 4)
 
 # Bias: every tail mirrors one unit NMOS, and each mirror's input unit hangs on the common gate line
 BIAS_UNIT_MA = 0.25
 BIAS_W, BIAS_L, BIAS_FINGERS = 5.0, 0.5, 2
-REFERENCE = Resistor(2, 1.0, 1.24)
+
+# Reference: a VBE current and a delta-VBE current, each over rppd, summed by one PMOS mirror. The sum is
+# flat over temperature and supply, so the tails follow only the rppd sheet.
+DELTA_UNITS = 8
+REFERENCE_W, REFERENCE_L = 1.0, 2.5
+REFERENCE_SEGMENTS = {"delta": 4, "vbe": 14, "collector": 20}
+REFERENCE_PMOS_W, REFERENCE_PMOS_L, REFERENCE_PMOS_FINGERS = 10.0, 1.0, 2
+REFERENCE_OUTPUT_UNITS = 10
+STARTUP_SEGMENTS = 24
 
 # Enable: a VCC divider of 2 to 8 segments drives the detector, which pulls the switch gate low
 ENABLE = (6, 2, 8)
