@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/miller_opamp.toml
 
-.PHONY: all layouts schematic hand-model cells signoff check-layout check-current test clean
+.PHONY: all layouts schematic hand-model crossings cells signoff check-layout check-current test clean
 
 all: layouts signoff
 
@@ -31,6 +31,14 @@ schematic: $(VENV)/installed
 hand-model: $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m opamp.hand_model
 	PYTHONPATH=src $(PYTHON) -m opamp.hand_model --size
+
+# The crossing study on the schematic, outside CI: the block's benches at the four corners that
+# signoff/crossings.toml adds, without mismatch samples
+CROSSINGS := slow_cold,fast_hot_low,passives_fast,passives_slow
+JOBS ?= 4
+crossings: schematic
+	signoff sim signoff/crossings.toml op ac loop twotone --corner $(CROSSINGS) --schematic --samples 0 \
+	    -j $(JOBS) --out build/crossings
 
 # Refresh the committed schematics after a change to a primitive or to the sizing
 cells: layouts schematic

@@ -8,12 +8,14 @@ from opamp.measure import op
 
 # Node voltages of a typical-corner run of the op bench
 TYPICAL = {
-    "vcc": 2.5, "cm": 1.55, "idd_ma": 19.168081985, "outn": 1.6351570808, "outp": 1.6351570808,
-    "xdut.b3n": 1.3806618213, "xdut.b3p": 1.3806618213, "xdut.c1n": 1.8017527861, "xdut.c1p": 1.8017527861,
-    "xdut.c2n": 2.2262605095, "xdut.c2p": 2.2262605095, "xdut.coln": 1.6351570808, "xdut.colp": 1.6351570808,
-    "xdut.e1": 0.7381373311, "xdut.e2": 0.9840215275, "xdut.e3": 0.53432002047,
+    "vcc": 2.5, "cm": 1.55, "idd_ma": 20.7761, "outn": 1.5293716229, "outp": 1.5293716229,
+    "xdut.b3n": 1.3831412236, "xdut.b3p": 1.3831412236, "xdut.c1n": 1.8048401621, "xdut.c1p": 1.8048401621,
+    "xdut.c2n": 2.2284888748, "xdut.c2p": 2.2284888748, "xdut.coln": 1.5293716229, "xdut.colp": 1.5293716229,
+    "xdut.e1": 0.72145238237, "xdut.e2": 0.98737597196, "xdut.e3": 0.52854843432,
+    "xdut.deltac": 1.1392348181, "xdut.deltae": 0.094877742579, "xdut.middle": 0.79800142322,
+    "xdut.pgate": 1.6129812405, "xdut.stack": 1.5960134242, "xdut.vbee": 0.81183828632,
 }
-TYPICAL_VCE = 2.2262605095 - 0.9840215275
+TYPICAL_VCE = 2.2284888748 - 0.98737597196
 
 NETS = "* collector emitter, one npn13G2 a line\nGND GND\nC1P E1\nC2P E2\nVCC B3P\nCOLP E3\nGND GND\n"
 

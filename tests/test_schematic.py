@@ -74,8 +74,7 @@ def test_vce_nets_are_nets_of_the_block(written):
     ports, lines = circuits[schematic.NAME]
     nets = set(ports)
     for fields in lines:
-        if model(fields) in circuits:
-            nets.update(fields[1:-1])
+        nets.update(fields[1:fields.index(model(fields))])
     for collector, emitter in listed_pairs(written / "miller_opamp.vce"):
         assert collector in nets
         assert emitter in nets
