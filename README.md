@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` whole on every configuration |
 | `make test` | the test command: creates `.venv` if needed and runs pytest |
 
-Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`.
+Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -172,7 +172,9 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 
 ## The amplifier (`opamp`)
 
-`miller_opamp` is a fully differential current-mode amplifier with simple-Miller compensation and shunt-shunt global feedback, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line, fed by an rppd reference from VCC, and an enable (a VCC divider into an NMOS detector that drives a switch on the gate line) holds the tails off until VCC is near 2 V.
+`miller_opamp` is a fully differential current-mode amplifier with simple-Miller compensation and shunt-shunt global feedback, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line. A current reference feeds the gate line, and an enable (a VCC divider into an NMOS detector that drives a switch on the gate line) holds the tails off until VCC is near 2 V.
+
+The reference sums two currents in one sg13_lv_pmos mirror. A stack of two diode-connected npn13G2 takes the mirror's second branch. Eight npn13G2 units with their bases at the middle of the stack carry a delta-VBE current into R2, and a follower from the top of the stack carries a VBE current into R3. Both collectors return to the mirror's diode, so the diode carries the sum, which rises with temperature in one term and falls in the other. Ten output units copy the sum into the gate line. `tests/test_reference.py` holds the output within 1 % over the supply range, from -40 to 85 C and at the MOS and npn13G2 corners, all at the typical sheet, and within 2 % of the inverse of the rppd sheet at the corners that move it. A current set by the sheet alone keeps slow_hot_low at 0.82 of the supply-current corner, where the earlier reference of two rppd from VCC kept 0.68, because that one also followed VCC and the MOS corner. A 24 segment rppd from VCC to the top of the stack is the reference's start-up path, and a 20 segment rppd in the eight units' collectors keeps their VCE under 1.5 V.
 
 `src/opamp/sizing.py` is the one parameter set, and `python -m opamp.schematic` (`make schematic`) writes `cells/opamp/miller_opamp.spice` from it and from the primitives' own netlist code, with `cells/opamp/miller_opamp.vce`, the collector and emitter nets of every npn13G2 that the op bench reads.
 
@@ -181,10 +183,11 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 | gm1 | pair of 2 x Nx=2 a side, 3 mA tail, 2 x 225 ohm loads, 4 x 500 ohm shunt |
 | gm2 | pair of 2 x Nx=1 a side, 1 mA tail, 2 x 275 ohm loads |
 | follower | pair of 2 x Nx=1 a side, 1 mA sink a side |
-| gm3 | pair of 2 x Nx=5 a side, 12 mA tail, 2 x 75 ohm pull-ups |
-| Rf, Rin, Rpad | 240, 48 and 10 ohm, so Rf/Rin = 5 makes up for the padding's loss into 100 ohm |
-| Cint, zero resistor | 10 units of 5 x 5 um (0.38 pF), 35 ohm |
-| bias | 0.235 mA a unit at typical, the reference 1.18 mA through 1.56 kohm |
+| gm3 | pair of 2 x Nx=5 a side, 14.5 mA tail, 2 x 75 ohm pull-ups |
+| Rf, Rin, Rpad | 240, 49 and 10 ohm, so Rf/Rin = 4.90 makes up for the padding's loss into 100 ohm and centres the gain window |
+| Cint, zero resistor | 8 units of 5 x 5 um (0.31 pF), 35 ohm |
+| bias | 0.234 mA a unit at typical (tails are named in units of 0.25 mA), the reference's output 1.17 mA |
+| reference | PMOS mirror of 10/1 um units (two fingers), one diode, one stack branch and ten output units; npn13G2 Nx=1 for the two stacked diodes, the follower and the eight delta-VBE units; R2, R3 and the collector resistor of 4, 14 and 20 rppd segments of 1 x 2.5 um (717 ohm); start-up resistor of 24 segments of 0.5 x 4.56 um (60 kohm) in the enable's array |
 
 | pin | meaning |
 |---|---|
