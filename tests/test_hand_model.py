@@ -6,12 +6,13 @@ import re
 
 import pytest
 
-from conftest import CORNERS, LIBRARIES, ROOT, SCHEMATIC, bench, hand, header, ngspice, printed_figures, run_measure
+from conftest import (CORNERS, LIBRARIES, ROOT, SCHEMATIC, bench, finish_ngspice, hand, header, ngspice,
+                      printed_figures, run_measure, start_ngspice)
 from opamp import hand_model, sizing
 from opamp.measure import twotone
 from sg13layout.measure import read_table
 
-# Halving every tail moves VCE3 by 0.26 V at full bias
+# Halving every tail moves VCE3 by 0.31 V at full bias
 VCE_TOLERANCE = 0.1
 
 
@@ -33,50 +34,94 @@ def loop_bench(tmp_path_factory):
     return figures
 
 
+# Bias reference
+
+def with_reference_probes(text):
+    """The schematic with the ten PMOS output units' drains on a new port FEED, the gate line on a port
+    GATE, and a 0 V source in series with each of the reference's two resistors."""
+    ports = ".subckt miller_opamp INP INN OUTP OUTN VCC GND\n"
+    resistors = "XREFERENCE1 DELTAE GND VBEE GND PGATE DELTAC GND miller_opamp_reference\n"
+    outputs = [line for line in text.splitlines() if re.fullmatch(r"XMP\d+ GATE PGATE VCC VCC .*", line)]
+    assert text.count(ports) == 1 and text.count(resistors) == 1
+    assert len(outputs) == sizing.REFERENCE_OUTPUT_UNITS
+    for line in outputs:
+        text = text.replace(line + "\n", line.replace(" GATE ", " FEED ", 1) + "\n")
+    probes = "Vdelta DELTAE DELTAS 0\nVvbe VBEE VBES 0\n"
+    return (text.replace(ports, ports.replace("GND", "GND FEED GATE"))
+            .replace(resistors, probes + resistors.replace("DELTAE", "DELTAS").replace("VBEE", "VBES")))
+
+
+def amplifier(name, *lines):
+    """The amplifier at its operating point with the reference's probes, and lines of its own."""
+    return "\n".join(["amplifier", header(name) + with_reference_probes(SCHEMATIC.read_text()),
+                      "Vvcc vcc 0 {vdd}", f"Vcm cm 0 {sizing.VICM}",
+                      "Xdut cm cm outp outn vcc 0 feed gate miller_opamp", "Rload outp outn 100",
+                      *lines, ".end"]) + "\n"
+
+
+REFERENCE_PRINTS = """Vfeed feed gate 0
+.control
+op
+let gate_ma = i(vfeed) * 1000
+let delta_ma = i(v.xdut.vdelta) * 1000
+let vbe_ma = i(v.xdut.vvbe) * 1000
+let vce3 = v(xdut.colp) - v(xdut.e3)
+echo "gate_ma = $&gate_ma"
+echo "delta_ma = $&delta_ma"
+echo "vbe_ma = $&vbe_ma"
+echo "vce3 = $&vce3"
+.endc"""
+
+
+@pytest.fixture(scope="module")
+def reference_runs(tmp_path_factory):
+    """The gate line's current and the reference's two branches in ngspice, by corner."""
+    folder = tmp_path_factory.mktemp("reference")
+    processes = {name: start_ngspice(folder / name, amplifier(name, REFERENCE_PRINTS)) for name in LIBRARIES}
+    return {name: finish_ngspice(process) for name, process in processes.items()}
+
+
+def test_reference_probes_leave_the_operating_point(reference_runs, tmp_path):
+    assert reference_runs["typical"]["vce3"] == pytest.approx(plain_vce3(tmp_path), abs=1e-4)
+
+
+# The ten output units sit about 1 V further from their diode's VSD and carry 2 % more than it in ngspice,
+# which the model leaves out
 @pytest.mark.parametrize("name", list(LIBRARIES))
-def test_unit_vgs_is_the_kit_models(tmp_path, name):
-    deck = f"""unit vgs
+def test_reference_matches_ngspice(reference_runs, name):
+    model, found = hand_model.reference(CORNERS[name]), reference_runs[name]
+    assert model.gate_ma == pytest.approx(found["gate_ma"], rel=0.05)
+    # Each branch on its own, since their sum is flat over temperature and would hide a swapped sense
+    assert model.delta_ma == pytest.approx(found["delta_ma"], rel=0.05)
+    assert model.vbe_ma == pytest.approx(found["vbe_ma"], rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["slow_hot_low", "fast_cold_high"])
+def test_reference_spread_matches_ngspice(reference_runs, name):
+    model = hand_model.reference(CORNERS[name]).gate_ma / hand_model.reference(CORNERS["typical"]).gate_ma - 1
+    found = reference_runs[name]["gate_ma"] / reference_runs["typical"]["gate_ma"] - 1
+    # A quarter of the spread, so that a spread half or twice as large fails
+    assert model == pytest.approx(found, rel=0.25)
+
+
+# The kit's VBIC card lowers the transfer current by the base-emitter depletion charge over ver, which
+# the model leaves out, so ngspice reads VBE about 3.5 mV higher. Self-heating is off, which keeps the
+# junction at the corner's temperature.
+@pytest.mark.parametrize("name", list(LIBRARIES))
+def test_vbe_is_the_kit_models(tmp_path, name):
+    current_ma = hand_model.reference(CORNERS[name]).branch_ma
+    deck = f"""vbe
 {header(name)}
-Iunit 0 gate 0.23m
-Xunit gate gate 0 0 sg13_lv_nmos w={sizing.BIAS_W}u l={sizing.BIAS_L}u ng={sizing.BIAS_FINGERS}
+Idiode 0 base {current_ma:.6g}m
+Xdiode base base 0 0 npn13G2 Nx=1 le=0.9u we=0.07u selft=0
 .control
 op
-let unit_vgs = v(gate)
-echo "unit_vgs = $&unit_vgs"
+let vbe = v(base)
+echo "vbe = $&vbe"
 .endc
 .end
 """
-    assert ngspice(tmp_path, deck)["unit_vgs"] == pytest.approx(CORNERS[name].unit_vgs, abs=0.002)
-
-
-def test_reference_spread_matches_ngspice(tmp_path):
-    schematic = SCHEMATIC.read_text()
-    found = {}
-    for name in LIBRARIES:
-        diodes = "\n".join(f"Xdiode{index} gate gate 0 0 sg13_lv_nmos w={sizing.BIAS_W}u l={sizing.BIAS_L}u "
-                           f"ng={sizing.BIAS_FINGERS}" for index in range(len(sizing.TAILS)))
-        deck = f"""reference
-{header(name)}
-{schematic}
-Vvcc vcc 0 {{vdd}}
-Vsense vcc feed 0
-Xreference feed middle middle gate 0 miller_opamp_reference
-{diodes}
-.control
-op
-let reference_ma = i(vsense) * 1000
-echo "reference_ma = $&reference_ma"
-.endc
-.end
-"""
-        found[name] = ngspice(tmp_path / name, deck)["reference_ma"]
-    predicted = {name: hand_model.reference(CORNERS[name])[0] for name in LIBRARIES}
-    for name in LIBRARIES:
-        assert predicted[name] == pytest.approx(found[name], rel=0.05)
-    for name in ("slow_hot_low", "fast_cold_high"):
-        # A quarter of the spread, so that a spread half or twice as large fails
-        spread, simulated = predicted[name] / predicted["typical"] - 1, found[name] / found["typical"] - 1
-        assert spread == pytest.approx(simulated, rel=0.25)
+    assert hand_model.vbe(current_ma, CORNERS[name]) == pytest.approx(ngspice(tmp_path, deck)["vbe"], abs=0.005)
 
 
 def test_closed_loop_gain_matches_ngspice(tmp_path):
@@ -89,7 +134,7 @@ def test_crossover_within_a_factor_of_one_and_a_half_of_the_loop_bench(loop_benc
     assert 1 / 1.5 < ratio < 1.5, ratio
 
 
-# Halving or doubling the hand model's crossover moves its margin by 4.4 and 8.4 deg at typical
+# Halving or doubling the hand model's crossover moves its margin by 4.0 and 7.7 deg at typical
 @pytest.mark.parametrize("name", [
     pytest.param("typical", marks=pytest.mark.xfail(strict=True, reason="misses:hand_phase_margin_typical")),
     pytest.param("fast_cold_high",
@@ -110,6 +155,16 @@ def test_supply_current_matches_the_op_bench(tmp_path):
     assert hand("typical")["supply_ma"] == pytest.approx(figures["idd_ma"], rel=0.06)
 
 
+# The sizing direction keeps this much of the supply_current row for the model's error
+@pytest.mark.parametrize("name", [
+    "typical", "slow_hot_low",
+    pytest.param("fast_cold_high", marks=pytest.mark.xfail(strict=True, reason="misses:hand_supply_fast_cold_high")),
+])
+def test_supply_current_within_the_sizing_margin_of_the_op_bench(tmp_path, name):
+    figures = ngspice(tmp_path, bench(name, "op.sp"))
+    assert hand(name)["supply_ma"] == pytest.approx(figures["idd_ma"], abs=hand_model.SUPPLY_MARGIN_MA)
+
+
 def test_table_holds_every_corner():
     text = hand_model.table({corner.name: hand_model.analyse(corner) for corner in hand_model.CORNERS})
     head = text.splitlines()[0].split()
@@ -123,36 +178,34 @@ def emitter_factor(factor):
     return dataclasses.replace(CORNERS["typical"], emitter=factor)
 
 
-@pytest.mark.parametrize("factor", [13.0, 400.0])
+@pytest.mark.parametrize("factor", [13.5, 30.0])
 def test_loop_gain_of_one_or_less_is_refused(factor):
     with pytest.raises(hand_model.ModelError, match=r"T0 = [0-9.e-]+ at typical is 1 or less"):
         hand_model.analyse(emitter_factor(factor))
 
 
 def test_loop_gain_just_above_one_has_a_crossover():
-    figures = hand_model.analyse(emitter_factor(12.7))
+    figures = hand_model.analyse(emitter_factor(13.0))
     assert 0 < figures["t0_db"] < 20 * math.log10(1.1)
     assert 0 < figures["crossover_ghz"] < 1
 
 
+def test_reference_without_an_operating_point_is_refused():
+    # An emitter resistance this large leaves the stack no current at which both branches fit under VCC
+    with pytest.raises(hand_model.ModelError, match=r"the stack of the reference has no root between .* at typical"):
+        hand_model.reference(emitter_factor(60.0))
+
+
 def test_hand_model_command_fails_on_a_loop_gain_below_one(monkeypatch, capsys):
-    monkeypatch.setattr(hand_model, "CORNERS", [emitter_factor(400.0)])
+    monkeypatch.setattr(hand_model, "CORNERS", [emitter_factor(30.0)])
     assert hand_model.main([]) == 1
     assert "T0" in capsys.readouterr().err
 
 
 # gm3 VCE
 
-def with_reference_port(text):
-    """The schematic with the reference's top end on a new port REFTOP instead of VCC."""
-    ports = ".subckt miller_opamp INP INN OUTP OUTN VCC GND\n"
-    reference = "XREFERENCE1 VCC REFMID REFMID GATE GND miller_opamp_reference\n"
-    assert text.count(ports) == 1 and text.count(reference) == 1
-    return text.replace(ports, ports.replace("GND", "GND REFTOP")).replace(reference,
-                                                                           reference.replace("VCC", "REFTOP"))
-
-
-def test_output_stage_vce_at_full_bias_matches_ngspice(tmp_path):
+def plain_vce3(folder):
+    """VCE3 of the schematic as it is at typical."""
     deck = header("typical") + SCHEMATIC.read_text() + f"""
 Vvcc vcc 0 {{vdd}}
 Vcm cm 0 {sizing.VICM}
@@ -165,43 +218,30 @@ echo "vce3 = $&vce3"
 .endc
 .end
 """
-    simulated = ngspice(tmp_path, "op\n" + deck)["vce3"]
-    assert hand("typical")["vce3_v"][1.0] == pytest.approx(simulated, abs=VCE_TOLERANCE)
+    return ngspice(folder, "op\n" + deck)["vce3"]
+
+
+def test_output_stage_vce_at_full_bias_matches_ngspice(tmp_path):
+    assert hand("typical")["vce3_v"][1.0] == pytest.approx(plain_vce3(tmp_path), abs=VCE_TOLERANCE)
 
 
 @pytest.fixture(scope="module")
-def partial_bias(tmp_path_factory):
-    """VCE3 at typical with the reference current forced to shares of its own value, by share."""
-    folder = tmp_path_factory.mktemp("partial_bias")
-    deck = header("typical") + with_reference_port(SCHEMATIC.read_text()) + f"""
-Vvcc vcc 0 {{vdd}}
-Vcm cm 0 {sizing.VICM}
-Xdut cm cm outp outn vcc 0 reftop miller_opamp
-Rload outp outn 100
-"""
-    full = ngspice(folder / "full", "op\n" + deck + """Vsense vcc reftop 0
-.control
-op
-let reference_ma = i(vsense) * 1000
-let vce3 = v(xdut.colp) - v(xdut.e3)
-echo "reference_ma = $&reference_ma"
-echo "vce3 = $&vce3"
-.endc
-.end
-""")
+def partial_bias(reference_runs, tmp_path_factory):
+    """VCE3 at typical with the gate line fed shares of its own current by an ideal source, by share."""
     shares = (1.0, 0.3, 0.05)
-    steps = []
+    full = reference_runs["typical"]
+    # The output units' drains sit on VCC, so they carry nothing
+    steps = ["Vpark feed vcc 0", "Iforce vcc gate 0", ".control"]
     for index, share in enumerate(shares):
-        steps += [f"alter @iforce[dc] = {share * full['reference_ma'] * 1e-3:.6e}", "op",
+        steps += [f"alter @iforce[dc] = {share * full['gate_ma'] * 1e-3:.6e}", "op",
                   "let vce3 = v(xdut.colp) - v(xdut.e3)", f'echo "vce3_{index} = $&vce3"']
-    forced = ngspice(folder / "forced", "op\n" + deck + "Iforce vcc reftop 0\n.control\n" + "\n".join(steps)
-                     + "\n.endc\n.end\n")
+    forced = ngspice(tmp_path_factory.mktemp("partial_bias"), amplifier("typical", *steps, ".endc"))
     found = {share: forced[f"vce3_{index}"] for index, share in enumerate(shares)}
     found["unforced"] = full["vce3"]
     return found
 
 
-def test_forced_reference_current_holds_the_operating_point(partial_bias):
+def test_forced_gate_current_holds_the_operating_point(partial_bias):
     assert partial_bias[1.0] == pytest.approx(partial_bias["unforced"], abs=1e-3)
 
 
@@ -236,7 +276,8 @@ def test_intercept_rises_by_the_root_of_one_plus_the_local_loop_gain(local):
     factor = local / (hand_model.junction_gm(sizing.GM3.tail_ma / 2, corner)
                       * hand_model.emitter_ohms(sizing.GM3, corner))
     scaled = dataclasses.replace(corner, emitter=factor)
-    assert hand_model.intercept_ma(sizing.GM3, 12.0, scaled) == pytest.approx(12.0 * math.sqrt(1 + local))
+    tail_ma = sizing.GM3.tail_ma
+    assert hand_model.intercept_ma(sizing.GM3, tail_ma, scaled) == pytest.approx(tail_ma * math.sqrt(1 + local))
 
 
 def test_solve_finds_a_complex_solution_with_a_zero_pivot():
@@ -277,12 +318,12 @@ wrdata pair.dat out
 """
 
 
-# Without the local loop of the emitter resistance gm3's intercept reads 2.0 dB and gm2's 1.0 dB lower
+# Without the local loop of the emitter resistance gm3's intercept reads 2.3 dB and gm2's 1.0 dB lower
 @pytest.mark.parametrize("stage, load_ohms, base_v", [("gm3", 37.0, 1.38), ("gm2", 550.0, 1.80)])
 def test_pair_intercept_matches_a_two_tone_of_the_pair(tmp_path, stage, load_ohms, base_v):
     """Output current intercept of one side, from tones at 190 and 210 MHz of 10 mV each on the bases."""
     corner = CORNERS["typical"]
-    tail_ma = sizing.ratio(getattr(sizing, stage.upper()).tail_ma) * hand_model.reference(corner)[1]
+    tail_ma = sizing.ratio(getattr(sizing, stage.upper()).tail_ma) * hand_model.reference(corner).unit_ma
     ngspice(tmp_path, pair_deck("typical", stage, tail_ma, load_ohms, base_v))
     table = read_table(tmp_path / "pair.dat", ["time", "out"])
     samples = table["out"][:round(1 / TONE_SPACING_HZ / STEP_S)]
@@ -370,15 +411,11 @@ def test_targets_carry_the_stated_margins():
 
 
 # Values of sizing.py that differ from the direction's result on the specification: the derived value
-# and why the committed one stands. The set predates the direction, and the redesign is the next issue.
+# and why the committed one stands
 MOVED = {
-    "INPUT.l": (1.24, "Rf/Rin = 5 was set to make up for the padding's loss into 100 ohm; it puts the model's "
-                      "gain 0.16 dB above the window's middle, and the ac bench read 12.01 to 12.32 dB, inside the "
-                      "window"),
-    "CINT.units": (8, "the crossover limit allows 8 units, but the committed 10 units hold the 71.1 deg that the "
-                      "loop bench measured at fast_cold_high, and 8 units lower it"),
-    "GM3.tail_ma": (14.0, "12 mA is short of the OIP3 target by the model (17.08 dBm at slow_hot_low), and the "
-                          "14 mA that meets it is refused for the supply current"),
+    "GM3.tail_ma": (12.0, "the model puts OIP3 at slow_hot_low at 19.00 dBm with a 12 mA tail, but the two-tone "
+                          "bench on the schematic with that tail read 18.29 dBm there, 0.29 dB over the oip3 row and "
+                          "0.71 dB under the model; the committed 14.5 mA reads 20.67 dBm"),
 }
 
 
@@ -394,9 +431,7 @@ def test_direction_holds_the_committed_set_or_names_each_value_moved():
             assert not held and value == pytest.approx(MOVED[key][0]), key
         else:
             assert held, (key, value)
-    assert len(result.refusals) == 1
-    assert result.refusals[0].startswith("the gm3 tail of 14 mA puts the supply current at 24.59 mA at "
-                                         "fast_cold_high, over the 24 mA allowed; the most that fits is 13 mA")
+    assert result.refusals == []
 
 
 def test_direction_meets_the_targets_it_was_given():
@@ -502,15 +537,21 @@ def test_unreadable_specification_is_refused(path):
         hand_model.specification_targets(path)
 
 
-def test_size_command_prints_the_chain_and_fails_on_a_refusal(capsys):
-    assert hand_model.main(["--size"]) == 1
+def test_size_command_prints_the_chain(capsys):
+    assert hand_model.main(["--size"]) == 0
     printed = capsys.readouterr()
     assert re.search(r"^1\. crossover -> Cint: 8 units", printed.out, re.M)
     assert re.search(r"^3\. OIP3 -> gm3 tail: at slow_hot_low", printed.out, re.M)
     committed = hand_model.analyse(CORNERS["slow_hot_low"])
     assert re.search(rf"^im3_dbm committed\s+\S+\s+{committed['im3_dbm']:.3f}\s", printed.out, re.M)
     assert committed["im3_dbm"] == pytest.approx(3 * hand_model.TONE_DBM - 2 * committed["oip3_dbm"])
-    assert "hand_model: refused: the gm3 tail of 14 mA" in printed.err
+    assert printed.err == ""
+
+
+def test_size_command_fails_on_a_refusal(tmp_path, capsys):
+    limits = limits_without(tmp_path, 'figure = "op.idd_ma"\nmax = 25', 'figure = "op.idd_ma"\nmax = 20')
+    assert hand_model.main(["--size", "--limits", str(limits)]) == 1
+    assert "hand_model: refused: the gm3 tail of 12 mA puts the supply current" in capsys.readouterr().err
 
 
 def test_size_command_fails_on_an_unreadable_specification(capsys):

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import functools
 import math
 import sys
 import tomllib
@@ -13,18 +14,22 @@ from . import sizing
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 NOMINAL_TEMP = 27.0
 # npn13G2 model card, for one emitter: re and its temperature exponent xre, the ideality nf and its
-# coefficient tnf, and the knee current ikf where high injection starts
+# coefficient tnf, the knee current ikf where high injection starts, and the saturation current is with
+# its temperature law (xis and ea)
 EMITTER_OHMS = 7.13 * 4
 EMITTER_EXPONENT = -0.42
 IDEALITY = 1.018
 IDEALITY_TEMPCO = 1.5e-4
 KNEE_MA = 9.0 / 4
+SATURATION_A = 4.81e-17 / 4
+SATURATION_EXPONENT = 2.3
+GAP_EV = 1.056
 RPPD_TC1 = 170e-6
 TONES_HZ = (200e6, 1e9)
-# VBE of one npn13G2 emitter at 1 mA and 27 C (kit notes) and its usual temperature coefficient
-VBE_1MA = 0.875
-VBE_TEMPCO = -1.5e-3
 TONE_DBM = -15.0
+# A current is found by halving 1e-9 to 1e3 mA on a log scale, to about 1e-14 of its value
+HALVINGS = 50
+LEAST_MA, MOST_MA = 1e-9, 1e3
 
 
 @dataclass(frozen=True)
@@ -35,15 +40,14 @@ class Corner:
     sheet: float
     cap: float
     emitter: float
-    # VGS of one bias unit (5/0.5 um, two fingers) at 0.23 mA, from an ngspice .op of the kit's models;
-    # tests/test_hand_model.py runs it again
-    unit_vgs: float
+    saturation: float
 
 
+# Process factors of the kit's corner libraries: rppd sheet, cap_cmim, npn13G2 re and is
 CORNERS = [
-    Corner("typical", 2.5, 27.0, 260.0, 1.0, 1.0, 0.6614),
-    Corner("slow_hot_low", 2.375, 85.0, 286.0, 1.1, 1.27, 0.7354),
-    Corner("fast_cold_high", 2.625, -40.0, 234.0, 0.9, 0.73, 0.5947),
+    Corner("typical", 2.5, 27.0, 260.0, 1.0, 1.0, 1.0),
+    Corner("slow_hot_low", 2.375, 85.0, 286.0, 1.1, 1.27, 0.74),
+    Corner("fast_cold_high", 2.625, -40.0, 234.0, 0.9, 0.73, 1.26),
 ]
 
 
@@ -51,8 +55,12 @@ class ModelError(ValueError):
     """A parameter set that the hand model cannot analyse."""
 
 
+def kelvin(temp):
+    return temp + 273.15
+
+
 def thermal_voltage(temp):
-    return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+    return BOLTZMANN_OVER_CHARGE * kelvin(temp)
 
 
 def resistance(resistor, corner):
@@ -62,24 +70,23 @@ def resistance(resistor, corner):
     return resistor.segments * segment if resistor.joining == "series" else segment / resistor.segments
 
 
-def reference(corner):
-    """Reference current in mA, the bias unit's current and the number of diode units."""
-    diodes = len(sizing.TAILS)
-    ohms = 2 * resistance(sizing.REFERENCE, corner)
-    total = (corner.vdd - corner.unit_vgs) / ohms * 1e3
-    return total, total / diodes, diodes
+def emitter_resistance(corner):
+    """Internal emitter resistance of one emitter at a corner."""
+    return EMITTER_OHMS * corner.emitter * (kelvin(corner.temp) / kelvin(NOMINAL_TEMP)) ** EMITTER_EXPONENT
 
 
 def emitter_ohms(stage, corner):
     """Internal emitter resistance of one side of a pair at a corner."""
-    scale = ((corner.temp + 273.15) / (NOMINAL_TEMP + 273.15)) ** EMITTER_EXPONENT
-    return EMITTER_OHMS / stage.emitters * corner.emitter * scale
+    return emitter_resistance(corner) / stage.emitters
+
+
+def ideality(corner):
+    return IDEALITY * (1 + IDEALITY_TEMPCO * (corner.temp - NOMINAL_TEMP))
 
 
 def junction_gm(side_ma, corner):
     """Slope of the ideal junction, I / (nf VT)."""
-    ideality = IDEALITY * (1 + IDEALITY_TEMPCO * (corner.temp - NOMINAL_TEMP))
-    return side_ma * 1e-3 / (ideality * thermal_voltage(corner.temp))
+    return side_ma * 1e-3 / (ideality(corner) * thermal_voltage(corner.temp))
 
 
 def gm(stage, side_ma, corner):
@@ -99,10 +106,88 @@ def intercept_ma(stage, tail_ma, corner):
     return tail_ma * math.sqrt(1 + local)
 
 
+def saturation_current(corner):
+    """is of one emitter in A at a corner, by the model card's temperature law."""
+    ratio = kelvin(corner.temp) / kelvin(NOMINAL_TEMP)
+    law = ratio ** SATURATION_EXPONENT * math.exp(-GAP_EV * (1 - ratio) / thermal_voltage(corner.temp))
+    return SATURATION_A * corner.saturation * law ** (1 / IDEALITY)
+
+
 def vbe(emitter_ma, corner):
-    """VBE at a current per emitter, from 0.875 V at 1 mA and 27 C and about -1.5 mV/K."""
-    return (VBE_1MA + thermal_voltage(corner.temp) * math.log(emitter_ma / 1.0)
-            + VBE_TEMPCO * (corner.temp - 27))
+    """VBE at a current per emitter, with high injection and the internal emitter resistance."""
+    # Base charge of 1 + Ic/ikf needs a forward current of Ic (1 + Ic/ikf) at the junction
+    forward = emitter_ma * 1e-3 * (1 + emitter_ma / KNEE_MA)
+    junction = ideality(corner) * thermal_voltage(corner.temp) * math.log(forward / saturation_current(corner))
+    return junction + emitter_ma * 1e-3 * emitter_resistance(corner)
+
+
+@dataclass(frozen=True)
+class Reference:
+    """Currents of the bias reference at a corner, in mA."""
+    delta_ma: float
+    vbe_ma: float
+    startup_ma: float
+    diodes: int
+
+    @property
+    def branch_ma(self):
+        """The PMOS diode's current, which each PMOS unit copies."""
+        return self.delta_ma + self.vbe_ma
+
+    @property
+    def gate_ma(self):
+        return sizing.REFERENCE_OUTPUT_UNITS * self.branch_ma
+
+    @property
+    def unit_ma(self):
+        return self.gate_ma / self.diodes
+
+    @property
+    def supply_ma(self):
+        """The diode, the stack fed by its copy and the start-up path, and the output into the gate line."""
+        return 2 * self.branch_ma + self.startup_ma + self.gate_ma
+
+
+def rising_root(function, what, corner, high=MOST_MA):
+    """The current in mA where a rising function of it crosses zero, by halving on a log scale."""
+    low = LEAST_MA
+    if not function(low) < 0 < function(high):
+        raise ModelError(f"the {what} of the reference has no root between {low:g} and {high:g} mA at {corner.name}")
+    for _ in range(HALVINGS):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return math.sqrt(low * high)
+
+
+# The sizing direction asks for the same corners hundreds of times, so each corner is solved once
+@functools.cache
+def reference(corner):
+    """The reference's delta-VBE and VBE currents, and what reaches the gate line.
+
+    The stack's two diodes carry the PMOS copy and the start-up current. The eight delta units at
+    MIDDLE run at the current where their VBE and the drop on R2 make the lower diode's VBE, and the
+    follower at STACK at the one where its VBE and the drop on R3 make the stack's two. The stack's
+    current is found where the two branches and the start-up path add up to it; base currents are
+    left out."""
+    segment = sizing.Resistor(1, sizing.REFERENCE_W, sizing.REFERENCE_L)
+    segments = sizing.REFERENCE_SEGMENTS
+    delta_ohms = segments["delta"] * resistance(segment, corner)
+    vbe_ohms = segments["vbe"] * resistance(segment, corner)
+    startup_ohms = sizing.STARTUP_SEGMENTS * resistance(sizing.Resistor(1, sizing.ENABLE_W, sizing.ENABLE_L), corner)
+
+    def branches(stack):
+        diode = vbe(stack, corner)
+        # The delta units carry less than their count times the diode, where R2 would drop nothing
+        delta = rising_root(lambda current: vbe(current / sizing.DELTA_UNITS, corner) + current * 1e-3 * delta_ohms
+                            - diode, "delta-VBE branch", corner, sizing.DELTA_UNITS * stack)
+        follower = rising_root(lambda current: vbe(current, corner) + current * 1e-3 * vbe_ohms - 2 * diode,
+                               "VBE branch", corner)
+        return delta, follower, (corner.vdd - 2 * diode) / startup_ohms * 1e3
+
+    # The stack's two VBE stay under VCC, which bounds its current
+    most = rising_root(lambda current: 2 * vbe(current, corner) - corner.vdd, "stack's headroom", corner)
+    stack = rising_root(lambda current: current - sum(branches(current)), "stack", corner, most)
+    return Reference(*branches(stack), len(sizing.TAILS))
 
 
 def parallel(*values):
@@ -181,12 +266,12 @@ def intercepts(half, frequency):
 
 def half_circuit(corner, design):
     """Resistors, Cint, transconductances and stage gains of one half at a corner."""
-    total_ref, unit, diodes = reference(corner)
+    bias = reference(corner)
     try:
         ratios = {node: sizing.ratio(stage_ma) for node, stage_ma in design.tails.items()}
     except ValueError as error:
         raise ModelError(str(error)) from error
-    tails = {node: ratio * unit for node, ratio in ratios.items()}
+    tails = {node: ratio * bias.unit_ma for node, ratio in ratios.items()}
     r = {name: resistance(getattr(sizing, name), corner)
          for name in ("LOAD1", "SHUNT", "LOAD2", "LOAD3", "FEEDBACK", "PADDING", "ZERO")}
     r["INPUT"] = resistance(design.input, corner)
@@ -198,7 +283,7 @@ def half_circuit(corner, design):
 
     load_half = sizing.LOAD / 2 + r["PADDING"]
     return {
-        "reference_ma": total_ref, "unit_ma": unit, "tails": tails, "r": r,
+        "reference": bias, "tails": tails, "r": r,
         "cint": design.cint.farads * corner.cap,
         "gm1": gm1, "gm2": gm(sizing.GM2, tails["E2"] / 2, corner), "gm3": gm(design.gm3, tails["E3"] / 2, corner),
         "gm2_intercept_ma": intercept_ma(sizing.GM2, tails["E2"], corner),
@@ -217,7 +302,7 @@ def analyse(corner, design=Design()):
     top, bottom, pull_up = sizing.ENABLE
     enable_segment = resistance(sizing.Resistor(1, sizing.ENABLE_W, sizing.ENABLE_L), corner)
     enable_ma = corner.vdd / (enable_segment * (top + bottom)) * 1e3 + corner.vdd / (enable_segment * pull_up) * 1e3
-    supply_ma = sum(tails.values()) + half["reference_ma"] + enable_ma
+    supply_ma = sum(tails.values()) + half["reference"].supply_ma + enable_ma
     gm1, gm2, gm3 = half["gm1"], half["gm2"], half["gm3"]
 
     # Loop gain at DC
@@ -254,7 +339,8 @@ def analyse(corner, design=Design()):
         vce3[fraction] = follower + output - (drop3 - drop2)
 
     return {
-        "reference_ma": half["reference_ma"], "unit_ma": half["unit_ma"], "supply_ma": supply_ma,
+        "delta_branch_ma": half["reference"].delta_ma, "vbe_branch_ma": half["reference"].vbe_ma,
+        "reference_ma": half["reference"].gate_ma, "unit_ma": half["reference"].unit_ma, "supply_ma": supply_ma,
         "gm1_ms": gm1 * 1e3, "gm2_ms": gm2 * 1e3, "gm3_ms": gm3 * 1e3,
         "t0_db": 20 * math.log10(loop0), "t200_db": 20 * math.log10(loop_at[200e6]),
         "t1g_db": 20 * math.log10(loop_at[1e9]),
@@ -271,9 +357,10 @@ def analyse(corner, design=Design()):
 # Sizing direction
 
 SPECIFICATION = Path(__file__).resolve().parents[2] / "signoff" / "miller_opamp.limits.toml"
-# On the committed and the derived sets the model's margin reads 4.5 to 16 deg above the loop bench,
-# its OIP3 up to 0.6 dB above two-tone transients, and its supply current up to 0.8 mA under the op
-# bench at fast_cold_high
+# On the committed set and the derived one (a 12 mA gm3 tail) the model's margin reads 9.5 to 15.6 deg
+# above the loop bench, its OIP3 from 0.54 dB under to 0.71 dB over two-tone transients, and its supply
+# current from 0.46 mA over to 2.22 mA under the op bench. It leaves out the current that leaves
+# through Rin into the inputs' common-mode source, 0.70 mA on the committed set at fast_cold_high.
 MARGIN_DEG = 20.0
 OIP3_MARGIN_DB = 1.0
 SUPPLY_MARGIN_MA = 1.0
