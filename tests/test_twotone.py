@@ -283,7 +283,7 @@ def test_formula_matches_the_slope_fit_at_typical(bench_figures):
 
 
 # A factor of 2 in power is 3 dB of intercept and 6 dB of IM3; the model's third-order intercept
-# reads about 0.5 dB over the bench at -15 dBm a tone, where higher orders already show
+# reads from 0.54 dB under to 0.46 dB over the bench at -15 dBm a tone
 @pytest.mark.parametrize("name", list(LIBRARIES))
 def test_hand_model_intercept_matches_the_bench(bench_figures, name):
     print(f"{name}: bench {bench_figures[name]['oip3_dbm']:.2f} dBm, hand model {hand(name)['oip3_dbm']:.2f} dBm")
