@@ -197,9 +197,21 @@ The reference sums two currents in one sg13_lv_pmos mirror. A stack of two diode
 
 `make hand-model` prints the hand analysis at the three corners, then the sizing direction. The analysis follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf) and the inner unity-gain frequency gm3/(2 pi Cint). Each transconductance takes the npn13G2 model card's high injection, ideality and the temperature exponent of its emitter resistance. OIP3 comes from the distortion of gm3 and gm2 with the loop closed. Each pair's output intercept is its tail current raised by sqrt(1 + gm re), since its emitter resistance is local feedback. A three-node solve of one half at the tone frequency gives the current each stage carries per output volt (gm2's is mostly Cint's current) and the transimpedance from each collector to the output. Through the Miller loop and the global loop together, gm3's distortion is held down by about the DC loop gain rather than by T at 200 MHz. The model also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30 % of the final bias. It refuses a DC loop gain of 1 or less, and `opamp.sizing` refuses a tail of an odd number of bias units, which the mirror would draw with two input units on the shared gate line and so at twice the current.
 
-`python -m opamp.hand_model --size` sizes the amplifier from the specification's rows with our margins: the gain in the middle of its window, 70 deg of phase margin by the model (which reads 4.5 to 16 deg above the loop bench on the committed and derived sets), 19 dBm of OIP3 at the worst corner and at most 24 mA of supply current. The highest crossover allowed, 22.9 GHz, is Section II's 25 GHz loop at 350 GHz fT scaled to the npn13G2's fT. The crossover sets Cint, margin and OIP3 set gm3's tail, and the gain sets Rin. The gm1, gm2 and follower tails, Rf and the other resistors are taken as given. On the specification it derives 8 units of Cint (10 committed), a gm3 tail of 14 mA (12 committed) and Rf/Rin of 4.90 (5.00 committed). It refuses the tail, because the model then puts the supply current at 24.59 mA at fast_cold_high, and the most that fits is 13 mA with 18.44 dBm at slow_hot_low. While a refusal stands the command exits 1, and so does `make hand-model`. `tests/test_hand_model.py` names each committed value that differs from the derived one, with the reason it stands.
+The model solves the reference for the stack's current. The eight delta-VBE units run where their VBE and R2's drop make the lower diode's VBE, and the follower where its VBE and R3's drop make the stack's two. The PMOS diode carries their sum, which each of the ten output units copies. VBE comes from the npn13G2 model card (saturation current with its temperature law, ideality, knee current and emitter resistance), and the start-up resistor's 15 uA is counted in the stack.
 
-Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each, at typical unless a corner is named. The reference current is held within 5 % at all three corners and its spread within a quarter, and the closed-loop gain within 0.15 dB of the ac bench. Against the loop bench, the crossover is held within a factor of 1.5, the phase margin within 4.5 deg, and T at 200 MHz within 3 dB, the last also at fast_cold_high. The supply current is held within 6 % of the op bench. gm3's VCE is held within 0.1 V of op points with the reference current forced to 100, 30 and 5 % of its own value. Each pair's intercept is held within 6 % of a two-tone run of the pair alone, and the distortion transfers within 15 % and 10 deg of an ngspice ac run at 200 MHz at all three corners. `tests/test_twotone.py` holds the model's OIP3 within 1 dB of the two-tone bench and its IM3 at -15 dBm a tone within 2.5 dB, at all three corners. The phase margin at typical (81.2 against 76.7 deg) and at fast_cold_high (78.1 against 71.1 deg) and the VCE at 5 and 30 % (1.531 and 1.477 V against 1.193 and 1.208 V, because the model leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM) miss, and stay as listed misses.
+`python -m opamp.hand_model --size` sizes the amplifier from the specification's rows with our margins: the gain in the middle of its window, 70 deg of phase margin by the model (which reads 9.5 to 15.6 deg above the loop bench), 19 dBm of OIP3 at the worst corner and at most 24 mA of supply current. The highest crossover allowed, 22.9 GHz, is Section II's 25 GHz loop at 350 GHz fT scaled to the npn13G2's fT. The crossover sets Cint, margin and OIP3 set gm3's tail, and the gain sets Rin. The gm1, gm2 and follower tails, Rf and the other resistors are taken as given. On the specification it derives 8 units of Cint and Rf/Rin of 4.90, as committed, and a gm3 tail of 12 mA, against 14.5 mA committed, with no refusal. The committed tail stands because the model reads high at slow_hot_low: a scratch copy of the schematic of commit 208e2a7 with only the tail set to 12 mA read 18.29 dBm there on the two-tone bench, 0.71 dB under the model and 0.29 dB over the oip3 row, where we keep 1 dB. `tests/test_hand_model.py` names that value as moved, with its reason. While a refusal stands the command exits 1, and so does `make hand-model`.
+
+Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each, at typical unless a corner is named. The gate line's current and each of the reference's two branches are held within 5 % at all three corners, and the spread within a quarter, so a model with the corner temperatures swapped fails on the branches. The closed-loop gain is held within 0.15 dB of the ac bench. Against the loop bench, the crossover is held within a factor of 1.5, the phase margin within 4.5 deg, and T at 200 MHz within 3 dB, the last also at fast_cold_high. The supply current is held within 6 % of the op bench, and within the direction's 1 mA margin at each corner. gm3's VCE is held within 0.1 V of op points with the gate line fed 100, 30 and 5 % of its own current from an ideal source. Each pair's intercept is held within 6 % of a two-tone run of the pair alone, and the distortion transfers within 15 % and 10 deg of an ngspice ac run at 200 MHz at all three corners. `tests/test_twotone.py` holds the model's OIP3 within 1 dB of the two-tone bench and its IM3 at -15 dBm a tone within 2.5 dB, at all three corners. Five cases miss and stay as listed misses:
+
+| case | hand model | ngspice | test holds |
+|---|---|---|---|
+| phase margin at typical | 82.0 deg | 69.4 deg (loop bench) | 4.5 deg |
+| phase margin at fast_cold_high | 79.9 deg | 64.3 deg (loop bench) | 4.5 deg |
+| gm3's VCE with the gate line at 5 % | 1.464 V | 1.190 V | 0.1 V |
+| gm3's VCE with the gate line at 30 % | 1.383 V | 1.178 V | 0.1 V |
+| supply current at fast_cold_high | 22.48 mA | 23.85 mA (op bench) | 1 mA |
+
+The margin takes phase from the inner loop alone, the VCE leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM, and the supply current leaves out the 0.70 mA that leaves through Rin into the inputs' common-mode source at fast_cold_high.
 
 | bench | how | prints |
 |---|---|---|
@@ -277,34 +289,49 @@ B devices of the pair are flipped about the centre line so that their straps mir
 
 ### Amplifier on the schematic
 
-`signoff run signoff/miller_opamp.toml` in `.ci/run` on a fresh clone of commit b9066a2 measured every row that has a bench on the schematic, since the block has no layout yet. Every row but oip3 is met at every corner, and each stays on the pending list until the layout exists. The hand model's figures are beside them.
+`signoff run signoff/miller_opamp.toml` in `.ci/run` on a fresh clone of commit CIRUN measured every row that has a bench on the schematic, since the block has no layout yet. Every row is met at every corner and sample, and each stays on the pending list until the layout exists. The hand model's figures (`make hand-model` at the same commit) are beside them.
 
 | row | limit | worst on the schematic | where | hand model at that corner |
 |---|---|---|---|---|
-| gain | 11.54 to 12.54 dB | 12.01 to 12.32 dB | slow_hot_low, fast_cold_high | 12.01, 12.39 dB |
-| bandwidth | at least 1 GHz | 5.10 GHz | slow_hot_low | |
-| phase_margin | at least 50 deg | 71.1 deg | fast_cold_high | 78.1 deg (a listed miss) |
-| oip3 | at least 18 dBm | 16.59 dBm, missed | slow_hot_low | 17.08 dBm |
-| supply_current | at most 25 mA | 23.09 mA | fast_cold_high | 22.31 mA |
-| supply_current_hot (own row) | at most 25 mA | 23.12 mA | fast_cold_high at 85 C | |
-| vce | at most 1.499 V | 1.340 V | fast_cold_high | |
-| gain_mismatch | 11.54 to 12.54 dB | 12.11 to 12.22 dB | typical, 5 samples | |
-| oip3_mismatch | at least 18 dBm | 21.21 to 21.56 dBm | typical, 5 samples | |
-| vce_mismatch | at most 1.499 V | 1.249 V | typical, 5 samples | |
-| oip3_1ghz (stretch) | at least 18 dBm | 3.02 dBm, missed | slow_hot_low | 4.52 dBm |
+| gain | 11.54 to 12.54 dB | 11.91 to 12.15 dB | slow_hot_low, fast_cold_high | 11.91, 12.21 dB |
+| bandwidth | at least 1 GHz | 8.27 GHz | slow_hot_low | |
+| phase_margin | at least 50 deg | 64.3 deg | fast_cold_high | 79.9 deg (a listed miss) |
+| oip3 | at least 18 dBm | 20.67 dBm | slow_hot_low | 21.13 dBm |
+| supply_current | at most 25 mA | 23.85 mA | fast_cold_high | 22.48 mA (a listed miss) |
+| supply_current_hot (own row) | at most 25 mA | 24.05 mA | fast_cold_high at 85 C | |
+| vce | at most 1.499 V | 1.333 V | fast_cold_high | |
+| gain_mismatch | 11.54 to 12.54 dB | 11.95 to 12.06 dB | typical, 5 samples | |
+| oip3_mismatch | at least 18 dBm | 23.34 to 24.39 dBm | typical, 5 samples | |
+| vce_mismatch | at most 1.499 V | 1.245 V | typical, 5 samples | |
+| oip3_1ghz (stretch) | at least 18 dBm | 8.22 dBm, missed | slow_hot_low | 9.03 dBm |
 
 The two-tone records of the same run give OIP3 by the formula at each level, and the fits over the three levels.
 
 | OIP3 | typical | slow_hot_low | fast_cold_high |
 |---|---|---|---|
-| at -25 dBm a tone | 22.26 dBm | 17.36 dBm | 27.63 dBm |
-| at -20 dBm a tone | 22.13 dBm | 17.19 dBm | 27.53 dBm |
-| at -15 dBm a tone (the oip3 row) | 21.68 dBm | 16.59 dBm | 27.18 dBm |
-| where the fitted lines meet | 19.72 dBm | 14.42 dBm | 25.42 dBm |
-| fitted IM3 slope | 3.12 | 3.15 | 3.09 |
-| at 1000 and 1005 MHz, -15 dBm a tone | 9.85 dBm | 3.02 dBm | 16.84 dBm |
+| at -25 dBm a tone | 24.68 dBm | 21.10 dBm | 28.88 dBm |
+| at -20 dBm a tone | 24.59 dBm | 21.00 dBm | 28.80 dBm |
+| at -15 dBm a tone (the oip3 row) | 24.30 dBm | 20.67 dBm | 28.54 dBm |
+| where the fitted lines meet | 22.90 dBm | 19.23 dBm | 27.16 dBm |
+| fitted IM3 slope | 3.08 | 3.08 | 3.07 |
+| at 1000 and 1005 MHz, -15 dBm a tone | 13.32 dBm | 8.22 dBm | 18.96 dBm |
 
-IM3 grows a little faster than the third power over these levels, since higher orders add to it near -15 dBm a tone, so the formula reads lower as the level rises and the lines of free slope meet 1.8 to 2.2 dB under it. The test that holds the formula within 1 dB of the fit at typical is a listed miss. The hand model puts T at 200 MHz at 29.9, 24.0 and 36.6 dB and its third-order intercept at 22.20, 17.08 and 27.77 dBm at typical, slow_hot_low and fast_cold_high, 0.5 to 0.6 dB over the formula at -15 dBm a tone and within 0.3 dB of it at -20 dBm. slow_hot_low misses the oip3 row by 1.4 dB, and the sizing direction puts the cure at a 14 mA gm3 tail, which its supply margin refuses. The redesign comes next.
+IM3 grows a little faster than the third power over these levels, since higher orders add to it near -15 dBm a tone, so the formula reads lower as the level rises and the lines of free slope meet 1.4 dB under it. The test that holds the formula within 1 dB of the fit at typical is a listed miss. The hand model puts T at 200 MHz at 31.2, 26.9 and 36.8 dB and its third-order intercept at 24.16, 21.13 and 28.00 dBm at typical, slow_hot_low and fast_cold_high.
+
+Before the bias reference was changed, the same rows on the schematic of commit b9066a2 read OIP3 of 21.68, 16.59 and 27.18 dBm and a supply current of 19.17, 15.81 and 23.09 mA. With the old reference, two rppd from VCC into the gate line, the supply current ran 18 % under typical at slow_hot_low and 20 % over at fast_cold_high. The new one follows only the rppd sheet, so the same largest supply current leaves more current at slow_hot_low. Together with the larger gm3 tail and the smaller Cint, which raises the crossover, this lifted OIP3 at slow_hot_low by 4.1 dB.
+
+### Crossing study on the schematic
+
+`make crossings` on commit CIRUN runs the op, ac, loop and two-tone benches through `signoff sim signoff/crossings.toml`, which is the block's configuration with four more corners, without mismatch samples. It is not part of CI. Every row is met in every case.
+
+| case | MOS | npn13G2 | rppd, cap_cmim | VCC | temp | supply current | gain | phase margin | OIP3 | largest VCE |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | ss | wcs | wcs | 2.375 V | -40 C | 17.71 mA | 11.97 dB | 67.5 deg | 24.13 dBm | 1.279 V |
+| fast and hot, low supply | ff | bcs | bcs | 2.375 V | 85 C | 21.85 mA | 12.12 dB | 71.5 deg | 23.51 dBm | 1.166 V |
+| passives fast | ss | wcs | bcs | 2.5 V | 27 C | 22.68 mA | 12.06 dB | 63.6 deg | 24.22 dBm | 1.254 V |
+| passives slow | ff | bcs | wcs | 2.5 V | 27 C | 19.23 mA | 12.02 dB | 75.9 deg | 24.33 dBm | 1.232 V |
+
+The bandwidth reads 14.3 GHz or more in every case. The supply current at 85 C at each case's process, resistors and supply reads 22.77 mA at most (passives fast). The input common mode was not moved by 100 mV in this study, and the extracted block repeats the study once it is drawn.
 
 ## Layout of the repository
 
