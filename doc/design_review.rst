@@ -3,8 +3,9 @@ Design review
 
 The table below holds one row for each finding against the plan, *SG13G2 feedback amplifier and matched primitives: architecture*, and names no people or meetings.
 Rows 1 to 9 are faults 1 to 9 of the design review of the plan, under the same numbers, and rows 10 to 12 are cases 1 to 3 of a second review, which were found by reading the plan and its specification and were not simulated.
+Rows 13 to 19 are faults 1 to 7 of a third review, of the change of the bias reference made for OIP3 in step 5. It saw only the requirements, the plan with the change and the changed netlist, and ran its own ngspice decks with the kit's corner libraries.
 The last column gives the step of the plan's order of work in which each cover comes. Steps 1 to 4 are built: the skeleton and the primitives, the layout check and the two layout faults, the router with a routed gm stage, and the amplifier's hand model, schematic and op, ac and loop benches, held to the schematic.
-Of step 5 the two-tone bench, its cross-checks and the hand model's sizing direction are built.
+Step 5 is built: the two-tone bench with its cross-checks, the hand model's sizing direction, the amplifier re-sized for OIP3 at every corner with a new bias reference, and the crossing study on the schematic.
 A cover named for a later step does not exist yet.
 
 .. list-table::
@@ -24,8 +25,10 @@ A cover named for a later step does not exist yet.
      - High
      - At most 19.5 mA typical, including the reference and the enable, or a reference that moves less (PTAT or VBE over rppd) with its own start-up path.
        The hand model computes the reference's spread at every corner.
-     - ``op.idd_ma`` at fast_cold_high (row supply_current), from the op bench of step 4.
-       A test comparing the hand model's reference spread with ngspice at the three corners, step 4.
+     - ``op.idd_ma`` at fast_cold_high (row supply_current), from the op bench of step 4, and at 85 C at each corner's process, resistors and supply (own row supply_current_hot).
+       In the CI run of commit CIRUN they read 23.85 and 24.05 mA at worst, with the flat reference of step 5 (row 11).
+       A test comparing the hand model's reference with ngspice at the three corners, in the gate line and in each of the reference's two branches, with the spread held within a quarter, step 5.
+       ``tests/test_reference.py``, which holds the reference's output within 1 % over supply, temperature and the MOS and npn13G2 corners, step 5.
    * - 2
      - OIP3 budget counted a dB of OIP3 per dB of loop gain, and referred the output intercept to the collectors.
      - A loop gain T raises OIP3 by 10 log10(1 + T), half a dB per dB.
@@ -35,7 +38,8 @@ A cover named for a later step does not exist yet.
      - The hand model uses 10 log10(1 + T) and refers each stage's intercept to the load.
        The budget is set at slow_hot_low, with 1 + T near 20 there (about 30 dB of T at 200 MHz at typical) and gm3 Re near 2.
      - ``tests/test_twotone.py``, which holds the hand model's OIP3 within 1 dB of the two-tone bench at all three corners, step 5.
-       The oip3 row at slow_hot_low, from the two-tone bench of step 5 (unmet on the schematic so far) and on the extracted block in step 6.
+       In the CI run of commit CIRUN the model reads 24.16, 21.13 and 28.00 dBm against the bench's 24.30, 20.67 and 28.54 dBm.
+       The oip3 row at every corner, from the two-tone bench of step 5, met on the schematic in the same run with 20.67 dBm at slow_hot_low, and on the extracted block in step 8.
    * - 3
      - Loop gain, crossover and phase margin could not all close.
      - T at 200 MHz can never exceed the DC loop gain T0, which the first quick study put near 10 (20 dB).
@@ -47,8 +51,10 @@ A cover named for a later step does not exist yet.
        All non-dominant poles and zeros together take at most 40 degrees at the fast_cold_high crossover.
        The hand model prints T0, T at 200 MHz, the crossover and the margin at all three corners.
      - The loop bench at all corners (row phase_margin), step 4.
-       A test comparing the hand model's crossover with the loop bench at typical, step 4.
-       The miller_quarter fault, step 6.
+       In the CI run of commit CIRUN it reads 64.3 deg at worst (fast_cold_high), and T0 of 33.6, 29.3 and 38.8 dB at typical, slow_hot_low and fast_cold_high.
+       A test comparing the hand model's crossover with the loop bench at typical, step 4 (9.40 against 9.05 GHz).
+       The hand model's phase margin reads 12.6 to 15.6 deg high and is a listed miss.
+       The miller_quarter fault, step 7.
    * - 4
      - VCE of the output pair above 1.5 V during start-up.
      - With a resistor-referenced bias the tails conduct from VCC near 0.6 V, but gm3 carries its current only from about 1.8 V.
@@ -60,7 +66,7 @@ A cover named for a later step does not exist yet.
        The start-up scenario is fixed as a quasi-static sweep of VCC followed by 1 ns and 10 us ramps, with the input common mode a fixed fraction of VCC.
        The crossing study also holds VICM at its final value from the first instant.
        Row 10 argues that the enable alone does not close this fault.
-     - The startup bench at all corners, with the sweep and both ramps in every run (row vce_startup), step 5.
+     - The startup bench at all corners, with the sweep and both ramps in every run (row vce_startup), step 6.
        A hand-model test of VCE3 at 5 to 30% of the final bias, step 4.
    * - 5
      - Symmetry axis at right angles to the signal flow, and mirrored routes that map a common-centroid cell onto itself.
@@ -72,7 +78,7 @@ A cover named for a later step does not exist yet.
        The router mirrors in y.
      - Steps 1 and 2 cover the primitive half.
        The pair, the resistor array and the capacitor array bring their A and B pins out mirrored about the cell's horizontal centre line, and ``make check-layout`` checks this on the written GDS of every such cell.
-       The router test holding the P and N routed lengths of every differential net equal comes in step 3, and the feedback length report of the whole block in step 6.
+       The router test holding the P and N routed lengths of every differential net equal comes in step 3, and the feedback length report of the whole block in step 8.
    * - 6
      - Gain window used up by Rpad spread, loop-gain spread and route resistance.
      - Rpad is an absolute rppd value against the fixed 100 ohm load, so it moves +-11% while Rf/Rin tracks.
@@ -84,7 +90,7 @@ A cover named for a later step does not exist yet.
        T0 of 20 or more at slow_hot_low.
        Rf/Rin centred between the two extreme-corner gains.
        The block is extracted with ``parasitics = "rc"``, and the routed input and output leg resistances are taken off Rin and Rpad in the parameter set.
-     - The gain row at all corners on the resistance-extracted netlist, the gain_mismatch row and the feedback_doubled fault, all in step 6.
+     - The gain row at all corners on the resistance-extracted netlist, the gain_mismatch row in step 8, and the feedback_doubled fault in step 7.
    * - 7
      - One locked figure judged both as a magnitude and by its sigma.
      - The primitives table judged ``mirror.ratio_error_pct`` with a lone max and with a sigma over 20 samples.
@@ -117,7 +123,7 @@ A cover named for a later step does not exist yet.
        An own check compares each high-current net's narrowest wire and smallest via array with the LEF ratings.
        Row 11 raises the current that the classes must carry.
      - Step 1 covers only the strapping of the npn13G2 collector and emitter bars along their whole length.
-       The current-density check, with a case just past each rating, comes in step 3, and its run on the whole block in CI in step 6.
+       The current-density check, with a case just past each rating, comes in step 3, and its run on the whole block in CI in step 8.
    * - 10
      - Releasing the tails late does not avoid the gm3 VCE peak, because every turn-on passes through partial bias.
        Found by reading the plan, not simulated.
@@ -131,9 +137,9 @@ A cover named for a later step does not exist yet.
      - A start-up pull-down holds both gm3 collectors near their final voltage until the tails have settled, and then releases.
        It is proved in ramp transients at -40 C before the amplifier is sized.
      - Not built.
-       The bias enable was built in step 4 (a VCC divider into an NMOS detector that releases the tails' gate line), and the start-up bench comes in step 5.
+       The bias enable was built in step 4 (a VCC divider into an NMOS detector that releases the tails' gate line), and the start-up bench comes in step 6.
        The hand model's VCE3 at partial bias confirms the case: 1.53 V at 5 to 10% of the final bias at typical and 1.78 V at fast_cold_high, so the pull-down is still needed.
-       The rule on step 5 is that ramp transients at -40 C must hold every npn13G2 VCE within the vce_startup limit with the pull-down in place.
+       The rule on step 6 is that ramp transients at -40 C must hold every npn13G2 VCE within the vce_startup limit with the pull-down in place.
        The case is on the pending list as ``miller_opamp:spec:vce_startup``.
    * - 11
      - The PTAT current budget breaks the 25 mA limit when hot, and no sign-off corner shows it.
@@ -148,10 +154,10 @@ A cover named for a later step does not exist yet.
      - The typical current with a PTAT reference is at most 18.5 mA, which gives 24.8 mA in the hot, low-rppd case.
        Current classes are sized for the hot, low-rppd case.
        The crossing cases run on the schematic in step 4.
-     - Handled in step 4 by the choice of reference.
-       The bias is an rppd reference into NMOS diode units, not a PTAT one, and draws 19.0 mA at typical on the schematic.
-       Its current barely moves with temperature, because the falling VGS offsets the rising rppd.
-       The hot, low-rppd case is a row of the project's own configuration, supply_current_hot (85 C at each corner's process, resistors and supply), and reads 23.12 mA at worst, with ff, bcs and 2.625 V.
+     - Handled in step 4 by the choice of reference, and again in step 5.
+       Step 4 used an rppd reference into NMOS diode units, not a PTAT one.
+       Step 5 replaced it with a reference flat over temperature and supply, which follows only the rppd sheet, because a PTAT current failed OIP3 in the slow and cold crossing (15.8 dBm in a study with an ideal current source in place of the reference).
+       The hot, low-rppd case is a row of the project's own configuration, supply_current_hot (85 C at each corner's process, resistors and supply), and reads 24.05 mA at worst, with ff, bcs and 2.625 V, in the CI run of commit CIRUN.
    * - 12
      - A block that never starts passes the start-up row.
        Found by reading the plan, not simulated.
@@ -163,7 +169,73 @@ A cover named for a later step does not exist yet.
        The startup bench of the plan prints the settled current, but no row judges it.
      - The startup bench fails unless, after the sweep and after each ramp, the supply current and the output common mode match the live operating point within a few percent.
      - Not built.
-       The start-up bench comes in step 5.
-       The rppd reference of step 4 has no zero-current state of its own, but an enable that never releases holds the tails off the same way.
-       The rule on step 5 is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state, and a fault entry that keeps the enable from releasing must then fail the startup bench.
+       The start-up bench comes in step 6.
+       The reference of step 5 has a zero-current state, and a 60 kohm start-up resistor from VCC into its diode stack keeps it out of it.
+       An enable that never releases holds the tails off the same way.
+       The rule on step 6 is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state, and a fault entry that keeps the enable from releasing must then fail the startup bench.
        The case is on the pending list under ``plan:bench_startup``.
+   * - 13
+     - The enable does not hold the tails off until VCC is above the start-up window, so the output pair's VCE passes 1.5 V in every start-up run.
+     - The detector's divider puts VCC/4 on its gate, so the enable releases at VCC of 1.0 to 1.6 V, not near 2.1 V.
+       Before release its 2/0.5 um switch cannot sink the reference's 1.17 mA, so at typical and VCC = 1.2 V the gate line is already at 0.48 V and the block draws 3.9 mA.
+       In the reviewer's quasi-static sweeps the output pair reached 1.559 V at typical with the input common mode a fraction of VCC and 1.700 V with it held at 1.55 V, and 1.800 V slow and cold with it held.
+       With two rppd from VCC into the gate line in place of the new reference the peaks fall by only 40 to 70 mV, so the fault predates the change.
+     - High
+     - A detector that tracks two VBE and releases near 2.1 V at typical and about 2.25 V cold, below 2.375 V at every corner, and during the hold the PMOS mirror switched off (PGATE pulled to VCC) rather than fought by the switch.
+       A release at 2.25 V with an ideal switch gave 1.301 V slow and cold and 1.333 V at fast_cold_high in the reviewer's runs, where 2.10 V still gave 1.572 V slow and cold.
+       Moving the divider alone to 10:2 released at 2.385 V at typical and left the block dead at slow_hot_low.
+     - Not built.
+       The start-up bench and the start-up design come in step 6, with the vce_startup row at every corner and at -40 C, the own row startup_settle and a fault that keeps the enable from releasing.
+       The case is on the pending list as ``miller_opamp:spec:vce_startup``.
+   * - 14
+     - On a 1 ns supply ramp the reference's own npn13G2 pass 1.5 V, and the reference lags the ramp.
+     - The twelve PMOS gates drag PGATE up with VCC before the reference conducts, so the collectors of the eight delta-VBE units and of the follower sit near VCC.
+       The delta-VBE units reached 1.723 V at typical, 1.895 V at fast_cold_high (above 1.5 V for 4.9 ns) and 1.803 V slow and cold, and the follower 1.636 V at fast_cold_high's process at 85 C.
+       The gate line reached 90 % of its final value after about 7 ns and settled in 15 to 20 ns, and while it lags the input pair reached 1.556 V at fast_cold_high.
+     - High
+     - Not solved by the reviewer.
+       A 2 pF kick capacitor from VCC to the stack brought typical to 1.398 V but left fast_cold_high at 1.571 V, and 1 pF from PGATE to ground put gm2 at 2.59 V.
+       A clamp on PGATE and on the delta-VBE collectors during the edge, or a faster and stronger start-up path, rerun at every corner.
+     - Not built.
+       It is part of the start-up design of step 6 and is on the pending list under ``miller_opamp:spec:vce_startup``.
+   * - 15
+     - The reference's PMOS mirror and its 1:8 npn13G2 group have no primitive in the library, and sit flat in the netlist with no dummies.
+       Found by reading the plan and the netlist, not simulated.
+     - The library draws npn13G2 pairs in ABBA order with equal sides and sg13_lv_nmos mirrors, and keeps its n-well ring for a later release's PMOS.
+       The reference adds twelve sg13_lv_pmos units and a group of one npn13G2 against eight, with no dummies, unlike every other matched group.
+     - Medium
+     - A PMOS mirror primitive inside the n-well ring, and a 1:N npn13G2 common-centroid group with dummies, both added to the library before the block is laid out, with their dummies then written into the schematic.
+     - Not built.
+       The layout of step 8, on the pending list under ``plan:layout``.
+   * - 16
+     - The plan's crossover budget no longer matches the design, and the change's text gave Cint as 0.87 pF.
+     - Eight units of 5 x 5 um make 0.306 pF a side (38.3 fF a unit at the typical corner), not 0.87 pF.
+       The loop crosses over at 9.06 GHz at typical and 17.48 GHz at fast_cold_high, 1.93 times typical, where the plan's budget was 4.5 to 5 GHz and 1.25 to 1.75 times.
+       The phase margin still holds with 63.6 deg at worst, and a quarter of Cint drops it to 15.6, 23.5 and 8.4 deg at typical, slow_hot_low and fast_cold_high.
+     - Medium
+     - The parameter set and the README give 0.31 pF.
+       The sizing direction bounds the crossover at 22.9 GHz at the worst corner instead of the plan's band, and the phase_margin row judges the margin that the budget was for.
+     - The loop bench at every corner and crossing case (row phase_margin, 64.3 deg at worst in the CI run of commit CIRUN and 63.6 deg in the passives-fast crossing of ``make crossings``).
+       The miller_quarter fault, step 7.
+   * - 17
+     - The supply current leaves only 0.42 mA when hot with the input common mode 100 mV low.
+     - At fast_cold_high's process and supply at 85 C with the inputs at 1.45 V the block draws 24.58 mA against 25 mA.
+       Typical is 20.78 mA, where the plan's budget still names 19.5 mA for the old reference and 21 mA for a PTAT one.
+     - Low
+     - None in this step; the budget for the flat reference is the largest supply current over the corners and the 85 C cases, 24.05 mA with the inputs at 1.55 V.
+     - The supply_current and supply_current_hot rows at every corner, and the crossing study.
+       The study has not moved the input common mode yet, which the extracted block's crossing study of step 9 must do.
+   * - 18
+     - gm3's tail has little headroom slow and cold.
+     - At ss and wcs, -40 C and 2.375 V the tail's units have 36 mV of VDS over VDSAT (0.296 V against 0.259 V) and carry 191 uA against 215 uA in the mirror's input unit, 11 % low, where they carry 227 uA at typical.
+       OIP3 still reads 24.1 dBm there.
+     - Low
+     - Longer or wider tail units, or a higher emitter node for the output pair, if a later change takes OIP3 margin from that case.
+     - The slow-and-cold case of the crossing study on the schematic (24.13 dBm), and again on the extracted block in step 9.
+   * - 19
+     - The output stage's currents exceed the plan's current-density figures.
+     - gm3's tail carries 14.70 mA at fast_cold_high and 15.14 mA, 7.6 mA a side, at its process and supply at 85 C, against the 14.6 mA and 7.3 mA a side that the plan's current classes were set for.
+     - Low
+     - Current classes taken from the largest case over the corners and the 85 C cases when the block is routed.
+     - Not built.
+       The router's current classes and the current-density check on the whole block, step 8.
