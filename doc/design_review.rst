@@ -26,7 +26,7 @@ A cover named for a later step does not exist yet.
      - At most 19.5 mA typical, including the reference and the enable, or a reference that moves less (PTAT or VBE over rppd) with its own start-up path.
        The hand model computes the reference's spread at every corner.
      - ``op.idd_ma`` at fast_cold_high (row supply_current), from the op bench of step 4, and at 85 C at each corner's process, resistors and supply (own row supply_current_hot).
-       In the CI run of commit CIRUN they read 23.85 and 24.05 mA at worst, with the flat reference of step 5 (row 11).
+       In the CI run of commit f4f28bf they read 23.85 and 24.05 mA at worst, with the flat reference of step 5 (row 11).
        A test comparing the hand model's reference with ngspice at the three corners, in the gate line and in each of the reference's two branches, with the spread held within a quarter, step 5.
        ``tests/test_reference.py``, which holds the reference's output within 1 % over supply, temperature and the MOS and npn13G2 corners, step 5.
    * - 2
@@ -38,7 +38,7 @@ A cover named for a later step does not exist yet.
      - The hand model uses 10 log10(1 + T) and refers each stage's intercept to the load.
        The budget is set at slow_hot_low, with 1 + T near 20 there (about 30 dB of T at 200 MHz at typical) and gm3 Re near 2.
      - ``tests/test_twotone.py``, which holds the hand model's OIP3 within 1 dB of the two-tone bench at all three corners, step 5.
-       In the CI run of commit CIRUN the model reads 24.16, 21.13 and 28.00 dBm against the bench's 24.30, 20.67 and 28.54 dBm.
+       In the CI run of commit f4f28bf the model reads 24.16, 21.13 and 28.00 dBm against the bench's 24.30, 20.67 and 28.54 dBm.
        The oip3 row at every corner, from the two-tone bench of step 5, met on the schematic in the same run with 20.67 dBm at slow_hot_low, and on the extracted block in step 8.
    * - 3
      - Loop gain, crossover and phase margin could not all close.
@@ -51,7 +51,7 @@ A cover named for a later step does not exist yet.
        All non-dominant poles and zeros together take at most 40 degrees at the fast_cold_high crossover.
        The hand model prints T0, T at 200 MHz, the crossover and the margin at all three corners.
      - The loop bench at all corners (row phase_margin), step 4.
-       In the CI run of commit CIRUN it reads 64.3 deg at worst (fast_cold_high), and T0 of 33.6, 29.3 and 38.8 dB at typical, slow_hot_low and fast_cold_high.
+       In the CI run of commit f4f28bf it reads 64.3 deg at worst (fast_cold_high), and T0 of 33.6, 29.3 and 38.8 dB at typical, slow_hot_low and fast_cold_high.
        A test comparing the hand model's crossover with the loop bench at typical, step 4 (9.40 against 9.05 GHz).
        The hand model's phase margin reads 12.6 to 15.6 deg high and is a listed miss.
        The miller_quarter fault, step 7.
@@ -157,7 +157,7 @@ A cover named for a later step does not exist yet.
      - Handled in step 4 by the choice of reference, and again in step 5.
        Step 4 used an rppd reference into NMOS diode units, not a PTAT one.
        Step 5 replaced it with a reference flat over temperature and supply, which follows only the rppd sheet, because a PTAT current failed OIP3 in the slow and cold crossing (15.8 dBm in a study with an ideal current source in place of the reference).
-       The hot, low-rppd case is a row of the project's own configuration, supply_current_hot (85 C at each corner's process, resistors and supply), and reads 24.05 mA at worst, with ff, bcs and 2.625 V, in the CI run of commit CIRUN.
+       The hot, low-rppd case is a row of the project's own configuration, supply_current_hot (85 C at each corner's process, resistors and supply), and reads 24.05 mA at worst, with ff, bcs and 2.625 V, in the CI run of commit f4f28bf.
    * - 12
      - A block that never starts passes the start-up row.
        Found by reading the plan, not simulated.
@@ -215,7 +215,7 @@ A cover named for a later step does not exist yet.
      - Medium
      - The parameter set and the README give 0.31 pF.
        The sizing direction bounds the crossover at 22.9 GHz at the worst corner instead of the plan's band, and the phase_margin row judges the margin that the budget was for.
-     - The loop bench at every corner and crossing case (row phase_margin, 64.3 deg at worst in the CI run of commit CIRUN and 63.6 deg in the passives-fast crossing of ``make crossings``).
+     - The loop bench at every corner and crossing case (row phase_margin, 64.3 deg at worst in the CI run of commit f4f28bf and 63.6 deg in the passives-fast crossing of ``make crossings``).
        The miller_quarter fault, step 7.
    * - 17
      - The supply current leaves only 0.42 mA when hot with the input common mode 100 mV low.

@@ -23,6 +23,7 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 |---|---|
 | `signoff/primitives.toml` | twenty-one cells: four pairs, four mirrors (one at the kit's minimum gate length), three resistor arrays, three capacitor arrays, six guard rings (three of each kind, each around the device it guards) and the routed gm stage; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
 | `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac`, `loop`, `twotone` and `twotone_1ghz` |
+| `signoff/crossings.toml` | the amplifier's configuration with four more corners for the crossing study, run by `make crossings` outside CI |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
 
 ## Tools
@@ -289,7 +290,7 @@ B devices of the pair are flipped about the centre line so that their straps mir
 
 ### Amplifier on the schematic
 
-`signoff run signoff/miller_opamp.toml` in `.ci/run` on a fresh clone of commit CIRUN measured every row that has a bench on the schematic, since the block has no layout yet. Every row is met at every corner and sample, and each stays on the pending list until the layout exists. The hand model's figures (`make hand-model` at the same commit) are beside them.
+`signoff run signoff/miller_opamp.toml` in `.ci/run` on a fresh clone of commit f4f28bf measured every row that has a bench on the schematic, since the block has no layout yet. Every row is met at every corner and sample, and each stays on the pending list until the layout exists. The hand model's figures (`make hand-model` at the same commit) are beside them.
 
 | row | limit | worst on the schematic | where | hand model at that corner |
 |---|---|---|---|---|
@@ -322,7 +323,7 @@ Before the bias reference was changed, the same rows on the schematic of commit 
 
 ### Crossing study on the schematic
 
-`make crossings` on commit CIRUN runs the op, ac, loop and two-tone benches through `signoff sim signoff/crossings.toml`, which is the block's configuration with four more corners, without mismatch samples. It is not part of CI. Every row is met in every case.
+`make crossings` on commit 21fb5b0 (the same parameter set) runs the op, ac, loop and two-tone benches through `signoff sim signoff/crossings.toml`, which is the block's configuration with four more corners, without mismatch samples. It is not part of CI. Every row is met in every case.
 
 | case | MOS | npn13G2 | rppd, cap_cmim | VCC | temp | supply current | gain | phase margin | OIP3 | largest VCE |
 |---|---|---|---|---|---|---|---|---|---|---|
