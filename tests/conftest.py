@@ -92,14 +92,19 @@ def run_measure(module, *arguments):
 
 # The amplifier in ngspice
 
+def libraries(mos, passive, npn, temp, vdd):
+    """Models, temperature and supply, with the npn13G2 library chosen apart from the passives'."""
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{mos}", f".lib {MODELS}/cornerRES.lib res_{passive}",
+             f".lib {MODELS}/cornerCAP.lib cap_{passive}", f".lib {MODELS}/cornerHBT.lib hbt_{npn}",
+             f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
 def header(name):
     """Models, temperature and supply of a corner, as sign-off writes them."""
     mos, passive = LIBRARIES[name]
     corner = CORNERS[name]
-    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{mos}", f".lib {MODELS}/cornerRES.lib res_{passive}",
-             f".lib {MODELS}/cornerCAP.lib cap_{passive}", f".lib {MODELS}/cornerHBT.lib hbt_{passive}",
-             f".temp {corner.temp}", f".param vdd={corner.vdd}"]
-    return "\n".join(lines) + "\n"
+    return libraries(mos, passive, passive, corner.temp, corner.vdd)
 
 
 def start_ngspice(folder, deck):

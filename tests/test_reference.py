@@ -1,7 +1,7 @@
 # The bias reference's output over supply, temperature and corners, on the amplifier's schematic
 import pytest
 
-from conftest import MODELS, SCHEMATIC, finish_ngspice, start_ngspice
+from conftest import SCHEMATIC, finish_ngspice, libraries, start_ngspice
 from opamp import sizing
 
 # MOS, passives, npn13G2, temperature and supply
@@ -27,19 +27,13 @@ SHEET = {
 
 
 def deck(case):
-    mos, passive, npn, temp, vdd = case
     outputs = [line.split()[0] for line in SCHEMATIC.read_text().splitlines()
                if line.startswith("XMP") and line.split()[1] == "GATE"]
     assert len(outputs) == sizing.REFERENCE_OUTPUT_UNITS
     total = " + ".join(f"@n.xdut.{name.lower()}.nsg13_lv_pmos[ids]" for name in outputs)
     return f"""reference output
-.lib {MODELS}/cornerMOSlv.lib mos_{mos}
-.lib {MODELS}/cornerRES.lib res_{passive}
-.lib {MODELS}/cornerCAP.lib cap_{passive}
-.lib {MODELS}/cornerHBT.lib hbt_{npn}
-.temp {temp}
-{SCHEMATIC.read_text()}
-Vvcc vcc 0 {vdd}
+{libraries(*case)}{SCHEMATIC.read_text()}
+Vvcc vcc 0 {{vdd}}
 Vcm cm 0 {sizing.VICM}
 Xdut cm cm outp outn vcc 0 miller_opamp
 Rload outp outn 100

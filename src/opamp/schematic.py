@@ -59,7 +59,7 @@ def build():
 
     # Reference: a delta-VBE current into DELTAE and a VBE current into VBEE, summed by the PMOS mirror
     pmos = dict(w=f"{sizing.REFERENCE_PMOS_W}u", l=f"{sizing.REFERENCE_PMOS_L}u", ng=sizing.REFERENCE_PMOS_FINGERS)
-    npn = dict(Nx=1, le="0.9u", we="0.07u")
+    npn = dict(Nx=1, le=pair.EMITTER_LENGTH, we=pair.EMITTER_WIDTH)
     block.device("MP", ["PGATE", "PGATE", "VCC", "VCC"], mos.MODELS["pmos"], **pmos)
     block.device("MP", ["STACK", "PGATE", "VCC", "VCC"], mos.MODELS["pmos"], **pmos)
     for _ in range(sizing.REFERENCE_OUTPUT_UNITS):
@@ -97,16 +97,13 @@ def npn_nets(block):
     found = []
     for line in block.lines:
         fields = line.split()
-        if fields[5:6] == ["npn13G2"]:
-            found.append((fields[1], fields[3]))
-            continue
         child = next((child for child in block.children if child.name == fields[-1]), None)
         if child is None:
-            continue
-        nodes = dict(zip(child.ports, fields[1:-1]))
-        for device in child.lines:
-            terminals = device.split()
-            if terminals[5] == "npn13G2":
+            devices, nodes = [fields], {}
+        else:
+            devices, nodes = [device.split() for device in child.lines], dict(zip(child.ports, fields[1:-1]))
+        for terminals in devices:
+            if terminals[5:6] == ["npn13G2"]:
                 found.append((nodes.get(terminals[1], terminals[1]), nodes.get(terminals[3], terminals[3])))
     return found
 
