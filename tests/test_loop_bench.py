@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT, printed_figures
 from opamp import sizing
-from opamp.measure import loop
+from opamp.measure import loop, spice
 from sg13layout.measure import MeasureError, read_table
 
 CASES = ROOT / "tests" / "cases"
@@ -428,4 +428,4 @@ def test_garbled_data_fails(tmp_path):
     ("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node q1#base\n", 1),
 ])
 def test_a_singular_matrix_counts_only_when_left_open(text, problems):
-    assert len(loop.log_problems(text)) == problems
+    assert len(spice.log_problems(text)) == problems

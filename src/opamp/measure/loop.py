@@ -3,15 +3,12 @@
 import argparse
 import cmath
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+from opamp.measure.spice import from_environment, run_ngspice, seconds
 from opamp.sizing import VICM
 from sg13layout.measure import MeasureError, read_table, run
 
@@ -28,10 +25,6 @@ POINTS_PER_DECADE = 40
 SPOT_HZ = 200e6
 # A guard only, since a run of the amplifier takes about a second
 TIMEOUT_SECONDS = 300
-
-ERROR_LINE = re.compile(r"\berror\b|abort|singular|too small", re.IGNORECASE)
-SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
-RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
 
 DESCRIPTION = __doc__ + """
 The block is driven as in the ac bench: VCC from the corner's supply, both inputs at VICM from
@@ -363,52 +356,6 @@ alter @itian_n[acmag] = 1
 """
 
 
-def run_ngspice(directory, deck, timeout=TIMEOUT_SECONDS):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MeasureError("PDK_ROOT is not set, so the kit's .spiceinit cannot be found")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise MeasureError(f"no kit .spiceinit at {spiceinit}")
-    shutil.copyfile(spiceinit, directory / ".spiceinit")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = directory / "loop.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
-                                text=True, env=environment, timeout=timeout)
-    except FileNotFoundError as error:
-        raise MeasureError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        # The output of a run that timed out may come as bytes, whatever text= says
-        log.write_text("".join(part.decode(errors="replace") if isinstance(part, bytes) else part or ""
-                               for part in (error.stdout, error.stderr)))
-        raise MeasureError(f"ngspice did not finish within {timeout:g} s, see {log}") from error
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    problems = log_problems(text)
-    if result.returncode != 0 or problems:
-        said = f" after '{problems[0]}'" if problems else ""
-        raise MeasureError(f"ngspice failed with status {result.returncode}{said}, see {log}")
-
-
-def log_problems(text):
-    """Error lines of an ngspice log.
-
-    A singular matrix that ngspice then clears by gmin stepping is a recovered operating-point step,
-    as the kit's shorted dummy npn13G2 give at some corners, and is no problem; one left open is.
-    """
-    problems, open_singular = [], None
-    for line in text.splitlines():
-        if SINGULAR.search(line):
-            open_singular = open_singular or line.strip()
-        elif RECOVERED.search(line):
-            open_singular = None
-        elif ERROR_LINE.search(line):
-            problems.append(line.strip())
-    return problems + ([open_singular] if open_singular else [])
-
-
 # Tian algebra
 
 def half_vectors(table, name):
@@ -577,20 +524,6 @@ def measure(header, netlist, directory, cell=CELL, vicm=VICM, timeout=TIMEOUT_SE
 
     run_ngspice(directory, deck, timeout)
     return loop_gain(directory)
-
-
-def from_environment(value, variable):
-    value = value or os.environ.get(variable)
-    if not value:
-        raise MeasureError(f"neither an option nor ${variable} names the file or folder")
-    return value
-
-
-def seconds(text):
-    value = float(text)
-    if not value > 0 or math.isinf(value):
-        raise argparse.ArgumentTypeError(f"{text} is not a positive number of seconds")
-    return value
 
 
 def main(argv=None):
