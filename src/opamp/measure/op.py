@@ -57,11 +57,18 @@ def read_pairs(path):
     return pairs
 
 
-def voltage(vectors, net):
+def vector_name(net):
+    """The vector of a net: a port keeps its name and an inner net is INSTANCE.NET; None for GND."""
     # The bench ties GND to node 0, which ngspice does not write
     if net.upper() == "GND":
+        return None
+    return net.lower() if net.upper() in PORTS else f"{INSTANCE}.{net.lower()}"
+
+
+def voltage(vectors, net):
+    name = vector_name(net)
+    if name is None:
         return 0.0
-    name = net.lower() if net.upper() in PORTS else f"{INSTANCE}.{net.lower()}"
     if name not in vectors:
         raise MeasureError(f"no voltage of net {net} ({name}) in the operating point")
     return vectors[name]
