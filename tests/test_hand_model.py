@@ -413,9 +413,10 @@ def test_targets_carry_the_stated_margins():
 # Values of sizing.py that differ from the direction's result on the specification: the derived value
 # and why the committed one stands
 MOVED = {
-    "GM3.tail_ma": (12.0, "the model puts OIP3 at slow_hot_low at 19.00 dBm with a 12 mA tail, but the two-tone "
-                          "bench on the schematic with that tail read 18.29 dBm there, 0.29 dB over the oip3 row and "
-                          "0.71 dB under the model; the committed 14.5 mA reads 20.67 dBm"),
+    "GM3.tail_ma": (12.5, "the direction derives 12.5 mA since the start-up of step 6 took the start-up resistor's "
+                          "current out of the reference; a 12 mA tail on the schematic of commit 208e2a7 read 18.29 dBm "
+                          "at slow_hot_low on the two-tone bench, 0.29 dB over the oip3 row and 0.71 dB under the model, "
+                          "so the committed 14.5 mA stands"),
 }
 
 

@@ -26,6 +26,8 @@ SATURATION_EXPONENT = 2.3
 GAP_EV = 1.056
 RPPD_TC1 = 170e-6
 TONES_HZ = (200e6, 1e9)
+# The start-up detector's tail and threshold, each a unit of the reference's PMOS mirror
+DETECTOR_UNITS = 2
 TONE_DBM = -15.0
 # A current is found by halving 1e-9 to 1e3 mA on a log scale, to about 1e-14 of its value
 HALVINGS = 50
@@ -126,7 +128,6 @@ class Reference:
     """Currents of the bias reference at a corner, in mA."""
     delta_ma: float
     vbe_ma: float
-    startup_ma: float
     diodes: int
 
     @property
@@ -144,8 +145,8 @@ class Reference:
 
     @property
     def supply_ma(self):
-        """The diode, the stack fed by its copy and the start-up path, and the output into the gate line."""
-        return 2 * self.branch_ma + self.startup_ma + self.gate_ma
+        """The diode, the stack fed by its copy, the detector's two units and the output into the gate line."""
+        return (2 + DETECTOR_UNITS) * self.branch_ma + self.gate_ma
 
 
 def rising_root(function, what, corner, high=MOST_MA):
@@ -164,16 +165,15 @@ def rising_root(function, what, corner, high=MOST_MA):
 def reference(corner):
     """The reference's delta-VBE and VBE currents, and what reaches the gate line.
 
-    The stack's two diodes carry the PMOS copy and the start-up current. The eight delta units at
+    The stack's two diodes carry the PMOS copy. The eight delta units at
     MIDDLE run at the current where their VBE and the drop on R2 make the lower diode's VBE, and the
     follower at STACK at the one where its VBE and the drop on R3 make the stack's two. The stack's
-    current is found where the two branches and the start-up path add up to it; base currents are
-    left out."""
+    current is found where the two branches add up to it; base currents are left out, and the
+    start-up kick is off once the reference conducts."""
     segment = sizing.Resistor(1, sizing.REFERENCE_W, sizing.REFERENCE_L)
     segments = sizing.REFERENCE_SEGMENTS
     delta_ohms = segments["delta"] * resistance(segment, corner)
     vbe_ohms = segments["vbe"] * resistance(segment, corner)
-    startup_ohms = sizing.STARTUP_SEGMENTS * resistance(sizing.Resistor(1, sizing.ENABLE_W, sizing.ENABLE_L), corner)
 
     def branches(stack):
         diode = vbe(stack, corner)
@@ -182,12 +182,22 @@ def reference(corner):
                             - diode, "delta-VBE branch", corner, sizing.DELTA_UNITS * stack)
         follower = rising_root(lambda current: vbe(current, corner) + current * 1e-3 * vbe_ohms - 2 * diode,
                                "VBE branch", corner)
-        return delta, follower, (corner.vdd - 2 * diode) / startup_ohms * 1e3
+        return delta, follower
 
     # The stack's two VBE stay under VCC, which bounds its current
     most = rising_root(lambda current: 2 * vbe(current, corner) - corner.vdd, "stack's headroom", corner)
     stack = rising_root(lambda current: current - sum(branches(current)), "stack", corner, most)
     return Reference(*branches(stack), len(sizing.TAILS))
+
+
+def enable_current(corner):
+    """What the released start-up draws besides its two reference units: the sense diodes, and the
+    pull-ups of HOLD and KICK, each held at ground."""
+    segment = resistance(sizing.Resistor(1, sizing.ENABLE_W, sizing.ENABLE_L), corner)
+    segments = sizing.ENABLE_SEGMENTS
+    sense_ma = rising_root(lambda current: 2 * vbe(current, corner) + current * 1e-3 * segments["diodes"] * segment
+                           - corner.vdd, "sense diodes", corner)
+    return sense_ma + corner.vdd / (segment * segments["hold"]) * 1e3 + corner.vdd / (segment * segments["kick"]) * 1e3
 
 
 def parallel(*values):
@@ -299,9 +309,7 @@ def analyse(corner, design=Design()):
     """Every figure of the hand model at one corner, as a dict."""
     half = half_circuit(corner, design)
     tails, r, cint = half["tails"], half["r"], half["cint"]
-    top, bottom, pull_up = sizing.ENABLE
-    enable_segment = resistance(sizing.Resistor(1, sizing.ENABLE_W, sizing.ENABLE_L), corner)
-    enable_ma = corner.vdd / (enable_segment * (top + bottom)) * 1e3 + corner.vdd / (enable_segment * pull_up) * 1e3
+    enable_ma = enable_current(corner)
     supply_ma = sum(tails.values()) + half["reference"].supply_ma + enable_ma
     gm1, gm2, gm3 = half["gm1"], half["gm2"], half["gm3"]
 

@@ -27,6 +27,14 @@ def tail(name, stage_ma):
     return mirror.netlist(name, sizing.ratio(stage_ma), sizing.BIAS_FINGERS, sizing.BIAS_W, sizing.BIAS_L)
 
 
+def mos_size(w, l, fingers=1):
+    return dict(w=f"{w}u", l=f"{l}u", ng=fingers)
+
+
+def cap_size(side):
+    return dict(w=f"{side}u", l=f"{side}u")
+
+
 def build():
     """The amplifier's subcircuit with every primitive it uses."""
     block = Subcircuit(NAME, PORTS)
@@ -80,15 +88,43 @@ def build():
     for node, stage_ma in sizing.TAILS.items():
         block.instance("TAIL", ["GATE", node, "GND"], tail(f"{NAME}_tail_{node.lower()}", stage_ma))
 
-    # Enable: the switch holds the gate line low until the divider lifts the detector's gate
-    # The same array holds the reference's start-up resistor, which keeps the stack out of the zero-current state
-    top, bottom, pull_up = sizing.ENABLE
-    block.instance("ENABLE", ["VCC", "DET", "DET", "GND", "VCC", "ENB", "VCC", "STACK", "GND"],
-                   resistor_array.netlist(f"{NAME}_enable", [top, bottom, pull_up, sizing.STARTUP_SEGMENTS],
-                                          sizing.ENABLE_W, sizing.ENABLE_L))
-    length = f"{sizing.ENABLE_GATE_L}u"
-    block.device("M", ["ENB", "DET", "GND", "GND"], mirror.MODEL, w=f"{sizing.DETECTOR_W}u", l=length, ng=1)
-    block.device("M", ["GATE", "ENB", "GND", "GND"], mirror.MODEL, w=f"{sizing.SWITCH_W}u", l=length, ng=1)
+    # Start-up kick: pulls PGATE down until the reference's lower diode conducts
+    capacitor = "cap_cmim"
+    block.device("M", ["PGATE", "KICK", "GND", "GND"], mirror.MODEL, **mos_size(sizing.KICK_W, sizing.KICK_L))
+    block.device("M", ["KICK", "MIDDLE", "GND", "GND"], mirror.MODEL,
+                 **mos_size(sizing.KICK_SENSE_W, sizing.KICK_SENSE_L))
+    block.device("C", ["VCC", "KICK"], capacitor, **cap_size(sizing.KICK_CAP))
+    # The delta-VBE collectors follow PGATE up a fast supply edge, so a diode holds them a VBE over MIDDLE
+    block.device("Q", ["DELTAC", "DELTAC", "MIDDLE", "GND"], "npn13G2", **npn)
+
+    # Detector: THRESHOLD carries one unit of the reference in rppd, SENSE sits two VBE under VCC
+    block.device("MP", ["DETECT_TAIL", "PGATE", "VCC", "VCC"], mos.MODELS["pmos"], **pmos)
+    block.device("MP", ["THRESHOLD", "PGATE", "VCC", "VCC"], mos.MODELS["pmos"], **pmos)
+    block.device("Q", ["VCC", "VCC", "SENSE_MIDDLE", "GND"], "npn13G2", **npn)
+    block.device("Q", ["SENSE_MIDDLE", "SENSE_MIDDLE", "SENSE", "GND"], "npn13G2", **npn)
+    comparator = mos_size(sizing.COMPARATOR_W, sizing.COMPARATOR_L, sizing.COMPARATOR_FINGERS)
+    block.device("MP", ["GND", "SENSE", "DETECT_TAIL", "VCC"], mos.MODELS["pmos"], **comparator)
+    block.device("MP", ["DETECT", "THRESHOLD", "DETECT_TAIL", "VCC"], mos.MODELS["pmos"], **comparator)
+    block.device("C", ["DETECT", "GND"], capacitor, **cap_size(sizing.FILTER_CAP))
+    detector = sizing.DETECTOR_SEGMENTS
+    block.instance("DETECTOR", ["THRESHOLD", "HYSTERESIS", "DETECT", "GND", "HYSTERESIS", "GND", "GND"],
+                   resistor_array.netlist(f"{NAME}_detector", [detector["threshold"], detector["load"],
+                                          detector["hysteresis"]], sizing.DETECTOR_W, sizing.DETECTOR_L))
+
+    # Hold: HOLD high keeps the gate line low and the gm3 collectors on E3; RELEASE shorts the hysteresis
+    logic = mos_size(sizing.LOGIC_W, sizing.LOGIC_L)
+    block.device("M", ["HOLD", "DETECT", "GND", "GND"], mirror.MODEL, **logic)
+    block.device("M", ["RELEASE", "HOLD", "GND", "GND"], mirror.MODEL, **logic)
+    block.device("M", ["HYSTERESIS", "RELEASE", "GND", "GND"], mirror.MODEL, **logic)
+    block.device("C", ["VCC", "HOLD"], capacitor, **cap_size(sizing.HOLD_CAP))
+    block.device("M", ["GATE", "HOLD", "GND", "GND"], mirror.MODEL, **mos_size(sizing.SWITCH_W, sizing.SWITCH_L))
+    for collector in ("COLP", "COLN"):
+        block.device("M", [collector, "HOLD", "E3", "GND"], mirror.MODEL,
+                     **mos_size(sizing.COLLECTOR_SWITCH_W, sizing.SWITCH_L))
+    enable = sizing.ENABLE_SEGMENTS
+    block.instance("ENABLE", ["SENSE", "GND", "VCC", "HOLD", "VCC", "RELEASE", "VCC", "KICK", "GND"],
+                   resistor_array.netlist(f"{NAME}_enable", [enable["diodes"], enable["hold"], enable["release"],
+                                          enable["kick"]], sizing.ENABLE_W, sizing.ENABLE_L))
     return block
 
 

@@ -84,12 +84,22 @@ REFERENCE_W, REFERENCE_L = 1.0, 2.5
 REFERENCE_SEGMENTS = {"delta": 4, "vbe": 14, "collector": 20}
 REFERENCE_PMOS_W, REFERENCE_PMOS_L, REFERENCE_PMOS_FINGERS = 10.0, 1.0, 2
 REFERENCE_OUTPUT_UNITS = 10
-STARTUP_SEGMENTS = 24
 
-# Enable: a VCC divider of 2 to 8 segments drives the detector, which pulls the switch gate low
-ENABLE = (6, 2, 8)
+# Start-up: the gm3 and follower tails hang on a gate line that a switch holds low until the detector sees
+# VCC above two VBE and a threshold of the reference's current in rppd, which tracks the supply that the
+# output stage needs; meanwhile two switches tie the gm3 collectors to their emitters.
+DETECTOR_SEGMENTS = {"threshold": 6, "hysteresis": 1, "load": 16}
+DETECTOR_W, DETECTOR_L = 1.0, 2.5
+ENABLE_SEGMENTS = {"diodes": 8, "hold": 16, "release": 40, "kick": 48}
 ENABLE_W, ENABLE_L = 0.5, 4.56
-DETECTOR_W, SWITCH_W, ENABLE_GATE_L = 10.0, 2.0, 0.5
+COMPARATOR_W, COMPARATOR_L, COMPARATOR_FINGERS = 40.0, 0.5, 2
+LOGIC_W, LOGIC_L = 2.0, 0.5
+SWITCH_W, SWITCH_L = 20.0, 0.13
+COLLECTOR_SWITCH_W = 10.0
+KICK_W, KICK_L = 10.0, 0.5
+KICK_SENSE_W, KICK_SENSE_L = 2.0, 1.0
+# cap_cmim sides in um: the kick into the start-up gate, the hold line's edge, the release filter
+KICK_CAP, HOLD_CAP, FILTER_CAP = 5.0, 8.0, 14.0
 
 
 def ratio(stage_ma):
