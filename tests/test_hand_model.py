@@ -483,7 +483,8 @@ def test_supply_current_just_within_the_limit_is_accepted_and_just_past_it_refus
 
 def test_oip3_out_of_reach_of_the_largest_tail_is_refused(monkeypatch):
     monkeypatch.setattr(hand_model, "MOST_TAIL_UNITS", 56)
-    design = hand_model.with_tail(hand_model.size(relaxed(supply_ma=100.0)).design, 56)
+    # A target past reach draws the Cint that a target at reach draws, where a relaxed one draws fewer units
+    design = hand_model.with_tail(hand_model.size(relaxed(oip3_dbm=20.5, supply_ma=100.0)).design, 56)
     reach = min(hand_model.analyse(corner, design)["oip3_dbm"] for corner in hand_model.CORNERS)
     accepted = hand_model.size(relaxed(oip3_dbm=reach, supply_ma=100.0))
     assert accepted.refusals == [] and accepted.design.gm3.tail_ma == 14.0
@@ -552,7 +553,7 @@ def test_size_command_prints_the_chain(capsys):
 def test_size_command_fails_on_a_refusal(tmp_path, capsys):
     limits = limits_without(tmp_path, 'figure = "op.idd_ma"\nmax = 25', 'figure = "op.idd_ma"\nmax = 20')
     assert hand_model.main(["--size", "--limits", str(limits)]) == 1
-    assert "hand_model: refused: the gm3 tail of 12 mA puts the supply current" in capsys.readouterr().err
+    assert "hand_model: refused: the gm3 tail of 12.5 mA puts the supply current" in capsys.readouterr().err
 
 
 def test_size_command_fails_on_an_unreadable_specification(capsys):
