@@ -4,6 +4,7 @@ Design review
 The table below holds one row for each finding against the plan, *SG13G2 feedback amplifier and matched primitives: architecture*, and names no people or meetings.
 Rows 1 to 9 are faults 1 to 9 of the design review of the plan, under the same numbers, and rows 10 to 12 are cases 1 to 3 of a second review, which were found by reading the plan and its specification and were not simulated.
 Rows 13 to 19 are faults 1 to 7 of a third review, of the change of the bias reference made for OIP3 in step 5. It saw only the requirements, the plan with the change and the changed netlist, and ran its own ngspice decks with the kit's corner libraries.
+Rows 20 to 23 are faults 1 to 4 of a fourth review, of the start-up of step 6, held the same way: the requirements of the step, the plan, a note of the change and the changed netlist, with its own decks.
 The last column gives the step of the plan's order of work in which each cover comes. Steps 1 to 4 are built: the skeleton and the primitives, the layout check and the two layout faults, the router with a routed gm stage, and the amplifier's hand model, schematic and op, ac and loop benches, held to the schematic.
 Step 5 is built: the two-tone bench with its cross-checks, the hand model's sizing direction, the amplifier re-sized for OIP3 at every corner with a new bias reference, and the crossing study on the schematic.
 A cover named for a later step does not exist yet.
@@ -67,6 +68,7 @@ A cover named for a later step does not exist yet.
        The crossing study also holds VICM at its final value from the first instant.
        Row 10 argues that the enable alone does not close this fault.
      - The startup bench at all corners, with the sweep and both ramps in every run (row vce_startup), step 6.
+       It reads 1.394 V at typical and 1.358 V at slow_hot_low on the schematic of the start-up's commit; at fast_cold_high and at typical and -40 C its 10 us ramp stops at the release point, and those rows are pending.
        A hand-model test of VCE3 at 5 to 30% of the final bias, step 4.
    * - 5
      - Symmetry axis at right angles to the signal flow, and mirrored routes that map a common-centroid cell onto itself.
@@ -136,8 +138,8 @@ A cover named for a later step does not exist yet.
        The case agrees with fault 4's own figures for partial bias at full supply (1.53 V at 30%, 1.62 V at 10%), and those do not depend on VCC, so the enable as planned would fail the vce_startup row in the ramps.
      - A start-up pull-down holds both gm3 collectors near their final voltage until the tails have settled, and then releases.
        It is proved in ramp transients at -40 C before the amplifier is sized.
-     - Not built.
-       The bias enable was built in step 4 (a VCC divider into an NMOS detector that releases the tails' gate line), and the start-up bench comes in step 6.
+     - Step 6 builds a different cover: the detector releases at two VBE and a flat threshold over VCC, which tracks the window's top edge, and two switches tie the gm3 collectors to E3 while the gate line is held, so the output pair has no VCE while its emitters lag a fast edge.
+       The 1 ns ramp is in every start-up run.
        The hand model's VCE3 at partial bias confirms the case: 1.53 V at 5 to 10% of the final bias at typical and 1.78 V at fast_cold_high, so the pull-down is still needed.
        The rule on step 6 is that ramp transients at -40 C must hold every npn13G2 VCE within the vce_startup limit with the pull-down in place.
        The case is on the pending list as ``miller_opamp:spec:vce_startup``.
@@ -168,8 +170,7 @@ A cover named for a later step does not exist yet.
        A dead block would pass every row of the locked table.
        The startup bench of the plan prints the settled current, but no row judges it.
      - The startup bench fails unless, after the sweep and after each ramp, the supply current and the output common mode match the live operating point within a few percent.
-     - Not built.
-       The start-up bench comes in step 6.
+     - The own row startup_settle (``startup.settle_pct``, at most 2 %), step 6, and the fault enable_stuck, which ties the gate of the hold line's pull-down to ground and must fail it.
        The reference of step 5 has a zero-current state, and a 60 kohm start-up resistor from VCC into its diode stack keeps it out of it.
        An enable that never releases holds the tails off the same way.
        The rule on step 6 is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state, and a fault entry that keeps the enable from releasing must then fail the startup bench.
@@ -184,9 +185,8 @@ A cover named for a later step does not exist yet.
      - A detector that tracks two VBE and releases near 2.1 V at typical and about 2.25 V cold, below 2.375 V at every corner, and during the hold the PMOS mirror switched off (PGATE pulled to VCC) rather than fought by the switch.
        A release at 2.25 V with an ideal switch gave 1.301 V slow and cold and 1.333 V at fast_cold_high in the reviewer's runs, where 2.10 V still gave 1.572 V slow and cold.
        Moving the divider alone to 10:2 released at 2.385 V at typical and left the block dead at slow_hot_low.
-     - Not built.
-       The start-up bench and the start-up design come in step 6, with the vce_startup row at every corner and at -40 C, the own row startup_settle and a fault that keeps the enable from releasing.
-       The case is on the pending list as ``miller_opamp:spec:vce_startup``.
+     - Step 6: a detector of two VBE and a threshold of the reference's current in rppd, with the PMOS mirror left running (the detector needs it) and a 20/0.13 um switch that sinks its output while the gate line is held.
+       The start-up bench at every corner and at typical and -40 C, the own row startup_settle and the fault enable_stuck.
    * - 14
      - On a 1 ns supply ramp the reference's own npn13G2 pass 1.5 V, and the reference lags the ramp.
      - The twelve PMOS gates drag PGATE up with VCC before the reference conducts, so the collectors of the eight delta-VBE units and of the follower sit near VCC.
@@ -196,8 +196,8 @@ A cover named for a later step does not exist yet.
      - Not solved by the reviewer.
        A 2 pF kick capacitor from VCC to the stack brought typical to 1.398 V but left fast_cold_high at 1.571 V, and 1 pF from PGATE to ground put gm2 at 2.59 V.
        A clamp on PGATE and on the delta-VBE collectors during the edge, or a faster and stronger start-up path, rerun at every corner.
-     - Not built.
-       It is part of the start-up design of step 6 and is on the pending list under ``miller_opamp:spec:vce_startup``.
+     - Step 6: a kick NMOS pulls PGATE down until MIDDLE conducts, and a diode-connected npn13G2 from DELTAC to MIDDLE holds the delta-VBE collectors.
+       The 1 ns ramps of the start-up bench read 1.394 V at typical and 1.355 V at slow_hot_low over every npn13G2.
    * - 15
      - The reference's PMOS mirror and its 1:8 npn13G2 group have no primitive in the library, and sit flat in the netlist with no dummies.
        Found by reading the plan and the netlist, not simulated.
@@ -239,3 +239,37 @@ A cover named for a later step does not exist yet.
      - Current classes taken from the largest case over the corners and the 85 C cases when the block is routed.
      - Not built.
        The router's current classes and the current-density check on the whole block, step 8.
+   * - 20
+     - On a 1 ns supply ramp the input pair passes the vce_startup row at fast_cold_high.
+     - During the edge HOLD reaches only about 1.65 V, so the hold acts as a capacitive divider, and at the release near 8 ns the gm1 tail pulls E1 down while C1P still sits near 2.45 V.
+       C1P to E1 reached 1.559 V at fast_cold_high with the inputs held at 1.55 V and 1.503 V with them at 0.62 VCC, and 1.474 V at typical and -40 C, against the row's 1.499 V and the step's 1.449 V.
+       Op points with the gate line fed from an ideal source at fast_cold_high put gm1 at 1.553 V with 2 % of the bias and 1.465 V with none, so any partial bias at full supply there is over the target.
+     - High
+     - A clamp of C1P and C1N to E1 while the gate line is held, as for gm3, or the tails released in order with the gm1 tail slowed, rerun at every corner and crossing case in both input modes.
+     - Not built.
+       The start-up bench's 1 ns ramps (rows vce_startup and vce_startup_cold), on the pending list under ``miller_opamp:spec:vce_startup``.
+   * - 21
+     - On a 10 us ramp slow and cold the output pair misses the step's 50 mV margin.
+     - At ss, wcs, 2.375 V and -40 C with the inputs held at 1.55 V, COLP to E3 reached 1.469 V at VCC of 2.226 V, just after the release at 2.217 V, where the quasi-static sweep reads 1.327 V.
+       The collector switches let go together with the gate line, before gm3 carries its current.
+     - High
+     - Keep the collector switches on from a separately delayed signal until the gate line has settled; the release itself cannot move up, since it sits about 155 mV under the supply there.
+     - Not built.
+       The slow-and-cold crossing case has not run through the start-up bench; ``plan:bench_startup`` on the pending list.
+   * - 22
+     - The 10 us ramp does not finish at fast_cold_high or at typical and -40 C.
+     - Both stop with a time step too small at the detector's lower sense diode at the release, near VCC of 2.18 to 2.20 V, with the default method and a 10 ns largest step and with gear and 1 ns.
+       One run had reached 1.448 V in gm3 when it stopped, so the peak after the release is not known.
+       The project's start-up bench stops the same way, so its rows have no figure there.
+     - Medium
+     - Find the fast event at the release (the gate line rises 0.6 V in a few ns) and soften it, for example with an RC on the gate line or a slower HOLD edge, then show both runs complete.
+     - Not built.
+       Rows vce_startup, startup_settle, vce_startup_cold and startup_settle_cold at those corners, on the pending list.
+   * - 23
+     - The detector's hysteresis is 15 to 45 mV of VCC, not the 80 mV of the change's note, and a falling supply keeps the block live inside the window.
+     - Sweeping up and down in 10 mV steps with the inputs at 1.55 V, the release and the re-hold were 2.03 to 2.05 and 2.01 V at typical, 2.17 and 2.135 V at fast_cold_high, 2.22 and 2.175 V slow and cold, 1.86 and 1.845 V fast and hot; the release comes where DETECT reaches the inverter's threshold, before SENSE equals THRESHOLD.
+       On the falling sweep fast_cold_high with the inputs at 1.6275 V reached 1.449 V at VCC of 2.145 V.
+     - Low
+     - More gain in the detector or a larger threshold step, and a falling sweep in the start-up bench.
+     - Not built.
+       The locked row judges start-up only; the falling sweep would be an own row, listed under ``plan:bench_startup``.
