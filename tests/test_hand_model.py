@@ -253,6 +253,43 @@ def test_output_stage_vce_at_partial_bias_matches_ngspice(partial_bias, share):
     assert hand("typical")["vce3_v"][share] == pytest.approx(partial_bias[share], abs=VCE_TOLERANCE)
 
 
+
+# Start-up release
+
+def release_sweep(folder, name):
+    """The supply where the schematic's tails come on in a quasi-static sweep with the inputs at VICM, and
+    gm3's VCE at that step."""
+    corner = CORNERS[name]
+    deck = header(name) + SCHEMATIC.read_text() + f"""
+Vvcc vcc 0 0
+Vcm cm 0 {sizing.VICM}
+Xdut cm cm outp outn vcc 0 miller_opamp
+Rload outp outn 100
+.control
+set wr_singlescale
+set wr_vecnames
+dc vvcc 0 {corner.vdd} 0.005
+let supply = -i(vvcc)
+let vce3 = v(xdut.colp) - v(xdut.e3)
+wrdata sweep.dat v(vcc) supply vce3
+.endc
+.end
+"""
+    ngspice(folder, "release sweep\n" + deck)
+    table = read_table(folder / "sweep.dat", ["v(vcc)", "supply", "vce3"])
+    final = table["supply"][-1]
+    index = next(index for index, current in enumerate(table["supply"]) if current > final / 2)
+    return table["v(vcc)"][index], table["vce3"][index]
+
+
+@pytest.mark.parametrize("name", ["typical", "slow_hot_low", "fast_cold_high"])
+def test_release_and_output_stage_vce_there_match_ngspice(tmp_path, name):
+    supply, vce3 = release_sweep(tmp_path, name)
+    model_supply, model_vce3 = hand_model.release(CORNERS[name])
+    assert model_supply == pytest.approx(supply, abs=0.05)
+    assert model_vce3 == pytest.approx(vce3, abs=0.15)
+
+
 # OIP3
 
 # Tones at 190 and 210 MHz in a 100 ns window, for the pair-alone runs

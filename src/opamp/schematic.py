@@ -111,20 +111,26 @@ def build():
                    resistor_array.netlist(f"{NAME}_detector", [detector["threshold"], detector["load"],
                                           detector["hysteresis"]], sizing.DETECTOR_W, sizing.DETECTOR_L))
 
-    # Hold: HOLD high keeps the gate line low and the gm3 collectors on E3; RELEASE shorts the hysteresis
+    # Hold: HOLD high keeps the gate line low; RELEASE shorts the hysteresis
     logic = mos_size(sizing.LOGIC_W, sizing.LOGIC_L)
     block.device("M", ["HOLD", "DETECT", "GND", "GND"], mirror.MODEL, **logic)
     block.device("M", ["RELEASE", "HOLD", "GND", "GND"], mirror.MODEL, **logic)
     block.device("M", ["HYSTERESIS", "RELEASE", "GND", "GND"], mirror.MODEL, **logic)
     block.device("C", ["VCC", "HOLD"], capacitor, **cap_size(sizing.HOLD_CAP))
     block.device("M", ["GATE", "HOLD", "GND", "GND"], mirror.MODEL, **mos_size(sizing.SWITCH_W, sizing.SWITCH_L))
-    for collector in ("COLP", "COLN"):
-        block.device("M", [collector, "HOLD", "E3", "GND"], mirror.MODEL,
-                     **mos_size(sizing.COLLECTOR_SWITCH_W, sizing.SWITCH_L))
+
+    # Clamps: CLAMP high ties the gm1 and gm3 collectors to their emitters until the gate line is up
+    block.device("M", ["CLAMP", "GATE", "GND", "GND"], mirror.MODEL,
+                 **mos_size(sizing.CLAMP_SENSE_W, sizing.CLAMP_SENSE_L))
+    block.device("C", ["VCC", "CLAMP"], capacitor, **cap_size(sizing.CLAMP_CAP))
+    for pair_name, emitter, collectors in (("gm1", "E1", ("C1P", "C1N")), ("gm3", "E3", ("COLP", "COLN"))):
+        for collector in collectors:
+            block.device("M", [collector, "CLAMP", emitter, "GND"], mirror.MODEL,
+                         **mos_size(sizing.COLLECTOR_SWITCH_W[pair_name], sizing.SWITCH_L))
     enable = sizing.ENABLE_SEGMENTS
-    block.instance("ENABLE", ["SENSE", "GND", "VCC", "HOLD", "VCC", "RELEASE", "VCC", "KICK", "GND"],
+    block.instance("ENABLE", ["SENSE", "GND", "VCC", "HOLD", "VCC", "RELEASE", "VCC", "KICK", "VCC", "CLAMP", "GND"],
                    resistor_array.netlist(f"{NAME}_enable", [enable["diodes"], enable["hold"], enable["release"],
-                                          enable["kick"]], sizing.ENABLE_W, sizing.ENABLE_L))
+                                          enable["kick"], enable["clamp"]], sizing.ENABLE_W, sizing.ENABLE_L))
     return block
 
 

@@ -85,21 +85,23 @@ REFERENCE_SEGMENTS = {"delta": 4, "vbe": 14, "collector": 20}
 REFERENCE_PMOS_W, REFERENCE_PMOS_L, REFERENCE_PMOS_FINGERS = 10.0, 1.0, 2
 REFERENCE_OUTPUT_UNITS = 10
 
-# Start-up: the gm3 and follower tails hang on a gate line that a switch holds low until the detector sees
-# VCC above two VBE and a threshold of the reference's current in rppd, which tracks the supply that the
-# output stage needs; meanwhile two switches tie the gm3 collectors to their emitters.
+# Start-up: every tail hangs on a gate line that a switch holds low until the detector sees VCC above two
+# VBE and a threshold of the reference's current in rppd, which tracks the supply that the output stage
+# needs. Switches tie the gm1 and gm3 collectors to their emitters until the gate line carries the tails.
 DETECTOR_SEGMENTS = {"threshold": 6, "hysteresis": 1, "load": 16}
 DETECTOR_W, DETECTOR_L = 1.0, 2.5
-ENABLE_SEGMENTS = {"diodes": 8, "hold": 16, "release": 40, "kick": 48}
+ENABLE_SEGMENTS = {"diodes": 8, "hold": 16, "release": 40, "kick": 48, "clamp": 44}
 ENABLE_W, ENABLE_L = 0.5, 4.56
 COMPARATOR_W, COMPARATOR_L, COMPARATOR_FINGERS = 40.0, 0.5, 2
 LOGIC_W, LOGIC_L = 2.0, 0.5
 SWITCH_W, SWITCH_L = 20.0, 0.13
-COLLECTOR_SWITCH_W = 10.0
+COLLECTOR_SWITCH_W = {"gm1": 2.0, "gm3": 10.0}
+# The clamps let go once a 1/0.5 um device on the gate line sinks their pull-up's current, near half the bias
+CLAMP_SENSE_W, CLAMP_SENSE_L = 1.0, 0.5
 KICK_W, KICK_L = 10.0, 0.5
 KICK_SENSE_W, KICK_SENSE_L = 2.0, 1.0
-# cap_cmim sides in um: the kick into the start-up gate, the hold line's edge, the release filter
-KICK_CAP, HOLD_CAP, FILTER_CAP = 5.0, 8.0, 14.0
+# cap_cmim sides in um: the kick into the start-up gate, the hold and clamp lines' edges, the release filter
+KICK_CAP, HOLD_CAP, CLAMP_CAP, FILTER_CAP = 5.0, 8.0, 8.0, 14.0
 
 
 def ratio(stage_ma):
