@@ -105,6 +105,8 @@ def deck_text(name, header, netlist, ports, cell, supply, mode, analysis, vector
 {common_mode_source(mode, vicm)}
 Xdut {connections} {cell}
 Rload outp outn {sizing.LOAD:g}
+* ngspice's default reltol of 1e-3 stopped the 10 us ramps at -40 C on a time step too small at the release
+.options reltol=1e-4
 
 .control
 set num_threads=1
