@@ -4,7 +4,7 @@ Design review
 The table below holds one row for each finding against the plan, *SG13G2 feedback amplifier and matched primitives: architecture*, and names no people or meetings.
 Rows 1 to 9 are faults 1 to 9 of the design review of the plan, under the same numbers, and rows 10 to 12 are cases 1 to 3 of a second review, which were found by reading the plan and its specification and were not simulated.
 Rows 13 to 19 are faults 1 to 7 of a third review, of the change of the bias reference made for OIP3 in step 5. It saw only the requirements, the plan with the change and the changed netlist, and ran its own ngspice decks with the kit's corner libraries.
-Rows 20 to 23 are faults 1 to 4 of a fourth review, of the start-up of step 6, held the same way: the requirements of the step, the plan, a note of the change and the changed netlist, with its own decks.
+Rows 20 to 23 are faults 1 to 4 of a fourth review, of the start-up of step 6, held the same way: the requirements of the step, the plan, a note of the change and the changed netlist, with its own decks. The start-up was then revised for rows 20 to 22, and the revision went to a second reviewer under the same terms, whose faults 1 to 4 are rows 24 to 27 (its first repeats row 22).
 The last column gives the step of the plan's order of work in which each cover comes. Steps 1 to 4 are built: the skeleton and the primitives, the layout check and the two layout faults, the router with a routed gm stage, and the amplifier's hand model, schematic and op, ac and loop benches, held to the schematic.
 Step 5 is built: the two-tone bench with its cross-checks, the hand model's sizing direction, the amplifier re-sized for OIP3 at every corner with a new bias reference, and the crossing study on the schematic.
 A cover named for a later step does not exist yet.
@@ -246,16 +246,16 @@ A cover named for a later step does not exist yet.
        Op points with the gate line fed from an ideal source at fast_cold_high put gm1 at 1.553 V with 2 % of the bias and 1.465 V with none, so any partial bias at full supply there is over the target.
      - High
      - A clamp of C1P and C1N to E1 while the gate line is held, as for gm3, or the tails released in order with the gm1 tail slowed, rerun at every corner and crossing case in both input modes.
-     - Not built.
-       The start-up bench's 1 ns ramps (rows vce_startup and vce_startup_cold), on the pending list under ``miller_opamp:spec:vce_startup``.
+     - Step 6, after the review: a node CLAMP, pulled down by a 1/0.5 um NMOS on the gate line once the tails carry about half their current, holds two 2/0.13 um NMOS from C1P and C1N to E1 and the two gm3 switches on until then.
+       The start-up bench's 1 ns ramps read 1.343 V at worst over the three corners (``signoff sim signoff/miller_opamp.toml startup --schematic`` on commit 58b796d), and 1.404 V in the passives-fast crossing case.
    * - 21
      - On a 10 us ramp slow and cold the output pair misses the step's 50 mV margin.
      - At ss, wcs, 2.375 V and -40 C with the inputs held at 1.55 V, COLP to E3 reached 1.469 V at VCC of 2.226 V, just after the release at 2.217 V, where the quasi-static sweep reads 1.327 V.
        The collector switches let go together with the gate line, before gm3 carries its current.
      - High
      - Keep the collector switches on from a separately delayed signal until the gate line has settled; the release itself cannot move up, since it sits about 155 mV under the supply there.
-     - Not built.
-       The slow-and-cold crossing case has not run through the start-up bench; ``plan:bench_startup`` on the pending list.
+     - Step 6, after the review: the same CLAMP node lets the gm3 collectors go only once the tails carry current.
+       The start-up bench reads 1.402 V slow and cold (the quasi-static sweep with the inputs held) and 1.341 V in its 10 us ramp, from ``signoff sim signoff/crossings.toml startup --schematic`` on the same commit.
    * - 22
      - The 10 us ramp does not finish at fast_cold_high or at typical and -40 C.
      - Both stop with a time step too small at the detector's lower sense diode at the release, near VCC of 2.18 to 2.20 V, with the default method and a 10 ns largest step and with gear and 1 ns.
@@ -263,8 +263,8 @@ A cover named for a later step does not exist yet.
        The project's start-up bench stops the same way, so its rows have no figure there.
      - Medium
      - Find the fast event at the release (the gate line rises 0.6 V in a few ns) and soften it, for example with an RC on the gate line or a slower HOLD edge, then show both runs complete.
-     - Not built.
-       Rows vce_startup, startup_settle, vce_startup_cold and startup_settle_cold at those corners, on the pending list.
+     - Step 6, after the review: the start-up bench runs with reltol of 1e-4, and with the clamps the 10 us ramps finish at every corner, at typical and -40 C and in the four crossing cases.
+       A case outside those, ff, bcs, 2.375 V and -40 C, still stops the same way, and is on the pending list under ``plan:startup_convergence``.
    * - 23
      - The detector's hysteresis is 15 to 45 mV of VCC, not the 80 mV of the change's note, and a falling supply keeps the block live inside the window.
      - Sweeping up and down in 10 mV steps with the inputs at 1.55 V, the release and the re-hold were 2.03 to 2.05 and 2.01 V at typical, 2.17 and 2.135 V at fast_cold_high, 2.22 and 2.175 V slow and cold, 1.86 and 1.845 V fast and hot; the release comes where DETECT reaches the inverter's threshold, before SENSE equals THRESHOLD.
@@ -273,3 +273,33 @@ A cover named for a later step does not exist yet.
      - More gain in the detector or a larger threshold step, and a falling sweep in the start-up bench.
      - Not built.
        The locked row judges start-up only; the falling sweep would be an own row, listed under ``plan:bench_startup``.
+   * - 24
+     - The 10 us ramps stop at the release with ngspice's default tolerances.
+     - With the default options and a 4 ns or 1 ns largest step, the 10 us ramp stopped with a time step too small at the lower sense diode at the release, slow and cold (2.226 V), at typical and -40 C (2.204 V) and at fast_cold_high (2.184 V), in both input modes, as HOLD fell and the gate line rose.
+     - High
+     - Find the regenerative event at the release and slow it, for example with a resistor in series with the gate-line switch's gate or a capacitor on the gate line, and make the bench fail a run that stops early.
+     - The start-up bench fails a run that stops early (an ngspice error voids the bench), step 6.
+       It runs with reltol of 1e-4, and then every 10 us ramp of the corners, of typical at -40 C and of the four crossing cases finishes; the event itself is not slowed, and ff, bcs, 2.375 V and -40 C still stops, listed as ``plan:startup_convergence``.
+   * - 25
+     - A dip of VCC into the start-up window with the inputs held puts the output pair over 1.5 V.
+     - HOLD's and CLAMP's capacitors to VCC pull both low on a falling edge, and their pull-ups take about 7 ns to bring them back while the tails run on.
+       With VCC stepped in 1 ns from its final value to 1.6 V for 200 ns and back, COLN to E3 reached 1.585 V at typical and 1.627 V at fast_cold_high, and 1.735 V at fast_cold_high with a dip to 2.0 V.
+     - Medium
+     - Hold and clamp that act fast on a falling supply (for example pulled up by a PMOS from DETECT rather than by resistors), or a dip and slew limit stated as a condition of use.
+     - Not built.
+       The locked row judges start-up from 0 V; the dip is listed as ``plan:startup_falling``.
+   * - 26
+     - A short supply dropout at fast_cold_high overstresses the delta-VBE units on the restart.
+     - With VCC at 0 V for 50 ns and back in 1 ns, MIDDLE kept about 0.43 V, so the kick's sense device held KICK near 0.4 V and the kick was weak; DELTAC to DELTAE peaked at 1.558 V, over 1.499 V for 2.6 ns.
+     - Medium
+     - Reset the start-up on supply loss (discharge MIDDLE, or make the kick independent of MIDDLE's charge), or clamp DELTAC to a lower node.
+     - Not built.
+       Listed under ``plan:startup_falling``.
+   * - 27
+     - The start-up's sg13_lv devices see more than their 1.2 V rating.
+     - In the 1 ns ramp at fast_cold_high the gate-line switch's gate (HOLD) reached 2.23 V, the gm3 switches' VGS 1.29 V and CLAMP 2.38 V, where the kit's thin oxide is for 1.2 V.
+     - Low
+     - Thick-oxide NMOS for the switches and the clamp sense device, or HOLD and CLAMP limited in swing.
+       The same question stands for the bias mirrors that sit on the 2.5 V supply, which predate this step.
+     - Not built.
+       No locked row judges device voltages; listed as ``plan:device_voltages``.

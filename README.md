@@ -173,36 +173,45 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 
 ## The amplifier (`opamp`)
 
-`miller_opamp` is a fully differential current-mode amplifier with simple-Miller compensation and shunt-shunt global feedback, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line. A current reference feeds the gate line, and a start-up detector holds the gate line low and ties the gm3 collectors to their emitters until VCC can carry the output stage.
+`miller_opamp` is a fully differential current-mode amplifier with simple-Miller compensation and shunt-shunt global feedback, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line. A current reference feeds the gate line, and a start-up detector holds the gate line low until VCC can carry the output stage.
 
 The reference sums two currents in one sg13_lv_pmos mirror. A stack of two diode-connected npn13G2 takes the mirror's second branch. Eight npn13G2 units with their bases at the middle of the stack carry a delta-VBE current into R2, and a follower from the top of the stack carries a VBE current into R3. Both collectors return to the mirror's diode, so the diode carries the sum, which rises with temperature in one term and falls in the other. Ten output units copy the sum into the gate line. `tests/test_reference.py` holds the output within 1 % over the supply range, from -40 to 85 C and at the MOS and npn13G2 corners, all at the typical sheet, and within 2 % of the inverse of the rppd sheet at the corners that move it. A current set by the sheet alone keeps slow_hot_low at 0.82 of the supply-current corner, where the earlier reference of two rppd from VCC kept 0.68, because that one also followed VCC and the MOS corner. A 20 segment rppd in the eight units' collectors keeps their VCE under 1.5 V.
 
 ### Start-up
 
-In a quasi-static sweep of VCC with every tail on, the gm3 pair passes 1.45 V from VCC of 1.41 V up to about 2.0 V at typical, 2.14 V at -40 C and 1.89 V at 85 C, because the tails pull E3 to ground before gm3 has base drive while the inputs hold the collectors near 1.55 V through Rin and Rf. The top of that window falls about 2 mV/K, as two VBE do. The start-up holds the tails off until VCC is above it.
+In a quasi-static sweep of VCC with every tail on, the gm3 pair passes 1.45 V from VCC of 1.41 V up to about 2.0 V at typical, 2.14 V at -40 C and 1.89 V at 85 C, because the tails pull E3 to ground before gm3 has base drive while the inputs hold the collectors near 1.55 V through Rin and Rf. The top of that window falls about 2 mV/K, as two VBE do. The start-up holds the tails off until VCC is above it, and ties the gm1 and gm3 collectors to their emitters until the tails carry current.
 
 | part | what it does |
 |---|---|
 | detector | two diode-connected npn13G2 from VCC into 8 rppd segments give SENSE, two VBE under VCC; one reference unit into 7 segments of 717 ohm gives THRESHOLD, flat over temperature and sheet; a PMOS pair (40/0.5 um, two fingers) with a reference unit as its tail raises DETECT when SENSE passes THRESHOLD, into a 16 segment load and a 0.29 pF filter |
 | hold logic | DETECT pulls HOLD low through an NMOS; HOLD has a 40 kohm pull-up and a capacitor from VCC, so it rises with a fast edge; RELEASE, its inverse, shorts one threshold segment for about 80 mV of hysteresis |
-| hold | while HOLD is high a 20/0.13 um NMOS holds the gate line at ground and two 10/0.13 um NMOS tie COLP and COLN to E3 |
+| hold | while HOLD is high a 20/0.13 um NMOS holds the gate line at ground |
+| clamps | CLAMP has a 110 kohm pull-up and a capacitor from VCC, and a 1/0.5 um NMOS on the gate line pulls it down once the tails carry about half their current; while it is high, two 10/0.13 um NMOS tie COLP and COLN to E3 and two 2/0.13 um NMOS tie C1P and C1N to E1, since at full supply with little bias either pair would pass 1.45 V |
 | kick | a 10/0.5 um NMOS pulls PGATE down until MIDDLE conducts, its gate pulled up by 120 kohm and a capacitor from VCC; it replaces the reference's start-up resistor |
 | clamp | a diode-connected npn13G2 from DELTAC to MIDDLE holds the delta-VBE collectors within a VBE of MIDDLE on a fast edge |
 
-The release therefore sits at VCC = 2 VBE + THRESHOLD. With no reference current the pair has no tail and DETECT stays low, so a dead reference holds the tails off. The fault `enable_stuck` (`tests/faults/enable_stuck.patch`) ties the gate of HOLD's pull-down to ground, so the block never comes alive, and must fail `startup_settle`.
+The release therefore sits near VCC = 2 VBE + THRESHOLD, a little under it, since the hold lets go once DETECT reaches the inverter's threshold. With no reference current the pair has no tail and DETECT stays low, so a dead reference holds the tails off. The fault `enable_stuck` (`tests/faults/enable_stuck.patch`) ties the gate of HOLD's pull-down to ground, so the block never comes alive, and must fail `startup_settle`.
 
 | bench | how | prints |
 |---|---|---|
 | `opamp.measure.startup` | command bench: a quasi-static sweep of VCC from 0 V in 10 mV steps, a 1 ns and a 10 us ramp, each with the inputs at 0.62 VCC and at 1.55 V from the start, 100 ohm differential load; reference op points at the final VCC; an op with VCC at 0 V | `vce_max_v` over every npn13G2 and all six runs, each run's own, `settle_pct` (the larger distance of supply current and output common mode at each run's end from the op of the same input mode), `vce_end_v`, `reverse_ma` |
 
-Condition of use: with VCC at 0 V and the inputs at 1.55 V, current flows out of the block at its VCC pin through Rin, Rf and the gm3 pull-ups. The bench's `reverse_ma` read 8.54 mA at typical and 7.96 mA at slow_hot_low (`signoff sim signoff/miller_opamp.toml startup --schematic --samples 0` on the start-up's commit), and 9.18 mA at fast_cold_high and 8.43 mA at typical and -40 C on the schematic before the start-up change (the same bench); the supply source or the driver must take it.
+Condition of use: with VCC at 0 V and the inputs at 1.55 V, current flows out of the block at its VCC pin through Rin, Rf and the gm3 pull-ups. The supply source or the driver must take it.
 
-| figure | typical | slow_hot_low |
-|---|---|---|
-| `vce_max_v` | 1.394 V (1 ns ramp) | 1.358 V (10 us ramp, inputs held) |
-| `settle_pct` | 0.031 % | 0.013 % |
+The figures below come from `signoff sim signoff/miller_opamp.toml startup --schematic --samples 0` and `signoff sim signoff/crossings.toml startup --schematic --samples 0` on commit 58b796d, which set the bench's reltol to 1e-4.
 
-At fast_cold_high and at typical and -40 C the 10 us ramp with the inputs tracking VCC stops with a time step too small at the release point, near VCC of 2.2 V, so the bench fails there and the rows stay pending. In scratch decks of an earlier candidate with the same detector and gate-line switch, before the kick, the clamp and the collector switches were added, the sweeps with the inputs held released at VCC of 2.05 V at typical, 1.94 V at slow_hot_low, 2.19 V at fast_cold_high, 2.21 V at typical and -40 C, 2.23 V slow and cold and 1.88 V fast and hot, with the largest VCE 1.386 V (fast and hot).
+| case | `vce_max_v` | where | `settle_pct` | `reverse_ma` |
+|---|---|---|---|---|
+| typical | 1.355 V | 10 us ramp, inputs held | 0.004 % | 8.54 mA |
+| slow_hot_low | 1.358 V | 10 us ramp, inputs held | 0.0003 % | 7.96 mA |
+| fast_cold_high | 1.354 V | 10 us ramp, inputs held | 0.005 % | 9.18 mA |
+| typical at -40 C | 1.347 V | 10 us ramp, inputs held | 0.009 % | 8.43 mA |
+| slow and cold | 1.402 V | sweep, inputs held | 0.011 % | 7.78 mA |
+| fast and hot, low supply | 1.387 V | 10 us ramp, inputs held | 0.003 % | 9.41 mA |
+| passives fast | 1.404 V | 1 ns ramp, inputs tracking | 0.010 % | 9.35 mA |
+| passives slow | 1.356 V | 10 us ramp, inputs held | 0.011 % | 7.85 mA |
+
+With ngspice's default reltol of 1e-3 the 10 us ramps at -40 C stop with a time step too small at the release, and at ff, bcs, 2.375 V and -40 C, a case outside the corners and crossing cases, they stop with 1e-4 too. Two reviews of the start-up are rows 20 to 27 of `doc/design_review.rst`; a dip of VCC into the window, a short dropout and the thin-oxide rating of the start-up's switches are open there.
 
 `src/opamp/sizing.py` is the one parameter set, and `python -m opamp.schematic` (`make schematic`) writes `cells/opamp/miller_opamp.spice` from it and from the primitives' own netlist code, with `cells/opamp/miller_opamp.vce`, the collector and emitter nets of every npn13G2 that the op bench reads.
 
@@ -235,9 +244,9 @@ Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each,
 |---|---|---|---|
 | phase margin at typical | 82.0 deg | 69.4 deg (loop bench) | 4.5 deg |
 | phase margin at fast_cold_high | 79.9 deg | 64.3 deg (loop bench) | 4.5 deg |
-| gm3's VCE with the gate line at 5 % | 1.464 V | 1.190 V | 0.1 V |
-| gm3's VCE with the gate line at 30 % | 1.383 V | 1.178 V | 0.1 V |
-| supply current at fast_cold_high | 22.48 mA | 23.85 mA (op bench) | 1 mA |
+| gm3's VCE with the gate line at 5 % | 1.463 V | 0.825 V (the start-up's clamp still on) | 0.1 V |
+| gm3's VCE with the gate line at 30 % | 1.386 V | 1.179 V | 0.1 V |
+| supply current at fast_cold_high | 22.25 mA | 23.75 mA (op bench) | 1 mA |
 
 The margin takes phase from the inner loop alone, the VCE leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM, and the supply current leaves out the 0.70 mA that leaves through Rin into the inputs' common-mode source at fast_cold_high.
 
