@@ -8,7 +8,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from opamp.measure.spice import from_environment, run_ngspice, seconds
+from opamp.measure.spice import add_run_options, from_environment, run_ngspice, seconds
 from opamp.sizing import VICM
 from sg13layout.measure import MeasureError, read_table, run
 
@@ -529,9 +529,7 @@ def measure(header, netlist, directory, cell=CELL, vicm=VICM, timeout=TIMEOUT_SE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="loop", description=DESCRIPTION, epilog=EPILOG,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--header", help="models, corner, temperature and vdd (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="netlist holding the cell (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    add_run_options(parser)
     parser.add_argument("--cell", default=CELL, help=f"subcircuit to probe (default {CELL})")
     parser.add_argument("--vicm", type=float, default=VICM,
                         help=f"input common-mode voltage in V (default {VICM}, from opamp.sizing)")

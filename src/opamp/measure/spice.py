@@ -74,3 +74,10 @@ def seconds(text):
     if not value > 0 or math.isinf(value):
         raise argparse.ArgumentTypeError(f"{text} is not a positive number of seconds")
     return value
+
+
+def add_run_options(parser):
+    """The files and folder that sign-off hands a command bench, each with its variable as default."""
+    parser.add_argument("--header", help="models, corner, temperature and vdd (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="netlist holding the cell (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")

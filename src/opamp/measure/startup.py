@@ -9,7 +9,7 @@ from pathlib import Path
 
 from opamp import sizing
 from opamp.measure import loop, op
-from opamp.measure.spice import from_environment, run_ngspice, seconds
+from opamp.measure.spice import add_run_options, from_environment, run_ngspice, seconds
 from sg13layout.measure import MeasureError, read_table, run
 
 CELL = "miller_opamp"
@@ -309,9 +309,7 @@ def supply_volts(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="startup", description=__doc__, epilog=EPILOG,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--header", help="models, corner, temperature and vdd (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="netlist holding the cell (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    add_run_options(parser)
     parser.add_argument("--vdd", help="the corner's supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--nets", default=NETS, help=f"collector and emitter list (default {NETS})")
     parser.add_argument("--cell", default=CELL, help=f"subcircuit to start (default {CELL})")
