@@ -342,6 +342,8 @@ B devices of the pair are flipped about the centre line so that their straps mir
 | vce_mismatch | at most 1.499 V | 1.245 V | typical, 5 samples | |
 | oip3_1ghz (stretch) | at least 18 dBm | 8.22 dBm, missed | slow_hot_low | 9.03 dBm |
 
+The start-up of step 6 took the reference's start-up resistor away and added the detector's two reference units, which moved these rows a little. In the CI run of commit a73921d on a fresh clone the worst cases read 11.90 dB of gain, 8.10 GHz, 63.4 deg, 20.34 dBm of OIP3 at slow_hot_low, 23.75 mA, 24.14 mA at 85 C and a VCE of 1.352 V, and over the 5 samples 11.94 to 12.06 dB, 23.03 to 24.09 dBm and 1.240 V.
+
 The two-tone records of the same run give OIP3 by the formula at each level, and the fits over the three levels.
 
 | OIP3 | typical | slow_hot_low | fast_cold_high |
