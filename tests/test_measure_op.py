@@ -8,14 +8,14 @@ from opamp.measure import op
 
 # Node voltages of a typical-corner run of the op bench
 TYPICAL = {
-    "vcc": 2.5, "cm": 1.55, "idd_ma": 20.7761, "outn": 1.5293716229, "outp": 1.5293716229,
-    "xdut.b3n": 1.3831412236, "xdut.b3p": 1.3831412236, "xdut.c1n": 1.8048401621, "xdut.c1p": 1.8048401621,
-    "xdut.c2n": 2.2284888748, "xdut.c2p": 2.2284888748, "xdut.coln": 1.5293716229, "xdut.colp": 1.5293716229,
-    "xdut.e1": 0.72145238237, "xdut.e2": 0.98737597196, "xdut.e3": 0.52854843432,
-    "xdut.deltac": 1.1392348181, "xdut.deltae": 0.094877742579, "xdut.middle": 0.79800142322,
-    "xdut.pgate": 1.6129812405, "xdut.stack": 1.5960134242, "xdut.vbee": 0.81183828632,
+    "vcc": 2.5, "cm": 1.55, "idd_ma": 20.654911771, "outn": 1.5390837666, "outp": 1.5390837666, "xdut.b3n": 1.387700249,
+    "xdut.b3p": 1.387700249, "xdut.c1n": 1.8133050312, "xdut.c1p": 1.8133050312, "xdut.c2n": 2.2324497111,
+    "xdut.c2p": 2.2324497111, "xdut.coln": 1.5390837666, "xdut.colp": 1.5390837666, "xdut.e1": 0.72382792399,
+    "xdut.e2": 0.99631185, "xdut.e3": 0.53380014354, "xdut.deltac": 1.160668148, "xdut.deltae": 0.091544153603,
+    "xdut.middle": 0.79371303641, "xdut.pgate": 1.6177711479, "xdut.stack": 1.5874376267,
+    "xdut.vbee": 0.80357192494, "xdut.sense_middle": 1.7302773408, "xdut.sense": 0.96055468234,
 }
-TYPICAL_VCE = 2.2284888748 - 0.98737597196
+TYPICAL_VCE = 2.2324497111 - 0.99631185
 
 NETS = "* collector emitter, one npn13G2 a line\nGND GND\nC1P E1\nC2P E2\nVCC B3P\nCOLP E3\nGND GND\n"
 
