@@ -202,42 +202,6 @@ def enable_current(corner):
     return sense_ma + corner.vdd / (segment * segments["hold"]) * 1e3 + corner.vdd / (segment * segments["kick"]) * 1e3
 
 
-def release(corner, design=None):
-    """The supply at which the start-up lets the tails go, and gm3's VCE there with every tail at its
-    current and the inputs at VICM.
-
-    The detector lets go where SENSE, two VBE under VCC, meets THRESHOLD, one reference unit in the
-    threshold and hysteresis segments. The gm3 collector sits between its pull-up from VCC and the
-    feedback path through Rf and Rin to the inputs, and E3 two VBE under the gm2 collector."""
-    half = half_circuit(corner, design or Design())
-    tails, r = half["tails"], half["r"]
-    detector = sizing.Resistor(1, sizing.DETECTOR_W, sizing.DETECTOR_L)
-    segments = sizing.DETECTOR_SEGMENTS
-    threshold = half["reference"].branch_ma * 1e-3 * (segments["threshold"] + segments["hysteresis"]) \
-        * resistance(detector, corner)
-    sense_ohms = sizing.ENABLE_SEGMENTS["diodes"] * resistance(sizing.Resistor(1, sizing.ENABLE_W, sizing.ENABLE_L),
-                                                               corner)
-    supply = 2 * vbe(threshold / sense_ohms * 1e3, corner) + threshold
-
-    # Just above the release E3 sits under the tail's saturation voltage, so the tail carries less
-    def emitter_error(emitter):
-        share = 1 - (1 - min(emitter, TAIL_SATURATION_V) / TAIL_SATURATION_V) ** 2
-        output = vbe(tails["E3"] / 2 * share / (design or Design()).gm3.emitters, corner)
-        return supply - tails["E2"] / 2 * 1e-3 * r["LOAD2"] - follower - output - emitter, share
-
-    follower = vbe(tails["B3P"] / sizing.FOLLOWER.emitters, corner)
-    low, high = 1e-6, supply
-    for _ in range(HALVINGS):
-        middle = (low + high) / 2
-        low, high = (middle, high) if emitter_error(middle)[0] > 0 else (low, middle)
-    emitter = (low + high) / 2
-    share = emitter_error(emitter)[1]
-    feedback_ohms = r["FEEDBACK"] + r["INPUT"]
-    collector = ((supply / r["LOAD3"] + sizing.VICM / feedback_ohms - tails["E3"] / 2 * share * 1e-3)
-                 / (1 / r["LOAD3"] + 1 / feedback_ohms))
-    return supply, collector - emitter
-
-
 def parallel(*values):
     return 1.0 / sum(1.0 / value for value in values)
 
@@ -341,6 +305,42 @@ def half_circuit(corner, design):
         "output_ohms": parallel(r["LOAD3"], load_half,
                                 r["FEEDBACK"] + parallel(r["INPUT"], input_ohms)),
     }
+
+
+def release(corner, design=Design()):
+    """The supply at which the start-up lets the tails go, and gm3's VCE there with every tail at its
+    current and the inputs at VICM.
+
+    The detector lets go where SENSE, two VBE under VCC, meets THRESHOLD, one reference unit in the
+    threshold and hysteresis segments. The gm3 collector sits between its pull-up from VCC and the
+    feedback path through Rf and Rin to the inputs, and E3 two VBE under the gm2 collector."""
+    half = half_circuit(corner, design)
+    tails, r = half["tails"], half["r"]
+    detector = sizing.Resistor(1, sizing.DETECTOR_W, sizing.DETECTOR_L)
+    segments = sizing.DETECTOR_SEGMENTS
+    threshold = half["reference"].branch_ma * 1e-3 * (segments["threshold"] + segments["hysteresis"]) \
+        * resistance(detector, corner)
+    sense_ohms = sizing.ENABLE_SEGMENTS["diodes"] * resistance(sizing.Resistor(1, sizing.ENABLE_W, sizing.ENABLE_L),
+                                                               corner)
+    supply = 2 * vbe(threshold / sense_ohms * 1e3, corner) + threshold
+
+    # Just above the release E3 sits under the tail's saturation voltage, so the tail carries less
+    def emitter_error(emitter):
+        share = 1 - (1 - min(emitter, TAIL_SATURATION_V) / TAIL_SATURATION_V) ** 2
+        output = vbe(tails["E3"] / 2 * share / design.gm3.emitters, corner)
+        return supply - tails["E2"] / 2 * 1e-3 * r["LOAD2"] - follower - output - emitter, share
+
+    follower = vbe(tails["B3P"] / sizing.FOLLOWER.emitters, corner)
+    low, high = 1e-6, supply
+    for _ in range(HALVINGS):
+        middle = (low + high) / 2
+        low, high = (middle, high) if emitter_error(middle)[0] > 0 else (low, middle)
+    emitter = (low + high) / 2
+    share = emitter_error(emitter)[1]
+    feedback_ohms = r["FEEDBACK"] + r["INPUT"]
+    collector = ((supply / r["LOAD3"] + sizing.VICM / feedback_ohms - tails["E3"] / 2 * share * 1e-3)
+                 / (1 / r["LOAD3"] + 1 / feedback_ohms))
+    return supply, collector - emitter
 
 
 def analyse(corner, design=Design()):
