@@ -190,11 +190,11 @@ In a quasi-static sweep of VCC with every tail on, the gm3 pair passes 1.45 V fr
 | kick | a 10/0.5 um NMOS pulls PGATE down until MIDDLE conducts, its gate pulled up by 120 kohm and a capacitor from VCC; it replaces the reference's start-up resistor |
 | clamp | a diode-connected npn13G2 from DELTAC to MIDDLE holds the delta-VBE collectors within a VBE of MIDDLE on a fast edge |
 
-The release therefore sits near VCC = 2 VBE + THRESHOLD, a little under it, since the hold lets go once DETECT reaches the inverter's threshold. With no reference current the pair has no tail and DETECT stays low, so a dead reference holds the tails off. The fault `enable_stuck` (`tests/faults/enable_stuck.patch`) ties the gate of HOLD's pull-down to ground, so the block never comes alive, and must fail `startup_settle`; a run of the bench on that netlist at typical read 67.8 % (c05a619), where every VCE stayed at 1.309 V or under.
+The release therefore sits near VCC = 2 VBE + THRESHOLD, a little under it, since the hold lets go once DETECT reaches the inverter's threshold. With no reference current the pair has no tail and DETECT stays low, so a dead reference holds the tails off. The fault `enable_stuck` (`tests/faults/enable_stuck.patch`) ties the gate of HOLD's pull-down to ground, so the block never comes alive, and must fail `startup_settle`.
 
 | bench | how | prints |
 |---|---|---|
-| `opamp.measure.startup` | command bench: a quasi-static sweep of VCC from 0 V in 10 mV steps, a 1 ns and a 10 us ramp, each with the inputs at 0.62 VCC and at 1.55 V from the start, 100 ohm differential load; reference op points at the final VCC; an op with VCC at 0 V | `vce_max_v` over every npn13G2 and all six runs, each run's own, `settle_pct` (the larger distance of supply current and output common mode at each run's end from the op of the same input mode, taken with the start-up's HOLD net pinned at ground so that it is the live state even where the start-up never lets go), `vce_end_v`, `reverse_ma` |
+| `opamp.measure.startup` | command bench: a quasi-static sweep of VCC from 0 V in 10 mV steps, a 1 ns and a 10 us ramp, each with the inputs at 0.62 VCC and at 1.55 V from the start, 100 ohm differential load; reference op points at the final VCC; an op with VCC at 0 V | `vce_max_v` over every npn13G2 and all six runs, each run's own, `settle_pct` (the larger distance of supply current and output common mode at each run's end from the op of the same input mode), `vce_end_v`, `reverse_ma` |
 
 Condition of use: with VCC at 0 V and the inputs at 1.55 V, current flows out of the block at its VCC pin through Rin, Rf and the gm3 pull-ups. The supply source or the driver must take it.
 
