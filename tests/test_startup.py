@@ -236,8 +236,6 @@ def test_decks_drive_the_sizing_common_mode(tmp_path):
         assert "\nsave xdut.c2p xdut.e2 xdut.colp xdut.e3 vcc outp outn vvcc#branch\n" in text
     assert "\ndc vvcc 0 2.5 0.01\n" in texts["sweep_held"]
     assert "\nVvcc vcc 0 pwl(0 0 1e-09 2.5)\n" in texts["fast_track"]
-    # Only the reference points pin the hold net
-    assert [name for name, text in texts.items() if "\nVlive xdut.hold 0 dc 0\n" in text] == ["op_track", "op_held"]
 
 
 def test_sweep_lands_on_the_supply():

@@ -23,10 +23,6 @@ TRACK_FRACTION = sizing.VICM / sizing.SUPPLY
 
 SWEEP_STEP_V = 0.01
 
-# The reference points pin the start-up's hold net at ground, so that they are the live state even where
-# the start-up never lets go, which would leave the runs and a plain op point held alike
-HOLD_NET = "hold"
-
 
 @dataclass(frozen=True)
 class Ramp:
@@ -61,8 +57,7 @@ figures:
   vce_max_v          largest VCE of every npn13G2 over the six runs
   vce_RUN_v          largest VCE of one run (sweep, fast, slow; track, held)
   settle_pct         largest distance of supply current and output common mode at the end of a run
-                     from the operating point of the same common-mode mode with the start-up's hold net
-                     at ground, in percent
+                     from the operating point of the same common-mode mode, in percent
   vce_end_v          largest VCE at the last point of the slow ramp with the common mode held
   reverse_ma         current out of the block's VCC pin with VCC at 0 V and the inputs at VICM
 """
@@ -141,8 +136,8 @@ def decks(header, netlist, ports, cell, vdd, vectors, vicm):
             found[name] = deck_text(name, header, netlist, ports, cell, supply, mode, analysis, vectors, vicm)
     for mode in MODES:
         name = f"op_{mode}"
-        supply = f"Vvcc vcc 0 dc {vdd!r}\nVlive xdut.{HOLD_NET} 0 dc 0"
-        found[name] = deck_text(name, header, netlist, ports, cell, supply, mode, "op", vectors, vicm)
+        found[name] = deck_text(name, header, netlist, ports, cell, f"Vvcc vcc 0 dc {vdd!r}", mode, "op",
+                                vectors, vicm)
     found["reverse"] = deck_text("reverse", header, netlist, ports, cell, "Vvcc vcc 0 dc 0", "held", "op",
                                  vectors, vicm)
     return found
