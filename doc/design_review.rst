@@ -171,6 +171,7 @@ A cover named for a later step does not exist yet.
        The startup bench of the plan prints the settled current, but no row judges it.
      - The startup bench fails unless, after the sweep and after each ramp, the supply current and the output common mode match the live operating point within a few percent.
      - The own row startup_settle (``startup.settle_pct``, at most 2 %), step 6, and the fault enable_stuck, which ties the gate of the hold line's pull-down to ground and must fail it.
+       The fault is not caught yet: with the enable stuck the bench's op reference is held too, and reads 0.02 %; it is on the pending list as ``miller_opamp:faults:enable_stuck``.
        The reference of step 5 has a zero-current state, and a 60 kohm start-up resistor from VCC into its diode stack keeps it out of it.
        An enable that never releases holds the tails off the same way.
        The rule on step 6 is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state, and a fault entry that keeps the enable from releasing must then fail the startup bench.

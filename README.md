@@ -190,7 +190,7 @@ In a quasi-static sweep of VCC with every tail on, the gm3 pair passes 1.45 V fr
 | kick | a 10/0.5 um NMOS pulls PGATE down until MIDDLE conducts, its gate pulled up by 120 kohm and a capacitor from VCC; it replaces the reference's start-up resistor |
 | clamp | a diode-connected npn13G2 from DELTAC to MIDDLE holds the delta-VBE collectors within a VBE of MIDDLE on a fast edge |
 
-The release therefore sits near VCC = 2 VBE + THRESHOLD, a little under it, since the hold lets go once DETECT reaches the inverter's threshold. With no reference current the pair has no tail and DETECT stays low, so a dead reference holds the tails off. The fault `enable_stuck` (`tests/faults/enable_stuck.patch`) ties the gate of HOLD's pull-down to ground, so the block never comes alive, and must fail `startup_settle`.
+The release therefore sits near VCC = 2 VBE + THRESHOLD, a little under it, since the hold lets go once DETECT reaches the inverter's threshold. With no reference current the pair has no tail and DETECT stays low, so a dead reference holds the tails off. The fault `enable_stuck` (`tests/faults/enable_stuck.patch`) ties the gate of HOLD's pull-down to ground, so the block never comes alive, and must fail `startup_settle`. It is not caught yet, since the bench's op reference is held as well with the enable stuck (listed in `signoff/pending`).
 
 | bench | how | prints |
 |---|---|---|
