@@ -194,12 +194,13 @@ def reference(corner):
 
 def enable_current(corner):
     """What the released start-up draws besides its two reference units: the sense diodes, and the
-    pull-ups of HOLD and KICK, each held at ground."""
+    pull-ups of HOLD, KICK and CLAMP, each held at ground."""
     segment = resistance(sizing.Resistor(1, sizing.ENABLE_W, sizing.ENABLE_L), corner)
     segments = sizing.ENABLE_SEGMENTS
     sense_ma = rising_root(lambda current: 2 * vbe(current, corner) + current * 1e-3 * segments["diodes"] * segment
                            - corner.vdd, "sense diodes", corner)
-    return sense_ma + corner.vdd / (segment * segments["hold"]) * 1e3 + corner.vdd / (segment * segments["kick"]) * 1e3
+    pull_ups = (segments["hold"], segments["kick"], segments["clamp"])
+    return sense_ma + sum(corner.vdd / (segment * count) * 1e3 for count in pull_ups)
 
 
 def parallel(*values):
