@@ -246,7 +246,7 @@ Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each,
 | phase margin at fast_cold_high | 79.9 deg | 64.3 deg (loop bench) | 4.5 deg |
 | gm3's VCE with the gate line at 5 % | 1.463 V | 0.825 V (the start-up's clamp still on) | 0.1 V |
 | gm3's VCE with the gate line at 30 % | 1.386 V | 1.179 V | 0.1 V |
-| supply current at fast_cold_high | 22.25 mA | 23.75 mA (op bench) | 1 mA |
+| supply current at fast_cold_high | 22.27 mA | 23.75 mA (op bench) | 1 mA |
 
 The margin takes phase from the inner loop alone, the VCE leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM, and the supply current leaves out the 0.70 mA that leaves through Rin into the inputs' common-mode source at fast_cold_high.
 
