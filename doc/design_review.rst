@@ -171,7 +171,7 @@ A cover named for a later step does not exist yet.
        The startup bench of the plan prints the settled current, but no row judges it.
      - The startup bench fails unless, after the sweep and after each ramp, the supply current and the output common mode match the live operating point within a few percent.
      - The own row startup_settle (``startup.settle_pct``, at most 2 %), step 6, and the fault enable_stuck, which ties the gate of the hold line's pull-down to ground and must fail it.
-       The fault is not caught yet: with the enable stuck the bench's op reference is held too, and reads 0.02 %; it is on the pending list as ``miller_opamp:faults:enable_stuck``.
+       The bench's live point is the end of a VCC sweep with HOLD pinned at ground, since a plain op point is held as well with the enable stuck (0.02 %). With the fault, the bench read 67.6 to 69.5 %.
        The reference of step 5 has a zero-current state, and a 60 kohm start-up resistor from VCC into its diode stack keeps it out of it.
        An enable that never releases holds the tails off the same way.
        The rule on step 6 is that a run which ends outside the live state is an error and never a passing VCE, since the locked table has no row for the settled state, and a fault entry that keeps the enable from releasing must then fail the startup bench.
@@ -265,7 +265,7 @@ A cover named for a later step does not exist yet.
      - Medium
      - Find the fast event at the release (the gate line rises 0.6 V in a few ns) and soften it, for example with an RC on the gate line or a slower HOLD edge, then show both runs complete.
      - Step 6, after the review: the start-up bench runs with reltol of 1e-4, and with the clamps the 10 us ramps finish at every corner, at typical and -40 C and in the four crossing cases.
-       A case outside those, ff, bcs, 2.375 V and -40 C, still stops the same way, and is on the pending list under ``plan:startup_convergence``.
+       A case outside those, ff, bcs, 2.375 V and -40 C, still stops the same way, and is on the pending list under ``misses:startup_convergence``.
    * - 23
      - The detector's hysteresis is 15 to 45 mV of VCC, not the 80 mV of the change's note, and a falling supply keeps the block live inside the window.
      - Sweeping up and down in 10 mV steps with the inputs at 1.55 V, the release and the re-hold were 2.03 to 2.05 and 2.01 V at typical, 2.17 and 2.135 V at fast_cold_high, 2.22 and 2.175 V slow and cold, 1.86 and 1.845 V fast and hot; the release comes where DETECT reaches the inverter's threshold, before SENSE equals THRESHOLD.
@@ -273,14 +273,14 @@ A cover named for a later step does not exist yet.
      - Low
      - More gain in the detector or a larger threshold step, and a falling sweep in the start-up bench.
      - Not built.
-       The locked row judges start-up only; the falling sweep would be an own row, listed under ``plan:bench_startup``.
+       The locked row judges start-up only; the falling supply is listed as ``misses:startup_falling``.
    * - 24
      - The 10 us ramps stop at the release with ngspice's default tolerances.
      - With the default options and a 4 ns or 1 ns largest step, the 10 us ramp stopped with a time step too small at the lower sense diode at the release, slow and cold (2.226 V), at typical and -40 C (2.204 V) and at fast_cold_high (2.184 V), in both input modes, as HOLD fell and the gate line rose.
      - High
      - Find the regenerative event at the release and slow it, for example with a resistor in series with the gate-line switch's gate or a capacitor on the gate line, and make the bench fail a run that stops early.
      - The start-up bench fails a run that stops early (an ngspice error voids the bench), step 6.
-       It runs with reltol of 1e-4, and then every 10 us ramp of the corners, of typical at -40 C and of the four crossing cases finishes; the event itself is not slowed, and ff, bcs, 2.375 V and -40 C still stops, listed as ``plan:startup_convergence``.
+       It runs with reltol of 1e-4, and then every 10 us ramp of the corners, of typical at -40 C and of the four crossing cases finishes; the event itself is not slowed, and ff, bcs, 2.375 V and -40 C still stops, listed as ``misses:startup_convergence``.
    * - 25
      - A dip of VCC into the start-up window with the inputs held puts the output pair over 1.5 V.
      - HOLD's and CLAMP's capacitors to VCC pull both low on a falling edge, and their pull-ups take about 7 ns to bring them back while the tails run on.
@@ -288,14 +288,14 @@ A cover named for a later step does not exist yet.
      - Medium
      - Hold and clamp that act fast on a falling supply (for example pulled up by a PMOS from DETECT rather than by resistors), or a dip and slew limit stated as a condition of use.
      - Not built.
-       The locked row judges start-up from 0 V; the dip is listed as ``plan:startup_falling``.
+       The locked row judges start-up from 0 V; the dip is listed as ``misses:startup_falling``.
    * - 26
      - A short supply dropout at fast_cold_high overstresses the delta-VBE units on the restart.
      - With VCC at 0 V for 50 ns and back in 1 ns, MIDDLE kept about 0.43 V, so the kick's sense device held KICK near 0.4 V and the kick was weak; DELTAC to DELTAE peaked at 1.558 V, over 1.499 V for 2.6 ns.
      - Medium
      - Reset the start-up on supply loss (discharge MIDDLE, or make the kick independent of MIDDLE's charge), or clamp DELTAC to a lower node.
      - Not built.
-       Listed under ``plan:startup_falling``.
+       Listed under ``misses:startup_falling``.
    * - 27
      - The start-up's sg13_lv devices see more than their 1.2 V rating.
      - In the 1 ns ramp at fast_cold_high the gate-line switch's gate (HOLD) reached 2.23 V, the gm3 switches' VGS 1.29 V and CLAMP 2.38 V, where the kit's thin oxide is for 1.2 V.
@@ -303,4 +303,4 @@ A cover named for a later step does not exist yet.
      - Thick-oxide NMOS for the switches and the clamp sense device, or HOLD and CLAMP limited in swing.
        The same question stands for the bias mirrors that sit on the 2.5 V supply, which predate this step.
      - Not built.
-       No locked row judges device voltages; listed as ``plan:device_voltages``.
+       No locked row judges device voltages; listed as ``misses:device_voltages``, whose case finds 21 groups of thin-oxide devices over 1.32 V in that run, 11 of them still over it at the live point (the RELEASE and HYSTERESIS switches at 2.62 V).

@@ -43,7 +43,7 @@ def point(vcc, vce=(1.0, 1.0), idd_ma=IDD_MA, vocm=VOCM):
 
 def write_run(folder, name, points):
     scenario = name.split("_")[0]
-    if scenario == "sweep":
+    if scenario in ("sweep", "live"):
         scale = ("v-sweep", [vectors["vcc"] for vectors in points])
     else:
         ramp = startup.RAMPS[scenario]
@@ -62,14 +62,14 @@ def write_operating_point(path, vectors):
 
 
 def write_folder(folder, peaks=None, end=None, reverse_ma=-8.5):
-    """Six runs that rise to VDD and end at the live point, with a peak VCE on COLP-E3 by run."""
+    """Six runs and two live sweeps that rise to VDD and end at the live point, with a peak VCE on COLP-E3 by run."""
     peaks = peaks or {}
     end = end or {}
     for name in startup.RUNS:
         middle = point(VDD / 2, (1.1, peaks.get(name, 1.2)))
         write_run(folder, name, [point(0.0, (0.0, 0.0)), middle, end.get(name, point(VDD))])
-    for mode in startup.MODES:
-        write_operating_point(folder / f"op_{mode}.dat", point(VDD))
+    for name in startup.LIVE:
+        write_run(folder, name, [point(0.0, (0.0, 0.0)), point(VDD / 2), point(VDD)])
     write_operating_point(folder / "reverse.dat", dict(point(0.0), **{"vvcc#branch": reverse_ma / 1000}))
     nets = folder / "miller_opamp.vce"
     nets.write_text(NETS)
@@ -144,11 +144,11 @@ def test_settle_just_past_two_percent(tmp_path, capsys, end):
 
 def test_dead_reference_fails(tmp_path, capsys):
     write_folder(tmp_path)
-    write_operating_point(tmp_path / "op_held.dat", point(VDD, idd_ma=0.0))
+    write_run(tmp_path, "live_held", [point(0.0, (0.0, 0.0)), point(VDD, idd_ma=0.0)])
     status, captured = reread(tmp_path, capsys)
     assert status == 1
     assert captured.out == ""
-    assert "not a live one" in captured.err
+    assert "the live point draws 0 mA" in captured.err
 
 
 # reverse current
@@ -164,7 +164,7 @@ def test_reverse_current_out_of_the_block_is_positive(tmp_path, capsys, reverse_
 
 # bad data
 
-@pytest.mark.parametrize("name", ["fast_track", "op_track", "reverse"])
+@pytest.mark.parametrize("name", ["fast_track", "live_track", "reverse"])
 def test_missing_run_fails(tmp_path, capsys, name):
     write_folder(tmp_path)
     (tmp_path / f"{name}.dat").unlink()
@@ -206,11 +206,13 @@ def test_run_with_no_points_fails(tmp_path, capsys, text, message):
     assert message in captured.err
 
 
-def test_sweep_short_of_the_supply_fails(tmp_path, capsys):
-    write_folder(tmp_path, end={"sweep_held": point(VDD - 0.005)})
+@pytest.mark.parametrize("name", ["sweep_held", "live_track"])
+def test_sweep_short_of_the_supply_fails(tmp_path, capsys, name):
+    write_folder(tmp_path)
+    write_run(tmp_path, name, [point(0.0, (0.0, 0.0)), point(VDD - 0.005)])
     status, captured = reread(tmp_path, capsys)
     assert status == 1
-    assert "sweep_held.dat: the run ends at VCC = 2.495 V, not at the supply of 2.5 V" in captured.err
+    assert f"{name}.dat: the run ends at VCC = 2.495 V, not at the supply of 2.5 V" in captured.err
 
 
 def test_missing_net_fails(tmp_path, capsys):
@@ -226,7 +228,7 @@ def test_missing_net_fails(tmp_path, capsys):
 def test_decks_drive_the_sizing_common_mode(tmp_path):
     texts = startup.decks(tmp_path / "header.spice", tmp_path / "netlist.spice", list(op.PORTS), startup.CELL,
                           VDD, startup.saved_vectors(PAIRS), sizing.VICM)
-    assert sorted(texts) == sorted([*startup.RUNS, "op_track", "op_held", "reverse"])
+    assert sorted(texts) == sorted([*startup.RUNS, "live_track", "live_held", "reverse"])
     for name, text in texts.items():
         if name.endswith("track"):
             assert "\nEcm cm 0 vcc 0 0.62\n" in text, name
@@ -234,7 +236,10 @@ def test_decks_drive_the_sizing_common_mode(tmp_path):
             assert f"\nVcm cm 0 dc {sizing.VICM!r}\n" in text, name
         assert "\nXdut cm cm outp outn vcc 0 miller_opamp\n" in text
         assert "\nsave xdut.c2p xdut.e2 xdut.colp xdut.e3 vcc outp outn vvcc#branch\n" in text
-    assert "\ndc vvcc 0 2.5 0.01\n" in texts["sweep_held"]
+    for name in ("sweep_held", "live_track", "live_held"):
+        assert "\ndc vvcc 0 2.5 0.01\n" in texts[name], name
+    # Only the live sweeps pin the hold net
+    assert [name for name, text in texts.items() if "\nVlive xdut.hold 0 dc 0\n" in text] == ["live_track", "live_held"]
     assert "\nVvcc vcc 0 pwl(0 0 1e-09 2.5)\n" in texts["fast_track"]
 
 
@@ -263,10 +268,17 @@ def run_bench(tmp_path, netlist, options=(), path=None):
 
 
 def test_ngspice_error_fails(tmp_path):
+    result = run_bench(tmp_path, ROOT / "tests" / "cases" / "startup_nokit.spice")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert re.search(r"^startup: ngspice failed .*unknown subckt.*reverse\.log$", result.stderr)
+
+
+def test_netlist_without_the_hold_net_fails(tmp_path):
     result = run_bench(tmp_path, ROOT / "tests" / "cases" / "loop_nokit.spice")
     assert result.returncode == 1
     assert result.stdout == ""
-    assert re.search(r"^startup: ngspice failed .*unknown subckt.*op_track\.log$", result.stderr)
+    assert "miller_opamp has no net HOLD to pin for the live point" in result.stderr
 
 
 def test_hung_ngspice_times_out(tmp_path):

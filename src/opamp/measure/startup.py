@@ -23,6 +23,12 @@ TRACK_FRACTION = sizing.VICM / sizing.SUPPLY
 
 SWEEP_STEP_V = 0.01
 
+# The live point is the end of a sweep with the start-up's hold net pinned at ground, so that a start-up
+# that never lets go is not compared with a point held alike. A plain op with the pin fails to converge
+# at slow_hot_low, and the sweep walks into it from VCC at 0 V.
+HOLD_NET = "hold"
+LIVE = tuple(f"live_{mode}" for mode in MODES)
+
 
 @dataclass(frozen=True)
 class Ramp:
@@ -57,7 +63,7 @@ figures:
   vce_max_v          largest VCE of every npn13G2 over the six runs
   vce_RUN_v          largest VCE of one run (sweep, fast, slow; track, held)
   settle_pct         largest distance of supply current and output common mode at the end of a run
-                     from the operating point of the same common-mode mode, in percent
+                     from the live point of the same common-mode mode, in percent
   vce_end_v          largest VCE at the last point of the slow ramp with the common mode held
   reverse_ma         current out of the block's VCC pin with VCC at 0 V and the inputs at VICM
 """
@@ -121,12 +127,12 @@ wrdata {name}.dat {names}
 
 
 def decks(header, netlist, ports, cell, vdd, vectors, vicm):
-    """Text of every deck by its name: the six runs, the two reference operating points and the reverse one."""
+    """Text of every deck by its name: the six runs, the two live sweeps and the reverse operating point."""
     found = {}
+    sweep = f"dc vvcc 0 {vdd!r} {sweep_step(vdd)!r}"
     for scenario in SCENARIOS:
         if scenario == "sweep":
-            supply = "Vvcc vcc 0 dc 0"
-            analysis = f"dc vvcc 0 {vdd!r} {sweep_step(vdd)!r}"
+            supply, analysis = "Vvcc vcc 0 dc 0", sweep
         else:
             ramp = RAMPS[scenario]
             supply = f"Vvcc vcc 0 pwl(0 0 {ramp.rise:g} {vdd!r})"
@@ -134,10 +140,9 @@ def decks(header, netlist, ports, cell, vdd, vectors, vicm):
         for mode in MODES:
             name = f"{scenario}_{mode}"
             found[name] = deck_text(name, header, netlist, ports, cell, supply, mode, analysis, vectors, vicm)
-    for mode in MODES:
-        name = f"op_{mode}"
-        found[name] = deck_text(name, header, netlist, ports, cell, f"Vvcc vcc 0 dc {vdd!r}", mode, "op",
-                                vectors, vicm)
+    for mode, name in zip(MODES, LIVE):
+        supply = f"Vvcc vcc 0 dc 0\nVlive xdut.{HOLD_NET} 0 dc 0"
+        found[name] = deck_text(name, header, netlist, ports, cell, supply, mode, sweep, vectors, vicm)
     found["reverse"] = deck_text("reverse", header, netlist, ports, cell, "Vvcc vcc 0 dc 0", "held", "op",
                                  vectors, vicm)
     return found
@@ -149,6 +154,9 @@ def cell_ports(netlist, cell):
         raise MeasureError(f"the netlist holds no subcircuit {cell}")
     if sorted(port.upper() for port in subcircuit.ports) != sorted(op.PORTS):
         raise MeasureError(f"{cell} has ports {' '.join(subcircuit.ports)}, not {' '.join(op.PORTS)}")
+    # ngspice makes a new node of a name it does not know, so a lost net would leave the pin hanging
+    if not any(HOLD_NET in (token.lower() for token in tokens[1:]) for _, tokens in subcircuit.cards):
+        raise MeasureError(f"{cell} has no net {HOLD_NET.upper()} to pin for the live point")
     return subcircuit.ports
 
 
@@ -169,8 +177,8 @@ def simulate(header, netlist, directory, pairs, vdd, cell=CELL, vicm=sizing.VICM
     except OSError as error:
         raise MeasureError(f"cannot write in {directory}: {error.strerror}") from error
 
-    # The operating points first, since they take a second and show a broken netlist early
-    for name in ("op_track", "op_held", "reverse", *RUNS):
+    # The operating point first, since it takes a second and shows a broken netlist early
+    for name in ("reverse", *LIVE, *RUNS):
         run_ngspice(directory, directory / f"{name}.sp", timeout)
 
 
@@ -235,10 +243,10 @@ def output_common_mode(vectors):
 
 
 def settle_pct(end, reference):
-    """How far a run's last point is from the live operating point, in percent of the latter."""
+    """How far a run's last point is from the live point, in percent of the latter."""
     idd, vocm = supply_ma(reference), output_common_mode(reference)
     if idd <= 0 or vocm <= 0:
-        raise MeasureError(f"the reference operating point draws {idd:g} mA with the outputs at {vocm:g} V, "
+        raise MeasureError(f"the live point draws {idd:g} mA with the outputs at {vocm:g} V, "
                            "so it is not a live one")
     return 100 * max(abs(supply_ma(end) - idd) / idd, abs(output_common_mode(end) - vocm) / vocm)
 
@@ -250,8 +258,8 @@ def report(worsts, settles, reverse):
         time = "-" if worst.time is None else f"{worst.time * 1e9:.3f}"
         lines.append(f"{name:<12} {worst.vce:8.4f}  {worst.collector:<9} {worst.emitter:<9} "
                      f"{worst.vcc:8.3f} {time:>10}")
-    lines += ["", "end of each run against the operating point of its common-mode mode",
-              f"{'run':<12} {'Idd (mA)':>9} {'op (mA)':>9} {'Vocm (V)':>9} {'op (V)':>9} {'off (%)':>8}"]
+    lines += ["", "end of each run against the live point of its common-mode mode",
+              f"{'run':<12} {'Idd (mA)':>9} {'live (mA)':>9} {'Vocm (V)':>9} {'live (V)':>9} {'off (%)':>8}"]
     for name, (end, reference, percent) in settles.items():
         lines.append(f"{name:<12} {supply_ma(end):9.3f} {supply_ma(reference):9.3f} "
                      f"{output_common_mode(end):9.4f} {output_common_mode(reference):9.4f} {percent:8.3f}")
@@ -261,7 +269,12 @@ def report(worsts, settles, reverse):
 
 def evaluate(directory, pairs, vdd):
     """Figures from the data files in directory, with the report written beside them."""
-    references = {mode: read_operating_point(directory / f"op_{mode}.dat", vdd) for mode in MODES}
+    references = {}
+    for mode, name in zip(MODES, LIVE):
+        path = directory / f"{name}.dat"
+        table = read_run(path, "sweep", pairs)
+        check_end(path, "sweep", table, vdd)
+        references[mode] = {vector: values[-1] for vector, values in table.items()}
     reverse = 1000 * read_operating_point(directory / "reverse.dat", 0.0)[SUPPLY]
 
     worsts, settles, ends = {}, {}, {}

@@ -190,11 +190,11 @@ In a quasi-static sweep of VCC with every tail on, the gm3 pair passes 1.45 V fr
 | kick | a 10/0.5 um NMOS pulls PGATE down until MIDDLE conducts, its gate pulled up by 120 kohm and a capacitor from VCC; it replaces the reference's start-up resistor |
 | clamp | a diode-connected npn13G2 from DELTAC to MIDDLE holds the delta-VBE collectors within a VBE of MIDDLE on a fast edge |
 
-The release therefore sits near VCC = 2 VBE + THRESHOLD, a little under it, since the hold lets go once DETECT reaches the inverter's threshold. With no reference current the pair has no tail and DETECT stays low, so a dead reference holds the tails off. The fault `enable_stuck` (`tests/faults/enable_stuck.patch`) ties the gate of HOLD's pull-down to ground, so the block never comes alive, and must fail `startup_settle`. It is not caught yet, since the bench's op reference is held as well with the enable stuck (listed in `signoff/pending`).
+The release therefore sits near VCC = 2 VBE + THRESHOLD, a little under it, since the hold lets go once DETECT reaches the inverter's threshold. With no reference current the pair has no tail and DETECT stays low, so a dead reference holds the tails off. The fault `enable_stuck` (`tests/faults/enable_stuck.patch`) ties the gate of HOLD's pull-down to ground, so the block never comes alive, and must fail `startup_settle`. The bench's live point therefore comes from a VCC sweep with HOLD pinned at ground, which a stuck enable does not reach. With the fault, `settle_pct` read 67.6 to 69.5 % at the three corners and at typical -40 C (`signoff sim signoff/miller_opamp.toml startup --schematic` on a copy with the patch applied, a patched copy of the change that brought the live sweeps).
 
 | bench | how | prints |
 |---|---|---|
-| `opamp.measure.startup` | command bench: a quasi-static sweep of VCC from 0 V in 10 mV steps, a 1 ns and a 10 us ramp, each with the inputs at 0.62 VCC and at 1.55 V from the start, 100 ohm differential load; reference op points at the final VCC; an op with VCC at 0 V | `vce_max_v` over every npn13G2 and all six runs, each run's own, `settle_pct` (the larger distance of supply current and output common mode at each run's end from the op of the same input mode), `vce_end_v`, `reverse_ma` |
+| `opamp.measure.startup` | command bench: a quasi-static sweep of VCC from 0 V in 10 mV steps, a 1 ns and a 10 us ramp, each with the inputs at 0.62 VCC and at 1.55 V from the start, 100 ohm differential load; two live sweeps of VCC from 0 V with HOLD pinned at ground; an op with VCC at 0 V | `vce_max_v` over every npn13G2 and all six runs, each run's own, `settle_pct` (the larger distance of supply current and output common mode at each run's end from the live sweep's end in the same input mode), `vce_end_v`, `reverse_ma` |
 
 Condition of use: with VCC at 0 V and the inputs at 1.55 V, current flows out of the block at its VCC pin through Rin, Rf and the gm3 pull-ups. The supply source or the driver must take it.
 
@@ -211,7 +211,7 @@ The figures below come from `signoff sim signoff/miller_opamp.toml startup --sch
 | passives fast | 1.404 V | 1 ns ramp, inputs tracking | 0.010 % | 9.35 mA |
 | passives slow | 1.356 V | 10 us ramp, inputs held | 0.011 % | 7.85 mA |
 
-With ngspice's default reltol of 1e-3 the 10 us ramps at -40 C stop with a time step too small at the release, and at ff, bcs, 2.375 V and -40 C, a case outside the corners and crossing cases, they stop with 1e-4 too. Two reviews of the start-up are rows 20 to 27 of `doc/design_review.rst`; a dip of VCC into the window, a short dropout and the thin-oxide rating of the start-up's switches are open there.
+With ngspice's default reltol of 1e-3 the 10 us ramps at -40 C stop with a time step too small at the release, and at ff, bcs, 2.375 V and -40 C, a case outside the corners and crossing cases, they stop with 1e-4 too. Two reviews of the start-up are rows 20 to 27 of the design review; a dip of VCC into the window, a short dropout and the thin-oxide rating of the start-up's switches are open there.
 
 `src/opamp/sizing.py` is the one parameter set, and `python -m opamp.schematic` (`make schematic`) writes `cells/opamp/miller_opamp.spice` from it and from the primitives' own netlist code, with `cells/opamp/miller_opamp.vce`, the collector and emitter nets of every npn13G2 that the op bench reads.
 
