@@ -6,9 +6,10 @@ import re
 
 import pytest
 
-from conftest import (CORNERS, LIBRARIES, ROOT, SCHEMATIC, bench, finish_ngspice, hand, header, ngspice,
-                      printed_figures, run_measure, start_ngspice)
+from conftest import (CORNERS, LIBRARIES, ROOT, SCHEMATIC, bench, finish_ngspice, hand, header, libraries,
+                      ngspice, printed_figures, run_measure, start_ngspice)
 from opamp import hand_model, sizing
+from sg13layout import capacitor_array
 from opamp.measure import twotone
 from sg13layout.measure import read_table
 
@@ -163,6 +164,24 @@ def test_supply_current_matches_the_op_bench(tmp_path):
 def test_supply_current_within_the_sizing_margin_of_the_op_bench(tmp_path, name):
     figures = ngspice(tmp_path, bench(name, "op.sp"))
     assert hand(name)["supply_ma"] == pytest.approx(figures["idd_ma"], abs=hand_model.SUPPLY_MARGIN_MA)
+
+
+# The supply_current_hot row's case, each corner at 85 C
+@pytest.mark.parametrize("name", [
+    "typical", "slow_hot_low",
+    pytest.param("fast_cold_high",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                           reason="misses:hand_supply_hot_fast_cold_high")),
+])
+def test_supply_current_at_85_c_within_the_sizing_margin_of_the_op_bench(tmp_path, name):
+    mos, passive = LIBRARIES[name]
+    title, *body = (ROOT / "benches" / "op.sp").read_text().splitlines()
+    corner = hand_model.hot(CORNERS[name])
+    deck = "\n".join([title, libraries(mos, passive, passive, corner.temp, corner.vdd) + SCHEMATIC.read_text(),
+                      *body]) + "\n"
+    figures = ngspice(tmp_path, deck)
+    assert hand_model.analyse(corner)["supply_ma"] == pytest.approx(figures["idd_ma"],
+                                                                   abs=hand_model.SUPPLY_MARGIN_MA)
 
 
 def test_table_holds_every_corner():
@@ -512,10 +531,24 @@ def relaxed(**changes):
 def test_supply_current_just_within_the_limit_is_accepted_and_just_past_it_refused():
     result = hand_model.size(relaxed())
     assert result.refusals == []
-    supply = max(found["supply_ma"] for found in result.figures.values())
+    supply = max(found["supply_ma"] for found in result.supplies.values())
+    assert supply == max(found["supply_ma"] for found in result.figures.values())
     assert hand_model.size(relaxed(supply_ma=supply)).refusals == []
     (refusal,) = hand_model.size(relaxed(supply_ma=supply - 0.01)).refusals
     assert refusal.startswith(f"the gm3 tail of {result.design.gm3.tail_ma:g} mA puts the supply current")
+
+
+def test_supply_current_at_85_c_just_past_the_limit_is_refused(monkeypatch):
+    # The model draws less when hot, so a hot case with more supply stands in for one that draws more
+    monkeypatch.setattr(hand_model, "hot", lambda corner: dataclasses.replace(
+        corner, name=f"{corner.name} hot", vdd=corner.vdd + 0.2))
+    result = hand_model.size(relaxed())
+    corner, supply = hand_model.worst(result.supplies, "supply_ma", False)
+    assert corner == "fast_cold_high hot"
+    assert supply > max(found["supply_ma"] for found in result.figures.values())
+    assert hand_model.size(relaxed(supply_ma=supply)).refusals == []
+    (refusal,) = hand_model.size(relaxed(supply_ma=supply - 0.01)).refusals
+    assert f"puts the supply current at {supply:.2f} mA at fast_cold_high hot" in refusal
 
 
 def test_oip3_out_of_reach_of_the_largest_tail_is_refused(monkeypatch):
@@ -534,6 +567,39 @@ def test_crossover_out_of_reach_of_the_largest_cint_is_refused():
     assert "no Cint up to 400 units holds the crossover to 0.0 GHz" in refusals
 
 
+def test_cint_steps_only_through_counts_the_array_draws():
+    # A 16 GHz crossover once took 10 units, which four rows cannot hold in ABBA columns
+    cint = hand_model.size(relaxed(crossover_ghz=16.0, supply_ma=100.0)).design.cint
+    assert (cint.units, cint.rows) == (16, 4)
+    capacitor_array.check_counts("CINT", cint.units, cint.rows)
+    with pytest.raises(hand_model.SizingError, match="rows must divide the 10 units per capacitor, got 4"):
+        hand_model.with_cint(hand_model.Design(), 10)
+
+
+def test_gain_outside_the_row_at_a_fourth_corner_is_refused():
+    # slow_hot_low with four times its emitter resistance, so that Rin set for the middle leaves both ends
+    base = CORNERS["slow_hot_low"]
+    degenerate = dataclasses.replace(base, name="slow_hot_low degenerate", emitter=4 * base.emitter)
+    result = hand_model.size(spec_targets(), [*hand_model.CORNERS, degenerate])
+    least = result.figures["slow_hot_low degenerate"]["gain_db"]
+    most = result.figures["fast_cold_high"]["gain_db"]
+    assert least < 11.54 and most > 12.54
+    assert f"the gain is {least:.2f} dB at slow_hot_low degenerate, under the row's 11.54 dB" in result.refusals
+    assert f"the gain is {most:.2f} dB at fast_cold_high, over the row's 12.54 dB" in result.refusals
+
+
+@pytest.mark.parametrize("least", [True, False])
+def test_gain_just_past_either_end_of_its_window_is_refused(least):
+    figures = hand_model.size(relaxed()).figures
+    name, gain = hand_model.worst(figures, "gain_db", least)
+    bound = "gain_least_db" if least else "gain_most_db"
+    assert hand_model.size(relaxed(**{bound: gain})).refusals == []
+    step = 0.01 if least else -0.01
+    refusals = hand_model.size(relaxed(**{bound: gain + step})).refusals
+    assert refusals == [f"the gain is {gain:.2f} dB at {name}, {'under' if least else 'over'} the row's "
+                        f"{gain + step:g} dB"]
+
+
 @pytest.mark.parametrize("step, refused", [(0.0, False), (0.01, True)])
 def test_input_segment_just_under_the_kit_minimum_is_refused(monkeypatch, step, refused):
     length = hand_model.size(relaxed()).design.input.l
@@ -543,7 +609,8 @@ def test_input_segment_just_under_the_kit_minimum_is_refused(monkeypatch, step, 
 
 
 @pytest.mark.parametrize("changes", [{"gain_db": math.nan}, {"pm_deg": 90.0}, {"pm_deg": 0.0}, {"supply_ma": 0.0},
-                                     {"crossover_ghz": -1.0}, {"oip3_dbm": True}, {"oip3_dbm": "19"}])
+                                     {"crossover_ghz": -1.0}, {"oip3_dbm": True}, {"oip3_dbm": "19"},
+                                     {"gain_least_db": 12.1}, {"gain_most_db": 12.0}, {"gain_most_db": math.inf}])
 def test_nonsense_targets_are_refused(changes):
     with pytest.raises(hand_model.SizingError):
         dataclasses.replace(spec_targets(), **changes)

@@ -346,6 +346,47 @@ def test_crossover_interpolated_in_log_frequency():
     assert frequency == pytest.approx(10 ** 7.5)
 
 
+def test_leading_phase_at_crossover_folds_onto_180():
+    # |T| passes 0 dB halfway between 10 and 100 MHz, at +150 deg
+    found = loop.figures([1e5, 1e6, 1e7, 1e8, 1e9], response([20, 15, 5, -5, -20], [-10, 60, 140, 160, 170]), 10)
+    assert found["pm_deg"] == pytest.approx(30)
+    assert found["crossover_ghz"] == pytest.approx(10 ** 7.5 / 1e9)
+    assert "gm_db" not in found
+
+
+@pytest.mark.parametrize("phases, margin", [
+    ([-10, 100, 200, 220, 230], 30),
+    ([-10, -100, -200, -220, -230], 30),
+    ([-10, -150, -270, -300, -320], -30),
+    ([-10, 150, 270, 300, 320], -30),
+])
+def test_phase_margin_from_nearest_odd_multiple(phases, margin):
+    # Crossing halfway between the second and third points, at +150, -150, -210 and +210 deg
+    phase_margin, frequency, _, _ = loop.margins(DECADES, response([20, 10, -10, -20, -30], phases))
+    assert phase_margin == pytest.approx(margin)
+    assert frequency == pytest.approx(10 ** 7.5)
+
+
+@pytest.mark.parametrize("crossing, margin", [(-179.9, 0.1), (-180.1, -0.1), (179.9, 0.1), (180.1, -0.1)])
+def test_phase_margin_sign_either_side_of_180(crossing, margin):
+    before = math.copysign(100, crossing)
+    phases = [-10, before, 2 * crossing - before, 2 * crossing - before, 2 * crossing - before]
+    phase_margin, *_ = loop.margins(DECADES, response([20, 10, -10, -20, -30], phases))
+    assert phase_margin == pytest.approx(margin, abs=1e-9)
+
+
+@pytest.mark.parametrize("phases, crossover", [
+    ([-10, 150, 60, -40, -130, -150], 1e6),
+    ([-10, -130, -40, 60, 150, 160], 1e9),
+])
+def test_leading_crossing_sets_the_least_phase_margin(phases, crossover):
+    # Margins of 30 deg at +150 and 50 deg at -130
+    frequencies = [1e5, 1e6, 1e7, 1e8, 1e9, 1e10]
+    phase_margin, frequency, _, _ = loop.margins(frequencies, response([10, 0, 10, 10, 0, -10], phases))
+    assert phase_margin == pytest.approx(30)
+    assert frequency == pytest.approx(crossover)
+
+
 @pytest.mark.parametrize("magnitudes, margin", [
     ([20, -12, -8, -6, -10], 6),
     ([20, -6, -8, -12, -14], 6),

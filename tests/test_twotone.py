@@ -160,6 +160,111 @@ def test_formula_level_must_be_measured(tmp_path):
         measure(write_slopes(tmp_path, 1.0, 3.0), formula_level=-10.0)
 
 
+# The tone plan
+
+# A record of 256 samples in 200 ns is sampled at 1.28 GHz, so harmonics above 640 MHz alias
+SHORT = 256
+SCALE = {"p": 1e-12, "n": 1e-9}
+
+
+def write_plan(folder, tone_pair, harmonics=(), im3_dbm=None, span=SPAN, count=COUNT):
+    """Both tones at -15 dBm, harmonics at -60 dBm by order and tone, and both IM3 products if a level is given."""
+    low, high = sorted(tone_pair)
+    amplitudes = {low: amplitude(-15.0), high: amplitude(-15.0)}
+    for order, tone in harmonics:
+        amplitudes[order * tone] = amplitude(-60.0)
+    if im3_dbm is not None:
+        amplitudes.update({frequency: amplitude(im3_dbm) for frequency in twotone.products(low, high)})
+    write_record(folder / twotone.record_name(-15.0), tones(amplitudes), span=span, count=count)
+    return folder
+
+
+def committed_plan(name):
+    """Tones from sign-off's post command, window and sample count from the deck's transient."""
+    benches = tomllib.loads((ROOT / "signoff" / "miller_opamp.toml").read_text())["bench"]
+    (entry,) = [entry for entry in benches if entry["name"] == name]
+    tone_pair = tuple(float(value) for value in re.search(r"--tones (\S+) (\S+)", entry["post"]).groups())
+    text = (ROOT / entry["deck"]).read_text()
+    step, stop, start = (float(value[:-1]) * SCALE[value[-1]]
+                         for value in re.search(r"^tran (\S+) (\S+) (\S+)", text, re.M).groups())
+    return tone_pair, stop - start, round((stop - start) / step)
+
+
+@pytest.mark.parametrize("tone_pair", [(200e6, 300e6), (300e6, 200e6)])
+def test_upper_product_on_the_second_harmonic_is_refused(tmp_path, tone_pair):
+    write_plan(tmp_path, tone_pair, [(2, 200e6)])
+    with pytest.raises(MeasureError, match="2 f2 - f1 at 400 MHz shares bin 80 with harmonic 2 of 200 MHz"):
+        measure(tmp_path, (-15.0,), tone_pair=tone_pair)
+
+
+def test_upper_product_on_the_second_harmonic_fails_the_command(tmp_path):
+    write_plan(tmp_path, (200e6, 300e6), [(2, 200e6)])
+    result = run_measure("opamp.measure.twotone", tmp_path, "--tones", 200e6, 300e6, "--levels", -15.0,
+                         "--formula-level", -15.0)
+    assert result.returncode == 1
+    assert "shares bin 80 with harmonic 2 of 200 MHz" in result.stderr and result.stdout == ""
+
+
+# Without folding, only harmonic 2 of the lower tone can meet an IM3 product inside the band
+@pytest.mark.parametrize("tone_pair, order, tone, product", [
+    ((325e6, 345e6), 3, 325e6, "2 f1 - f2 at 305 MHz shares bin 61"),
+    ((200e6, 340e6), 4, 200e6, "2 f2 - f1 at 480 MHz shares bin 96"),
+    ((180e6, 280e6), 5, 180e6, "2 f2 - f1 at 380 MHz shares bin 76"),
+    ((200e6, 370e6), 2, 370e6, "2 f2 - f1 at 540 MHz shares bin 108"),
+    ((220e6, 300e6), 3, 300e6, "2 f2 - f1 at 380 MHz shares bin 76"),
+    ((175e6, 310e6), 4, 310e6, "2 f1 - f2 at 40 MHz shares bin 8"),
+    ((120e6, 200e6), 5, 200e6, "2 f2 - f1 at 280 MHz shares bin 56"),
+])
+def test_product_on_an_aliased_harmonic_is_refused(tmp_path, tone_pair, order, tone, product):
+    write_plan(tmp_path, tone_pair, [(order, tone)], count=SHORT)
+    span, samples = twotone.read_record(tmp_path / twotone.record_name(-15.0))
+    frequency = float(re.search(r"at (\S+) MHz", product).group(1)) * 1e6
+    assert twotone.tone_dbm(samples, span, frequency) == pytest.approx(-60.0, abs=1e-6)
+    harmonic = (f"{product} with harmonic {order} of {tone / 1e6:g} MHz, "
+                f"folded from {order * tone / 1e6:g} MHz at 1.28 GHz sampling")
+    with pytest.raises(MeasureError, match=re.escape(harmonic)):
+        measure(tmp_path, (-15.0,), tone_pair=tone_pair)
+
+
+def test_tones_on_one_bin_put_each_product_on_a_tone_and_on_the_other(tmp_path):
+    write_plan(tmp_path, (200e6, 200.00005e6))
+    with pytest.raises(MeasureError, match="shares bin 40") as refused:
+        measure(tmp_path, (-15.0,), tone_pair=(200e6, 200.00005e6))
+    assert "the tone at 200 MHz" in str(refused.value)
+    assert "the other IM3 product" in str(refused.value)
+
+
+@pytest.mark.parametrize("tone_pair, harmonic, count", [
+    ((205e6, 310e6), (2, 205e6), COUNT),
+    ((205e6, 370e6), (2, 370e6), SHORT),
+])
+def test_product_one_bin_clear_of_a_harmonic_is_accepted(tmp_path, tone_pair, harmonic, count):
+    write_plan(tmp_path, tone_pair, [harmonic], im3_dbm=-75.0, count=count)
+    figures = measure(tmp_path, (-15.0,), tone_pair=tone_pair)
+    assert figures["oip3_dbm"] == pytest.approx(15.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["twotone", "twotone_1ghz"])
+def test_committed_plans_are_accepted(tmp_path, name):
+    tone_pair, span, count = committed_plan(name)
+    harmonics = [(order, tone) for order in twotone.HARMONICS for tone in tone_pair]
+    write_plan(tmp_path, tone_pair, harmonics, im3_dbm=-75.0, span=span, count=count)
+    figures = measure(tmp_path, (-15.0,), tone_pair=tone_pair)
+    assert figures["oip3_dbm"] == pytest.approx(15.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tone_pair, returncode, message", [
+    (("nan", 205e6), 1, "not a frequency"),
+    ((200e6,), 2, "--tones"),
+])
+def test_garbled_or_missing_tone_fails_the_command(tmp_path, tone_pair, returncode, message):
+    write_plan(tmp_path, (LOW, HIGH), im3_dbm=-75.0)
+    result = run_measure("opamp.measure.twotone", tmp_path, "--tones", *tone_pair, "--levels", -15.0,
+                         "--formula-level", -15.0)
+    assert result.returncode == returncode
+    assert message in result.stderr and result.stdout == ""
+
+
 def test_missing_record_fails_the_command(tmp_path):
     write_slopes(tmp_path, 1.0, 3.0, levels=(-25.0, -20.0))
     result = run_measure("opamp.measure.twotone", tmp_path, "--tones", LOW, HIGH, "--levels", *LEVELS,

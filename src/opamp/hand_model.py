@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from sg13layout.capacitor_array import CapacitorArrayError, check_counts
+
 from . import sizing
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
@@ -53,6 +55,14 @@ CORNERS = [
     Corner("slow_hot_low", 2.375, 85.0, 286.0, 1.1, 1.27, 0.74),
     Corner("fast_cold_high", 2.625, -40.0, 234.0, 0.9, 0.73, 1.26),
 ]
+
+
+# The supply_current_hot row's temperature, at each corner's process, resistors and supply
+HOT_TEMP = 85.0
+
+
+def hot(corner):
+    return dataclasses.replace(corner, name=f"{corner.name} at {HOT_TEMP:g} C", temp=HOT_TEMP)
 
 
 class ModelError(ValueError):
@@ -429,6 +439,8 @@ class SizingError(ValueError):
 @dataclass(frozen=True)
 class Targets:
     gain_db: float
+    gain_least_db: float
+    gain_most_db: float
     pm_deg: float
     oip3_dbm: float
     supply_ma: float
@@ -444,6 +456,9 @@ class Targets:
         for name in ("supply_ma", "crossover_ghz"):
             if getattr(self, name) <= 0:
                 raise SizingError(f"target {name} = {getattr(self, name)} is not positive")
+        if not self.gain_least_db <= self.gain_db <= self.gain_most_db:
+            raise SizingError(f"a gain of {self.gain_db} dB is outside its window of {self.gain_least_db} to "
+                              f"{self.gain_most_db} dB")
 
 
 def specification_targets(path=SPECIFICATION):
@@ -465,7 +480,7 @@ def specification_targets(path=SPECIFICATION):
     low, high = bound("gain", "min"), bound("gain", "max")
     if low >= high:
         raise SizingError(f"{path}: the gain row's window {low} to {high} dB is empty")
-    return Targets(gain_db=(low + high) / 2, pm_deg=bound("phase_margin", "min") + MARGIN_DEG,
+    return Targets(gain_db=(low + high) / 2, gain_least_db=low, gain_most_db=high, pm_deg=bound("phase_margin", "min") + MARGIN_DEG,
                    oip3_dbm=bound("oip3", "min") + OIP3_MARGIN_DB,
                    supply_ma=bound("supply_current", "max") - SUPPLY_MARGIN_MA,
                    crossover_ghz=FT_GHZ * CROSSOVER_SHARE)
@@ -489,7 +504,19 @@ def with_tail(design, units):
     return dataclasses.replace(design, gm3=dataclasses.replace(design.gm3, tail_ma=units * sizing.BIAS_UNIT_MA))
 
 
+def drawable(units, rows):
+    try:
+        check_counts("CINT", units, rows)
+    except CapacitorArrayError:
+        return False
+    return True
+
+
 def with_cint(design, units):
+    try:
+        check_counts("CINT", units, design.cint.rows)
+    except CapacitorArrayError as error:
+        raise SizingError(str(error)) from error
     return dataclasses.replace(design, cint=dataclasses.replace(design.cint, units=units))
 
 
@@ -516,6 +543,8 @@ class Sizing:
     floors: dict
     refusals: list
     figures: dict
+    # Supply current at each corner and at each corner at HOT_TEMP
+    supplies: dict
 
 
 def size(targets, corners=None):
@@ -526,8 +555,9 @@ def size(targets, corners=None):
         start = design
         refusals = []
 
-        # Crossover at the worst corner sets Cint; the array takes an even number of units
-        units, _ = least_count(range(2, MOST_CINT_UNITS + 1, 2), lambda count: with_cint(design, count),
+        # Crossover at the worst corner sets Cint, in the counts that the array draws in its rows
+        counts = [count for count in range(1, MOST_CINT_UNITS + 1) if drawable(count, design.cint.rows)]
+        units, _ = least_count(counts, lambda count: with_cint(design, count),
                                lambda found: worst(found, "crossover_ghz", False)[1] <= targets.crossover_ghz,
                                corners)
         if units is None:
@@ -568,12 +598,22 @@ def size(targets, corners=None):
     figures = figures_of(design, corners)
     if figures is None:
         raise SizingError("the derived set has no loop gain at some corner")
+    supply_corners = corners + [hot(corner) for corner in corners]
+    supplies = figures_of(design, supply_corners)
+    if supplies is None:
+        raise SizingError(f"the derived set has no loop gain at {HOT_TEMP:g} C at some corner")
+    for least, bound in ((True, targets.gain_least_db), (False, targets.gain_most_db)):
+        name, gain = worst(figures, "gain_db", least)
+        if (gain < bound) if least else (gain > bound):
+            refusals.append(f"the gain is {gain:.2f} dB at {name}, {'under' if least else 'over'} the row's "
+                            f"{bound:g} dB")
     if design.input.l < SEGMENT_MINIMUM_UM:
         refusals.append(f"Rin needs segments of {design.input.l} um, under the kit's {SEGMENT_MINIMUM_UM} um")
-    name, supply = worst(figures, "supply_ma", False)
+    name, supply = worst(supplies, "supply_ma", False)
     if supply > targets.supply_ma:
         within, _ = least_count(range(MOST_TAIL_UNITS // 2 * 2, 0, -2), lambda count: with_tail(design, count),
-                                lambda found: worst(found, "supply_ma", False)[1] <= targets.supply_ma, corners)
+                                lambda found: worst(found, "supply_ma", False)[1] <= targets.supply_ma,
+                                supply_corners)
         text = (f"the gm3 tail of {design.gm3.tail_ma:g} mA puts the supply current at {supply:.2f} mA at {name}, "
                 f"over the {targets.supply_ma:g} mA allowed")
         if within is not None:
@@ -582,7 +622,7 @@ def size(targets, corners=None):
             text += (f"; the most that fits is {within * sizing.BIAS_UNIT_MA:g} mA, "
                      f"with OIP3 of {oip3:.2f} dBm at {corner}")
         refusals.append(text)
-    return Sizing(targets, design, exact, floors, refusals, figures)
+    return Sizing(targets, design, exact, floors, refusals, figures, supplies)
 
 
 def steps(result):
@@ -613,6 +653,9 @@ def steps(result):
                  f"segments of {design.input.w:g} x {design.input.l:.2f} um, {design.input.joining}) puts the gain "
                  f"at {low[1]:.2f} dB at {low[0]} and {high[1]:.2f} dB at {high[0]} "
                  f"(middle {targets.gain_db:.2f} dB)")
+    corner, supply = worst(result.supplies, "supply_ma", False)
+    lines.append(f"supply current: {supply:.2f} mA at {corner}, the most of the corners and of each at "
+                 f"{HOT_TEMP:g} C (at most {targets.supply_ma:g} mA)")
     return lines
 
 
@@ -621,10 +664,12 @@ def sizing_report(result):
     targets = result.targets
     lines = [
         "targets",
-        f"  gain {targets.gain_db:.2f} dB, the middle of the gain row",
+        f"  gain {targets.gain_db:.2f} dB, the middle of the gain row, and every corner from {targets.gain_least_db:g} "
+        f"to {targets.gain_most_db:g} dB",
         f"  phase margin {targets.pm_deg:g} deg, the row's limit and {MARGIN_DEG:g} deg",
         f"  OIP3 {targets.oip3_dbm:g} dBm at the worst corner, the row's limit and {OIP3_MARGIN_DB:g} dB",
-        f"  supply current {targets.supply_ma:g} mA at the worst corner, the row's limit less {SUPPLY_MARGIN_MA:g} mA",
+        f"  supply current {targets.supply_ma:g} mA at the worst corner, cold or at {HOT_TEMP:g} C, the row's limit "
+        f"less {SUPPLY_MARGIN_MA:g} mA",
         f"  crossover at most {targets.crossover_ghz:.2f} GHz at the worst corner",
         "taken as given: the gm1, gm2 and follower tails, Rf and every other resistor of sizing.py",
         "",

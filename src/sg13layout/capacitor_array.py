@@ -38,9 +38,8 @@ def unit_geometry(layout, device, tech):
     return mim.moved(shift), bottom.moved(shift), top.moved(shift), shift
 
 
-def _check(tech, name, unit, units, rows):
-    if isinstance(unit, bool) or not isinstance(unit, (int, float)):
-        raise CapacitorArrayError(f"{name}: unit must be a number of um, got {unit!r}")
+def check_counts(name, units, rows):
+    """Refuse unit and row counts that the ABBA columns cannot take."""
     for label, value in (("units", units), ("rows", rows)):
         if isinstance(value, bool) or not isinstance(value, int):
             raise CapacitorArrayError(f"{name}: {label} must be a whole number, got {value!r}")
@@ -52,6 +51,12 @@ def _check(tech, name, unit, units, rows):
     if (units // rows) % 2:
         raise CapacitorArrayError(f"{name}: {units} units in {rows} rows give {units // rows} columns "
                                   "per capacitor, which must be even for ABBA columns")
+
+
+def _check(tech, name, unit, units, rows):
+    if isinstance(unit, bool) or not isinstance(unit, (int, float)):
+        raise CapacitorArrayError(f"{name}: unit must be a number of um, got {unit!r}")
+    check_counts(name, units, rows)
     if unit < tech.rule("Mim_a"):
         raise CapacitorArrayError(f"{name}: unit = {unit:g} um is under the kit's minimum MIM width of "
                                   f"{tech.rule('Mim_a'):g} um (rule MIM.a)")

@@ -39,7 +39,8 @@ a decade.
 
 EPILOG = """
 figures:
-  pm_deg         least phase margin over every 0 dB crossing of the loop gain T
+  pm_deg         least phase margin over every 0 dB crossing of the loop gain T, from the
+                 phase of T to the nearest odd multiple of 180 deg
   crossover_ghz  the crossing that sets pm_deg
   t200_db        |T| at 200 MHz, from an analysis at exactly that frequency
   gm_db          gain margin where the phase of T passes -180 deg inside the sweep (the least one);
@@ -442,9 +443,12 @@ def unwrapped_phase(gains):
 def margins(frequencies, gains):
     """Phase margin, its crossover in Hz, gain margin in dB, and whether the phase crossed -180 deg.
 
-    Every 0 dB crossing is judged and the least phase margin kept; likewise the least gain
-    margin over every crossing of an odd multiple of 180 deg. Where the phase crosses none
-    inside the sweep, the gain margin is None.
+    At each 0 dB crossing the phase margin is the distance from the phase to the nearest odd
+    multiple of 180 deg, positive while the phase is nearer zero than that multiple, so 180 plus
+    the phase for a lagging loop and 180 minus it for a leading one. Every 0 dB crossing is
+    judged and the least phase margin kept; likewise the least gain margin over every crossing
+    of an odd multiple of 180 deg. Where the phase crosses none inside the sweep, the gain
+    margin is None.
     """
     if len(frequencies) != len(gains):
         raise MeasureError(f"{len(frequencies)} frequencies but {len(gains)} values of T")
@@ -464,15 +468,20 @@ def margins(frequencies, gains):
         raise MeasureError(f"T has a phase of {phases[0]:.1f} deg at {frequencies[0]:g} Hz, "
                            "so the loop is not negative feedback there")
 
-    unity = [(180 + at(phases, index, fraction), 10 ** at(logs, index, fraction))
+    lowest = math.floor((min(phases) - 180) / 360)
+    highest = math.ceil((max(phases) + 180) / 360)
+    levels = [180 + 360 * turn for turn in range(lowest, highest + 1)]
+
+    def folded(phase):
+        nearest = min(levels, key=lambda level: (abs(phase - level), abs(level)))
+        return abs(nearest) - abs(phase)
+
+    unity = [(folded(at(phases, index, fraction)), 10 ** at(logs, index, fraction))
              for index, fraction in crossings(magnitudes, 0.0)]
     if not unity:
         raise MeasureError(f"|T| does not pass 0 dB between {frequencies[0]:g} and {frequencies[-1]:g} Hz")
     phase_margin, crossover = min(unity)
 
-    lowest = math.floor((min(phases) - 180) / 360)
-    highest = math.ceil((max(phases) + 180) / 360)
-    levels = [180 + 360 * turn for turn in range(lowest, highest + 1)]
     inverted = [-at(magnitudes, index, fraction) for level in levels
                 for index, fraction in crossings(phases, level)]
     if inverted:

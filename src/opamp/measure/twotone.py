@@ -16,6 +16,8 @@ PRODUCT_SLOPE = (2.7, 3.3)
 COHERENCE = 1e-6
 # Sample times may sit off the uniform grid by this share of a step
 GRID = 1e-3
+# Harmonics of either tone that an IM3 bin must keep clear of
+HARMONICS = range(2, 6)
 
 EPILOG = """
 figures:
@@ -71,12 +73,22 @@ def bin_amplitude(samples, index):
     return 2 * abs(total) / len(samples)
 
 
+def bin_index(frequency, span, count):
+    index = round(frequency * span)
+    if not 0 < index < count / 2:
+        raise MeasureError(f"{frequency / 1e6:.6g} MHz lies outside the record's band")
+    return index
+
+
+def folded_bin(index, count):
+    """Bin where a component at this bin index shows once the sampling aliases it."""
+    index %= count
+    return min(index, count - index)
+
+
 def tone_dbm(samples, span, frequency):
     """Power of the tone at one frequency into the load, from the DFT at its exact bin."""
-    index = round(frequency * span)
-    if not 0 < index < len(samples) / 2:
-        raise MeasureError(f"{frequency / 1e6:.6g} MHz lies outside the record's band")
-    amplitude = bin_amplitude(samples, index)
+    amplitude = bin_amplitude(samples, bin_index(frequency, span, len(samples)))
     if amplitude == 0:
         raise MeasureError(f"no signal at all at {frequency / 1e6:.6g} MHz")
     return 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
@@ -86,10 +98,35 @@ def products(low, high):
     return (2 * low - high, 2 * high - low)
 
 
+def check_plan(span, count, low, high):
+    """Refuse tones whose IM3 bins share a bin with a tone, a harmonic or each other."""
+    rate = count / span
+    neighbours = []
+    for tone in (low, high):
+        index = bin_index(tone, span, count)
+        neighbours.append((index, f"the tone at {tone / 1e6:.6g} MHz"))
+        for order in HARMONICS:
+            name = f"harmonic {order} of {tone / 1e6:.6g} MHz"
+            if order * index >= count / 2:
+                name += f", folded from {order * tone / 1e6:.6g} MHz at {rate / 1e9:.6g} GHz sampling"
+            neighbours.append((folded_bin(order * index, count), name))
+
+    sidebands = products(low, high)
+    indices = [bin_index(frequency, span, count) for frequency in sidebands]
+    for label, frequency, index, other in zip(("2 f1 - f2", "2 f2 - f1"), sidebands, indices, reversed(indices)):
+        shared = [name for neighbour, name in neighbours if neighbour == index]
+        if other == index:
+            shared.append("the other IM3 product")
+        if shared:
+            raise MeasureError(f"IM3 product {label} at {frequency / 1e6:.6g} MHz shares bin {index} with "
+                               f"{' and '.join(shared)}, so the tone plan cannot tell them apart")
+
+
 def measure_level(path, low, high):
     """Both tones and both IM3 sidebands of one record, in dBm."""
     span, samples = read_record(path)
     check_coherent(span, (low, high, *products(low, high)))
+    check_plan(span, len(samples), low, high)
     fundamental = [tone_dbm(samples, span, frequency) for frequency in (low, high)]
     sidebands = [tone_dbm(samples, span, frequency) for frequency in products(low, high)]
     return {"fund_dbm": sum(fundamental) / 2, "im3_dbm": max(sidebands),
@@ -123,6 +160,9 @@ def fit(levels, found):
 
 
 def measure(folder, tones, levels, formula_level):
+    for tone in tones:
+        if not math.isfinite(tone):
+            raise MeasureError(f"tone {tone} Hz is not a frequency")
     low, high = sorted(tones)
     if low == high:
         raise MeasureError("the two tones are at the same frequency")

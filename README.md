@@ -234,11 +234,11 @@ With ngspice's default reltol of 1e-3 the 10 us ramps at -40 C stop with a time 
 
 `make hand-model` prints the hand analysis at the three corners, then the sizing direction. The analysis follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf) and the inner unity-gain frequency gm3/(2 pi Cint). Each transconductance takes the npn13G2 model card's high injection, ideality and the temperature exponent of its emitter resistance. OIP3 comes from the distortion of gm3 and gm2 with the loop closed. Each pair's output intercept is its tail current raised by sqrt(1 + gm re), since its emitter resistance is local feedback. A three-node solve of one half at the tone frequency gives the current each stage carries per output volt (gm2's is mostly Cint's current) and the transimpedance from each collector to the output. Through the Miller loop and the global loop together, gm3's distortion is held down by about the DC loop gain rather than by T at 200 MHz. The model also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30 % of the final bias. It refuses a DC loop gain of 1 or less, and `opamp.sizing` refuses a tail of an odd number of bias units, which the mirror would draw with two input units on the shared gate line and so at twice the current.
 
-The model solves the reference for the stack's current. The eight delta-VBE units run where their VBE and R2's drop make the lower diode's VBE, and the follower where its VBE and R3's drop make the stack's two. The PMOS diode carries their sum, which each of the ten output units copies. VBE comes from the npn13G2 model card (saturation current with its temperature law, ideality, knee current and emitter resistance), and the start-up resistor's 15 uA is counted in the stack.
+The model solves the reference for the stack's current. The eight delta-VBE units run where their VBE and R2's drop make the lower diode's VBE, and the follower where its VBE and R3's drop make the stack's two. The PMOS diode carries their sum, which each of the ten output units copies. VBE comes from the npn13G2 model card (saturation current with its temperature law, ideality, knee current and emitter resistance), and the start-up's kick is taken as off once the reference conducts, so it adds nothing to the stack.
 
-`python -m opamp.hand_model --size` sizes the amplifier from the specification's rows with our margins: the gain in the middle of its window, 70 deg of phase margin by the model (which reads 9.5 to 15.6 deg above the loop bench), 19 dBm of OIP3 at the worst corner and at most 24 mA of supply current. The highest crossover allowed, 22.9 GHz, is Section II's 25 GHz loop at 350 GHz fT scaled to the npn13G2's fT. The crossover sets Cint, margin and OIP3 set gm3's tail, and the gain sets Rin. The gm1, gm2 and follower tails, Rf and the other resistors are taken as given. On the specification it derives 8 units of Cint and Rf/Rin of 4.90, as committed, and a gm3 tail of 12 mA, against 14.5 mA committed, with no refusal. The committed tail stands because the model reads high at slow_hot_low: a scratch copy of the schematic of commit 208e2a7 with only the tail set to 12 mA read 18.29 dBm there on the two-tone bench, 0.71 dB under the model and 0.29 dB over the oip3 row, where we keep 1 dB. `tests/test_hand_model.py` names that value as moved, with its reason. While a refusal stands the command exits 1, and so does `make hand-model`.
+`python -m opamp.hand_model --size` sizes the amplifier from the specification's rows with our margins: the gain in the middle of its window, 70 deg of phase margin by the model (which reads 9.5 to 15.6 deg above the loop bench), 19 dBm of OIP3 at the worst corner and at most 24 mA of supply current. The highest crossover allowed, 22.9 GHz, is Section II's 25 GHz loop at 350 GHz fT scaled to the npn13G2's fT. The crossover sets Cint, margin and OIP3 set gm3's tail, and the gain sets Rin. The gm1, gm2 and follower tails, Rf and the other resistors are taken as given. Cint steps only through the unit counts that the capacitor array draws in its four rows. The direction refuses a design whose gain leaves the row's window at any corner, and judges the supply current at each corner and at each corner at 85 C, the supply_current_hot case. On the specification it derives 8 units of Cint and Rf/Rin of 4.90, as committed, and a gm3 tail of 12.5 mA, against 14.5 mA committed, with no refusal. The committed tail stands because the model reads high at slow_hot_low: a scratch copy of the schematic of commit 208e2a7 with only the tail set to 12 mA read 18.29 dBm there on the two-tone bench, 0.71 dB under the model and 0.29 dB over the oip3 row, where we keep 1 dB. `tests/test_hand_model.py` names that value as moved, with its reason. While a refusal stands the command exits 1, and so does `make hand-model`.
 
-Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each, at typical unless a corner is named. The gate line's current and each of the reference's two branches are held within 5 % at all three corners, and the spread within a quarter, so a model with the corner temperatures swapped fails on the branches. The closed-loop gain is held within 0.15 dB of the ac bench. Against the loop bench, the crossover is held within a factor of 1.5, the phase margin within 4.5 deg, and T at 200 MHz within 3 dB, the last also at fast_cold_high. The supply current is held within 6 % of the op bench, and within the direction's 1 mA margin at each corner. gm3's VCE is held within 0.1 V of op points with the gate line fed 100, 30 and 5 % of its own current from an ideal source. Each pair's intercept is held within 6 % of a two-tone run of the pair alone, and the distortion transfers within 15 % and 10 deg of an ngspice ac run at 200 MHz at all three corners. `tests/test_twotone.py` holds the model's OIP3 within 1 dB of the two-tone bench and its IM3 at -15 dBm a tone within 2.5 dB, at all three corners. Five cases miss and stay as listed misses:
+Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each, at typical unless a corner is named. The gate line's current and each of the reference's two branches are held within 5 % at all three corners, and the spread within a quarter, so a model with the corner temperatures swapped fails on the branches. The closed-loop gain is held within 0.15 dB of the ac bench. Against the loop bench, the crossover is held within a factor of 1.5, the phase margin within 4.5 deg, and T at 200 MHz within 3 dB, the last also at fast_cold_high. The supply current is held within 6 % of the op bench, and within the direction's 1 mA margin at each corner and at each corner at 85 C. gm3's VCE is held within 0.1 V of op points with the gate line fed 100, 30 and 5 % of its own current from an ideal source. Each pair's intercept is held within 6 % of a two-tone run of the pair alone, and the distortion transfers within 15 % and 10 deg of an ngspice ac run at 200 MHz at all three corners. `tests/test_twotone.py` holds the model's OIP3 within 1 dB of the two-tone bench and its IM3 at -15 dBm a tone within 2.5 dB, at all three corners. Six cases miss and stay as listed misses:
 
 | case | hand model | ngspice | test holds |
 |---|---|---|---|
@@ -247,8 +247,9 @@ Tests in `tests/test_hand_model.py` hold the model to ngspice at one point each,
 | gm3's VCE with the gate line at 5 % | 1.463 V | 0.825 V (the start-up's clamp still on) | 0.1 V |
 | gm3's VCE with the gate line at 30 % | 1.386 V | 1.179 V | 0.1 V |
 | supply current at fast_cold_high | 22.27 mA | 23.75 mA (op bench) | 1 mA |
+| supply current at fast_cold_high at 85 C | 21.61 mA | 24.14 mA (op bench) | 1 mA |
 
-The margin takes phase from the inner loop alone, the VCE leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM, and the supply current leaves out the 0.70 mA that leaves through Rin into the inputs' common-mode source at fast_cold_high.
+The margin takes phase from the inner loop alone, the VCE leaves out the path from each gm3 collector through Rf and Rin to the inputs at VICM, and the supply current leaves out the 0.70 mA that leaves through Rin into the inputs' common-mode source at fast_cold_high. The model's supply current falls from cold to hot where the op bench's rises, and that is not explained yet. The supply figures are from the schematic of commit f20a373.
 
 | bench | how | prints |
 |---|---|---|
@@ -256,9 +257,9 @@ The margin takes phase from the inner loop alone, the VCE leaves out the path fr
 | `benches/ac.sp` | ideal differential source at the input pins, 100 ohm differential load, 1 MHz to 100 GHz | `gain_db` at 20 MHz, `bw_ghz` (the first fall 3 dB below that gain; a run with no fall in the sweep fails), `peaking_db` |
 | `benches/twotone.sp` | two ideal tones at 200 and 205 MHz at the input pins, 100 ohm differential load, at -25, -20 and -15 dBm a tone at the load (input set for the nominal gain of 4); 100 ns of settling, then a window of 200 ns in 8192 samples, which holds whole periods of both tones and both IM3 products (195 and 210 MHz), no window function; `opamp.measure.twotone` takes the DFT at the exact bins | `oip3_dbm` = Pfund + (Pfund - PIM3)/2 at -15 dBm with the worse sideband, `fund_dbm`, `im3_dbm`, `oip3_fit_dbm` where line fits over the three levels meet, `fund_slope`, `im3_slope` |
 | `benches/twotone_1ghz.sp` | the same at 1000 and 1005 MHz, -15 dBm a tone alone, 32768 samples | `oip3_dbm`, `fund_dbm`, `im3_dbm` |
-| `opamp.measure.loop` | command bench: finds Rf's terminal on FBP and FBN by a walk from COLP and COLN through resistors, moves it onto a new node and inserts a differential Tian probe (series voltage and shunt current injection, the N half in opposite phase), then T = (Tv Ti - 1)/(Tv + Ti + 2); an ngspice run that takes over 300 s fails (`--timeout`) | `pm_deg`, `crossover_ghz`, `t200_db`, `gm_db` (only where the phase of T passes -180 deg inside the sweep), `t0_db` |
+| `opamp.measure.loop` | command bench: finds Rf's terminal on FBP and FBN by a walk from COLP and COLN through resistors, moves it onto a new node and inserts a differential Tian probe (series voltage and shunt current injection, the N half in opposite phase), then T = (Tv Ti - 1)/(Tv + Ti + 2); an ngspice run that takes over 300 s fails (`--timeout`) | `pm_deg` (the least over every 0 dB crossing of the distance from the phase of T to the nearest odd multiple of 180 deg, so a loop that leads reads as one that lags by as much), `crossover_ghz`, `t200_db`, `gm_db` (only where the phase of T passes -180 deg inside the sweep), `t0_db` |
 
-The two-tone measurement refuses a record whose samples are off a uniform grid, whose count is not a power of two or whose window does not hold whole periods of both tones, and a run whose fitted slopes lie outside 1 +- 0.1 for the tones and 3 +- 0.3 for IM3. `tests/test_twotone.py` holds it to two tones through y = a1 x - a3 x^3, whose intercept is known exactly from the input intercept amplitude sqrt(4 a1 / (3 a3)), and runs the deck at the three corners. In that run (`pytest -s tests/test_twotone.py` at commit 2288998) the numerical floor at the IM3 bins of a linear stand-in sat at -208.6 dBm, 79 dB under the least IM3 of any corner and level (-129.4 dBm), and 200 ns of settling or half the step moved OIP3 at typical by 0.001 dB or less. The stand-in has the amplifier's ports, a gain of 4 and a 5 GHz pole, and is not a small-signal copy of every device, so it gives the floor of the method (step, interpolation and DFT) and not that of the amplifier's own fast nodes. A run of the 1 GHz deck on the stand-in sits at least 20 dB under the same least IM3.
+The two-tone measurement refuses a record whose samples are off a uniform grid, whose count is not a power of two or whose window does not hold whole periods of both tones, and a run whose fitted slopes lie outside 1 +- 0.1 for the tones and 3 +- 0.3 for IM3. It also refuses a tone plan where an IM3 product falls on the bin of a tone, of the other product or of the 2nd to 5th harmonic of either tone, a harmonic above half the sample rate taken at the bin it aliases to, since such a bin cannot be told apart from the product. `tests/test_twotone.py` holds it to two tones through y = a1 x - a3 x^3, whose intercept is known exactly from the input intercept amplitude sqrt(4 a1 / (3 a3)), and runs the deck at the three corners. In that run (`pytest -s tests/test_twotone.py` at commit 2288998) the numerical floor at the IM3 bins of a linear stand-in sat at -208.6 dBm, 79 dB under the least IM3 of any corner and level (-129.4 dBm), and 200 ns of settling or half the step moved OIP3 at typical by 0.001 dB or less. The stand-in has the amplifier's ports, a gain of 4 and a 5 GHz pole, and is not a small-signal copy of every device, so it gives the floor of the method (step, interpolation and DFT) and not that of the amplifier's own fast nodes. A run of the 1 GHz deck on the stand-in sits at least 20 dB under the same least IM3.
 
 ## Building
 
