@@ -144,7 +144,7 @@ def test_ratio_refuses_an_odd_count(tail_ma):
 
 
 def test_benches_share_the_common_mode_voltage():
-    for deck in ("op.sp", "ac.sp", "twotone.sp", "twotone_1ghz.sp"):
+    for deck in ("op.sp", "ac.sp", "twotone.sp", "twotone_1ghz.sp", "noise.sp", "sparam.sp"):
         assert bench_vicm(ROOT / "benches" / deck) == sizing.VICM, deck
     # The loop command takes the sizing's value unless sign-off's configuration gives another
     benches = tomllib.loads((ROOT / "signoff" / "miller_opamp.toml").read_text())["bench"]
