@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/miller_opamp.toml
 
-.PHONY: all layouts schematic hand-model crossings cells signoff check-layout check-current test clean
+.PHONY: all layouts schematic hand-model crossings mc cells signoff check-layout check-current test clean
 
 all: layouts signoff
 
@@ -39,6 +39,18 @@ JOBS ?= 4
 crossings: schematic
 	signoff sim signoff/crossings.toml op ac loop twotone --corner $(CROSSINGS) --schematic --samples 0 \
 	    -j $(JOBS) --out build/crossings
+
+# The Monte Carlo run on the schematic, outside CI: the benches at typical over RUNS mismatch samples
+# of signoff's default draw (seeds 1 to RUNS), then each figure's spread over them. RUNS is checked
+# when the recipe expands, so a refused value stops make before anything runs.
+MC_BENCHES := op ac loop twotone
+mc:
+	$(if $(and $(filter 1,$(words $(RUNS))),$(filter $(shell seq 20 60),$(RUNS))),,\
+	    $(error make mc takes RUNS from 20 to 60, as in make mc RUNS=60, not '$(RUNS)'))
+	signoff sim signoff/miller_opamp.toml $(MC_BENCHES) --corner typical --schematic --samples $(RUNS) \
+	    -j $(JOBS) --out build/montecarlo
+	PYTHONPATH=src python3 -m opamp.measure.montecarlo signoff/miller_opamp.toml build/montecarlo $(MC_BENCHES) \
+	    --samples $(RUNS)
 
 # Refresh the committed schematics after a change to a primitive or to the sizing
 cells: layouts schematic

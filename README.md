@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` whole on every configuration |
 | `make test` | the test command: creates `.venv` if needed and runs pytest |
 
-Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`.
+Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI), `make mc RUNS=N` (the amplifier over N mismatch samples, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -22,7 +22,7 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 | configuration | holds |
 |---|---|
 | `signoff/primitives.toml` | twenty-one cells: four pairs, four mirrors (one at the kit's minimum gate length), three resistor arrays, three capacitor arrays, six guard rings (three of each kind, each around the device it guards) and the routed gm stage; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
-| `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac`, `loop`, `twotone` and `twotone_1ghz` |
+| `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac`, `loop`, `startup`, `twotone`, `twotone_1ghz`, `noise` and `sparam`, and the faults `enable_stuck`, `miller_quarter` and `feedback_doubled` |
 | `signoff/crossings.toml` | the amplifier's configuration with four more corners for the crossing study, run by `make crossings` outside CI |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
 
@@ -257,9 +257,27 @@ The margin takes phase from the inner loop alone, the VCE leaves out the path fr
 | `benches/ac.sp` | ideal differential source at the input pins, 100 ohm differential load, 1 MHz to 100 GHz | `gain_db` at 20 MHz, `bw_ghz` (the first fall 3 dB below that gain; a run with no fall in the sweep fails), `peaking_db` |
 | `benches/twotone.sp` | two ideal tones at 200 and 205 MHz at the input pins, 100 ohm differential load, at -25, -20 and -15 dBm a tone at the load (input set for the nominal gain of 4); 100 ns of settling, then a window of 200 ns in 8192 samples, which holds whole periods of both tones and both IM3 products (195 and 210 MHz), no window function; `opamp.measure.twotone` takes the DFT at the exact bins | `oip3_dbm` = Pfund + (Pfund - PIM3)/2 at -15 dBm with the worse sideband, `fund_dbm`, `im3_dbm`, `oip3_fit_dbm` where line fits over the three levels meet, `fund_slope`, `im3_slope` |
 | `benches/twotone_1ghz.sp` | the same at 1000 and 1005 MHz, -15 dBm a tone alone, 32768 samples | `oip3_dbm`, `fund_dbm`, `im3_dbm` |
+| `benches/noise.sp` | ideal differential source at the input pins, inputs at 1.55 V, noiseless 100 ohm differential load; `noise` of v(outp, outn) against the source at 190, 200 and 210 MHz; `opamp.measure.noise` refuses a missing or garbled file, a sweep that misses 200 MHz and any density that is not positive (NaN included) | `vn_nv_rthz` (input-referred at 200 MHz), `out_nv_rthz` |
+| `benches/sparam.sp` | differential two-port against 100 ohm; port 1 at the input pins, 1.55 V common mode and a differential source through 50 ohm a side; port 2 a floating 100 ohm Thevenin source across the outputs with no DC, so the outputs keep their DC point; two ac runs, each port driven in turn with the other terminated, 9.46 MHz to 20 GHz at 40 points a decade with 20 MHz on the grid; `opamp.measure.sparam` forms the power waves and S = B A^-1 | `k_min` (the least Rollett K from 10 MHz to 20 GHz), `k_min_at_ghz`, `mu_min`, `mu_min_at_ghz`, `s21_20mhz_db` |
 | `opamp.measure.loop` | command bench: finds Rf's terminal on FBP and FBN by a walk from COLP and COLN through resistors, moves it onto a new node and inserts a differential Tian probe (series voltage and shunt current injection, the N half in opposite phase), then T = (Tv Ti - 1)/(Tv + Ti + 2); an ngspice run that takes over 300 s fails (`--timeout`) | `pm_deg` (the least over every 0 dB crossing of the distance from the phase of T to the nearest odd multiple of 180 deg, so a loop that leads reads as one that lags by as much), `crossover_ghz`, `t200_db`, `gm_db` (only where the phase of T passes -180 deg inside the sweep), `t0_db` |
 
 The two-tone measurement refuses a record whose samples are off a uniform grid, whose count is not a power of two or whose window does not hold whole periods of both tones, and a run whose fitted slopes lie outside 1 +- 0.1 for the tones and 3 +- 0.3 for IM3. It also refuses a tone plan where an IM3 product falls on the bin of a tone, of the other product or of the 2nd to 5th harmonic of either tone, a harmonic above half the sample rate taken at the bin it aliases to, since such a bin cannot be told apart from the product. `tests/test_twotone.py` holds it to two tones through y = a1 x - a3 x^3, whose intercept is known exactly from the input intercept amplitude sqrt(4 a1 / (3 a3)), and runs the deck at the three corners. In that run (`pytest -s tests/test_twotone.py` at commit 2288998) the numerical floor at the IM3 bins of a linear stand-in sat at -208.6 dBm, 79 dB under the least IM3 of any corner and level (-129.4 dBm), and 200 ns of settling or half the step moved OIP3 at typical by 0.001 dB or less. The stand-in has the amplifier's ports, a gain of 4 and a 5 GHz pole, and is not a small-signal copy of every device, so it gives the floor of the method (step, interpolation and DFT) and not that of the amplifier's own fast nodes. A run of the 1 GHz deck on the stand-in sits at least 20 dB under the same least IM3.
+
+The noise bench leaves the load noiseless, since its noise belongs to the next stage (a plain 100 ohm load adds 0.0007 nV/sqrt(Hz) at typical). `tests/test_noise_bench.py` runs the deck's own lines on a stand-in of known noise, which it reads to 1e-4, and holds a hand count of the main contributors at typical within 30 % of the bench in power. The count reads 2.02 nV/sqrt(Hz), 83 % of the bench's power. Rin leads with 33 % of the power, then gm1's base resistance with 23 %, its collector shot noise with 13 %, its emitter resistance and Rf with 7 % each, and its base shot noise with 0.2 %. Most of the rest (9.6 %) is listed by ngspice under npn13G2's parasitic base resistance, and reads as a second emitter resistance. The shunt, gm1's load and gm2 give 5 % between them. No device's contribution was negative or NaN at any corner, so the kit's trap of negative thermal noise in a fully-on switch does not touch the signal path.
+
+The ac bench drives the input pins from an ideal source, so its gain A and S21 (from a 100 ohm source into the same load) differ by the input match, S21 = A (1 + S11). `tests/test_sparam_bench.py` holds S21 at 20 MHz to the ac bench's gain corrected that way within 0.2 dB at typical, and checks on the same data that mu > 1 exactly where K > 1 and |Delta| < 1. It also holds the deck's port algebra to a non-reciprocal stand-in of known S-parameters, and the post script to two-ports computed by hand.
+
+`signoff sim signoff/miller_opamp.toml noise sparam ac --schematic --samples 0` on commit 356e132 gave these figures for the two stretch rows, both met on the schematic.
+
+| figure | typical | slow_hot_low | fast_cold_high |
+|---|---|---|---|
+| input noise at 200 MHz (input_noise, at most 4.0 nV/sqrt(Hz)) | 2.22 nV/sqrt(Hz) | 2.66 nV/sqrt(Hz) | 1.77 nV/sqrt(Hz) |
+| least K, 10 MHz to 20 GHz (rollett_k, at least 1) | 1.391 at 20 GHz | 1.486 at 11.9 GHz | 2.80 at 20 GHz |
+| least mu | 1.142 at 18.9 GHz | 1.188 at 10.6 GHz | 1.248 at 20 GHz |
+| S21 at 20 MHz | 12.01 dB | 12.24 dB | 11.72 dB |
+| ac bench gain at 20 MHz | 12.05 dB | 11.90 dB | 12.15 dB |
+
+The input impedance of 99.2, 108.3 and 90.8 ohm moves S21 from the ac bench's gain by -0.04, +0.34 and -0.43 dB, and with that correction the two benches agree within 0.0003 dB. At typical the least K falls on the band's top point. A scratch run of the deck swept to 100 GHz read 1.391 at 19.8 GHz, 1.436 at 22.2 GHz and 21.8 at 100 GHz, so K dips near 20 GHz and then rises.
 
 ## Building
 
@@ -277,6 +295,14 @@ The two layout faults of the specification are patches under `tests/faults/`, pl
 |---|---|---|
 | guard_ring_removed | the mirror drawn without its substrate ring and the ring's ties to the source bar | `FAIL mirror_r1_w2_l0p5 ring: no closed guard ring around the devices` |
 | pair_side_by_side | the pair drawn AABB | `FAIL pair_nx1_u2 order: -AABB-`, and its centroid |
+
+The amplifier's three faults are patches of the same kind. Sign-off plants each in a copy, writes the schematic again from the patched generator or parameter set (`python -m opamp.schematic`) and runs the one row that must fail, on the schematic. `signoff run signoff/miller_opamp.toml --only faults`, run on the patches and parameter set of commit 356e132 before it was made, caught all three.
+
+| fault | patch | must fail | read |
+|---|---|---|---|
+| enable_stuck | the gate of HOLD's pull-down tied to ground, so the enable never releases | startup_settle | 67.7 to 69.5 % at the three corners |
+| miller_quarter | Cint cut to a quarter, 2 units a side in place of 8 | phase_margin | 15.1, 23.3 and 7.7 deg at typical, slow_hot_low and fast_cold_high |
+| feedback_doubled | Rf doubled, 4 segments a side in place of 2 | gain | 17.95, 17.71 and 18.10 dB |
 
 | bench | cell | prints |
 |---|---|---|
@@ -360,6 +386,33 @@ IM3 grows a little faster than the third power over these levels, since higher o
 
 Before the bias reference was changed, the same rows on the schematic of commit b9066a2 read OIP3 of 21.68, 16.59 and 27.18 dBm and a supply current of 19.17, 15.81 and 23.09 mA. With the old reference, two rppd from VCC into the gate line, the supply current ran 18 % under typical at slow_hot_low and 20 % over at fast_cold_high. The new one follows only the rppd sheet, so the same largest supply current leaves more current at slow_hot_low. Together with the larger gm3 tail and the smaller Cint, which raises the crossover, this lifted OIP3 at slow_hot_low by 4.1 dB.
 
+### Mismatch spread on the schematic
+
+`make mc RUNS=60` runs the op, ac, loop and two-tone benches at typical over RUNS fixed-seed mismatch samples, outside CI. It calls `signoff sim signoff/miller_opamp.toml op ac loop twotone --corner typical --schematic --samples RUNS -j JOBS --out build/montecarlo` with sign-off's default draw, so the samples carry seeds 1 to RUNS, and then `python -m opamp.measure.montecarlo`. That reads each sample's printed figures from its run folder (`run.log` and `post.log` of a deck bench, `command.log` of a command bench) and prints each figure's least and greatest with the seed where it fell, and its sigma. RUNS must be a whole number from 20 to 60, and any other value stops make before anything runs. JOBS is 4 unless given. No row of the loop has samples, but `signoff sim --samples` runs every bench it is given over the samples, the loop included. The summary fails on a missing sample folder, a figure missing from a sample, a garbled or non-finite figure and fewer samples than asked. Sigma is the sample standard deviation (n - 1), and all 17 figures matched sign-off's own `mismatch` lines of the same run to their printed digits.
+
+The table comes from `make mc RUNS=60` on the schematic and benches of commit 356e132, with JOBS=4 (39 min of wall time, 157 CPU-minutes). The rows gain_mismatch, oip3_mismatch and vce_mismatch held at all 60 samples.
+
+| figure | least | seed | greatest | seed | sigma | unit |
+|---|---|---|---|---|---|---|
+| `op.idd_ma` | 19.974 | 2 | 21.089 | 33 | 0.238 | mA |
+| `op.vce_max_v` | 1.2277 | 48 | 1.256 | 55 | 0.0072 | V |
+| `ac.gain_db` | 11.937 | 32 | 12.113 | 29 | 0.0462 | dB |
+| `ac.bw_ghz` | 13.781 | 2 | 16.294 | 21 | 0.592 | GHz |
+| `ac.peaking_db` | 0.014605 | 44 | 0.027691 | 24 | 0.00177 | dB |
+| `loop.pm_deg` | 65.631 | 24 | 71.359 | 42 | 1.15 | deg |
+| `loop.crossover_ghz` | 8.2941 | 2 | 9.1865 | 33 | 0.209 | GHz |
+| `loop.t200_db` | 30.413 | 2 | 31.656 | 21 | 0.283 | dB |
+| `loop.gm_db` | 12.98 | 44 | 14.114 | 2 | 0.236 | dB |
+| `loop.t0_db` | 32.43 | 2 | 34.211 | 15 | 0.393 | dB |
+| `twotone.oip3_dbm` | 23.027 | 2 | 24.653 | 33 | 0.333 | dBm |
+| `twotone.fund_dbm` | -15.084 | 32 | -14.909 | 29 | 0.0457 | dBm |
+| `twotone.im3_dbm` | -94.225 | 55 | -91.281 | 2 | 0.624 | dBm |
+| `twotone.oip3_fit_dbm` | 21.453 | 2 | 23.265 | 33 | 0.376 | dBm |
+| `twotone.fund_slope` | 0.99971 | 2 | 0.99983 | 55 | 2.34e-05 | |
+| `twotone.im3_slope` | 3.0722 | 52 | 3.0884 | 48 | 0.00351 | |
+
+The bandwidth in Hz (`ac.bw_hz`) is the same as `ac.bw_ghz` and is left out. Seed 2 is the least of crossover, T at 200 MHz, T0 and OIP3 alike, as OIP3 follows the loop gain.
+
 ### Crossing study on the schematic
 
 `make crossings` on commit 21fb5b0 (the same parameter set) runs the op, ac, loop and two-tone benches through `signoff sim signoff/crossings.toml`, which is the block's configuration with four more corners, without mismatch samples. It is not part of CI. Every row is met in every case.
@@ -378,6 +431,7 @@ The bandwidth reads 14.3 GHz or more in every case. The supply current at 85 C a
 | folder | holds |
 |---|---|
 | `src/sg13layout/` | the library, the build, the checks and the bench measurements |
+| `src/opamp/` | the amplifier's parameter set, schematic generator, hand model and bench measurements |
 | `cells/` | the primitives' subcircuits and, in `cells/opamp/`, the amplifier's schematic and VCE list, generated by `make cells` and compared with the build by sign-off |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, locked limits and the pending list |
