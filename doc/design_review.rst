@@ -5,8 +5,11 @@ The table below holds one row for each finding against the plan, *SG13G2 feedbac
 Rows 1 to 9 are faults 1 to 9 of the design review of the plan, under the same numbers, and rows 10 to 12 are cases 1 to 3 of a second review, which were found by reading the plan and its specification and were not simulated.
 Rows 13 to 19 are faults 1 to 7 of a third review, of the change of the bias reference made for OIP3 in step 5. It saw only the requirements, the plan with the change and the changed netlist, and ran its own ngspice decks with the kit's corner libraries.
 Rows 20 to 23 are faults 1 to 4 of a fourth review, of the start-up of step 6, held the same way: the requirements of the step, the plan, a note of the change and the changed netlist, with its own decks. The start-up was then revised for rows 20 to 22, and the revision went to a second reviewer under the same terms, whose faults 1 to 4 are rows 24 to 27 (its first repeats row 22).
+Rows 28 to 32 are findings 10 to 14 of the review of the layout plan, held before any layout work against the requirements and the plan. Three of them were confirmed by runs in a scratch copy of the project and two by reading and one timed run.
 The last column gives the step of the plan's order of work in which each cover comes. Steps 1 to 4 are built: the skeleton and the primitives, the layout check and the two layout faults, the router with a routed gm stage, and the amplifier's hand model, schematic and op, ac and loop benches, held to the schematic.
 Step 5 is built: the two-tone bench with its cross-checks, the hand model's sizing direction, the amplifier re-sized for OIP3 at every corner with a new bias reference, and the crossing study on the schematic.
+Step 6 is built, the start-up bench with the design closed for VCE while the supply comes up, and so is step 7, the noise and S-parameter benches, the Monte Carlo target and the faults miller_quarter and feedback_doubled.
+The last column of rows 28 to 32 uses the plan's steps 8 to 12, which put the block's own cells and the router split first.
 A cover named for a later step does not exist yet.
 
 .. list-table::
@@ -55,7 +58,7 @@ A cover named for a later step does not exist yet.
        In the CI run of commit f4f28bf it reads 64.3 deg at worst (fast_cold_high), and T0 of 33.6, 29.3 and 38.8 dB at typical, slow_hot_low and fast_cold_high.
        A test comparing the hand model's crossover with the loop bench at typical, step 4 (9.40 against 9.05 GHz).
        The hand model's phase margin reads 12.6 to 15.6 deg high and is a listed miss.
-       The miller_quarter fault, step 7.
+       The miller_quarter fault, step 7, caught on the schematic with a margin of 7.7 deg at fast_cold_high.
    * - 4
      - VCE of the output pair above 1.5 V during start-up.
      - With a resistor-referenced bias the tails conduct from VCC near 0.6 V, but gm3 carries its current only from about 1.8 V.
@@ -92,7 +95,7 @@ A cover named for a later step does not exist yet.
        T0 of 20 or more at slow_hot_low.
        Rf/Rin centred between the two extreme-corner gains.
        The block is extracted with ``parasitics = "rc"``, and the routed input and output leg resistances are taken off Rin and Rpad in the parameter set.
-     - The gain row at all corners on the resistance-extracted netlist, the gain_mismatch row in step 8, and the feedback_doubled fault in step 7.
+     - The gain row at all corners on the resistance-extracted netlist, the gain_mismatch row in step 8, and the feedback_doubled fault in step 7, caught on the schematic with a gain of 18.10 dB at fast_cold_high.
    * - 7
      - One locked figure judged both as a magnitude and by its sigma.
      - The primitives table judged ``mirror.ratio_error_pct`` with a lone max and with a sigma over 20 samples.
@@ -217,7 +220,7 @@ A cover named for a later step does not exist yet.
      - The parameter set and the README give 0.31 pF.
        The sizing direction bounds the crossover at 22.9 GHz at the worst corner instead of the plan's band, and the phase_margin row judges the margin that the budget was for.
      - The loop bench at every corner and crossing case (row phase_margin, 64.3 deg at worst in the CI run of commit f4f28bf and 63.6 deg in the passives-fast crossing of ``make crossings``).
-       The miller_quarter fault, step 7.
+       The miller_quarter fault, step 7, caught on the schematic with a margin of 7.7 deg at fast_cold_high.
    * - 17
      - The supply current leaves only 0.42 mA when hot with the input common mode 100 mV low.
      - At fast_cold_high's process and supply at 85 C with the inputs at 1.45 V the block draws 24.58 mA against 25 mA.
@@ -304,3 +307,53 @@ A cover named for a later step does not exist yet.
        The same question stands for the bias mirrors that sit on the 2.5 V supply, which predate this step.
      - Not built.
        No locked row judges device voltages; listed as ``misses:device_voltages``, whose case finds 21 groups of thin-oxide devices over 1.32 V in that run, 11 of them still over it at the live point (the RELEASE and HYSTERESIS switches at 2.62 V).
+   * - 28
+     - The route report's resistance is not what extraction holds, and the plan corrected the sizing with it.
+     - The report sums one figure over a net's whole tree with the tech LEF's 20 ohm a cut and 103 mohm/sq, while Magic charges 9 ohm a cut and 88 mohm/sq and leaves short nets lumped.
+       On the routed gm stage, extracted with ``parasitics = "rc"`` and solved pin to pin, INP read 0 ohm against the report's 17.0 ohm, OUTP 20.1 against 42.8 ohm and EP 15.5 against 25.1 ohm.
+       Taking 17 ohm off the 49 ohm Rin would put the extracted gain 3.7 dB high.
+     - High
+     - No correction of Rin, Rf or Rpad from the report.
+       The gain-path legs are drawn small enough that together they move the extracted gain by at most 0.15 dB, the router reports each leg pin to pin with Magic's figures, and Rin is adjusted once, if at all, from the legs' extracted resistance.
+     - Not built.
+       The router's pin-to-pin leg report with a test against the solved extraction of the gm stage within 20 %, step 8.
+       A test holding each gain-path leg of the block under its budget, step 9, and the gain row on the extracted block at every corner, step 10.
+   * - 29
+     - The folded order ran the gm1 to gm2 node across the whole strip.
+     - The folded order put Rf, gm3, its arrays, the followers and Cint between gm1 and gm2, about 272 um, so C1 would carry 18 to 32 fF a side from Magic's Metal3 figures.
+       In the loop bench with capacitance added on C1P and C1N, the margin at fast_cold_high fell from 64.3 deg to 59.4, 55.5 and 49.6 deg at 10, 20 and 40 fF a side, the last under the 50 deg row.
+     - High
+     - gm2 sits next to gm1.
+       The order is set by three budgets on the extracted netlist, C1 wiring of at most 10 fF a side, the gain within 0.15 dB of the schematic's and a margin of at least 55 deg, and the feedback path is kept short only as far as those allow.
+     - Not built.
+       A test reading C1's wiring capacitance from the extracted netlist, step 9, and the phase_margin row on the extracted block, step 10.
+   * - 30
+     - One diode for both follower sinks takes a diode off the shared gate line.
+     - The schematic puts five diode-connected units on the gate line, one in each tail, and they share the reference's 1.17 mA.
+       A follower-sink cell with one diode for both outputs leaves four, so every tail rises by a quarter.
+       With one diode removed the op bench read 27.32 mA at fast_cold_high and 27.59 mA at its process at 85 C, over the 25 mA row.
+     - High
+     - Every tail keeps its own diode unit, and a mirror cell with two output groups has a diode for each.
+     - The MOS mirror with groups keeps one diode for each output group that the sizing feeds from a diode of its own, step 8.
+       A test counting the diode units on the gate line in the schematic against the sizing's count, step 8, and in the extracted netlist, step 10.
+       The supply_current rows at every corner, met on the schematic today.
+   * - 31
+     - The CI budget does not hold what the amplifier's sign-off must run.
+     - One three-level two-tone run takes 127 CPU-seconds on the schematic, so three corners, five samples and the 1 GHz row take about 20 CPU-minutes, 10 minutes on 2 cores before any extraction slowdown.
+       The start-up, noise and S-parameter benches and the block's DRC, LVS and extraction come on top, the tests took 7.5 minutes serially, and a slow bench cannot fall back to the schematic once the layout exists.
+     - Medium
+     - The budget is set from CPU-minutes measured on the first extracted netlist.
+       Three two-tone levels run at the three corners and one level for the samples and the 1 GHz row where the configuration allows it, the start-up ramps get an explicit largest step, and the antenna and own checks get rows.
+     - A timed ``.ci/run`` on 2 cores, recorded in the README with its commit, step 10.
+       On the schematic alone, with the start-up bench, CI's machine of 2 cores took 2221 s for commit bc54803.
+       With the noise and S-parameter benches and two more faults, ``.ci/run`` on a fresh clone of commit a3cd1ac under ``taskset -c 0,1`` took 1949 s (sign-off 1171 s, tests 759 s).
+   * - 32
+     - The supply straps and stacks carry the block's largest currents outside every current check.
+     - The VCC and GND straps on TopMetal2 and their stacks are not drawn by the router, so the current check never sees them, and sign-off does not judge current.
+       At fast process and 85 C they carry 7.6 mA into each gm3 pull-up and 15.1 mA out of the gm3 tail, which needs at least 19 and 38 cuts a level on Via1 to Via4 and 11 on TopVia1.
+       A 2 x 2 stack passes every check while 4.7 to 9.4 times over its rating, and a tail stack landed on a 0.8 um Metal1 ring puts 15 mA through a 0.8 mA ring.
+     - Medium
+     - Supply stacks are drawn by the router's stack code at their current class and entered in the nets table, the check covers Metal5, TopVia1, TopVia2 and the top metals, and each stack lands on a source bar or a pull-up pin, never on a ring.
+     - Not built.
+       ``make check-current`` on Metal5 to TopMetal2 with a case just past the rating on each new layer, and the gm stage's straps, step 8.
+       The same check on the whole block, step 9.

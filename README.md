@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` whole on every configuration |
 | `make test` | the test command: creates `.venv` if needed and runs pytest |
 
-Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI), `make mc RUNS=N` (the amplifier over N mismatch samples, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`.
+Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI), `make mc RUNS=N` (the amplifier over N mismatch samples, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`. On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a fresh clone of commit a3cd1ac took 1949 s, of which sign-off 1171 s and the tests 759 s.
 
 ## Sign-off
 
