@@ -43,7 +43,7 @@ def offset_of(path):
     return checks.centroid_offset(found), checks.order(found)
 
 
-MATCHED = [name for name, (kind, _) in CELLS.items() if kind not in ("guard_ring", "gm_stage")]
+MATCHED = [name for name, (kind, _) in CELLS.items() if kind not in ("guard_ring", "gm_stage", "guarded_npn")]
 BLOCKS = [name for name, (kind, _) in CELLS.items() if kind == "gm_stage"]
 
 

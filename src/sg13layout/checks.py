@@ -262,6 +262,21 @@ def row_order_good(sequence, kind):
     return good, "as many dummies at each end, a palindrome between"
 
 
+def rows_order_good(rows):
+    """Rows of equal length with the same number of dummies at each end of every row, none inside, and the
+    active devices, read a row at a time from the top, a palindrome of two groups or more.
+
+    Read that way a palindrome is unchanged by a half turn of the array.
+    """
+    if not rows or len({len(row) for row in rows}) != 1:
+        return False
+    ends = {(len(row) - len(row.lstrip(DUMMY)), len(row) - len(row.rstrip(DUMMY))) for row in rows}
+    active = "".join(row.strip(DUMMY) for row in rows)
+    if len(ends) != 1 or min(ends.pop()) < 1 or len({len(row.strip(DUMMY)) for row in rows}) != 1:
+        return False
+    return DUMMY not in active and active == active[::-1] and len(set(active)) >= 2
+
+
 def grid_order_good(rows):
     """Dummies all round, no dummy inside, and the inside the same when turned half a turn."""
     if len(rows) < 3 or len({len(row) for row in rows}) != 1 or len(rows[0]) < 3:
@@ -270,6 +285,29 @@ def grid_order_good(rows):
     border = rows[0] + rows[-1] + "".join(row[0] + row[-1] for row in rows[1:-1])
     turned = [row[::-1] for row in reversed(inside)]
     return set(border) == {DUMMY} and DUMMY not in "".join(inside) and inside == turned
+
+
+def ratio_group(found):
+    """Whether the devices are an npn13G2 ratio group: A and B of unequal counts, where a pair has them equal."""
+    letters = [unit.group for unit in found]
+    return letters.count("A") != letters.count("B")
+
+
+def ratio_order_good(rows):
+    """An odd number of rows of equal length, the same number of dummies at each end of every row and none
+    inside, and the one A in the middle of the middle row with B all round it."""
+    if len(rows) % 2 == 0 or len({len(row) for row in rows}) != 1:
+        return False
+    ends = {(len(row) - len(row.lstrip(DUMMY)), len(row) - len(row.rstrip(DUMMY))) for row in rows}
+    if len(ends) != 1:
+        return False
+    leading, trailing = ends.pop()
+    if leading < 1 or leading != trailing:
+        return False
+    active = [row[leading:-trailing] for row in rows]
+    middle = active[len(rows) // 2]
+    return (len(middle) % 2 == 1 and middle[len(middle) // 2] == "A"
+            and "".join(active).count("A") == 1 and set("".join(active)) == {"A", "B"})
 
 
 def pins(layout, cell, tech, metals=tuple(METALS)):
@@ -385,6 +423,33 @@ PAIR_GROUPS = {"EA": "A", "EB": "B", "GND": DUMMY}
 PAIR_PINS = [("CA", "CB"), ("BA", "BB"), ("EA", "EB")]
 MIRROR_GROUPS = {"IN": "A", "OUT": "B", "GND": DUMMY}
 GROUPS = {"npn": PAIR_GROUPS, "mos": MIRROR_GROUPS, "resistor": resistor_group, "capacitor": capacitor_group}
+# Source nets of a MOS mirror, which its dummies are tied to
+MOS_SOURCES = ("GND", "VCC")
+
+
+def label_names(layout, cell, tech):
+    """Every label text on the metals of a cell and below."""
+    names = set()
+    for name in METALS:
+        iterator = cell.begin_shapes_rec(_layer(layout, tech, name, "text"))
+        while not iterator.at_end():
+            if iterator.shape().is_text():
+                names.add(iterator.shape().text_string)
+            iterator.next()
+    return names
+
+
+def mos_groups(labels):
+    """Letters of a MOS mirror's groups: IN is A, the outputs B, C and on in name order, a source net a dummy.
+
+    A two-group mirror's IN and OUT read A and B, as MIRROR_GROUPS gives them.
+    """
+    outputs = sorted(set(labels) - {"IN", *MOS_SOURCES})
+    if len(outputs) > 25:
+        raise CheckError(f"{len(outputs)} output labels, at most 25 have a letter")
+    groups = {"IN": "A", **{name: chr(ord("B") + index) for index, name in enumerate(outputs)}}
+    groups.update(dict.fromkeys(MOS_SOURCES, DUMMY))
+    return groups
 
 
 def mirror_pairs(kind, labels):
@@ -451,7 +516,8 @@ def check_primitive(layout, cell, tech, ring_only=False):
         if len(_markers(layout, cell, tech, kind)) == 1:
             report("devices", True, f"one {kind} device")
             return all(line.startswith("pass") for line in lines), lines
-        found = units(layout, cell, tech, GROUPS[kind])
+        groups = mos_groups(label_names(layout, cell, tech)) if kind == "mos" else GROUPS[kind]
+        found = units(layout, cell, tech, groups)
         spread_x, spread_y = centroid_spread(found)
     except CheckError as error:
         report("devices", False, str(error))
@@ -465,6 +531,14 @@ def check_primitive(layout, cell, tech, ring_only=False):
         rows = grid(found, tolerance)
         report("order", grid_order_good(rows), f"{'/'.join(rows)} (dummies all round, the inside "
                                                "unchanged by a half turn)")
+    elif kind == "npn" and ratio_group(found):
+        rows = grid(found, tolerance)
+        report("order", ratio_order_good(rows), f"{'/'.join(rows)} (one A in the middle of the middle row, "
+                                                "B round it, as many dummies at each end of every row)")
+    elif kind == "mos" and len(grid(found, tolerance)) > 1:
+        rows = grid(found, tolerance)
+        report("order", rows_order_good(rows), f"{'/'.join(rows)} (as many dummies at each end of every row, "
+                                               "the rows read in turn a palindrome)")
     else:
         sequence = order(found)
         good, expected = row_order_good(sequence, kind)
@@ -477,7 +551,25 @@ def check_primitive(layout, cell, tech, ring_only=False):
             report("pins", within(worst, tolerance), f"A and B mirror within {worst:.4f} um, allowed {tolerance} um")
     except CheckError as error:
         report("pins", False, str(error))
+
+    # A MOS mirror of more groups or rows than the two-group mirror must show every group's pin
+    letters = set(order(found)) - {DUMMY}
+    if kind == "mos" and (len(letters) > 2 or len(grid(found, tolerance)) > 1):
+        try:
+            named = group_pins(layout, cell, tech, groups, letters | {DUMMY})
+            report("pins", True, f"{named} each on a labelled pin shape")
+        except CheckError as error:
+            report("pins", False, str(error))
     return all(line.startswith("pass") for line in lines), lines
+
+
+def group_pins(layout, cell, tech, groups, letters):
+    """The pin labels of the groups, the dummies' source net among them.
+
+    Every group was found through its label, and pins() refuses a label that is not on one pin shape.
+    """
+    found = pins(layout, cell, tech)
+    return ", ".join(sorted(label for label in found if groups.get(label) in letters))
 
 
 def main(argv=None):

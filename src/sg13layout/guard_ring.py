@@ -73,16 +73,16 @@ def substrate_ring(drawing, inner, width=RING_WIDTH, net="GND", label=True):
     return outer, pin
 
 
-def nwell_ring(drawing, inner, width=RING_WIDTH, net="VCC"):
+def nwell_ring(drawing, inner, width=RING_WIDTH, net="VCC", label=True):
     """Draw an n-well over the box and a contacted n+ tie ring around it; returns its outer box and pin.
 
-    The tie is Activ with no pSD, which the kit reads as n+.
+    The tie is Activ with no pSD, which the kit reads as n+. With label False the ring gets no pin.
     """
     tech = drawing.tech
     inner, outer, sides = _tap_ring(drawing, inner, width)
     well = outer.enlarged(tech.rule("NW_e"), tech.rule("NW_e"))
     drawing.box("NWell", well)
-    pin = drawing.pin(net, "Metal1", sides[0])
+    pin = drawing.pin(net, "Metal1", sides[0]) if label else None
     return well, pin
 
 

@@ -94,24 +94,41 @@ def pair(layout, tech, name, nx, units, current_ma=None):
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
     device = pcells.place(layout, "npn13G2", {"Nx": nx, "le": EMITTER_LENGTH, "we": EMITTER_WIDTH})
-    shape = device_geometry(layout, device, tech)
-    collector, base, emitter, activ = shape["collector"], shape["base"], shape["emitter"], shape["activ"]
 
+    def check(cuts, shape):
+        if current_ma is not None:
+            _check_straps(name, tech, current_ma / units, cuts, shape["collector"], shape["emitter"])
+
+    pins = draw_row(drawing, device, order(units), width, check)
+    return Primitive(cell, pins, subcircuit)
+
+
+def bus_levels(tech, collector, width):
+    """Emitter, collector and base bus levels above the collector, and the base strap's left and right."""
     space1 = tech.rule("M1_e")
     space2 = tech.rule("Mn_e")
-    via = tech.rule("V1_a")
-    via_space = tech.rule("V1_b1")
-    via_enclosure = tech.rule("V1_c1")
-
-    # Levels measured outward from the centre line, the same for both sides
     gap = max(WIRE_SPACE, space1, space2)
     emitter_bus = (collector.top + gap, collector.top + gap + width)
     collector_bus = (emitter_bus[1] + gap, emitter_bus[1] + gap + width)
     base_bus = (collector_bus[1] + gap, collector_bus[1] + gap + BASE_BUS_WIDTH)
     strap_left = tech.snap(collector.right + gap)
-    strap_right = strap_left + BASE_STRAP_WIDTH
+    return emitter_bus, collector_bus, base_bus, strap_left, strap_left + BASE_STRAP_WIDTH
 
-    slots = order(units)
+
+def draw_row(drawing, device, slots, width, check=None):
+    """npn13G2 in a row in slot order, strapped to buses, inside a substrate ring; returns the pins.
+
+    Slot D is a dummy tied to the ring, A a device strapped up to buses above the centre line and B one
+    flipped about it and strapped down. check, if given, is called with each device's collector cut count
+    and the device geometry.
+    """
+    layout, cell, tech = drawing.layout, drawing.cell, drawing.tech
+    shape = device_geometry(layout, device, tech)
+    collector, emitter, activ = shape["collector"], shape["emitter"], shape["activ"]
+
+    # Levels measured outward from the centre line, the same for both sides
+    emitter_bus, collector_bus, base_bus, strap_left, strap_right = bus_levels(tech, collector, width)
+
     pitch = tech.snap(activ.width() + DEVICE_GAP)
     placed = []
     for index, kind in enumerate(slots):
@@ -120,60 +137,88 @@ def pair(layout, tech, name, nx, units, current_ma=None):
         cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1, 0, flipped, offset, 0)))
         placed.append((kind, offset))
 
-    def side_rect(layer, sign, offset, x0, y0, x1, y1):
-        return drawing.rect(layer, offset + x0, sign * y0, offset + x1, sign * y1)
-
     # Straps of the active devices, each side the mirror image of the other
+    levels = (emitter_bus, collector_bus, base_bus, strap_left, strap_right)
     for kind, offset in placed:
         if kind == "D":
             continue
-        sign = 1 if kind == "A" else -1
-        side_rect("Metal2", sign, offset, emitter.left, emitter.top - 0.2, emitter.right, emitter_bus[1])
-        side_rect("Metal1", sign, offset, collector.left, collector.bottom, collector.right, collector_bus[1])
-        side_rect("Metal1", sign, offset, base.right - 0.1, base.bottom, strap_right, base.top)
-        side_rect("Metal1", sign, offset, strap_left, base.bottom, strap_right, base_bus[1])
-        cuts = []
-        for left, right, level in [(collector.left, collector.right, collector_bus),
-                                   (strap_left, strap_right, base_bus)]:
-            box = db.DBox(offset + left, level[0], offset + right, level[1])
-            if sign < 0:
-                box = db.DBox(box.left, -box.top, box.right, -box.bottom)
-            cuts.append(drawing.cut_array("Via1", box, via, via_space, via_enclosure))
-        if current_ma is not None:
-            _check_straps(name, tech, current_ma / units, cuts[0], collector, emitter)
+        cuts = draw_straps(drawing, shape, levels, offset, 1 if kind == "A" else -1)
+        if check is not None:
+            check(cuts, shape)
 
     actives = [offset for kind, offset in placed if kind != "D"]
     bus_left = min(actives) + min(collector.left, emitter.left)
     bus_right = max(actives) + strap_right
     pins = []
-    for sign, suffix in [(1, "A"), (-1, "B")]:
+    for sign, side in [(1, "A"), (-1, "B")]:
         for label, level in [("E", emitter_bus), ("C", collector_bus), ("B", base_bus)]:
             box = drawing.rect("Metal2", bus_left, sign * level[0], bus_right, sign * level[1])
-            pins.append(drawing.pin(label + suffix, "Metal2", box))
+            pins.append(drawing.pin(label + side, "Metal2", box))
 
-    # Bridge the implant between neighbours, which would otherwise leave a pSD gap under the rule
-    implant = union(shapes_on(layout, device, tech.layer("pSD")))
-    for (kind, offset), (next_kind, next_offset) in zip(placed, placed[1:]):
-        low = max(implant.bottom if kind != "B" else -implant.top,
-                  implant.bottom if next_kind != "B" else -implant.top)
-        high = min(implant.top if kind != "B" else -implant.bottom,
-                   implant.top if next_kind != "B" else -implant.bottom)
-        drawing.rect("pSD", offset + implant.right - 0.1, low, next_offset + implant.left + 0.1, high)
+    bridge_implant(drawing, device, [(kind == "B", offset) for kind, offset in placed])
 
-    # Dummies tied to the ring on all three terminals
-    contents = cell.dbbox()
+    pins.append(ring_with_dummies(drawing, shape, [(0.0, placed)]))
+    return pins
+
+
+def draw_straps(drawing, shape, levels, offset, sign, y=0.0):
+    """Straps of one device from its terminals to its buses, up for sign 1 and down for sign -1.
+
+    levels are bus_levels' for a device centred at y; returns the count of collector Via1 cuts.
+    """
+    tech = drawing.tech
+    collector, base, emitter = shape["collector"], shape["base"], shape["emitter"]
+    emitter_bus, collector_bus, base_bus, strap_left, strap_right = levels
+
+    def side_rect(layer, x0, y0, x1, y1):
+        return drawing.rect(layer, offset + x0, y + sign * y0, offset + x1, y + sign * y1)
+
+    side_rect("Metal2", emitter.left, emitter.top - 0.2, emitter.right, emitter_bus[1])
+    side_rect("Metal1", collector.left, collector.bottom, collector.right, collector_bus[1])
+    side_rect("Metal1", base.right - 0.1, base.bottom, strap_right, base.top)
+    side_rect("Metal1", strap_left, base.bottom, strap_right, base_bus[1])
+    cuts = []
+    for left, right, level in [(collector.left, collector.right, collector_bus),
+                               (strap_left, strap_right, base_bus)]:
+        box = db.DBox(offset + left, level[0], offset + right, level[1])
+        if sign < 0:
+            box = db.DBox(box.left, -box.top, box.right, -box.bottom)
+        box = box.moved(db.DVector(0, y))
+        cuts.append(drawing.cut_array("Via1", box, tech.rule("V1_a"), tech.rule("V1_b1"), tech.rule("V1_c1")))
+    return cuts[0]
+
+
+def bridge_implant(drawing, device, placed, y=0.0):
+    """pSD between neighbours of a row of (flipped, offset), which would otherwise leave a gap under the rule."""
+    implant = union(shapes_on(drawing.layout, device, drawing.tech.layer("pSD")))
+    for (flipped, offset), (next_flipped, next_offset) in zip(placed, placed[1:]):
+        low = max(implant.bottom if not flipped else -implant.top,
+                  implant.bottom if not next_flipped else -implant.top)
+        high = min(implant.top if not flipped else -implant.bottom,
+                   implant.top if not next_flipped else -implant.bottom)
+        drawing.rect("pSD", offset + implant.right - 0.1, y + low, next_offset + implant.left + 0.1, y + high)
+
+
+def ring_with_dummies(drawing, shape, rows):
+    """The substrate ring, symmetric about the centre line, and the end dummies of each row tied to it on
+    all three terminals; returns the ring's GND pin.
+
+    rows holds each row's centre line and its (kind, offset) slots.
+    """
+    collector, base = shape["collector"], shape["base"]
+    contents = drawing.cell.dbbox()
     half_height = max(contents.top, -contents.bottom) + RING_GAP
     inner = db.DBox(contents.left - RING_GAP, -half_height, contents.right + RING_GAP, half_height)
-    outer, ground = substrate_ring(drawing, inner)
-    for position, (kind, offset) in enumerate(placed):
-        if kind != "D":
-            continue
-        left = offset + min(collector.left, base.left)
-        right = offset + max(collector.right, base.right)
-        if position == 0:
-            left = inner.left - 0.1
-        else:
-            right = inner.right + 0.1
-        drawing.rect("Metal1", left, base.bottom, right, collector.top)
-    pins.append(ground)
-    return Primitive(cell, pins, subcircuit)
+    _, ground = substrate_ring(drawing, inner)
+    for y, placed in rows:
+        for position, (kind, offset) in enumerate(placed):
+            if kind != "D":
+                continue
+            left = offset + min(collector.left, base.left)
+            right = offset + max(collector.right, base.right)
+            if position == 0:
+                left = inner.left - 0.1
+            else:
+                right = inner.right + 0.1
+            drawing.rect("Metal1", left, y + base.bottom, right, y + collector.top)
+    return ground

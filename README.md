@@ -21,7 +21,7 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 
 | configuration | holds |
 |---|---|
-| `signoff/primitives.toml` | twenty-one cells: four pairs, four mirrors (one at the kit's minimum gate length), three resistor arrays, three capacitor arrays, six guard rings (three of each kind, each around the device it guards) and the routed gm stage; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
+| `signoff/primitives.toml` | thirty-one cells: four pairs, four mirrors (one at the kit's minimum gate length), three resistor arrays, three capacitor arrays, six guard rings (three of each kind, each around the device it guards), the routed gm stage, three mirrors with groups, four npn13G2 ratio groups and three guarded npn13G2; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
 | `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac`, `loop`, `startup`, `twotone`, `twotone_1ghz`, `noise` and `sparam`, and the faults `enable_stuck`, `miller_quarter` and `feedback_doubled` |
 | `signoff/crossings.toml` | the amplifier's configuration with four more corners for the crossing study, run by `make crossings` outside CI |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
@@ -136,6 +136,65 @@ As a primitive of its own, `guard_ring` draws either ring around a box centred o
 
 The subcircuit holds the one device with its bulk on the ring's net, for example `XM1 D G S GND sg13_lv_nmos w=8u l=0.13u ng=4`. An empty ring has only the ring's pin. Under the n-well ring the substrate has no tie. Magic extracts it as a net of its own with no device terminal, and sign-off's extraction ties it to ground. The cell holds no NMOS, so rule LU.b asks for no substrate tie, and in a block the rings around it tie the substrate.
 
+### MOS mirror with groups (`sg13layout.group_mirror`)
+
+Units of one size, sg13_lv_nmos in a substrate ring or sg13_lv_pmos in an n-well ring, share one gate line and one source net. Diode groups put their drains on the gate line, and each output group has its own drain bus. The units are interleaved in one palindromic order with dummies at each end, so every group's centroid sits at the cell's centre, and an odd group can only take the middle place. In two rows the order is cut in half and read a row at a time, so a half turn leaves the array unchanged. The two rows face each other across one shared source bar, which is the source pin. Each row's gate line and output buses lie on its far side and join the other row's through Metal2 at both ends, beyond the dummies. Drains rise on Metal2 to Metal3 buses, so one riser can cross the other groups' buses. Where no centred order exists, `split` draws each unit's fingers as one-finger devices in parallel, and the subcircuit says so in a comment and carries the same devices.
+
+| parameter | meaning |
+|---|---|
+| `kind` | `nmos` (source, bulk and ring on GND) or `pmos` (on VCC) |
+| `diodes`, `outputs` | group names and unit counts, at least one group each and at most 8 outputs; names in capitals, not IN, GND or VCC |
+| `w`, `l`, `fingers` | the unit, as for the mirror |
+| `rows` | 1 or 2 |
+| `dummies` | dummy units at each end of every row, 1 or more |
+| `split` | draw each unit as `fingers` one-finger devices |
+| `current_ma` | the sum of the output currents at the worst corner, optional; it widens the source bar (Metal1), each output bus (Metal3, its group's share) and the end joins (Metal2, half of it) to the tech LEF's ratings |
+
+| pin | layer | meaning |
+|---|---|---|
+| IN | Metal1 | the gate line, on which every diode unit hangs |
+| each output name | Metal3 | that group's drain bus (the upper row's in two rows) |
+| GND or VCC | Metal1 | the shared source bar, tied to the ring at both ends |
+
+| cell | unit | groups | order |
+|---|---|---|---|
+| `group_mirror_e3_r2_i15p1` | sg13_lv_nmos 5/0.5 um, two fingers, split, 15.1 mA | DIODE 1, E3 58 | two rows, each `-`, E3 x 29, DIODE, E3 x 29, `-` |
+| `group_mirror_pmos_reference` | sg13_lv_pmos 10/1 um, two fingers, split | PGATE 1, STACK 1, GATE 10, DETECT_TAIL 1, THRESHOLD 1 | two rows, top `-`, GATE x 5, PGATE, STACK, DETECT_TAIL, THRESHOLD, GATE x 5, `-`, the bottom row its half turn |
+| `group_mirror_b3` | sg13_lv_nmos 5/0.5 um, two fingers | DIODE 2, B3P 4, B3N 4 | one row, `-` B3P B3N DIODE B3P B3N B3N B3P DIODE B3N B3P `-` |
+
+The gm3 tail's 59 units have no centred order in two rows, so each is split into two one-finger devices of 2.5/0.5 um. The reference's four single-unit groups cannot all sit at the centre, so its units are split too, which brings the detector's two units into the same cell. The follower sinks keep a diode unit for each tail, so the gate line still holds one diode unit for each of the five tails (design review, row 30). The follower cell carries no `current_ma`, and its 0.8 um buses cover about 1 mA each.
+
+### npn13G2 ratio group (`sg13layout.npn_group`)
+
+One unit A stands against `units` units B of the same Nx, with A in the middle of the middle row and B all round it. Each row has a dummy at each end, and the substrate ring surrounds the group. It is drawn with the pair's devices, straps and buses. A is strapped up and B is flipped and strapped down, so the A and B pins mirror about the centre line. In a group of several rows, rows above the middle are flipped and strapped down and rows below it strapped up, so two facing sets of buses lie between each pair of rows, and three Metal1 columns between the left dummies and the first units join the B buses of every channel. With the one unit in one of two rows the B centroid could not reach that row, so the number of rows is odd.
+
+| parameter | meaning |
+|---|---|
+| `nx` | emitters per device, 1 to 10 |
+| `units` | B units, even, 2 or more |
+| `rows` | rows, odd, 1 by default; `units + 1` must fill them equally |
+
+| pin | layer | meaning |
+|---|---|---|
+| CA, BA, EA | Metal2 | collector, base and emitter of the one unit, above the centre line |
+| CB, BB, EB | Metal2 | the same of the B units, mirrored below it |
+| GND | Metal1 | substrate ring, dummies and substrate terminals |
+
+The cells are `ratio_nx1_u8` (`-BBBBABBBB-`), `ratio_nx1_u8_r3` (`-BBB-`, `-BAB-`, `-BBB-`), `ratio_nx2_u4` (`-BBABB-`) and `ratio_nx10_u2` (`-BAB-`).
+
+### Guarded npn13G2 (`sg13layout.npn_group`)
+
+One npn13G2 with its emitter, collector and base straps and buses drawn like a pair's A device, centred on the origin in a substrate ring that is its substrate terminal, for example `XQ1 C B E GND npn13G2 Nx=1 le=0.9u we=0.07u`. The layout check asks only for the ring and the one device. The cells are `npn_nx1`, `npn_nx5` and `npn_nx10`.
+
+| parameter | meaning |
+|---|---|
+| `nx` | emitters, 1 to 10 |
+
+| pin | layer | meaning |
+|---|---|---|
+| C, B, E | Metal2 | collector, base and emitter buses above the device |
+| GND | Metal1 | the ring |
+
 ## Router and the gm stage
 
 ### Router (`sg13layout.router`)
@@ -225,6 +284,26 @@ With ngspice's default reltol of 1e-3 the 10 us ramps at -40 C stop with a time 
 | Cint, zero resistor | 8 units of 5 x 5 um (0.31 pF), 35 ohm |
 | bias | 0.234 mA a unit at typical (tails are named in units of 0.25 mA), the reference's output 1.17 mA |
 | reference | PMOS mirror of 10/1 um units (two fingers), one diode, one stack branch and ten output units; npn13G2 Nx=1 for the two stacked diodes, the follower and the eight delta-VBE units; R2, R3 and the collector resistor of 4, 14 and 20 rppd segments of 1 x 2.5 um (717 ohm); start-up resistor of 24 segments of 0.5 x 4.56 um (60 kohm) in the enable's array |
+
+Every device group of the schematic is to be drawn by one primitive of ours with its dummies and ring (step 8 of the plan). The table maps each group to its primitive and to the signed-off cell of the same parameters where one exists. Today the schematic instances the pairs, resistor arrays, Cint and tails as primitive subcircuits of its own names, and the reference, detector and start-up devices stand flat. Moving those into the cells below, and drawing the groups that have no primitive yet, is still open (the `plan:layout` row).
+
+| device group | primitive | signed-off cell |
+|---|---|---|
+| gm1 pair, Nx=2, 2 a side | `pair` | none of these parameters (`pair_nx2_u4` has 4 a side) |
+| gm2 pair and follower pair, Nx=1, 2 a side | `pair` | `pair_nx1_u2` |
+| gm3 pair, Nx=5, 2 a side, 7.3 mA a side | `pair` | `pair_nx5_u2_i7p3` |
+| loads, shunt, Rf, Rin, Rpad, zero resistor | `resistor_array` | none of these parameters |
+| Cint, 8 units of 5 um in 4 rows | `capacitor_array` | none of these parameters |
+| gm1 and gm2 tails (12 and 4 units on one diode) | `mirror` | none of these parameters |
+| follower sinks B3P and B3N with a diode each | `group_mirror` | `group_mirror_b3` |
+| gm3 tail, one diode and 58 outputs | `group_mirror` | `group_mirror_e3_r2_i15p1` |
+| reference PMOS mirror with the detector's tail and threshold units | `group_mirror` | `group_mirror_pmos_reference` |
+| lower stack diode and the eight delta-VBE units | `ratio_group` | `ratio_nx1_u8`, `ratio_nx1_u8_r3` |
+| upper stack diode, follower, DELTAC clamp diode, the two sense diodes | `guarded_npn` | `npn_nx1` each |
+| reference, detector and enable resistors | `resistor_array` | none of these parameters |
+| start-up NMOS (kick, kick sense, hold logic, gate-line switch, clamp sense, collector switches) | `guard_ring` with its device | none of these sizes |
+| detector's PMOS pair (40/0.5 um, two fingers) | none yet | none |
+| the four start-up capacitors (single cap_cmim) | none yet | none |
 
 | pin | meaning |
 |---|---|
