@@ -8,9 +8,9 @@ from . import pcells
 from .geometry import Drawing, shapes_on, union
 from .guard_ring import nwell_ring, substrate_ring
 from .mos import (BUS_WIDTH, GATE_LINE, MODELS, RING_GAP, SOURCE_BAR, WIRE_SPACE, Device, MosError,
-                  check_size, drain_riser, source_strap, via1)
+                  check_size, drain_riser, source_strap, via1, via2)
 from .netlist import Primitive, Subcircuit
-from .ratings import Ratings
+from .ratings import Ratings, even_width
 from .tech import Tech
 
 UNIT_GAP = 0.5
@@ -146,13 +146,10 @@ def widths(tech, counts, outputs, current_ma):
     ratings = Ratings()
     share = current_ma / sum(counts[group] for group in outputs)
 
-    # Widths are even numbers of grid steps, so that a centred wire stays on the grid
-    def even(current, metal, least):
-        return max(least, 2 * tech.snap(current / ratings.metal(metal) / 2))
-
-    bar = even(share * sum(counts.values()), "Metal1", SOURCE_BAR)
-    buses = {group: even(share * counts[group], "Metal3", BUS_WIDTH) for group in outputs}
-    joins = {group: even(share * counts[group] / 2, "Metal2", BUS_WIDTH) for group in outputs}
+    bar = even_width(tech, share * sum(counts.values()), ratings.metal("Metal1"), SOURCE_BAR)
+    buses = {group: even_width(tech, share * counts[group], ratings.metal("Metal3"), BUS_WIDTH) for group in outputs}
+    joins = {group: even_width(tech, share * counts[group] / 2, ratings.metal("Metal2"), BUS_WIDTH)
+             for group in outputs}
     return bar, buses, joins
 
 
@@ -173,11 +170,6 @@ class RowDrawing(Drawing):
 
     def placement(self, offset):
         return db.DCplxTrans(1, 0, self.sign < 0, offset, -self.sign * self.shift)
-
-
-def via2(drawing, box):
-    tech = drawing.tech
-    drawing.cut_array("Via2", box, tech.rule("Vn_a"), tech.rule("Vn_b1"), tech.rule("Vn_c1"))
 
 
 def group_mirror(layout, tech, name, kind, diodes, outputs, w, l, fingers, rows=1, dummies=1, split=False,

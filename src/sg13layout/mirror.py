@@ -8,7 +8,7 @@ from .guard_ring import substrate_ring
 from .mos import (BUS_WIDTH, GATE_LINE, RING_GAP, SOURCE_BAR, WIRE_SPACE, Device, MosError, check_size,
                   drain_riser, source_strap, via1)
 from .netlist import Primitive, Subcircuit
-from .ratings import Ratings
+from .ratings import Ratings, even_width
 from .tech import Tech
 
 MODEL = "sg13_lv_nmos"
@@ -53,9 +53,8 @@ def widths(tech, ratio, current_ma):
         return SOURCE_BAR, BUS_WIDTH
     ratings = Ratings()
     total = current_ma * (1 + 1 / ratio)
-    # The bus width is an even number of grid steps, so that a block can centre it on its axis
-    bus = 2 * tech.snap(current_ma / ratings.metal("Metal2") / 2)
-    return max(SOURCE_BAR, tech.snap(total / ratings.metal("Metal1"))), max(BUS_WIDTH, bus)
+    bus = even_width(tech, current_ma, ratings.metal("Metal2"), BUS_WIDTH)
+    return max(SOURCE_BAR, tech.snap(total / ratings.metal("Metal1"))), bus
 
 
 def netlist(name, ratio, fingers, w, l, dummies=1, tech=None):

@@ -43,9 +43,15 @@ def check_size(tech, w, l, fingers):
 
 
 def via1(drawing, box):
-    """A Via1 array over the box at the kit's array space and enclosure."""
+    """A Via1 array over the box at the kit's array space and enclosure; returns its cut count."""
     tech = drawing.tech
-    drawing.cut_array("Via1", box, tech.rule("V1_a"), tech.rule("V1_b1"), tech.rule("V1_c1"))
+    return drawing.cut_array("Via1", box, tech.rule("V1_a"), tech.rule("V1_b1"), tech.rule("V1_c1"))
+
+
+def via2(drawing, box):
+    """A Via2 array over the box at the kit's array space and enclosure; returns its cut count."""
+    tech = drawing.tech
+    return drawing.cut_array("Via2", box, tech.rule("Vn_a"), tech.rule("Vn_b1"), tech.rule("Vn_c1"))
 
 
 def source_strap(drawing, strip, offset, bar_top):

@@ -5,8 +5,9 @@ import klayout.db as db
 from . import pcells
 from .geometry import Drawing, shapes_on, union
 from .guard_ring import substrate_ring
+from .mos import via1
 from .netlist import Primitive, Subcircuit
-from .ratings import Ratings
+from .ratings import Ratings, even_width
 
 EMITTER_LENGTH = "0.9u"
 EMITTER_WIDTH = "0.07u"
@@ -82,7 +83,7 @@ def bus_width(tech, current_ma):
         return BUS_WIDTH
     if isinstance(current_ma, bool) or not isinstance(current_ma, (int, float)) or not current_ma > 0:
         raise PairError(f"current_ma must be a positive number of mA, got {current_ma!r}")
-    return max(BUS_WIDTH, 2 * tech.snap(current_ma / Ratings().metal("Metal2") / 2))
+    return even_width(tech, current_ma, Ratings().metal("Metal2"), BUS_WIDTH)
 
 
 def pair(layout, tech, name, nx, units, current_ma=None):
@@ -166,7 +167,6 @@ def draw_straps(drawing, shape, levels, offset, sign, y=0.0):
 
     levels are bus_levels' for a device centred at y; returns the count of collector Via1 cuts.
     """
-    tech = drawing.tech
     collector, base, emitter = shape["collector"], shape["base"], shape["emitter"]
     emitter_bus, collector_bus, base_bus, strap_left, strap_right = levels
 
@@ -184,7 +184,7 @@ def draw_straps(drawing, shape, levels, offset, sign, y=0.0):
         if sign < 0:
             box = db.DBox(box.left, -box.top, box.right, -box.bottom)
         box = box.moved(db.DVector(0, y))
-        cuts.append(drawing.cut_array("Via1", box, tech.rule("V1_a"), tech.rule("V1_b1"), tech.rule("V1_c1")))
+        cuts.append(via1(drawing, box))
     return cuts[0]
 
 

@@ -63,6 +63,12 @@ class Ratings:
         return layer
 
 
+def even_width(tech, current_ma, rating, least):
+    """The width in um that carries current_ma at rating mA/um, an even number of grid steps and at
+    least least, so that a block can centre the wire on its axis and stay on the grid."""
+    return max(least, 2 * tech.snap(current_ma / rating / 2))
+
+
 def _parse(text, path):
     text = re.sub(r"#[^\n]*", "", text)
     layers = {}
