@@ -1,0 +1,21 @@
+"""Grid maze router on Metal3 and Metal4 with via stacks down to the primitives' pins."""
+
+from .grid import (DIFFERENTIAL, HORIZONTAL, OBSTACLE_LAYERS, ROUTE_LAYERS, SINGLE, SYMMETRIC, TRAIL, VERTICAL,
+                   VIA_COST, Grid, RouteError)
+from .nets import AXIS, Nets
+from .report import BARE_KEY, Results
+from .stacks import RESERVED_SITES, STACKS, Stacks
+
+__all__ = ["AXIS", "BARE_KEY", "DIFFERENTIAL", "HORIZONTAL", "OBSTACLE_LAYERS", "RESERVED_SITES", "ROUTE_LAYERS",
+           "SINGLE", "STACKS", "SYMMETRIC", "TRAIL", "VERTICAL", "VIA_COST", "RouteError", "Router"]
+
+
+class Router(Nets, Stacks, Results, Grid):
+    """One routing area, whose state the grid, stack, net and result methods share."""
+
+    def __init__(self, tech, ratings, area, axis=0.0):
+        super().__init__(tech, ratings, area, axis)
+        self._cuts = self._cut_rules()
+        self._nets = []
+        self._classes = {}
+        self._routes = None

@@ -1,0 +1,186 @@
+"""Shapes and figures of the routed nets, the route report and the net table."""
+
+import json
+import re
+from collections import defaultdict
+
+import klayout.db as db
+
+from ..tech import DBU
+from .grid import DIFFERENTIAL, HORIZONTAL, OBSTACLE_LAYERS, ROUTE_LAYERS, RouteError
+
+BARE_KEY = re.compile(r"^[A-Za-z0-9_-]+$")
+
+
+class Results:
+    """Each route's shapes, figures and probe point, and what the build writes from them."""
+
+    def _finish(self, route):
+        """Shapes, figures and a probe point from the route's graph."""
+        net_class = route.net_class
+        size, columns = self._size, self._columns
+
+        # Wires
+        shapes = defaultdict(set)
+        runs = {layer: defaultdict(list) for layer in (0, 1)}
+        wired = set()
+        for start, end in route.edges:
+            if start // size != end // size:
+                continue
+            wired.update((start, end))
+            layer, node = divmod(start, size)
+            row, column = divmod(node, columns)
+            if layer == 0:
+                runs[0][row].append(column)
+            else:
+                runs[1][column].append(row)
+        segments = []
+        lengths = {0: 0, 1: 0}
+        for layer, lines in runs.items():
+            name = ROUTE_LAYERS[layer]
+            half = net_class.width[name] // 2
+            step = 1 if layer == 0 else columns
+            for line, starts in lines.items():
+                for begin, count in _runs(sorted(starts)):
+                    first = line * columns + begin if layer == 0 else begin * columns + line
+                    (x0, y0), (x1, y1) = self._node_xy(first), self._node_xy(first + count * step)
+                    shapes[name].add(db.Box(x0 - half, y0 - half, x1 + half, y1 + half))
+                    segments.append((count, name, first, step))
+                    lengths[layer] += count
+
+        # Stacks, vias and lone nodes
+        stack_states = set()
+        for stack in route.stacks:
+            stack_states.add(stack.state)
+            for cut, boxes in stack.cuts:
+                shapes[cut].update(boxes)
+            for layer, pad in stack.pads:
+                shapes[layer].add(pad)
+        for node in route.vias:
+            x, y = self._node_xy(node)
+            shapes["Via3"].update(net_class.via.boxes(x, y))
+            for name in ROUTE_LAYERS:
+                shapes[name].add(self._via_pad_box(net_class, node))
+        for state in route.nodes:
+            layer, node = divmod(state, size)
+            if state not in wired and node not in route.vias and state not in stack_states:
+                shapes[ROUTE_LAYERS[layer]].add(self._via_pad_box(net_class, node))
+
+        # Figures
+        wired_nodes = [{state % size for state in wired if state // size == layer} for layer in (0, 1)]
+        bends = sum(1 for node in route.vias if node in wired_nodes[0] and node in wired_nodes[1])
+        vias = len(route.vias) + sum(len(stack.cuts) for stack in route.stacks)
+        resistance = 0.0
+        for layer, count in lengths.items():
+            name = ROUTE_LAYERS[layer]
+            resistance += count * self._pitch / net_class.width[name] * self.ratings.sheet(name)
+        resistance += len(route.vias) * self.ratings.via_resistance("Via3") / net_class.via.count
+        for stack in route.stacks:
+            for cut, boxes in stack.cuts:
+                resistance += self.ratings.via_resistance(cut) / len(boxes)
+        length = (lengths[0] + lengths[1]) * self._pitch * DBU
+        route.shapes = {layer: sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
+                        for layer, boxes in shapes.items()}
+        route.figures = {"class": net_class.name, "class_ma": net_class.current, "current_ma": route.current_ma,
+                         "length_um": round(length, 6), "resistance_ohm": resistance, "bends": bends,
+                         "vias": vias, "partner": route.partner}
+
+        # Probe on the longest run
+        if segments:
+            count, layer, first, step = max(segments, key=lambda segment: segment[0])
+            x, y = self._node_xy(first + (count // 2) * step)
+            route.probe = (layer, x * DBU, y * DBU)
+        elif route.vias:
+            x, y = self._node_xy(min(route.vias))
+            route.probe = (HORIZONTAL, x * DBU, y * DBU)
+        else:
+            layer, node = divmod(min(route.nodes), size)
+            x, y = self._node_xy(node)
+            route.probe = (ROUTE_LAYERS[layer], x * DBU, y * DBU)
+
+    def _via_pad_box(self, net_class, node):
+        x, y = self._node_xy(node)
+        width, height = net_class.pad
+        return db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def _self_check(self, route):
+        """The net's own metal keeps the kit's space, notches included."""
+        for layer in OBSTACLE_LAYERS:
+            boxes = route.shapes.get(layer)
+            if not boxes:
+                continue
+            errors = db.Region(boxes).space_check(self._space)
+            if not errors.is_empty():
+                edge = next(iter(errors.each())).first
+                raise RouteError(f"net {route.name}: its own {layer} comes closer than "
+                                 f"{self._space * DBU:g} um to itself near "
+                                 f"({edge.p1.x * DBU:g}, {edge.p1.y * DBU:g}) um")
+
+    def _routed(self):
+        if self._routes is None:
+            raise RouteError("nothing routed: route() must succeed first")
+        return self._routes
+
+    def draw(self, layout, parent_cell):
+        """Every route in a new child cell {parent}_route, placed at the origin."""
+        routes = self._routed()
+        name = f"{parent_cell.name}_route"
+        if layout.has_cell(name):
+            raise RouteError(f"cell {name} already exists in the layout")
+        cell = layout.create_cell(name)
+        for route in routes.values():
+            for layer, boxes in route.shapes.items():
+                index = layout.layer(*self.tech.layer(layer))
+                for box in boxes:
+                    cell.shapes(index).insert(box.to_dtype(DBU))
+        parent_cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+        return cell
+
+    def shapes(self, name):
+        """The drawn boxes of one net in um, by layer."""
+        routes = self._routed()
+        if name not in routes:
+            raise RouteError(f"net {name} is not routed")
+        return {layer: [box.to_dtype(DBU) for box in boxes] for layer, boxes in routes[name].shapes.items()}
+
+    def lengths(self):
+        return {name: dict(route.figures) for name, route in self._routed().items()}
+
+    def report(self):
+        routes = self._routed()
+        width = max([len("net")] + [len(name) for name in routes])
+        lines = [f"{'net':<{width}}  class  length_um  resistance_ohm  bends  vias"]
+        for name, route in routes.items():
+            figures = route.figures
+            lines.append(f"{name:<{width}}  {figures['class']:>5}  {figures['length_um']:9.2f}  "
+                         f"{figures['resistance_ohm']:14.3f}  {figures['bends']:5d}  {figures['vias']:4d}")
+        pairs = [net for net in self._nets if net["kind"] == DIFFERENTIAL]
+        if pairs:
+            lines.append("")
+        for net in pairs:
+            upper, lower = routes[net["name"]].figures, routes[net["partner"]].figures
+            lines.append(f"pair {net['name']}/{net['partner']}: length {upper['length_um']:.2f} um and "
+                         f"{lower['length_um']:.2f} um")
+        return "\n".join(lines) + "\n"
+
+    def net_table(self):
+        """TOML for the current-density check: each net's currents and a point on its routed metal."""
+        lines = []
+        for name, route in self._routed().items():
+            key = name if BARE_KEY.match(name) else json.dumps(name)
+            layer, x, y = route.probe
+            lines += [f"[nets.{key}]", f"current_ma = {float(route.current_ma)!r}",
+                      f"class_ma = {float(route.net_class.current)!r}",
+                      f"probe = [\"{layer}\", {round(x, 4)!r}, {round(y, 4)!r}]", ""]
+        return "\n".join(lines)
+
+
+def _runs(values):
+    """Start and length of each run of consecutive whole numbers in a sorted list."""
+    begin = previous = values[0]
+    for value in values[1:]:
+        if value != previous + 1:
+            yield begin, previous + 1 - begin
+            begin = value
+        previous = value
+    yield begin, previous + 1 - begin

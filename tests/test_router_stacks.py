@@ -1,0 +1,114 @@
+# Tests of the router's via stacks and pin access
+import klayout.db as db
+import pytest
+
+from sg13layout.ratings import current_class
+from sg13layout.router import RouteError
+from sg13layout.tech import DBU
+from test_router import RATINGS, RULE, SPACE, TECH, Board, enclosed, keeps_space, region, space_for
+
+
+def test_stack_onto_a_metal1_pin_keeps_the_metal2_space():
+    board = Board()
+    gate = board.pin("IN", "Metal1", -10, 2.27, -4, 2.67)
+    strap = board.block("Metal2", -10, 1.9, -7, 3.0)
+    port = board.pin("OUT", "Metal3", 9.5, -0.5, 10.5, 0.5)
+    router = board.router()
+    router.add_net("GATE", [gate, port], 0.5)
+    router.route()
+    shapes = router.shapes("GATE")
+    rated = current_class(0.5, RATINGS, TECH)
+    assert len(shapes["Via1"]) == rated.cuts["Via1"] and len(shapes["Via2"]) == rated.cuts["Via2"]
+    assert enclosed(shapes["Via1"], [gate.box], RULE("V1_c1"))
+    assert enclosed(shapes["Via1"] + shapes["Via2"], shapes["Metal2"], RULE("Vn_c1"))
+    assert enclosed(shapes["Via2"], shapes["Metal3"], RULE("Vn_c1"))
+    assert keeps_space(region(shapes["Metal2"]), db.Region(strap.to_itype(DBU)), SPACE)
+    assert all(box.area() >= RULE("Mn_d") - 1e-9 for box in shapes["Metal2"])
+
+
+def test_stack_onto_a_metal1_pin_under_metal2_is_refused():
+    board = Board()
+    gate = board.pin("IN", "Metal1", -10, 2.27, -4, 2.67)
+    board.block("Metal2", -10.5, 1.9, -3.5, 3.0)
+    port = board.pin("OUT", "Metal3", 9.5, -0.5, 10.5, 0.5)
+    router = board.router()
+    router.add_net("GATE", [gate, port], 0.5)
+    with pytest.raises(RouteError, match="net GATE: cannot reach IN .every stack site on the pin is blocked"):
+        router.route()
+
+
+def test_stack_onto_a_metal2_pin_keeps_the_metal3_space():
+    board = Board()
+    bus = board.pin("A1", "Metal2", -10, 2.53, -4, 3.33)
+    blocker = board.block("Metal3", -10, 2.4, -7.5, 3.5)
+    port = board.pin("OUT", "Metal3", 9.5, -0.5, 10.5, 0.5)
+    router = board.router()
+    router.add_net("LOAD", [bus, port], 1.5)
+    router.route()
+    shapes = router.shapes("LOAD")
+    assert len(shapes["Via2"]) >= current_class(1.5, RATINGS, TECH).cuts["Via2"]
+    assert enclosed(shapes["Via2"], [bus.box], RULE("Vn_c1"))
+    assert enclosed(shapes["Via2"], shapes["Metal3"], RULE("Vn_c1"))
+    assert keeps_space(region(shapes["Metal3"]), db.Region(blocker.to_itype(DBU)), space_for(1.0))
+
+
+def test_stacks_onto_topmetal1_and_metal5_pins():
+    board = Board()
+    plus = board.pin("PLUS_A", "TopMetal1", -10, 4.35, 10, 5.99)
+    minus = board.pin("MINUS_A", "Metal5", -10, 3.11, 10, 4.11)
+    ports = [board.pin(name, "Metal4", x - 0.5, -8.5, x + 0.5, -7.5) for name, x in (("P", -15), ("M", 15))]
+    router = board.router()
+    router.add_net("PLUS", [plus, ports[0]], 0.8)
+    router.add_net("MINUS", [minus, ports[1]], 0.8)
+    router.route()
+    rated = current_class(0.8, RATINGS, TECH)
+    top = router.shapes("PLUS")
+    assert len(top["TopVia1"]) >= 2 and len(top["Via4"]) == rated.cuts["Via4"]
+    assert enclosed(top["TopVia1"], [plus.box], RULE("TV1_d"))
+    assert enclosed(top["TopVia1"], top["Metal5"], RULE("TV1_c"))
+    assert enclosed(top["Via4"], top["Metal5"], RULE("Vn_c1"))
+    assert enclosed(top["Via4"], top["Metal4"], RULE("Vn_c1"))
+    assert keeps_space(region(top["Metal5"]), db.Region(minus.box.to_itype(DBU)), SPACE)
+    bottom = router.shapes("MINUS")
+    assert "Metal5" not in bottom
+    assert enclosed(bottom["Via4"], [minus.box], RULE("Vn_c1"))
+    assert enclosed(bottom["Via4"], bottom["Metal4"], RULE("Vn_c1"))
+
+
+def test_a_pin_too_small_for_its_cut_array_fails_naming_the_pin():
+    board = Board()
+    # 0.5 um square leaves room for one Via2 inside its enclosure, and the class needs two
+    tap = board.pin("TAP", "Metal2", -10, 2.5, -9.5, 3.0)
+    port = board.pin("OUT", "Metal3", 9.5, -0.5, 10.5, 0.5)
+    router = board.router()
+    router.add_net("PROBE", [tap, port], 0.5)
+    count = current_class(0.5, RATINGS, TECH).cuts["Via2"]
+    with pytest.raises(RouteError, match=rf"net PROBE: cannot reach TAP \(no room for {count} Via2 cuts in the pin\)"):
+        router.route()
+
+
+# sites
+
+def test_pin_under_another_nets_metal_fails_naming_the_pin():
+    board = Board()
+    pin = board.pin("CA", "Metal2", -10, 2.6, -4, 3.4)
+    board.block("Metal3", -11, 2, -3, 4)
+    port = board.pin("OUT", "Metal3", 9.5, -0.5, 10.5, 0.5)
+    router = board.router()
+    router.add_net("COLLECTOR", [pin, port], 0.5)
+    with pytest.raises(RouteError, match="net COLLECTOR: cannot reach CA .every stack site on the pin is blocked"):
+        router.route()
+
+
+def test_earlier_nets_leave_room_at_later_pins():
+    board = Board()
+    first = [board.pin("A_LEFT", "Metal3", -15.5, 2.3, -14.5, 2.7),
+             board.pin("A_RIGHT", "Metal3", 14.5, 2.3, 15.5, 2.7)]
+    # B's pin sits on A's straight row
+    second = [board.pin("B_PIN", "Metal2", -1, 2.2, 1, 2.8), board.pin("B_PORT", "Metal3", -0.5, -8.5, 0.5, -7.5)]
+    router = board.router()
+    router.add_net("A", first, 0.5)
+    router.add_net("B", second, 0.5)
+    router.route()
+    assert router.lengths()["A"]["bends"] >= 2
+    assert len(router.shapes("B")["Via2"]) == current_class(0.5, RATINGS, TECH).cuts["Via2"]
