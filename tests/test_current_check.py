@@ -1,18 +1,21 @@
 import json
+import re
 
 import klayout.db as db
 import pytest
 from conftest import ROOT, run_measure
 
-from sg13layout import current_check
+from sg13layout import current_check, ratings
 from sg13layout.checks import CheckError
-from sg13layout.ratings import Ratings, class_current
-from sg13layout.tech import Tech
+from sg13layout.ratings import RatingError, Ratings, class_current
+from sg13layout.tech import Tech, kit_root
 
 TECH = Tech()
 RATINGS = Ratings()
 PITCH = 0.48
 CUT = 0.19
+# Size and space of the top cuts, TV1.a, TV1.b, TV2.a and TV2.b
+TOP_CUTS = {"TopVia1": (0.42, 0.42), "TopVia2": (0.9, 1.06)}
 
 
 def layer(layout, name):
@@ -40,10 +43,16 @@ def routed_cell(path, shapes, primitive=(), top="amp", route="amp_route", origin
     return path
 
 
-def cuts(name, x, y, columns, rows=1, pitch=PITCH):
+def cuts(name, x, y, columns, rows=1, pitch=PITCH, size=CUT):
     """An array of cuts at the kit's array pitch, its lower left cut at (x, y)."""
-    return [(name, db.DBox(x + pitch * i, y + pitch * j, x + pitch * i + CUT, y + pitch * j + CUT))
+    return [(name, db.DBox(x + pitch * i, y + pitch * j, x + pitch * i + size, y + pitch * j + size))
             for i in range(columns) for j in range(rows)]
+
+
+def top_cuts(name, x, y, columns, rows=1):
+    """An array of TopVia1 or TopVia2 cuts at the kit's size and plain space."""
+    size, space = TOP_CUTS[name]
+    return cuts(name, x, y, columns, rows, pitch=size + space, size=size)
 
 
 def net_table(path, nets):
@@ -72,10 +81,61 @@ def reported(capsys, tmp_path, shapes, table_text, **cell):
 
 
 def test_kit_ratings_behind_the_cases():
-    assert RATINGS.metal("Metal3") == pytest.approx(2.0)
-    assert RATINGS.metal("Metal4") == pytest.approx(2.0)
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        assert RATINGS.metal(metal) == pytest.approx(2.0)
+    assert RATINGS.metal("TopMetal1") == pytest.approx(15.0)
+    assert RATINGS.metal("TopMetal2") == pytest.approx(16.0)
     for cut in ("Via1", "Via2", "Via3", "Via4"):
         assert RATINGS.cut(cut) == pytest.approx(0.4)
+    assert RATINGS.cut("TopVia1") == pytest.approx(1.4)
+    assert RATINGS.cut("TopVia2") == pytest.approx(10.0)
+    for cut, (size, space) in TOP_CUTS.items():
+        rule = "TV1" if cut == "TopVia1" else "TV2"
+        assert (TECH.rule(f"{rule}_a"), TECH.rule(f"{rule}_b")) == pytest.approx((size, space))
+
+
+def patched_lef(tmp_path, pattern, replacement):
+    """A copy of the kit's tech LEF with one change, which must apply."""
+    text, count = re.subn(pattern, replacement, (kit_root() / ratings.LEF).read_text(), count=1, flags=re.S)
+    assert count == 1
+    lef = tmp_path / "tech.lef"
+    lef.write_text(text)
+    return lef
+
+
+def without_rating(name):
+    return rf"(\nLAYER {name}\n.*?)\n\s*DCCURRENTDENSITY AVERAGE [0-9.]+ ;", r"\1"
+
+
+@pytest.mark.parametrize("name", ["Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"])
+def test_lef_without_a_top_rating_fails(tmp_path, name):
+    lef = patched_lef(tmp_path, *without_rating(name))
+    with pytest.raises(RatingError, match=re.escape(f"{lef}: LAYER {name} has no DCCURRENTDENSITY AVERAGE")):
+        Ratings(path=lef)
+
+
+@pytest.mark.parametrize("name", ["TopVia2", "TopMetal2"])
+def test_lef_without_a_top_layer_fails(tmp_path, name):
+    lef = patched_lef(tmp_path, rf"\nLAYER {name}\n.*?\nEND {name}\n", "\n")
+    with pytest.raises(RatingError, match=re.escape(f"{lef}: no LAYER {name}") + "$"):
+        Ratings(path=lef)
+
+
+def test_lef_with_a_top_cut_as_routing_fails(tmp_path):
+    lef = patched_lef(tmp_path, r"(\nLAYER TopVia2\n\s*TYPE)\s+CUT ;", r"\1 ROUTING ;\n  RESISTANCE RPERSQ 0.01 ;")
+    with pytest.raises(RatingError, match="LAYER TopVia2 is a routing layer, not a cut layer"):
+        Ratings(path=lef)
+
+
+def test_command_fails_on_a_lef_without_a_top_rating(tmp_path, capsys, monkeypatch):
+    lef = patched_lef(tmp_path, *without_rating("TopMetal2"))
+    # An absolute path replaces the kit's folder when joined to it
+    monkeypatch.setattr(ratings, "LEF", str(lef))
+    layout = routed_cell(tmp_path / "amp.gds", [("Metal3", db.DBox(0, 0, 20, 1))])
+    table = net_table(tmp_path / "amp.toml", {"OUTP": (1.2, ["Metal3", 5, 0.5])})
+    assert current_check.main([str(layout), str(table)]) == 1
+    assert capsys.readouterr().out.splitlines() == [f"FAIL {lef}: LAYER TopMetal2 has no DCCURRENTDENSITY AVERAGE",
+                                                    "0 passed, 1 failed"]
 
 
 # wires
@@ -179,6 +239,157 @@ def test_cuts_join_up_to_the_array_spacing_and_slack(tmp_path, gap, smallest):
     assert result.text.startswith(f"smallest array {smallest} cuts, needs 4 cuts")
 
 
+# supply straps and stacks
+
+@pytest.mark.parametrize("metal, width, current, passed, needs", [
+    ("Metal5", 1.0, 2.0, True, "1.000"),
+    ("Metal5", 0.995, 2.0, False, "1.000"),
+    ("Metal5", 1.0, 2.002, False, "1.001"),
+    ("TopMetal1", 2.0, 30.0, True, "2.000"),
+    ("TopMetal1", 1.995, 30.0, False, "2.000"),
+    ("TopMetal1", 2.0, 30.015, False, "2.001"),
+    # 32 mA is the largest class, so TopMetal2 at its least width of 2 um takes no more
+    ("TopMetal2", 2.0, 32.0, True, "2.000"),
+    ("TopMetal2", 1.995, 32.0, False, "2.000"),
+])
+def test_top_wire_just_within_and_just_past_its_rating(tmp_path, metal, width, current, passed, needs):
+    results = run(tmp_path, [(metal, db.DBox(0, 0, 40, width))], {"VCC": (current, [metal, 20, 0.5])})
+    assert list(results) == [("VCC", f"wire {metal}")]
+    result = results["VCC", f"wire {metal}"]
+    assert result.passed is passed
+    assert result.text.startswith(f"narrowest {width:.3f} um, needs {needs} um at {current:.3f} mA")
+    assert result.margin == pytest.approx(width * RATINGS.metal(metal) / current)
+
+
+def top_via(cut, *columns):
+    """A strap above arrays of the top cut layer, each on a pad of its own below, 15 um apart."""
+    upper, lower = ("TopMetal1", "Metal5") if cut == "TopVia1" else ("TopMetal2", "TopMetal1")
+    shapes = [(upper, db.DBox(0, 0, 30, 3))]
+    for position, count in enumerate(columns):
+        left = 15 * position
+        shapes += [(lower, db.DBox(left, 0, left + 9, 3))] + top_cuts(cut, left + 0.5, 1.0, count)
+    return shapes, upper
+
+
+@pytest.mark.parametrize("cut, count, current, passed, needs", [
+    ("TopVia1", 3, 4.2, True, 3),
+    ("TopVia1", 2, 4.2, False, 3),
+    ("TopVia1", 3, 4.201, False, 4),
+    ("TopVia2", 3, 30.0, True, 3),
+    ("TopVia2", 2, 30.0, False, 3),
+    ("TopVia2", 3, 30.001, False, 4),
+])
+def test_top_via_array_exact_and_one_cut_short(tmp_path, cut, count, current, passed, needs):
+    shapes, upper = top_via(cut, count)
+    results = run(tmp_path, shapes, {"VCC": (current, [upper, 20, 2])})
+    result = results["VCC", f"via {cut}"]
+    assert result.passed is passed
+    assert result.text.startswith(f"smallest array {count} cuts, needs {needs} cuts at {current:.3f} mA")
+    assert result.margin == pytest.approx(count * RATINGS.cut(cut) / current)
+
+
+@pytest.mark.parametrize("cut, current", [("TopVia1", 3.0), ("TopVia2", 25.0)])
+@pytest.mark.parametrize("left, right", [(4, 2), (2, 4)])
+def test_smallest_top_array_in_both_orders(tmp_path, cut, current, left, right):
+    shapes, upper = top_via(cut, left, right)
+    result = run(tmp_path, shapes, {"VCC": (current, [upper, 12, 2])})["VCC", f"via {cut}"]
+    assert not result.passed
+    assert result.text.startswith(f"smallest array 2 cuts, needs 3 cuts at {current:.3f} mA")
+    size, space = TOP_CUTS[cut]
+    centre = (15 if right == 2 else 0) + 0.5 + size + space / 2
+    assert result.text.endswith(f"near ({centre:.3f}, {1.0 + size / 2:.3f})")
+
+
+@pytest.mark.parametrize("cut, rule", [("TopVia1", "TV1_b"), ("TopVia2", "TV2_b")])
+@pytest.mark.parametrize("beyond, smallest", [(0, 4), (0.005, 2)])
+def test_top_cuts_join_up_to_their_space_and_slack(tmp_path, cut, rule, beyond, smallest):
+    size, space = TOP_CUTS[cut]
+    assert current_check.ARRAY_SPACING[cut] == rule and TECH.rule(rule) == pytest.approx(space)
+    gap = space + current_check.ARRAY_SLACK + beyond
+    shapes, upper = top_via(cut, 2)
+    shapes += top_cuts(cut, 0.5 + 2 * size + space + gap, 1.0, 2)
+    current = 3 * RATINGS.cut(cut)
+    result = run(tmp_path, shapes, {"VCC": (current, [upper, 20, 2])})["VCC", f"via {cut}"]
+    assert result.passed is (smallest == 4)
+    assert result.text.startswith(f"smallest array {smallest} cuts, needs 3 cuts")
+
+
+def supply_stack(arrays):
+    """A TopMetal2 strap on a stack of 8 um pads down to a Metal3 wire, with arrays as (columns, rows) by cut."""
+    shapes = [("TopMetal2", db.DBox(-20, 0, 8, 4)), ("Metal3", db.DBox(0, 0, 40, 8))]
+    shapes += [(metal, db.DBox(0, 0, 8, 8)) for metal in ("Metal4", "Metal5", "TopMetal1")]
+    for cut, (columns, rows) in arrays.items():
+        shapes += (top_cuts if cut in TOP_CUTS else cuts)(cut, 0.5, 0.5, columns, rows)
+    return shapes
+
+
+def test_supply_stack_is_followed_from_the_strap_through_every_level(tmp_path):
+    # 7.6 mA is the gm3 pull-up's supply current
+    arrays = {"Via3": (5, 4), "Via4": (5, 4), "TopVia1": (3, 2), "TopVia2": (2, 1)}
+    results = run(tmp_path, supply_stack(arrays), {"VCC": (7.6, ["TopMetal2", -15, 2])})
+    assert list(results) == [("VCC", item) for item in (
+        "wire Metal3", "wire Metal4", "wire Metal5", "wire TopMetal1", "wire TopMetal2",
+        "via Via3", "via Via4", "via TopVia1", "via TopVia2")]
+    assert all(result.passed for result in results.values()), [result.line() for result in results.values()]
+    assert results["VCC", "via Via4"].text == "smallest array 20 cuts, needs 19 cuts at 7.600 mA"
+    assert results["VCC", "via TopVia1"].text == "smallest array 6 cuts, needs 6 cuts at 7.600 mA"
+    assert results["VCC", "via TopVia2"].text == "smallest array 2 cuts, needs 1 cuts at 7.600 mA"
+    assert results["VCC", "wire TopMetal2"].text == "narrowest 4.000 um, needs 0.475 um at 7.600 mA"
+
+
+def test_small_supply_stack_fails_on_every_level_it_starves(tmp_path):
+    # 2 x 2 cuts a level carry 1.6 mA on Via3 and Via4, 5.6 mA on TopVia1 and 40 mA on TopVia2
+    arrays = {cut: (2, 2) for cut in ("Via3", "Via4", "TopVia1", "TopVia2")}
+    results = run(tmp_path, supply_stack(arrays), {"VCC": (7.6, ["TopMetal2", -15, 2])})
+    failed = [item for (_, item), result in results.items() if not result.passed]
+    assert failed == ["via Via3", "via Via4", "via TopVia1"]
+    assert results["VCC", "via TopVia1"].text.startswith("smallest array 4 cuts, needs 6 cuts at 7.600 mA, near (")
+    assert results["VCC", "via TopVia2"].passed
+
+
+def test_probe_off_a_top_metal_fails(tmp_path, capsys):
+    text = NET + 'current_ma = 1.2\nprobe = ["TopMetal2", 5, 0.5]\n'
+    status, lines, layout, _ = reported(capsys, tmp_path, GOOD_WIRE, text)
+    assert status == 1
+    assert lines[0] == f"FAIL OUTP: {layout}: net OUTP: no TopMetal2 shape at the probe (5.000, 0.500) um"
+
+
+# capacitor arrays
+
+def routed_capacitor(built, path, plus_cuts):
+    """The built capacitor_w5_u2_r1 with a route cell reaching PLUS_A and MINUS_A from above, both at 2 mA."""
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "capacitor_w5_u2_r1.gds"))
+    top = layout.create_cell("amp")
+    top.insert(db.DCellInstArray(layout.cell("capacitor_w5_u2_r1").cell_index(), db.DTrans()))
+    route = layout.create_cell("amp_route")
+    top.insert(db.DCellInstArray(route.cell_index(), db.DTrans()))
+    # MINUS_A is the bottom plates' Metal5 bus from y = 13.11 to 14.11 um
+    shapes = [("Metal4", db.DBox(-21, 13.2, -19, 25))] + cuts("Via4", -20.6, 13.3, 3, 2)
+    # PLUS_A is the top plates' TopMetal1 bus from y = 14.35 to 15.99 um
+    shapes += [("Metal5", db.DBox(4.5, 14.4, 8.5, 16)), ("Metal4", db.DBox(5, 14.4, 7, 25))]
+    shapes += cuts("Via4", 5.3, 14.6, 3, 2) + top_cuts("TopVia1", 4.8, 14.77, plus_cuts)
+    for name, box in shapes:
+        route.shapes(layer(layout, name)).insert(box)
+    layout.write(str(path))
+    table = net_table(path.with_suffix(".toml"), {"MINUS": (2.0, ["Metal4", -20, 24]),
+                                                  "PLUS": (2.0, ["Metal4", 6, 24])})
+    return {(result.net, result.item): result for result in current_check.check(path, table, TECH, RATINGS)}
+
+
+@pytest.mark.parametrize("plus_cuts, passed", [(2, True), (1, False)])
+def test_capacitor_feeds_are_not_judged_but_the_route_on_its_plates_is(built, tmp_path, plus_cuts, passed):
+    # PLUS reaches the array's own feeds, single TopVia1 cuts on 0.62 um Metal5 strips, which would fail at 2 mA
+    results = routed_capacitor(built, tmp_path / "amp.gds", plus_cuts)
+    assert list(results) == [("MINUS", "wire Metal4"), ("MINUS", "via Via4"), ("PLUS", "wire Metal4"),
+                             ("PLUS", "wire Metal5"), ("PLUS", "via Via4"), ("PLUS", "via TopVia1")]
+    assert all(result.passed for key, result in results.items() if key != ("PLUS", "via TopVia1"))
+    assert results["PLUS", "wire Metal5"].text.startswith("narrowest 1.600 um, needs 1.000 um")
+    stack = results["PLUS", "via TopVia1"]
+    assert stack.passed is passed
+    assert stack.text.startswith(f"smallest array {plus_cuts} cuts, needs 2 cuts at 2.000 mA")
+
+
 # worst of several nets
 
 @pytest.mark.parametrize("order", [("OUTP", "OUTN"), ("OUTN", "OUTP")])
@@ -225,7 +436,8 @@ NET = '[nets.OUTP]\n'
     (NET + 'current_ma = 1.2\nclass_ma = 1.0\nprobe = ["Metal3", 5, 0.5]\n', "class_ma of 1 mA is below current_ma"),
     (NET + 'current_ma = 1.2\nprobe = ["Metal3", 5]\n', "net OUTP: probe must be [layer, x, y]"),
     (NET + 'current_ma = 1.2\nprobe = ["Metal3", "5", 0.5]\n', "net OUTP: probe must be [layer, x, y]"),
-    (NET + 'current_ma = 1.2\nprobe = ["TopMetal1", 5, 0.5]\n', "net OUTP: probe on TopMetal1, which this check"),
+    (NET + 'current_ma = 1.2\nprobe = ["MIM", 5, 0.5]\n', "net OUTP: probe on MIM, which this check does not "
+                                                          "trace (Metal1 to TopMetal2)"),
     (NET + 'current_ma = 1.2\nprobe = ["GatPoly", 5, 0.5]\n', "net OUTP: probe on GatPoly, which this check"),
     ('nets.OUTP = 1.2\n', "net OUTP is not a table"),
 ])

@@ -13,11 +13,12 @@ from .checks import CheckError, _layer, _net_key, load
 from .ratings import RatingError, Ratings
 from .tech import KIT, KitError, Tech
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
-WIRES = ["Metal3", "Metal4"]
-# Array spacing rule of each cut layer
-ARRAY_SPACING = {"Via1": "V1_b1", "Via2": "Vn_b1", "Via3": "Vn_b1", "Via4": "Vn_b1"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+WIRES = ["Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# Array spacing rule of each cut layer; TopVia1 and TopVia2 have no array rule, so their plain space
+ARRAY_SPACING = {"Via1": "V1_b1", "Via2": "Vn_b1", "Via3": "Vn_b1", "Via4": "Vn_b1",
+                 "TopVia1": "TV1_b", "TopVia2": "TV2_b"}
 # Cuts up to the array spacing plus this slack apart form one array; the slack takes a pitch rounded up to the grid
 ARRAY_SLACK = 0.05
 
@@ -109,10 +110,12 @@ def _route_cell(layout, top, path):
 
 
 def _trace(layout, top, route, placement, tech):
-    """Nets of Metal1 to Metal5 and the vias between them, on the flattened cell.
+    """Nets of Metal1 to TopMetal2 and the vias between them, on the flattened cell.
 
     We don't use the layout check's connectivity, since resistor bodies conduct there and join both
-    ends of a resistor into one net. We trace flat, since a hierarchical trace gives a net that lies
+    ends of a resistor into one net. MIM and Vmim are left out, since no DC current passes a
+    capacitor, so a capacitor array's Metal5 and TopMetal1 join only through its own TopVia1 feeds,
+    each on the net it feeds. We trace flat, since a hierarchical trace gives a net that lies
     wholly inside the route cell no circuit path back to the top cell. The route cell's own wires and
     cuts ride along as layers joined to their full layers, so each net's routed shapes come out of
     the trace with no boolean against the whole route.

@@ -11,6 +11,9 @@ LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 CLASS_CURRENTS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
 ROUTE_METALS = ("Metal2", "Metal3", "Metal4")
 ROUTE_CUTS = ("Via1", "Via2", "Via3", "Via4")
+# Supply straps and their stacks, which the current check judges besides the routing layers
+STACK_METALS = ("Metal5", "TopMetal1", "TopMetal2")
+STACK_CUTS = ("TopVia1", "TopVia2")
 
 
 class RatingError(RuntimeError):
@@ -72,10 +75,12 @@ def even_width(tech, current_ma, rating, least):
 def _parse(text, path):
     text = re.sub(r"#[^\n]*", "", text)
     layers = {}
+    lacking = {}
     for match in re.finditer(r"^\s*LAYER\s+(\S+)\s*\n(.*?)^\s*END\s+\1\b", text, re.S | re.M):
         name, body = match.group(1), match.group(2)
         kind = re.search(r"\bTYPE\s+(\w+)\s*;", body)
         if not kind or kind.group(1) not in ("ROUTING", "CUT"):
+            lacking[name] = "TYPE ROUTING or CUT"
             continue
         rating = re.search(r"\bDCCURRENTDENSITY\s+AVERAGE\s+([0-9.eE+-]+)\s*;", body)
         if kind.group(1) == "ROUTING":
@@ -83,7 +88,11 @@ def _parse(text, path):
         else:
             resistance = re.search(r"\bRESISTANCE\s+([0-9.eE+-]+)\s*;", body)
         width = re.search(r"^\s*WIDTH\s+([0-9.eE+-]+)\s*;", body, re.M)
-        if not rating or not resistance:
+        if not rating:
+            lacking[name] = "DCCURRENTDENSITY AVERAGE"
+            continue
+        if not resistance:
+            lacking[name] = "RESISTANCE RPERSQ" if kind.group(1) == "ROUTING" else "RESISTANCE"
             continue
         try:
             values = [float(rating.group(1)), float(resistance.group(1)), float(width.group(1)) if width else 0.0]
@@ -92,9 +101,16 @@ def _parse(text, path):
         if not all(math.isfinite(value) and value >= 0 for value in values) or values[0] == 0:
             raise RatingError(f"{path}: LAYER {name}: rating or resistance out of range ({values})")
         layers[name] = Layer(name, kind.group(1), *values)
-    for name in ROUTE_METALS + ROUTE_CUTS:
-        if name not in layers:
-            raise RatingError(f"{path}: no current rating and resistance for {name}")
+
+    for kind, names in (("ROUTING", ROUTE_METALS + STACK_METALS), ("CUT", ROUTE_CUTS + STACK_CUTS)):
+        for name in names:
+            if name in lacking:
+                raise RatingError(f"{path}: LAYER {name} has no {lacking[name]}")
+            if name not in layers:
+                raise RatingError(f"{path}: no LAYER {name}")
+            if layers[name].kind != kind:
+                raise RatingError(f"{path}: LAYER {name} is a {layers[name].kind.lower()} layer, "
+                                  f"not a {kind.lower()} layer")
     return layers
 
 
