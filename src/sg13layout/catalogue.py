@@ -60,4 +60,16 @@ CELLS = {
     "npn_nx1": ("guarded_npn", {"nx": 1}),
     "npn_nx5": ("guarded_npn", {"nx": 5}),
     "npn_nx10": ("guarded_npn", {"nx": 10}),
+    # MOS differential pairs
+    # The detector's comparator; one unit a side of two fingers centres only when split
+    "mos_pair_pmos_w40_l0p5_f2": ("mos_pair", {"kind": "pmos", "w": 40.0, "l": 0.5, "fingers": 2, "units": 1,
+                                               "split": True}),
+    # The kit's minimum gate length (rule Gat.a1) at the pair's least finger width
+    "mos_pair_nmos_w3p22_l0p13_f2_u2": ("mos_pair", {"kind": "nmos", "w": 3.22, "l": 0.13, "fingers": 2,
+                                                     "units": 2}),
+    "mos_pair_nmos_w10_l1_f2_u4_d2": ("mos_pair", {"kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2, "units": 4,
+                                                   "dummies": 2}),
+    # Three units a side centre only when split
+    "mos_pair_pmos_w12_l0p5_f2_u3": ("mos_pair", {"kind": "pmos", "w": 12.0, "l": 0.5, "fingers": 2, "units": 3,
+                                                  "split": True}),
 }

@@ -425,6 +425,9 @@ MIRROR_GROUPS = {"IN": "A", "OUT": "B", "GND": DUMMY}
 GROUPS = {"npn": PAIR_GROUPS, "mos": MIRROR_GROUPS, "resistor": resistor_group, "capacitor": capacitor_group}
 # Source nets of a MOS mirror, which its dummies are tied to
 MOS_SOURCES = ("GND", "VCC")
+# A MOS pair's sides by their drain pins; its dummies are tied to the bulk, GND or VCC
+MOS_PAIR_GROUPS = {"DA": "A", "DB": "B", **dict.fromkeys(MOS_SOURCES, DUMMY)}
+MOS_PAIR_PINS = [("DA", "DB"), ("GA", "GB")]
 
 
 def label_names(layout, cell, tech):
@@ -439,11 +442,18 @@ def label_names(layout, cell, tech):
     return names
 
 
+def mos_pair(labels):
+    """Whether a MOS cell is a pair: drain pins DA and DB, and no mirror's IN."""
+    return "IN" not in labels and {"DA", "DB"} <= set(labels)
+
+
 def mos_groups(labels):
     """Letters of a MOS mirror's groups: IN is A, the outputs B, C and on in name order, a source net a dummy.
 
-    A two-group mirror's IN and OUT read A and B, as MIRROR_GROUPS gives them.
+    A two-group mirror's IN and OUT read A and B, as MIRROR_GROUPS gives them, and a pair's DA and DB too.
     """
+    if mos_pair(labels):
+        return dict(MOS_PAIR_GROUPS)
     outputs = sorted(set(labels) - {"IN", *MOS_SOURCES})
     if len(outputs) > 25:
         raise CheckError(f"{len(outputs)} output labels, at most 25 have a letter")
@@ -462,6 +472,8 @@ def mirror_pairs(kind, labels):
         return [(f"{a}{end}", f"{b}{end}") for a, b in partners for end in "12"]
     if kind == "capacitor":
         return [("PLUS_A", "PLUS_B"), ("MINUS_A", "MINUS_B")]
+    if kind == "mos" and mos_pair(labels):
+        return MOS_PAIR_PINS
     return []
 
 
