@@ -43,7 +43,8 @@ def offset_of(path):
     return checks.centroid_offset(found), checks.order(found)
 
 
-MATCHED = [name for name, (kind, _) in CELLS.items() if kind not in ("guard_ring", "gm_stage", "guarded_npn")]
+MATCHED = [name for name, (kind, _) in CELLS.items()
+           if kind not in ("guard_ring", "gm_stage", "guarded_npn", "guarded_capacitor")]
 BLOCKS = [name for name, (kind, _) in CELLS.items() if kind == "gm_stage"]
 
 

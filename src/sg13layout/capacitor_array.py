@@ -1,4 +1,4 @@
-"""Unit cap_cmim array of two capacitors in ABBA columns, ringed by dummies, inside a substrate ring."""
+"""cap_cmim arrays of two capacitors in ABBA columns ringed by dummies, and the single guarded cap_cmim."""
 
 import klayout.db as db
 
@@ -13,6 +13,7 @@ BUS_WIDTH = 1.0
 RING_GAP = 1.0
 STACK_PAD = 0.6
 PORTS = ["PLUS_A", "MINUS_A", "PLUS_B", "MINUS_B", "GND"]
+SINGLE_PORTS = ["PLUS", "MINUS", "GND"]
 NODES = {"A": ["PLUS_A", "MINUS_A"], "B": ["PLUS_B", "MINUS_B"], "D": ["GND", "GND"]}
 STACK = [("Via1", "Metal2", "V1"), ("Via2", "Metal3", "Vn"), ("Via3", "Metal4", "Vn"), ("Via4", "Metal5", "Vn")]
 
@@ -53,10 +54,10 @@ def check_counts(name, units, rows):
                                   "per capacitor, which must be even for ABBA columns")
 
 
-def _check(tech, name, unit, units, rows):
+def check_unit(tech, name, unit):
+    """Refuse a unit side that is no number, lies outside the kit's MIM limits or is off the grid."""
     if isinstance(unit, bool) or not isinstance(unit, (int, float)):
         raise CapacitorArrayError(f"{name}: unit must be a number of um, got {unit!r}")
-    check_counts(name, units, rows)
     if unit < tech.rule("Mim_a"):
         raise CapacitorArrayError(f"{name}: unit = {unit:g} um is under the kit's minimum MIM width of "
                                   f"{tech.rule('Mim_a'):g} um (rule MIM.a)")
@@ -66,9 +67,30 @@ def _check(tech, name, unit, units, rows):
     if unit * unit > tech.rule("Mim_g"):
         raise CapacitorArrayError(f"{name}: unit = {unit:g} um exceeds the kit's largest MIM area of "
                                   f"{tech.rule('Mim_g'):g} um2 (rule MIM.g)")
-    # The array is mirrored about its centre lines, so half a unit must fall on the grid too
+    # Units are placed about centre lines, so half a unit must fall on the grid too
     if abs(unit / (2 * tech.grid) - round(unit / (2 * tech.grid))) > 1e-6:
         raise CapacitorArrayError(f"{name}: unit = {unit:g} um is not a multiple of {2 * tech.grid:g} um")
+
+
+def _check(tech, name, unit, units, rows):
+    check_unit(tech, name, unit)
+    check_counts(name, units, rows)
+
+
+def plates(layout, tech, unit):
+    """The cmim PCell of one unit with its MIM, plates and move as unit_geometry gives them, the top plate
+    widened to the TopMetal1 minimum where it is narrower."""
+    device = pcells.place(layout, "cmim", {"w": pcells.length(unit), "l": pcells.length(unit)})
+    mim, bottom, top, shift = unit_geometry(layout, device, tech)
+    grow = max(0.0, tech.snap((tech.rule("TM1_a") - top.width()) / 2))
+    return device, mim, bottom, top.enlarged(grow, grow), shift
+
+
+def plate_space(tech, bottom):
+    """Metal5 space beside a bottom plate."""
+    # Plates of 10 um and more take the wide-metal space of rule Mn.f beside them
+    space = tech.rule("Mn_f") if bottom.width() >= tech.rule("Mn_f_w") else tech.rule("Mn_e")
+    return max(space, tech.rule("Mn_b"))
 
 
 def grid(units, rows):
@@ -99,24 +121,17 @@ def capacitor_array(layout, tech, name, unit, units, rows=1):
 
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
-    device = pcells.place(layout, "cmim", {"w": pcells.length(unit), "l": pcells.length(unit)})
-    mim, bottom, top, shift = unit_geometry(layout, device, tech)
+    device, mim, bottom, top, shift = plates(layout, tech, unit)
 
     top_width = tech.rule("TM1_a")
     top_space = tech.rule("TM1_b")
     cut = tech.rule("TV1_a")
     cut_bottom = tech.rule("TV1_c")
     cut_top = tech.rule("TV1_d")
-    # Plates of 10 um and more take the wide-metal space of rule Mn.f beside them
-    space = tech.rule("Mn_f") if bottom.width() >= tech.rule("Mn_f_w") else tech.rule("Mn_e")
-    space = max(space, tech.rule("Mn_b"))
+    space = plate_space(tech, bottom)
     margin = bottom.top - mim.top
     if margin < cut + cut_bottom:
         raise CapacitorArrayError(f"{name}: the cmim bottom plate leaves no room for a TopVia1 beside the MIM")
-
-    # Small units get top plates widened to the TopMetal1 minimum
-    grow = max(0.0, tech.snap((top_width - top.width()) / 2))
-    top = top.enlarged(grow, grow)
 
     def double_grid(value):
         return round(2 * tech.snap(value / 2), 6)
@@ -241,3 +256,41 @@ def capacitor_array(layout, tech, name, unit, units, rows=1):
             drawing.rect("Metal5", pad.center().x, pad.bottom, edge - sign * wire, pad.top)
     pins.append(ground)
     return Primitive(cell, pins, subcircuit)
+
+
+def single_netlist(name, unit, tech=None):
+    """The single capacitor's subcircuit, without drawing anything."""
+    check_unit(tech or Tech(), name, unit)
+    subcircuit = Subcircuit(name, SINGLE_PORTS)
+    subcircuit.device("C", SINGLE_PORTS[:2], MODEL, w=pcells.length(unit), l=pcells.length(unit))
+    return subcircuit
+
+
+def guarded_capacitor(layout, tech, name, unit):
+    """One cap_cmim with its MINUS and PLUS buses above it, centred on the origin in a substrate ring.
+
+    The ring carries no device terminal; the capacitor has none to the substrate.
+    """
+    subcircuit = single_netlist(name, unit, tech)
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell, tech)
+    device, _, bottom, top, shift = plates(layout, tech, unit)
+    top_width = tech.rule("TM1_a")
+    space = plate_space(tech, bottom)
+    corner = -unit / 2
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(corner + shift.x, corner + shift.y)))
+    plate = drawing.rect("TopMetal1", corner + top.left, corner + top.bottom, corner + top.right, corner + top.top)
+
+    # MINUS grows out of the bottom plate; PLUS lies beyond it over free Metal5, so TopVia1 can land under it
+    left, right = corner + bottom.left, corner + bottom.right
+    minus = drawing.rect("Metal5", left, corner + bottom.top, right, corner + bottom.top + BUS_WIDTH)
+    plus = drawing.rect("TopMetal1", left, minus.top + space, right, minus.top + space + top_width)
+    drawing.rect("TopMetal1", -top_width / 2, plate.center().y, top_width / 2, plus.top)
+
+    # Centre everything drawn on the origin, on the grid
+    contents = cell.dbbox()
+    offset = db.DVector(-tech.snap(contents.center().x), -tech.snap(contents.center().y))
+    cell.transform(db.DTrans(offset))
+    pins = [drawing.pin("PLUS", "TopMetal1", plus.moved(offset)), drawing.pin("MINUS", "Metal5", minus.moved(offset))]
+    _, ground = substrate_ring(drawing, cell.dbbox().enlarged(RING_GAP, RING_GAP))
+    return Primitive(cell, pins + [ground], subcircuit)

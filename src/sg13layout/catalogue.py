@@ -72,4 +72,8 @@ CELLS = {
     # Three units a side centre only when split
     "mos_pair_pmos_w12_l0p5_f2_u3": ("mos_pair", {"kind": "pmos", "w": 12.0, "l": 0.5, "fingers": 2, "units": 3,
                                                   "split": True}),
+    # Single guarded cap_cmim: the start-up's kick (5 um), hold and clamp (8 um) and release filter (14 um)
+    "capacitor_single_w5": ("guarded_capacitor", {"unit": 5.0}),
+    "capacitor_single_w8": ("guarded_capacitor", {"unit": 8.0}),
+    "capacitor_single_w14": ("guarded_capacitor", {"unit": 14.0}),
 }
