@@ -1,18 +1,32 @@
 # Tests of the routed gm stage as built
+import json
 import re
+import subprocess
+import tomllib
 
 import klayout.db as db
 import pytest
 
-from conftest import run_build
-from sg13layout import current_check
+from conftest import ROOT, run_build
+from sg13layout import current_check, extraction
 from sg13layout.catalogue import CELLS
-from sg13layout.gm_stage import PORTS, GmStageError, gm_stage
+from sg13layout.gm_stage import LEGS, PORTS, GmStageError, gm_stage
 from sg13layout.tech import Tech
 
 TECH = Tech()
 STAGES = [name for name, (kind, _) in CELLS.items() if kind == "gm_stage"]
 PAIRS = [("EP", "EN"), ("OUTP", "OUTN"), ("INP", "INN")]
+PORT = "port"
+# Legs that Magic resolves, with the node of each pin in the extracted netlist: the port's own node, or the
+# terminal of a device on the net. Magic gives the npn13G2 no wire resistance, so the pair's collector and
+# emitter sit on the net's main node (the OUTP port, and the emitter that sign-off labels on EP).
+RESOLVED = {
+    ("OUTP", "A1", "OUTP"): ("rppd", PORT),
+    ("OUTN", "B1", "OUTN"): ("rppd", PORT),
+    ("EP", "EA", "A1"): ("npn13g2", "rppd"),
+    ("EN", "EB", "B1"): ("npn13g2", "rppd"),
+}
+LEG_TOLERANCE = 0.20
 
 
 def report_rows(path):
@@ -82,3 +96,63 @@ def test_refused_before_anything_is_drawn(changes, words):
     with pytest.raises(GmStageError, match=re.escape(words)):
         gm_stage(layout, TECH, "gm_bad", **{**GOOD, **changes})
     assert layout.cells() == 0
+
+
+# Gain-path legs against the extraction
+
+def report_legs(path):
+    return {(net, first, second): float(ohms) for net, first, second, ohms in
+            re.findall(r"^leg (\S+) (\S+) to (\S+): ([0-9.]+) ohm$", path.read_text(), re.M)}
+
+
+@pytest.fixture(scope="module")
+def extracted_stage(built, tmp_path_factory):
+    """The built gm stage extracted by sign-off with wire resistance, as its configuration extracts it."""
+    name = STAGES[0]
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    (entry,) = [entry for entry in config["cell"] if entry["name"] == name]
+    assert entry["parasitics"] == "rc"
+    folder = tmp_path_factory.mktemp("extracted")
+    lines = [f"include = {json.dumps(str(ROOT / config['include']))}", "[library]",
+             f"cells = [{json.dumps(name)}]", f"layout = {json.dumps(str(built / 'gds' / '{cell}.gds'))}",
+             f"schematic = {json.dumps(str(ROOT / 'cells' / '{cell}.spice'))}", "[[cell]]"]
+    lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    (folder / "extract.toml").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["signoff", "extract", str(folder / "extract.toml"), name, "--out", str(folder / "logs"),
+                             "--to", str(folder)], capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return extraction.read(folder / f"{name}.spice", name)
+
+
+def extracted_node(extracted, net, kind):
+    if kind == PORT:
+        assert net in extracted.ports
+        return net
+    (node,) = extracted.device_nodes(net, kind)
+    return node
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_report_gives_every_named_leg_alike_on_both_sides(built, name):
+    legs = report_legs(built / "route" / f"{name}.txt")
+    assert list(legs) == LEGS
+    for (net, first, second), ohms in legs.items():
+        assert ohms > 0
+    for upper, lower in zip(LEGS[::2], LEGS[1::2]):
+        assert legs[upper] == legs[lower]
+
+
+@pytest.mark.parametrize("leg", RESOLVED, ids=lambda leg: f"{leg[0]}_{leg[1]}_{leg[2]}")
+def test_leg_is_the_solved_extraction_within_twenty_percent(built, extracted_stage, leg):
+    net = leg[0]
+    first, second = (extracted_node(extracted_stage, net, kind) for kind in RESOLVED[leg])
+    solved = extracted_stage.resistance(first, second)
+    drawn = report_legs(built / "route" / f"{STAGES[0]}.txt")[leg]
+    assert abs(drawn - solved) <= LEG_TOLERANCE * solved, (drawn, solved)
+
+
+def test_magic_leaves_the_input_leg_lumped(built, extracted_stage):
+    # Nothing to hold the router's INP leg to: the base and the port are one node in the extraction
+    assert extracted_stage.nodes_of("INP") == ["INP"]
+    assert extracted_stage.device_nodes("INP", "npn13g2") == ["INP"]
+    assert report_legs(built / "route" / f"{STAGES[0]}.txt")[("INP", "BA", "INP")] > 0

@@ -5,8 +5,9 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
+from sg13layout.magic_rules import MagicRules
 from sg13layout.ratings import current_class
-from sg13layout.router import RouteError, Router
+from sg13layout.router import ROUTE_LAYERS, RouteError, Router
 from sg13layout.tech import DBU
 from test_router import RATINGS, SPACE, TECH, Board, differential_board, region
 
@@ -107,3 +108,137 @@ def test_shapes_of_a_net_that_was_not_routed_are_refused():
     router.route()
     with pytest.raises(RouteError, match="net OUT_X is not routed"):
         router.shapes("OUT_X")
+
+
+# legs pin to pin with Magic's figures
+
+MAGIC = MagicRules()
+
+
+def straight_net(current_ma=0.5, half=0.3):
+    board = Board()
+    left = board.pin("IN", "Metal2", -16.5, -half, -14.5, half)
+    right = board.pin("OUT", "Metal2", 14.5, -half, 16.5, half)
+    router = board.router()
+    router.add_net("SIGNAL", [left, right], current_ma)
+    router.route()
+    return router
+
+
+def whole_tree(router, name):
+    """Every wire step, Via3 array and stack of a route with Magic's figures, summed."""
+    route = router._routed()[name]
+    total = 0.0
+    for start, end in route.edges:
+        if start // router._size == end // router._size:
+            layer = ROUTE_LAYERS[start // router._size]
+            total += router.pitch / (route.net_class.width[layer] * DBU) * MAGIC.sheet(layer)
+        else:
+            total += MAGIC.cut("Via3") / route.net_class.via.count
+    for stack in route.stacks:
+        total += sum(MAGIC.cut(cut) / len(boxes) for cut, boxes in stack.cuts)
+    return total
+
+
+@pytest.mark.parametrize("current_ma, half", [(0.5, 0.3), (1.5, 0.6)])
+def test_leg_counts_the_wire_squares_and_both_stacks_at_magics_figures(current_ma, half):
+    router = straight_net(current_ma, half)
+    figures = router.lengths()["SIGNAL"]
+    assert (figures["bends"], figures["vias"]) == (0, 2)
+    # Cuts as drawn, a full array of at least the class's count
+    cuts = len(router.shapes("SIGNAL")["Via2"]) // 2
+    assert cuts >= current_class(current_ma, RATINGS, TECH).cuts["Via2"]
+    width = router._routed()["SIGNAL"].net_class.width["Metal3"] * DBU
+    expected = figures["length_um"] / width * MAGIC.sheet("Metal3") + 2 * MAGIC.cut("Via2") / cuts
+    assert router.leg_ohms("SIGNAL", "IN", "OUT") == pytest.approx(expected)
+    assert router.leg_ohms("SIGNAL", "OUT", "IN") == pytest.approx(expected)
+    # The per-net figure keeps the tech LEF's
+    assert router.lengths()["SIGNAL"]["resistance_ohm"] > expected
+
+
+def test_a_leg_of_three_ports_leaves_the_third_branch_out():
+    board = Board()
+    ports = [board.pin("WEST", "Metal3", -15.5, -0.5, -14.5, 0.5), board.pin("EAST", "Metal3", 14.5, -0.5, 15.5, 0.5),
+             board.pin("NORTH", "Metal4", -0.5, 8.5, 0.5, 9.5)]
+    router = board.router()
+    router.add_net("TEE", ports, 1.5)
+    router.route()
+    legs = {(first, second): router.leg_ohms("TEE", first, second)
+            for first, second in (("WEST", "EAST"), ("WEST", "NORTH"), ("EAST", "NORTH"))}
+    total = whole_tree(router, "TEE")
+    assert all(0 < ohms < total for ohms in legs.values())
+    # Three branches from one junction: each leg is two of them, so the legs sum to twice the tree
+    assert sum(legs.values()) == pytest.approx(2 * total)
+
+
+def test_legs_of_both_sides_of_a_differential_net_agree():
+    _, router, _ = differential_board()
+    router.route()
+    upper = router.leg_ohms("OUT_P", "CA", "A1")
+    assert upper == pytest.approx(whole_tree(router, "OUT_P"))
+    assert router.leg_ohms("OUT_N", "CB", "B1") == pytest.approx(upper)
+
+
+def test_legs_of_a_symmetric_net_cross_the_axis():
+    board = Board(axis=1.25)
+    above = board.pin("EA", "Metal2", -10, 4.0, -4, 4.8)
+    below = board.pin("EB", "Metal2", -10, 2 * 1.25 - 4.8, -4, 2 * 1.25 - 4.0)
+    port = board.pin("TAIL", "Metal4", 9.5, 1.25 - 0.5, 10.5, 1.25 + 0.5)
+    router = board.router()
+    router.add_symmetric("TAIL", [above, below, port], 2.5)
+    router.route()
+    upper = router.leg_ohms("TAIL", "EA", "TAIL")
+    assert router.leg_ohms("TAIL", "EB", "TAIL") == pytest.approx(upper)
+    assert 0 < router.leg_ohms("TAIL", "EA", "EB") <= 2 * upper + 1e-9
+
+
+def test_report_gives_each_leg_after_the_net_table():
+    _, router, _ = differential_board()
+    router.route()
+    plain = router.report()
+    report = router.report([("OUT_P", "CA", "A1"), ("OUT_N", "CB", "B1")])
+    assert report.startswith(plain)
+    ohms = router.leg_ohms("OUT_P", "CA", "A1")
+    assert report[len(plain):].splitlines() == [
+        "", f"legs pin to pin with the figures of Magic's extraction style {MAGIC.style}",
+        f"leg OUT_P CA to A1: {ohms:.3f} ohm", f"leg OUT_N CB to B1: {ohms:.3f} ohm"]
+
+
+def test_leg_of_a_net_with_one_pin_fails():
+    router = straight_net()
+    route = router._routed()["SIGNAL"]
+    route.terminals = route.terminals[:1]
+    with pytest.raises(RouteError, match=r"net SIGNAL has one pin \(IN\), so it has no leg"):
+        router.leg_ohms("SIGNAL", "IN", "OUT")
+
+
+def test_leg_of_a_pin_that_does_not_exist_fails():
+    router = straight_net()
+    with pytest.raises(RouteError, match=r"net SIGNAL has no pin OUTX \(its pins: IN, OUT\)"):
+        router.leg_ohms("SIGNAL", "IN", "OUTX")
+    with pytest.raises(RouteError, match="net SIGNAL: a leg runs between two pins, got IN twice"):
+        router.leg_ohms("SIGNAL", "IN", "IN")
+    with pytest.raises(RouteError, match="net NOISE is not routed"):
+        router.leg_ohms("NOISE", "IN", "OUT")
+    with pytest.raises(RouteError, match="net SIGNAL has no pin OUTX"):
+        router.report([("SIGNAL", "IN", "OUTX")])
+
+
+def test_leg_between_pins_of_one_name_fails():
+    board = Board()
+    pins = [board.pin("GND", "Metal2", x - 0.5, -0.3, x + 0.5, 0.3) for x in (-15, 0, 15)]
+    router = board.router()
+    router.add_net("GND", pins, 0.5)
+    router.route()
+    with pytest.raises(RouteError, match="net GND: pin name GND names 3 of its terminals"):
+        router.leg_ohms("GND", "GND", "X")
+
+
+def test_leg_without_a_routed_path_fails():
+    router = straight_net()
+    route = router._routed()["SIGNAL"]
+    # The route cut in the middle
+    route.edges = {edge for edge in route.edges if not any(
+        router._node_xy(state % router._size)[0] == 0 for state in edge)}
+    with pytest.raises(RouteError, match="net SIGNAL: no routed path between pins IN and OUT"):
+        router.leg_ohms("SIGNAL", "IN", "OUT")

@@ -16,6 +16,9 @@ MARGIN = 8.0
 PORT_LENGTH = 1.0
 # The rppd reference gives 21.5 % more current at fast_cold_high, which sets the classes
 FAST_FACTOR = 1.215
+# Gain-path legs reported pin to pin: base to port, collector to load, load to port, emitter to degeneration
+LEGS = [("INP", "BA", "INP"), ("INN", "BB", "INN"), ("OUTP", "CA", "A1"), ("OUTN", "CB", "B1"),
+        ("OUTP", "A1", "OUTP"), ("OUTN", "B1", "OUTN"), ("EP", "EA", "A1"), ("EN", "EB", "B1")]
 
 
 class GmStageError(ValueError):
@@ -128,5 +131,5 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
     subcircuit.instance("LOAD", ["OUTP", "VCC", "OUTN", "VCC", "GND"], parts["load"].subcircuit)
     subcircuit.instance("DEGENERATION", ["EP", "TAIL", "EN", "TAIL", "GND"], parts["degeneration"].subcircuit)
     subcircuit.instance("TAIL", ["BIAS", "TAIL", "GND"], parts["tail"].subcircuit)
-    files = {f"route/{name}.txt": router.report(), f"route/{name}.nets.toml": router.net_table()}
+    files = {f"route/{name}.txt": router.report(LEGS), f"route/{name}.nets.toml": router.net_table()}
     return Primitive(cell, list(ports.values()), subcircuit, files=files, lengths=router.lengths())

@@ -13,8 +13,9 @@ __all__ = ["AXIS", "BARE_KEY", "DIFFERENTIAL", "HORIZONTAL", "OBSTACLE_LAYERS", 
 class Router(Nets, Stacks, Results, Grid):
     """One routing area, whose state the grid, stack, net and result methods share."""
 
-    def __init__(self, tech, ratings, area, axis=0.0):
+    def __init__(self, tech, ratings, area, axis=0.0, magic_rules=None):
         super().__init__(tech, ratings, area, axis)
+        self._magic_rules = magic_rules
         self._cuts = self._cut_rules()
         self._nets = []
         self._classes = {}

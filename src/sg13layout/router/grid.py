@@ -189,11 +189,15 @@ class Grid:
     # Search
 
     def _connect(self, name, context, sites):
-        """Grows a tree from the first terminal to each next nearest one."""
+        """Grows a tree from the first terminal to each next nearest one.
+
+        Also gives, for each site's position in the list, the state where the tree reaches it and its stack.
+        """
         for terminal, found, reason in sites:
             if not found:
                 raise RouteError(f"net {name}: cannot reach {terminal} ({reason})")
         nodes, edges, vias, stacks, pads = set(), set(), set(), [], []
+        reached = {}
         sources = dict(sites[0][1])
         remaining = list(range(1, len(sites)))
         while remaining:
@@ -205,10 +209,13 @@ class Grid:
             if path is None:
                 names = ", ".join(sites[position][0] for position in remaining)
                 raise RouteError(f"net {name}: cannot reach {names} from {sites[0][0]}; every path is blocked")
+            if not nodes:
+                reached[0] = (path[0], sources[path[0]])
             if not nodes and sources[path[0]] is not None:
                 stacks.append(sources[path[0]])
                 pads.append((sources[path[0]], None))
             position, stack = targets[path[-1]]
+            reached[position] = (path[-1], stack)
             if stack is not None:
                 stacks.append(stack)
                 pads.append((stack, None))
@@ -221,7 +228,7 @@ class Grid:
                     pads.append((None, node))
             remaining.remove(position)
             sources = dict.fromkeys(nodes)
-        return nodes, edges, vias, stacks
+        return nodes, edges, vias, stacks, reached
 
     def _search(self, context, sources, targets, pads, first):
         """A* from any source state to a target state, or None."""

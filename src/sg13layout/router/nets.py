@@ -41,7 +41,7 @@ class _NetClass:
 class _Route:
     """One routed net: its grid graph, stacks, shapes and figures."""
 
-    def __init__(self, name, net_class, current_ma, nodes, edges, vias, stacks, partner=None):
+    def __init__(self, name, net_class, current_ma, nodes, edges, vias, stacks, partner=None, terminals=()):
         self.name = name
         self.net_class = net_class
         self.current_ma = current_ma
@@ -50,6 +50,8 @@ class _Route:
         self.vias = vias
         self.stacks = stacks
         self.partner = partner
+        # Pin name, the state where the route reaches the pin, and its stack (None for a port)
+        self.terminals = list(terminals)
         self.shapes = None
         self.figures = None
         self.probe = None
@@ -116,7 +118,10 @@ class Nets:
                 raise RouteError(f"net {name}: terminal {pin.name} above the axis has no mirror image below it")
         if len(upper) == 1 and self._on_axis(upper[0]):
             raise RouteError(f"net {name}: its only terminal {upper[0].name} lies on the axis, nothing to route")
-        self._add(name, SYMMETRIC, upper, current_ma)
+        net = self._add(name, SYMMETRIC, upper, current_ma)
+        net["images"] = [(pin, next(other for other in upper if other.layer == pin.layer
+                                    and self._box(other.box) == self._mirror_box(self._box(pin.box))))
+                         for pin in below]
 
     def _add(self, name, kind, pins, current_ma):
         self._check_name(name)
@@ -222,14 +227,20 @@ class Nets:
 
         # Tree and its images
         label = f"{name} (mirrored onto {net['partner']})" if mode == DIFFERENTIAL else name
-        nodes, edges, vias, stacks = self._connect(label, context, sites)
-        route = _Route(name, net_class, net["current_ma"], nodes, edges, vias, stacks)
+        nodes, edges, vias, stacks, reached = self._connect(label, context, sites)
+        terminals = [(pin.name, *reached[position]) for position, pin in enumerate(net["terminals"])]
+        route = _Route(name, net_class, net["current_ma"], nodes, edges, vias, stacks, terminals=terminals)
         if mode == SYMMETRIC:
-            route = self._union(route, self._mirrored(route, name))
+            image = self._mirrored(route, name)
+            reaches = {id(pin): terminal for pin, terminal in zip(net["terminals"], image.terminals)}
+            route = self._union(route, image)
+            route.terminals += [(pin.name, *reaches[id(upper)][1:]) for pin, upper in net["images"]]
         routes = [route]
         if mode == DIFFERENTIAL:
             routes.append(self._mirrored(route, net["partner"]))
             route.partner, routes[1].partner = net["partner"], name
+            routes[1].terminals = [(pin.name, *terminal[1:])
+                                   for pin, terminal in zip(net["partner_terminals"], routes[1].terminals)]
         for each in routes:
             self._finish(each)
         self._self_check(route)
@@ -270,9 +281,12 @@ class Nets:
         stacks = [_Stack(image(stack.state), stack.layer,
                          [(cut, [self._mirror_box(box) for box in boxes]) for cut, boxes in stack.cuts],
                          [(layer, self._mirror_box(pad)) for layer, pad in stack.pads]) for stack in route.stacks]
+        images = {id(stack): mirrored for stack, mirrored in zip(route.stacks, stacks)}
+        terminals = [(pin, image(state), None if stack is None else images[id(stack)])
+                     for pin, state, stack in route.terminals]
         return _Route(name, route.net_class, route.current_ma, {image(state) for state in route.nodes},
                       {tuple(sorted((image(start), image(end)))) for start, end in route.edges},
-                      {image(node) for node in route.vias}, stacks)
+                      {image(node) for node in route.vias}, stacks, terminals=terminals)
 
     def _union(self, upper, lower):
         """A symmetric net: its upper half and the mirror image, the axis part once."""
@@ -280,7 +294,7 @@ class Nets:
         seen = {(stack.state, stack.top) for stack in stacks}
         stacks += [stack for stack in lower.stacks if (stack.state, stack.top) not in seen]
         return _Route(upper.name, upper.net_class, upper.current_ma, upper.nodes | lower.nodes,
-                      upper.edges | lower.edges, upper.vias | lower.vias, stacks)
+                      upper.edges | lower.edges, upper.vias | lower.vias, stacks, terminals=upper.terminals)
 
     def _mirror_box(self, box):
         return db.Box(box.left, 2 * self._axis - box.top, box.right, 2 * self._axis - box.bottom)

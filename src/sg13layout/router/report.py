@@ -6,6 +6,8 @@ from collections import defaultdict
 
 import klayout.db as db
 
+from ..extraction import ExtractionError, Network
+from ..magic_rules import MagicRules
 from ..tech import DBU
 from .grid import DIFFERENTIAL, HORIZONTAL, OBSTACLE_LAYERS, ROUTE_LAYERS, RouteError
 
@@ -146,7 +148,61 @@ class Results:
     def lengths(self):
         return {name: dict(route.figures) for name, route in self._routed().items()}
 
-    def report(self):
+    @property
+    def magic_rules(self):
+        if self._magic_rules is None:
+            self._magic_rules = MagicRules(self.tech.kit)
+        return self._magic_rules
+
+    def leg_ohms(self, net, first, second):
+        """Resistance from one pin of a routed net to another along its routed metal, with Magic's figures.
+
+        Each grid step of wire counts its squares at the layer's sheet resistance, each Via3 array and each
+        stack's via arrays their cut resistance over the cut count. The metal inside the primitives and the
+        pads of the stacks are left out.
+        """
+        routes = self._routed()
+        if net not in routes:
+            raise RouteError(f"net {net} is not routed")
+        route = routes[net]
+        names = [name for name, _, _ in route.terminals]
+        if len(names) < 2:
+            raise RouteError(f"net {net} has one pin ({', '.join(names) or 'none'}), so it has no leg")
+        if first == second:
+            raise RouteError(f"net {net}: a leg runs between two pins, got {first} twice")
+        ends = {}
+        for pin in (first, second):
+            found = [terminal for terminal in route.terminals if terminal[0] == pin]
+            if not found:
+                raise RouteError(f"net {net} has no pin {pin} (its pins: {', '.join(names)})")
+            if len(found) > 1:
+                raise RouteError(f"net {net}: pin name {pin} names {len(found)} of its terminals")
+            ends[pin] = found[0]
+
+        rules = self.magic_rules
+        net_class = route.net_class
+        size = self._size
+        network = Network()
+        for start, end in route.edges:
+            if start // size == end // size:
+                layer = ROUTE_LAYERS[start // size]
+                ohms = self._pitch / net_class.width[layer] * rules.sheet(layer)
+            else:
+                ohms = rules.cut("Via3") / net_class.via.count
+            network.add(("grid", start), ("grid", end), ohms)
+        for pin, (_, state, stack) in ends.items():
+            ohms = 0.0
+            if stack is not None:
+                ohms = sum(rules.cut(cut) / len(boxes) for cut, boxes in stack.cuts)
+            network.add(("pin", pin), ("grid", state), ohms)
+        try:
+            return network.resistance(("pin", first), ("pin", second))
+        except ExtractionError as error:
+            raise RouteError(f"net {net}: no routed path between pins {first} and {second}") from error
+
+    def report(self, legs=()):
+        """The per-net table and pairs, then each leg given as (net, pin, pin) with Magic's figures."""
+        measured = [(net, first, second, self.leg_ohms(net, first, second)) for net, first, second in legs]
         routes = self._routed()
         width = max([len("net")] + [len(name) for name in routes])
         lines = [f"{'net':<{width}}  class  length_um  resistance_ohm  bends  vias"]
@@ -161,6 +217,10 @@ class Results:
             upper, lower = routes[net["name"]].figures, routes[net["partner"]].figures
             lines.append(f"pair {net['name']}/{net['partner']}: length {upper['length_um']:.2f} um and "
                          f"{lower['length_um']:.2f} um")
+        if measured:
+            lines += ["", f"legs pin to pin with the figures of Magic's extraction style {self.magic_rules.style}"]
+        for net, first, second, ohms in measured:
+            lines.append(f"leg {net} {first} to {second}: {ohms:.3f} ohm")
         return "\n".join(lines) + "\n"
 
     def net_table(self):
