@@ -19,8 +19,10 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# The library's cells, then the amplifier's own from the table that opamp.schematic writes
 layouts:
 	$(KLAYOUT) -r scripts/build_primitives.py -rd out=build
+	$(KLAYOUT) -r scripts/build_primitives.py -rd out=build -rd table=cells/opamp/cells.toml
 
 # The amplifier's schematic and VCE net list, from its parameter set
 schematic: $(VENV)/installed
@@ -52,9 +54,12 @@ mc:
 	PYTHONPATH=src python3 -m opamp.measure.montecarlo signoff/miller_opamp.toml build/montecarlo $(MC_BENCHES) \
 	    --samples $(RUNS)
 
-# Refresh the committed schematics after a change to a primitive or to the sizing
-cells: layouts schematic
-	cp build/spice/*.spice cells/ && cp build/opamp/* cells/opamp/
+# Refresh the committed schematics after a change to a primitive or to the sizing; the amplifier's cell
+# table comes first, since the layouts are built from the committed one
+cells: schematic
+	cp build/opamp/* cells/opamp/
+	$(MAKE) layouts
+	cp build/spice/*.spice cells/
 
 signoff: layouts schematic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

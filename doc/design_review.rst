@@ -209,8 +209,9 @@ A cover named for a later step does not exist yet.
        The reference adds twelve sg13_lv_pmos units and a group of one npn13G2 against eight, with no dummies, unlike every other matched group.
      - Medium
      - A PMOS mirror primitive inside the n-well ring, and a 1:N npn13G2 common-centroid group with dummies, both added to the library before the block is laid out, with their dummies then written into the schematic.
-     - Not built.
-       The layout of step 8, on the pending list under ``plan:layout``.
+     - Built for the schematic, step 8.
+       ``group_mirror_pmos_reference`` and ``ratio_nx1_u8_r3`` draw the PMOS mirror and the 1:8 group with their dummies and rings, and every other device group has a signed-off cell too, so the schematic instances only our cells' subcircuits, dummies included (``tests/test_schematic.py``).
+       The block's layout is on the pending list under ``plan:layout``.
    * - 16
      - The plan's crossover budget no longer matches the design, and the change's text gave Cint as 0.87 pF.
      - Eight units of 5 x 5 um make 0.306 pF a side (38.3 fF a unit at the typical corner), not 0.87 pF.
@@ -241,8 +242,10 @@ A cover named for a later step does not exist yet.
      - gm3's tail carries 14.70 mA at fast_cold_high and 15.14 mA, 7.6 mA a side, at its process and supply at 85 C, against the 14.6 mA and 7.3 mA a side that the plan's current classes were set for.
      - Low
      - Current classes taken from the largest case over the corners and the 85 C cases when the block is routed.
-     - Not built.
-       The router's current classes and the current-density check on the whole block, step 8.
+     - Built for the block's cells, step 8.
+       ``opamp.sizing.LARGEST_MA`` sizes the tails', the gm3 pair's and the follower sinks' wires for each tail's largest current over the corners and the 85 C cases, rounded up to 0.1 mA, so the gm3 tail cell carries 15.2 mA and the gm3 pair 7.6 mA a side.
+       ``tests/test_largest_current.py`` finds those currents in op runs of the schematic and holds each table value at most 0.1 mA over them (15.10 mA in the gm3 tail at fast process and 85 C on the schematic of step 8).
+       The router's current classes and the current-density check on the whole block wait for its layout, step 9.
    * - 20
      - On a 1 ns supply ramp the input pair passes the vce_startup row at fast_cold_high.
      - During the edge HOLD reaches only about 1.65 V, so the hold acts as a capacitive divider, and at the release near 8 ns the gm1 tail pulls E1 down while C1P still sits near 2.45 V.
@@ -268,7 +271,7 @@ A cover named for a later step does not exist yet.
      - Medium
      - Find the fast event at the release (the gate line rises 0.6 V in a few ns) and soften it, for example with an RC on the gate line or a slower HOLD edge, then show both runs complete.
      - Step 6, after the review: the start-up bench runs with reltol of 1e-4, and with the clamps the 10 us ramps finish at every corner, at typical and -40 C and in the four crossing cases.
-       A case outside those, ff, bcs, 2.375 V and -40 C, still stops the same way, and is on the pending list under ``misses:startup_convergence``.
+       A case outside those, ff, bcs, 2.375 V and -40 C, stopped the same way until step 8 (row 24).
    * - 23
      - The detector's hysteresis is 15 to 45 mV of VCC, not the 80 mV of the change's note, and a falling supply keeps the block live inside the window.
      - Sweeping up and down in 10 mV steps with the inputs at 1.55 V, the release and the re-hold were 2.03 to 2.05 and 2.01 V at typical, 2.17 and 2.135 V at fast_cold_high, 2.22 and 2.175 V slow and cold, 1.86 and 1.845 V fast and hot; the release comes where DETECT reaches the inverter's threshold, before SENSE equals THRESHOLD.
@@ -283,7 +286,8 @@ A cover named for a later step does not exist yet.
      - High
      - Find the regenerative event at the release and slow it, for example with a resistor in series with the gate-line switch's gate or a capacitor on the gate line, and make the bench fail a run that stops early.
      - The start-up bench fails a run that stops early (an ngspice error voids the bench), step 6.
-       It runs with reltol of 1e-4, and then every 10 us ramp of the corners, of typical at -40 C and of the four crossing cases finishes; the event itself is not slowed, and ff, bcs, 2.375 V and -40 C still stops, listed as ``misses:startup_convergence``.
+       It runs with reltol of 1e-4, and then every 10 us ramp of the corners, of typical at -40 C and of the four crossing cases finishes; the event itself is not slowed.
+       ff, bcs, 2.375 V and -40 C stopped too until the schematic took the block's cells with their dummies, step 8, and now finishes, held by a plain test in ``tests/test_startup_misses.py``; with the event not slowed, that finish may not survive the next change of the netlist.
    * - 25
      - A dip of VCC into the start-up window with the inputs held puts the output pair over 1.5 V.
      - HOLD's and CLAMP's capacitors to VCC pull both low on a falling edge, and their pull-ups take about 7 ns to bring them back while the tails run on.
@@ -335,7 +339,8 @@ A cover named for a later step does not exist yet.
      - High
      - Every tail keeps its own diode unit, and a mirror cell with two output groups has a diode for each.
      - The MOS mirror with groups keeps one diode for each output group that the sizing feeds from a diode of its own, step 8.
-       A test counting the diode units on the gate line in the schematic against the sizing's count, step 8, and in the extracted netlist, step 10.
+       ``tests/test_gate_line.py`` counts five diode units on the gate line of the schematic against the sizing's five, and fails a copy with one more or one fewer, step 8.
+       The same count on the extracted netlist waits for the block's layout, step 10.
        The supply_current rows at every corner, met on the schematic today.
    * - 31
      - The CI budget does not hold what the amplifier's sign-off must run.

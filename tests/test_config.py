@@ -2,6 +2,7 @@ import re
 import tomllib
 
 from conftest import ROOT
+from opamp import cells
 
 from sg13layout.catalogue import CELLS
 
@@ -19,8 +20,8 @@ def deck_cell(name):
     return cell
 
 
-def test_signoff_cells_are_the_catalogue():
-    assert CONFIG["library"]["cells"] == list(CELLS)
+def test_signoff_cells_are_the_catalogue_and_the_amplifiers_own():
+    assert CONFIG["library"]["cells"] == list(CELLS) + list(cells.own())
 
 
 def test_committed_schematics_match_the_build(built):

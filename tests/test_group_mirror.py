@@ -262,10 +262,10 @@ def verdicts(lines):
     # One of four B3N devices (B) 0.1 um to the right moves its group 0.025 um off the centre
     ("group_mirror_b3", move_first("B", 0.1, 0), {"centroid"}),
     # One of two diode devices 0.1 um to the right moves the diodes 0.05 um off the centre
-    ("group_mirror_e3_r2_i15p1", move_first("A", 0.1, 0), {"centroid"}),
+    ("group_mirror_e3_r2_i15p2", move_first("A", 0.1, 0), {"centroid"}),
     # Moved 0.1 um up it also leaves its row, which the order reads as a row of its own
-    ("group_mirror_e3_r2_i15p1", move_first("A", 0, 0.1), {"centroid", "order"}),
-    ("group_mirror_e3_r2_i15p1", drop_last_dummy, {"order"}),
+    ("group_mirror_e3_r2_i15p2", move_first("A", 0, 0.1), {"centroid", "order"}),
+    ("group_mirror_e3_r2_i15p2", drop_last_dummy, {"order"}),
     ("group_mirror_pmos_reference", drop_last_dummy, {"order"}),
     ("group_mirror_b3", drop_last_dummy, {"order"}),
     ("group_mirror_pmos_reference", drop_pin("GATE"), {"pins"}),

@@ -1,7 +1,10 @@
 # Tests of the guard ring primitive
+import re
+
 import klayout.db as db
 import pytest
 
+from conftest import run_build
 from sg13layout.guard_ring import RingError, guard_ring
 from sg13layout.tech import Tech
 
@@ -46,3 +49,54 @@ def test_contact_space_follows_the_rows_across_the_ring(empty_rings, name, space
     wanted = TECH.dbu(TECH.rule(space))
     assert found.space_check(wanted).is_empty()
     assert not found.space_check(wanted + TECH.dbu(TECH.grid)).is_empty()
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (dict(kind="substrate", width=5.0, w=2.0, l=0.5), ["give both width and height", "height = None"]),
+    (dict(kind="nwell", height=8.0, w=2.0, l=0.5), ["give both width and height", "width = None"]),
+    (dict(kind="substrate"), ["a bare ring needs its box's width and height"]),
+])
+def test_box_refused(arguments, words):
+    layout = db.Layout()
+    with pytest.raises(RingError) as raised:
+        guard_ring(layout, TECH, "ring_test", **arguments)
+    for word in words:
+        assert word in str(raised.value)
+    assert layout.cells() == 0
+
+
+def flat_shapes(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return {(info.layer, info.datatype): db.Region(top.begin_shapes_rec(index)).merged()
+            for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+
+
+@pytest.mark.parametrize("kind", ["substrate", "nwell"])
+def test_box_left_out_is_the_least_the_device_needs(tmp_path, kind):
+    """A device's ring with no box is the ring around the least box, on the grid, that the build accepts."""
+    device = f'kind = "{kind}"\nw = 2.0\nl = 0.5\n'
+    table = tmp_path / "small.toml"
+    table.write_text(f'[cells.ring_small]\nprimitive = "guard_ring"\n{device}width = 1.0\nheight = 1.0\n')
+    refused = run_build(tmp_path / "small", table=table)
+    assert refused.returncode != 0
+    needed = re.search(r"need a box of ([0-9.]+) x ([0-9.]+) um", refused.stderr)
+    assert needed, refused.stderr
+    width, height = (2 * TECH.snap(float(value) / 2) for value in needed.groups())
+
+    table = tmp_path / "rings.toml"
+    table.write_text(f'[cells.ring_auto]\nprimitive = "guard_ring"\n{device}\n'
+                     f'[cells.ring_boxed]\nprimitive = "guard_ring"\n{device}width = {width}\nheight = {height}\n')
+    result = run_build(tmp_path / "rings", table=table)
+    assert result.returncode == 0, result.stderr
+    auto, boxed = (flat_shapes(tmp_path / "rings" / "gds" / f"{name}.gds") for name in ("ring_auto", "ring_boxed"))
+    assert set(auto) == set(boxed)
+    for layer in auto:
+        assert (auto[layer] ^ boxed[layer]).is_empty(), layer
+
+    # One grid step less on each side is refused
+    table = tmp_path / "tight.toml"
+    tight = width - 2 * TECH.grid
+    table.write_text(f'[cells.ring_tight]\nprimitive = "guard_ring"\n{device}width = {tight:.4f}\nheight = {height}\n')
+    assert run_build(tmp_path / "tight", table=table).returncode != 0

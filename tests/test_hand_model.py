@@ -8,7 +8,7 @@ import pytest
 
 from conftest import (CORNERS, LIBRARIES, ROOT, SCHEMATIC, bench, finish_ngspice, hand, header, libraries,
                       ngspice, printed_figures, run_measure, start_ngspice)
-from opamp import hand_model, sizing
+from opamp import cells, hand_model, sizing
 from sg13layout import capacitor_array
 from opamp.measure import twotone
 from sg13layout.measure import read_table
@@ -38,15 +38,14 @@ def loop_bench(tmp_path_factory):
 # Bias reference
 
 def with_reference_probes(text):
-    """The schematic with the ten PMOS output units' drains on a new port FEED, the gate line on a port
-    GATE, and a 0 V source in series with each of the reference's two resistors."""
+    """The schematic with the reference mirror's GATE output group on a new port FEED, the gate line on a
+    port GATE, and a 0 V source in series with each of the reference's two resistors."""
     ports = ".subckt miller_opamp INP INN OUTP OUTN VCC GND\n"
-    resistors = "XREFERENCE1 DELTAE GND VBEE GND PGATE DELTAC GND miller_opamp_reference\n"
-    outputs = [line for line in text.splitlines() if re.fullmatch(r"XMP\d+ GATE PGATE VCC VCC .*", line)]
-    assert text.count(ports) == 1 and text.count(resistors) == 1
-    assert len(outputs) == sizing.REFERENCE_OUTPUT_UNITS
-    for line in outputs:
-        text = text.replace(line + "\n", line.replace(" GATE ", " FEED ", 1) + "\n")
+    resistors = f"XREFERENCE1 DELTAE GND VBEE GND PGATE DELTAC GND {cells.cells()['reference'][0]}\n"
+    mirror = (f"XREFERENCE_MIRROR1 PGATE STACK GATE DETECT_TAIL THRESHOLD VCC "
+              f"{cells.cells()['reference_mirror'][0]}\n")
+    assert text.count(ports) == 1 and text.count(resistors) == 1 and text.count(mirror) == 1
+    text = text.replace(mirror, mirror.replace(" GATE ", " FEED ", 1))
     probes = "Vdelta DELTAE DELTAS 0\nVvbe VBEE VBES 0\n"
     return (text.replace(ports, ports.replace("GND", "GND FEED GATE"))
             .replace(resistors, probes + resistors.replace("DELTAE", "DELTAS").replace("VBEE", "VBES")))
@@ -358,7 +357,7 @@ Vca ta 0 {collector_v:.6g}
 Vcb tb 0 {collector_v:.6g}
 Ra ta ca {load_ohms}
 Rb tb cb {load_ohms}
-Xpair ca ba e cb bb e 0 miller_opamp_{stage}
+Xpair ca ba e cb bb e 0 {cells.cells()[stage][0]}
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9 method=gear maxord=2
 .control
 set num_threads=1

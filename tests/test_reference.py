@@ -2,7 +2,7 @@
 import pytest
 
 from conftest import SCHEMATIC, finish_ngspice, libraries, start_ngspice
-from opamp import sizing
+from opamp import cells, sizing
 
 # MOS, passives, npn13G2, temperature and supply
 NOMINAL = ("tt", "typ", "typ", 27, 2.5)
@@ -27,19 +27,21 @@ SHEET = {
 
 
 def deck(case):
-    outputs = [line.split()[0] for line in SCHEMATIC.read_text().splitlines()
-               if line.startswith("XMP") and line.split()[1] == "GATE"]
-    assert len(outputs) == sizing.REFERENCE_OUTPUT_UNITS
-    total = " + ".join(f"@n.xdut.{name.lower()}.nsg13_lv_pmos[ids]" for name in outputs)
+    """The amplifier with a 0 V source between the reference mirror's GATE output group and the gate line."""
+    mirror = (f"XREFERENCE_MIRROR1 PGATE STACK GATE DETECT_TAIL THRESHOLD VCC "
+              f"{cells.cells()['reference_mirror'][0]}\n")
+    text = SCHEMATIC.read_text()
+    assert text.count(mirror) == 1
+    text = text.replace(mirror, mirror.replace(" GATE ", " FEED ", 1) + "Vfeed FEED GATE 0\n")
     return f"""reference output
-{libraries(*case)}{SCHEMATIC.read_text()}
+{libraries(*case)}{text}
 Vvcc vcc 0 {{vdd}}
 Vcm cm 0 {sizing.VICM}
 Xdut cm cm outp outn vcc 0 miller_opamp
 Rload outp outn 100
 .control
 op
-let output_ma = ({total}) * 1000
+let output_ma = i(v.xdut.vfeed) * 1000
 echo "output_ma = $&output_ma"
 .endc
 .end

@@ -5,7 +5,9 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from opamp import schematic, sizing
+from opamp import cells, schematic, sizing
+from sg13layout.build import HEADER
+from sg13layout.catalogue import CELLS as CATALOGUE
 
 CELLS = ROOT / "cells" / "opamp"
 
@@ -82,7 +84,7 @@ def test_vce_nets_are_nets_of_the_block(written):
 
 # written files
 
-@pytest.mark.parametrize("name", ["miller_opamp.spice", "miller_opamp.vce"])
+@pytest.mark.parametrize("name", ["miller_opamp.spice", "miller_opamp.vce", "cells.toml"])
 def test_written_file_equals_committed(written, name):
     assert (written / name).read_text() == (CELLS / name).read_text()
 
@@ -101,7 +103,7 @@ def test_ports(written):
 
 def test_feedback_joins_collector_to_base(written):
     circuits = subcircuits((written / "miller_opamp.spice").read_text())
-    child = f"{schematic.NAME}_feedback"
+    child = cells.cells()["feedback"][0]
     (instance,) = [fields for fields in circuits[schematic.NAME][1] if model(fields) == child]
     ports, devices = circuits[child]
     nodes = dict(zip(ports, instance[1:-1]))
@@ -122,6 +124,67 @@ def test_feedback_joins_collector_to_base(written):
     for port, net in nodes.items():
         groups.setdefault(root(port), set()).add(net)
     assert sorted(map(sorted, groups.values())) == [["COLN", "FBN"], ["COLP", "FBP"], ["GND"]]
+
+
+# The block's cells
+
+def signed_off():
+    return tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
+
+
+def test_no_device_stands_flat_at_the_top(written):
+    circuits = subcircuits((written / "miller_opamp.spice").read_text())
+    _, lines = circuits[schematic.NAME]
+    assert lines
+    for fields in lines:
+        assert fields[0].startswith("X") and model(fields) in circuits, fields
+
+
+def test_every_cell_instanced_is_a_signed_off_cell(written):
+    """The schematic's subcircuits are the signed-off cells' own, text for text, dummies included."""
+    text = (written / "miller_opamp.spice").read_text()
+    circuits = subcircuits(text)
+    children = {model(fields) for fields in circuits[schematic.NAME][1]}
+    listed = signed_off()
+    for child in children:
+        assert child in listed, child
+        committed = (ROOT / "cells" / f"{child}.spice").read_text()
+        body = committed.split("\n", 1)[1]
+        assert body.startswith(f".subckt {child} ") and body in text, child
+    assert children == {name for name, _, _ in cells.cells().values()}
+
+
+def test_own_cells_are_listed_and_not_in_the_library():
+    table = tomllib.loads((CELLS / "cells.toml").read_text())["cells"]
+    assert list(table) == list(cells.own())
+    assert set(table) <= set(signed_off())
+    assert not set(table) & set(CATALOGUE)
+    for name, (kind, parameters) in cells.own().items():
+        assert table[name] == {"primitive": kind, **parameters}
+
+
+def test_a_role_takes_the_library_cell_of_its_parameters():
+    catalogue = {"pair_nx1_u2": ("pair", {"nx": 1, "units": 2})}
+    found = cells.cells(catalogue)
+    assert found["gm2"][0] == found["follower"][0] == "pair_nx1_u2"
+    assert found["gm1"][0] == "miller_opamp_gm1"
+    # Parameters in another order would give the subcircuit other ports, so they make a cell of our own
+    reordered = {"pair_nx1_u2": ("pair", {"units": 2, "nx": 1})}
+    assert cells.cells(reordered)["gm2"][0] == "miller_opamp_gm2"
+
+
+def test_roles_of_one_size_share_a_cell():
+    found = cells.cells({})
+    assert found["follower"][0] == "miller_opamp_gm2"
+    assert found["clamp_cap"][0] == found["hold_cap"][0] == "miller_opamp_hold_cap"
+    assert len(cells.own({})) == len({name for name, _, _ in found.values()})
+
+
+def test_own_cells_build_to_the_committed_subcircuits():
+    """Each role's subcircuit as the build writes it, against the committed cell."""
+    for name, (kind, parameters) in cells.own().items():
+        text = cells.subcircuit(name, kind, parameters).text(HEADER.format(source="cells/opamp/cells.toml"))
+        assert text == (ROOT / "cells" / f"{name}.spice").read_text(), name
 
 
 # sizing

@@ -85,7 +85,6 @@ def test_supply_dip_keeps_every_vce_under_the_limit(tmp_path):
         f"VCC {worst.vcc:.3f} V")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="misses:startup_convergence")
 def test_slow_ramp_finishes_ff_bcs_low_cold(tmp_path):
     vdd = 2.375
     texts = bench_decks(tmp_path, libraries("ff", "bcs", "bcs", -40, vdd), vdd, startup.saved_vectors(PAIRS))

@@ -77,6 +77,12 @@ CINT = Capacitor(5.0, 8, 4)
 BIAS_UNIT_MA = 0.25
 BIAS_W, BIAS_L, BIAS_FINGERS = 5.0, 0.5, 2
 
+# Largest current of each tail over the corners and the 85 C cases, rounded up to 0.1 mA, which sizes the
+# wires; from the op runs of tests/test_largest_current.py, which fail once a tail leaves its step. The
+# follower sinks peak at fast_cold_high, where their outputs see the most VDS, and the others at its
+# process and supply at 85 C.
+LARGEST_MA = {"E1": 3.2, "E2": 1.1, "B3P": 1.2, "B3N": 1.2, "E3": 15.2}
+
 # Reference: a VBE current and a delta-VBE current, each over rppd, summed by one PMOS mirror. The sum is
 # flat over temperature and supply, so the tails follow only the rppd sheet.
 DELTA_UNITS = 8

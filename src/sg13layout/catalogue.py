@@ -36,27 +36,28 @@ CELLS = {
                                "tail_ratio": 4, "tail_w": 10.0, "tail_l": 0.5, "tail_fingers": 4,
                                "bias_ma": 0.5}),
     # Group mirrors: the amplifier's bias groups, sized as opamp.sizing draws them
-    # The gm3 tail at 15.1 mA, its current at fast process and 85 C; 59 units of 5/0.5 um have no centred
-    # order in two rows, so each unit is drawn as two one-finger devices
-    "group_mirror_e3_r2_i15p1": ("group_mirror", {"kind": "nmos", "diodes": {"DIODE": 1}, "outputs": {"E3": 58},
+    # The gm3 tail at 15.2 mA, its largest current (fast process and 85 C) rounded up; 59 units of 5/0.5 um have
+    # no centred order in two rows, so each unit is drawn as two one-finger devices
+    "group_mirror_e3_r2_i15p2": ("group_mirror", {"kind": "nmos", "diodes": {"DIODE": 1}, "outputs": {"E3": 58},
                                                   "w": 5.0, "l": 0.5, "fingers": 2, "rows": 2, "split": True,
-                                                  "current_ma": 15.1}),
+                                                  "current_ma": 15.2}),
     # The reference's PMOS mirror with the detector's two units; four single units centre only when split
     "group_mirror_pmos_reference": ("group_mirror", {"kind": "pmos", "diodes": {"PGATE": 1},
                                                      "outputs": {"STACK": 1, "GATE": 10, "DETECT_TAIL": 1,
                                                                  "THRESHOLD": 1},
                                                      "w": 10.0, "l": 1.0, "fingers": 2, "rows": 2,
                                                      "split": True}),
-    # Both follower sinks, 1 mA each; the two tails' diode units form one group, mirrored about the centre
+    # Both follower sinks, 1.2 mA each at fast_cold_high; the two tails' diode units form one group, mirrored
+    # about the centre
     "group_mirror_b3": ("group_mirror", {"kind": "nmos", "diodes": {"DIODE": 2}, "outputs": {"B3P": 4, "B3N": 4},
-                                         "w": 5.0, "l": 0.5, "fingers": 2}),
+                                         "w": 5.0, "l": 0.5, "fingers": 2, "current_ma": 2.4}),
     # npn13G2 ratio groups and single guarded npn13G2
-    # The reference's delta-VBE cell: the lower stack diode against the eight DELTAC units
     "ratio_nx1_u8": ("ratio_group", {"nx": 1, "units": 8}),
     "ratio_nx2_u4": ("ratio_group", {"nx": 2, "units": 4}),
     "ratio_nx10_u2": ("ratio_group", {"nx": 10, "units": 2}),
+    # The reference's delta-VBE cell: the lower stack diode in the middle of the eight DELTAC units
     "ratio_nx1_u8_r3": ("ratio_group", {"nx": 1, "units": 8, "rows": 3}),
-    # The reference's upper stack diode and its follower, an instance each
+    # The reference's upper stack diode, its follower, the clamp diode and the two sense diodes
     "npn_nx1": ("guarded_npn", {"nx": 1}),
     "npn_nx5": ("guarded_npn", {"nx": 5}),
     "npn_nx10": ("guarded_npn", {"nx": 10}),

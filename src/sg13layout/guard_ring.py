@@ -123,11 +123,18 @@ def guarded_device(drawing, kind, w, l, fingers):
 def _check(name, kind, width, height, ring_width, w, l, fingers, tech):
     if kind not in KINDS:
         raise RingError(f"{name}: kind must be one of {', '.join(KINDS)}, got {kind!r}")
+    if (width is None) != (height is None):
+        raise RingError(f"{name}: give both width and height, or neither for the device's own box, "
+                        f"got width = {width!r} and height = {height!r}")
+    if width is None and w is None:
+        raise RingError(f"{name}: a bare ring needs its box's width and height")
     for label, value in (("width", width), ("height", height), ("ring_width", ring_width)):
+        if value is None and label != "ring_width":
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise RingError(f"{name}: {label} must be a number of um, got {value!r}")
     smallest = tech.rule("NW_a") if kind == "nwell" else tech.rule("Act_a")
-    if min(width, height) < smallest:
+    if width is not None and min(width, height) < smallest:
         raise RingError(f"{name}: the box must be {smallest:g} um or more on each side, got {width:g} x {height:g}")
     if (w is None) != (l is None):
         raise RingError(f"{name}: a guarded device needs both w and l, got w = {w!r} and l = {l!r}")
@@ -151,16 +158,18 @@ def netlist(name, kind, w=None, l=None, fingers=1):
     return subcircuit
 
 
-def guard_ring(layout, tech, name, kind, width, height, ring_width=RING_WIDTH, w=None, l=None, fingers=1):
+def guard_ring(layout, tech, name, kind, width=None, height=None, ring_width=RING_WIDTH, w=None, l=None,
+               fingers=1):
     """A ring around a box of width x height um centred on the origin, empty or around one device.
 
     The substrate ring guards an sg13_lv_nmos and the n-well ring an sg13_lv_pmos in its well, each
-    with its bulk on the ring's net.
+    with its bulk on the ring's net. Around a device the box may be left out, and is then the least
+    that the device and its wires need.
     """
     _check(name, kind, width, height, ring_width, w, l, fingers, tech)
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell, tech)
-    box = db.DBox(-width / 2, -height / 2, width / 2, height / 2)
+    box = None if width is None else db.DBox(-width / 2, -height / 2, width / 2, height / 2)
     pins = []
     if w is not None:
         try:
@@ -170,6 +179,10 @@ def guard_ring(layout, tech, name, kind, width, height, ring_width=RING_WIDTH, w
         contents = cell.dbbox()
         needed_width = 2 * (max(-contents.left, contents.right) + RING_GAP)
         needed_height = 2 * (max(-contents.bottom, contents.top) + RING_GAP)
+        if width is None:
+            # Twice a half snapped up, so that the box's edges sit on the grid
+            width, height = (2 * tech.snap(needed / 2) for needed in (needed_width, needed_height))
+            box = db.DBox(-width / 2, -height / 2, width / 2, height / 2)
         if width < needed_width - 1e-9 or height < needed_height - 1e-9:
             raise RingError(f"{name}: the {device.model} and its wires need a box of {needed_width:g} x "
                             f"{needed_height:g} um, got {width:g} x {height:g}")

@@ -21,7 +21,7 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 
 | configuration | holds |
 |---|---|
-| `signoff/primitives.toml` | thirty-one cells: four pairs, four mirrors (one at the kit's minimum gate length), three resistor arrays, three capacitor arrays, six guard rings (three of each kind, each around the device it guards), the routed gm stage, three mirrors with groups, four npn13G2 ratio groups and three guarded npn13G2; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
+| `signoff/primitives.toml` | sixty-one cells: the library's thirty-eight (four pairs, four mirrors, one at the kit's minimum gate length, three resistor arrays, three capacitor arrays, six guard rings, three of each kind, each around the device it guards, the routed gm stage, three mirrors with groups, four npn13G2 ratio groups, three guarded npn13G2, four MOS differential pairs and three guarded cap_cmim) and the amplifier's own twenty-three; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
 | `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac`, `loop`, `startup`, `twotone`, `twotone_1ghz`, `noise` and `sparam`, and the faults `enable_stuck`, `miller_quarter` and `feedback_doubled` |
 | `signoff/crossings.toml` | the amplifier's configuration with four more corners for the crossing study, run by `make crossings` outside CI |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
@@ -117,12 +117,12 @@ Unit MIM capacitors of one size sit in columns, each column all of one capacitor
 
 The substrate ring is a contacted p+ ring of Activ, pSD, Cont and Metal1 around a box, labelled GND. Every matched primitive sits inside one, and it is what keeps a bare NMOS clear of the kit's latch-up rule LU.b. The n-well ring is the same contacted ring as n+ (Activ with no pSD) inside an n-well that also covers the box, labelled VCC. A ring wide enough for more than four contact rows spaces its contacts by the array rule Cnt.b1.
 
-As a primitive of its own, `guard_ring` draws either ring around a box centred on the origin, with the device it guards inside: an sg13_lv_nmos in the substrate ring and an sg13_lv_pmos in the n-well ring, each with its bulk on the ring's net, so that LVS judges the tie. As in the mirror, the sources run down into a Metal1 bar, the gate contacts sit above the channel under a Metal1 gate line, and the drains rise through Via1 to a Metal2 bus over the gate line. The device and its wires are centred in the box at least 1 um from its inside edge, and a box too small for them is refused with the size they need. Without `w` and `l` the box stays empty, which only the layout check's tests use.
+As a primitive of its own, `guard_ring` draws either ring around a box centred on the origin, with the device it guards inside: an sg13_lv_nmos in the substrate ring and an sg13_lv_pmos in the n-well ring, each with its bulk on the ring's net, so that LVS judges the tie. As in the mirror, the sources run down into a Metal1 bar, the gate contacts sit above the channel under a Metal1 gate line, and the drains rise through Via1 to a Metal2 bus over the gate line. The device and its wires are centred in the box at least 1 um from its inside edge, and a box too small for them is refused with the size they need. Around a device the box may be left out, and is then the least that the device and its wires need, on the grid. Without `w` and `l` the box stays empty, which only the layout check's tests use.
 
 | parameter | meaning |
 |---|---|
 | `kind` | `substrate` (around an sg13_lv_nmos) or `nwell` (around an sg13_lv_pmos) |
-| `width`, `height` | the box inside the ring, in um, at least the kit's smallest n-well (0.62 um) or Activ, and with a device at least the device and its wires plus 1 um on each side |
+| `width`, `height` | the box inside the ring, in um, at least the kit's smallest n-well (0.62 um) or Activ, and with a device at least the device and its wires plus 1 um on each side; both or neither, and neither only around a device |
 | `ring_width` | width of the ring in um, 0.8 by default, with room for one contact row at least |
 | `w`, `l` | width over all fingers and length of the guarded device, in um on the kit's 0.005 um grid, both or neither; `l` at least the kit's 0.13 um (rule Gat.a1), each finger 0.5 um wide or more |
 | `fingers` | gate fingers of the device, 1 by default |
@@ -158,11 +158,39 @@ Units of one size, sg13_lv_nmos in a substrate ring or sg13_lv_pmos in an n-well
 
 | cell | unit | groups | order |
 |---|---|---|---|
-| `group_mirror_e3_r2_i15p1` | sg13_lv_nmos 5/0.5 um, two fingers, split, 15.1 mA | DIODE 1, E3 58 | two rows, each `-`, E3 x 29, DIODE, E3 x 29, `-` |
+| `group_mirror_e3_r2_i15p2` | sg13_lv_nmos 5/0.5 um, two fingers, split, 15.2 mA | DIODE 1, E3 58 | two rows, each `-`, E3 x 29, DIODE, E3 x 29, `-` |
 | `group_mirror_pmos_reference` | sg13_lv_pmos 10/1 um, two fingers, split | PGATE 1, STACK 1, GATE 10, DETECT_TAIL 1, THRESHOLD 1 | two rows, top `-`, GATE x 5, PGATE, STACK, DETECT_TAIL, THRESHOLD, GATE x 5, `-`, the bottom row its half turn |
-| `group_mirror_b3` | sg13_lv_nmos 5/0.5 um, two fingers | DIODE 2, B3P 4, B3N 4 | one row, `-` B3P B3N DIODE B3P B3N B3N B3P DIODE B3N B3P `-` |
+| `group_mirror_b3` | sg13_lv_nmos 5/0.5 um, two fingers, 2.4 mA | DIODE 2, B3P 4, B3N 4 | one row, `-` B3P B3N DIODE B3P B3N B3N B3P DIODE B3N B3P `-` |
 
-The gm3 tail's 59 units have no centred order in two rows, so each is split into two one-finger devices of 2.5/0.5 um. The reference's four single-unit groups cannot all sit at the centre, so its units are split too, which brings the detector's two units into the same cell. The follower sinks keep a diode unit for each tail, so the gate line still holds one diode unit for each of the five tails (design review, row 30). The follower cell carries no `current_ma`, and its 0.8 um buses cover about 1 mA each.
+The gm3 tail's 59 units have no centred order in two rows, so each is split into two one-finger devices of 2.5/0.5 um. The reference's four single-unit groups cannot all sit at the centre, so its units are split too, which brings the detector's two units into the same cell. The follower sinks keep a diode unit for each tail, so the gate line still holds one diode unit for each of the five tails (design review, row 30).
+
+### MOS differential pair (`sg13layout.mos_pair`)
+
+Two sides A and B of units of one size, sg13_lv_nmos in a substrate ring or sg13_lv_pmos in an n-well ring, stand in one row in the order ABBA repeated, with dummies at each end, so the centroids of A and B coincide. B devices are flipped about the horizontal centre line through the channels' middle. A takes its gate line and drain bus above the row and B below it, so every B wire is the mirror image of an A wire and the A and B pins mirror each other about that line with straps of equal length. The sources of both sides reach one Metal2 bar across the middle of the channels through a Via1 pad on each source strip. That bar is the source pin, apart from the bulk. Every dummy has its gate, drain and source under one Metal1 block tied to the ring, which carries the bulk pin. A side of an odd number of devices has no centred order. Where each unit has an even number of fingers, `split` draws each unit's fingers as one-finger devices in parallel, and the subcircuit says so in a comment.
+
+| parameter | meaning |
+|---|---|
+| `kind` | `nmos` (bulk and ring on GND) or `pmos` (on VCC) |
+| `w`, `l`, `fingers` | the unit, as for the mirror; each finger at least 1.61 um wide (the drain pads at both ends and the source bar between), in steps of 0.01 um so that the flipped side stays on the grid |
+| `units` | units a side, 1 or more; the devices a side must be even |
+| `dummies` | dummy devices at each end, 1 or more |
+| `split` | draw each unit as `fingers` one-finger devices |
+
+| pin | layer | meaning |
+|---|---|---|
+| DA, GA | Metal2, Metal1 | drain bus and gate line of side A, above the row |
+| DB, GB | Metal2, Metal1 | the same of side B, mirrored below it |
+| S | Metal2 | the shared source bar on the centre line |
+| GND or VCC | Metal1 | the ring, which is the bulk and holds the dummies |
+
+| cell | device as drawn | order | size |
+|---|---|---|---|
+| `mos_pair_pmos_w40_l0p5_f2` | pmos 20/0.5 um, split from one 40/0.5 um unit of 2 fingers a side (the detector) | -ABBA- | 14.28 x 27.62 um |
+| `mos_pair_nmos_w3p22_l0p13_f2_u2` | nmos 3.22/0.13 um, 2 fingers, at the least finger width | -ABBA- | 14.38 x 9.11 um |
+| `mos_pair_nmos_w10_l1_f2_u4_d2` | nmos 10/1 um, 2 fingers, 2 dummies at each end | --ABBAABBA-- | 46.18 x 12.50 um |
+| `mos_pair_pmos_w12_l0p5_f2_u3` | pmos 6/0.5 um, split from three 12/0.5 um units of 2 fingers a side | -ABBAABBAABBA- | 27.72 x 13.62 um |
+
+Sizes are the cells' bounding boxes from `make layouts`. `make check-layout` reads a MOS cell with DA and DB pins and no IN as a pair, grouping its devices by the drain each one reaches, and holds DA/DB and GA/GB mirrored within one grid step. The kit's models carry no effect of a device's orientation, so flipping B shows in no simulation.
 
 ### npn13G2 ratio group (`sg13layout.npn_group`)
 
@@ -195,6 +223,28 @@ One npn13G2 with its emitter, collector and base straps and buses drawn like a p
 | C, B, E | Metal2 | collector, base and emitter buses above the device |
 | GND | Metal1 | the ring |
 
+### Guarded cap_cmim (`sg13layout.capacitor_array`)
+
+One cap_cmim of `unit` x `unit` um stands in a substrate ring, with everything drawn centred on the origin. It has no dummies, since it has nothing to match. Both plates leave upward. The bottom plate grows on Metal5 into the MINUS bus along its top edge. The top plate is widened to the TopMetal1 minimum under the smallest units, as in the array, and rises on TopMetal1 over MINUS to the PLUS bus beyond it. No Metal5 lies under PLUS, so the router reaches both pins as it reaches the array's, PLUS by TopVia1 from a Metal5 pad and MINUS by Via4. The subcircuit holds the one device, for example `XC1 PLUS MINUS cap_cmim w=5u l=5u`. GND is the ring alone, since a cap_cmim has no substrate terminal. The layout check asks only for the ring and the one device.
+
+| parameter | meaning |
+|---|---|
+| `unit` | side of the square MIM in um, as for the array: a multiple of 0.01 um from 1.15 um (rules MIM.a and MIM.f) to 75 um (rule MIM.g) |
+
+| pin | layer | meaning |
+|---|---|---|
+| PLUS | TopMetal1 | top plate, a bus across the cell at the top |
+| MINUS | Metal5 | bottom plate, a bus along its top edge, below PLUS |
+| GND | Metal1 | the ring |
+
+The cells are the start-up's three sizes. Their outlines and wiring come from `signoff run signoff/primitives.toml` on commit 8eef0f4, which passed DRC, LVS and extraction on all three. The capacitance is the kit model's at typical, 1.5 fF/um² of area and 0.04 fF/um of edge.
+
+| cell | capacitor | outline | extracted wiring | capacitance at typical |
+|---|---|---|---|---|
+| `capacitor_single_w5` | kick | 10.16 x 13.04 um | 3.33 fF | 38.3 fF |
+| `capacitor_single_w8` | hold, clamp | 13.16 x 16.04 um | 4.88 fF | 97.3 fF |
+| `capacitor_single_w14` | release filter | 19.16 x 22.40 um | 8.56 fF | 296.2 fF |
+
 ## Router and the gm stage
 
 ### Router (`sg13layout.router`)
@@ -205,11 +255,35 @@ Each net has a current class, the smallest of 0.5, 1, 2, 4, 8, 16 and 32 mA that
 
 Differential nets are routed first, on the upper (P) half, clear of the axis, and mirrored onto the lower (N) half, so both sides have the same length, bends and vias by construction. A net whose pins lie on both sides, such as a tail or a supply, is routed on the upper half and the axis row and mirrored likewise. Other nets follow in the order given. A net that cannot be routed stops the build with the net's name and the pins it could not reach, and nothing of the cell is written.
 
+The router is a package of four modules along its seams, all building one `Router` object. `grid` holds the grid with its row on the axis, the metal that blocks it and the A* search. `stacks` holds the via stacks from each pin layer up to the grid, the stack sites on each pin and the pads kept free for nets routed later. `nets` takes the nets and their current classes, routes them in order (differential, symmetric, single) and mirrors them about the axis. `report` turns each route into shapes and figures and writes the route report and the net table. Each module has its own tests in `tests/test_router_MODULE.py`, and `tests/test_router.py` keeps the whole-router cases. The split was checked on `gm_nx2_u2`, built before and after it: the GDS XORs clean, and the SPICE, the route report and the net table are byte for byte the same (commit e869e4d).
+
 The build writes `build/route/CELL.txt`, one line a net with its class, routed length, resistance (sheet and cut resistances from the tech LEF), bends and vias, and the lengths of both sides of each differential net, which it also prints. `build/route/CELL.nets.toml` gives each net's current and a point on its routed metal for the current check.
+
+The per-net figure sums a net's whole tree with the tech LEF's 103 mohm/sq and 20 ohm a cut, which is not what extraction holds. For the gain path a cell names legs, each two pins of one net, and the report adds a line for each leg with the resistance from one pin to the other along the routed metal, at the figures of Magic's default extraction style, ngspice(): 88 mohm/sq on Metal2 to Metal5, 9 ohm a cut on Via1 to Via4 and 2.2 ohm a cut on TopVia1. Each grid step of wire counts its squares, each via array its cut resistance over its cut count, and the stacks at both pins count too. Metal inside the primitives does not. `sg13layout.magic_rules` reads these figures from the kit's Magic tech file at run time, and `sg13layout.extraction` solves the wiring resistors of an extracted netlist between two nodes. A net with one pin, an unknown pin and two pins without a routed path between them fail.
+
+The gm stage's legs (route report of commit 675df03) against `signoff extract` with `parasitics = "rc"`, solved between the same two pins, are below. `tests/test_gm_stage.py` holds each resolved leg within 20 %. The router reads low because it leaves out the load array's own metal from its pin to the rppd contact, 2.6 ohm of OUTP's 20.1 ohm. Magic gives the npn13G2 no wire resistance, so the pair's collector and base sit on their port's node and those legs are not resolved.
+
+| leg | router, Magic's figures | extracted |
+|---|---|---|
+| OUTP, OUTN, load to port | 16.21 ohm | 20.10 and 19.96 ohm |
+| EP, EN, emitter to degeneration | 13.36 ohm | 15.54 and 15.03 ohm |
+| OUTP, OUTN, collector to load | 11.46 ohm | not resolved |
+| INP, INN, base to port | 10.48 ohm | one node |
 
 ### Current check (`sg13layout.current_check`)
 
-`make check-current` traces each net of every routed cell from the point in its table and judges only the router's own shapes. On Metal3 and Metal4 the narrowest part of the net must carry its current at the LEF rating, and on each of Via1 to Via4 the smallest array (cuts within the kit's array space of each other) must too. A missing or garbled table or GDS, a probe off the metal and a net without routed shapes fail.
+`make check-current` traces each net of every routed cell from the point in its table through Metal1 to TopMetal2 and the cuts between them, and judges only the router's own shapes, so a supply strap's stack is judged on every level down to the pin it lands on. On Metal3, Metal4, Metal5, TopMetal1 and TopMetal2 the narrowest part of the net must carry its current at the LEF rating. On each of Via1 to Via4, TopVia1 and TopVia2 the smallest array must too, an array being cuts within the kit's array space of each other (V1.b1 or Vn.b1, and on the top cuts, which have no array rule, their space TV1.b or TV2.b). MIM and Vmim are not traced, so a capacitor array's plates join a net only through the array's own TopVia1 feeds, which are the primitive's and are not judged. A missing or garbled table or GDS, a tech LEF without one of the ratings below, a probe off the metal and a net without routed shapes fail.
+
+| layer | rating (kit's tech LEF) |
+|---|---|
+| Metal3, Metal4, Metal5 | 2 mA/um |
+| TopMetal1 | 15 mA/um |
+| TopMetal2 | 16 mA/um |
+| Via1 to Via4 | 0.4 mA a cut |
+| TopVia1 | 1.4 mA a cut |
+| TopVia2 | 10 mA a cut |
+
+The router's own Metal2 pads on the stacks from Metal1 pins are not judged yet.
 
 ### gm stage (`sg13layout.gm_stage`)
 
@@ -270,7 +344,7 @@ The figures below come from `signoff sim signoff/miller_opamp.toml startup --sch
 | passives fast | 1.404 V | 1 ns ramp, inputs tracking | 0.010 % | 9.35 mA |
 | passives slow | 1.356 V | 10 us ramp, inputs held | 0.011 % | 7.85 mA |
 
-With ngspice's default reltol of 1e-3 the 10 us ramps at -40 C stop with a time step too small at the release, and at ff, bcs, 2.375 V and -40 C, a case outside the corners and crossing cases, they stop with 1e-4 too. Two reviews of the start-up are rows 20 to 27 of the design review; a dip of VCC into the window, a short dropout and the thin-oxide rating of the start-up's switches are open there.
+With ngspice's default reltol of 1e-3 the 10 us ramps at -40 C stop with a time step too small at the release, so the bench runs with 1e-4. At ff, bcs, 2.375 V and -40 C, a case outside the corners and crossing cases, the ramp with the inputs tracking VCC stopped with 1e-4 too until the schematic took the block's cells with their dummies. On that schematic it finishes, and `tests/test_startup_misses.py` keeps the case as a plain test. The regenerative event at the release was not slowed, so the margin of that finish is unknown. Two reviews of the start-up are rows 20 to 27 of the design review; a dip of VCC into the window, a short dropout and the thin-oxide rating of the start-up's switches are open there.
 
 `src/opamp/sizing.py` is the one parameter set, and `python -m opamp.schematic` (`make schematic`) writes `cells/opamp/miller_opamp.spice` from it and from the primitives' own netlist code, with `cells/opamp/miller_opamp.vce`, the collector and emitter nets of every npn13G2 that the op bench reads.
 
@@ -285,25 +359,25 @@ With ngspice's default reltol of 1e-3 the 10 us ramps at -40 C stop with a time 
 | bias | 0.234 mA a unit at typical (tails are named in units of 0.25 mA), the reference's output 1.17 mA |
 | reference | PMOS mirror of 10/1 um units (two fingers), one diode, one stack branch and ten output units; npn13G2 Nx=1 for the two stacked diodes, the follower and the eight delta-VBE units; R2, R3 and the collector resistor of 4, 14 and 20 rppd segments of 1 x 2.5 um (717 ohm); start-up resistor of 24 segments of 0.5 x 4.56 um (60 kohm) in the enable's array |
 
-Every device group of the schematic is to be drawn by one primitive of ours with its dummies and ring (step 8 of the plan). The table maps each group to its primitive and to the signed-off cell of the same parameters where one exists. Today the schematic instances the pairs, resistor arrays, Cint and tails as primitive subcircuits of its own names, and the reference, detector and start-up devices stand flat. Moving those into the cells below, and drawing the groups that have no primitive yet, is still open (the `plan:layout` row).
+Every device of the schematic sits in a cell of ours with its dummies and its ring (step 8 of the plan). `opamp.cells` gives each device group its primitive and parameters from `opamp.sizing`, and `opamp.schematic` instances the cells' own subcircuits, so no device stands flat at the block's top level. Where the library's catalogue holds a cell of the same primitive and parameters, the amplifier uses it. The others are the amplifier's own cells, which `opamp.schematic` writes into `cells/opamp/cells.toml`, `make layouts` builds and `signoff/primitives.toml` signs off alone with the library's. `tests/test_schematic.py` holds that every subcircuit the schematic instances is a signed-off cell's, text for text. `tests/test_gate_line.py` counts the diode units on the gate line against the sizing's five, one a tail, with `python -m opamp.measure.gate_line NETLIST`, which reads an extracted netlist too. The wires of the tails, the gm3 pair and the follower sinks are sized for each tail's largest current over the corners and the 85 C cases, rounded up to 0.1 mA (`opamp.sizing.LARGEST_MA`). `tests/test_largest_current.py` runs the op point at the six cases with a 0 V probe in every tail and holds each table value at most 0.1 mA over the largest current found. In its runs on the schematic committed with the table, the gm1, gm2 and gm3 tails peak at fast process and supply at 85 C (3.14, 1.10 and 15.10 mA) and the follower sinks at fast_cold_high (1.16 mA), where their outputs see the most VDS.
 
-| device group | primitive | signed-off cell |
+| device group | primitive | cell |
 |---|---|---|
-| gm1 pair, Nx=2, 2 a side | `pair` | none of these parameters (`pair_nx2_u4` has 4 a side) |
-| gm2 pair and follower pair, Nx=1, 2 a side | `pair` | `pair_nx1_u2` |
-| gm3 pair, Nx=5, 2 a side, 7.3 mA a side | `pair` | `pair_nx5_u2_i7p3` |
-| loads, shunt, Rf, Rin, Rpad, zero resistor | `resistor_array` | none of these parameters |
-| Cint, 8 units of 5 um in 4 rows | `capacitor_array` | none of these parameters |
-| gm1 and gm2 tails (12 and 4 units on one diode) | `mirror` | none of these parameters |
-| follower sinks B3P and B3N with a diode each | `group_mirror` | `group_mirror_b3` |
-| gm3 tail, one diode and 58 outputs | `group_mirror` | `group_mirror_e3_r2_i15p1` |
+| gm1 pair, Nx=2, 2 a side | `pair` | `miller_opamp_gm1` |
+| gm2 pair and follower pair, Nx=1, 2 a side | `pair` | `pair_nx1_u2`, two instances |
+| gm3 pair, Nx=5, 2 a side, 7.6 mA a side | `pair` | `miller_opamp_gm3` |
+| loads of gm1, gm2 and gm3, shunt, Rf, Rin, Rpad, zero resistor | `resistor_array` | `miller_opamp_load1`, `_load2`, `_load3`, `_shunt`, `_feedback`, `_input`, `_padding`, `_zero` |
+| Cint, 8 units of 5 um a side in 4 rows | `capacitor_array` | `miller_opamp_cint` |
+| gm1 and gm2 tails, 12 and 4 outputs on a diode each, 3.2 and 1.1 mA | `mirror` | `miller_opamp_tail_e1`, `miller_opamp_tail_e2` |
+| follower sinks B3P and B3N with a diode each, 2.4 mA | `group_mirror` | `group_mirror_b3` |
+| gm3 tail, one diode and 58 outputs, 15.2 mA | `group_mirror` | `group_mirror_e3_r2_i15p2` |
 | reference PMOS mirror with the detector's tail and threshold units | `group_mirror` | `group_mirror_pmos_reference` |
-| lower stack diode and the eight delta-VBE units | `ratio_group` | `ratio_nx1_u8`, `ratio_nx1_u8_r3` |
-| upper stack diode, follower, DELTAC clamp diode, the two sense diodes | `guarded_npn` | `npn_nx1` each |
-| reference, detector and enable resistors | `resistor_array` | none of these parameters |
-| start-up NMOS (kick, kick sense, hold logic, gate-line switch, clamp sense, collector switches) | `guard_ring` with its device | none of these sizes |
-| detector's PMOS pair (40/0.5 um, two fingers) | none yet | none |
-| the four start-up capacitors (single cap_cmim) | none yet | none |
+| lower stack diode and the eight delta-VBE units, 3 x 3 | `ratio_group` | `ratio_nx1_u8_r3` |
+| upper stack diode, follower, DELTAC clamp diode, the two sense diodes | `guarded_npn` | `npn_nx1`, five instances |
+| reference, detector and enable resistors | `resistor_array` | `miller_opamp_reference`, `_detector`, `_enable` |
+| detector's comparator, 40/0.5 um, two fingers, split | `mos_pair` | `mos_pair_pmos_w40_l0p5_f2` |
+| start-up NMOS: kick 10/0.5, kick sense 2/1, hold logic 2/0.5 (three), gate-line switch 20/0.13, clamp sense 1/0.5, collector switches 2/0.13 (gm1, two) and 10/0.13 (gm3, two) | `guard_ring` with its device, box left out | `miller_opamp_kick`, `_kick_sense`, `_logic`, `_switch`, `_clamp_sense`, `_clamp_gm1`, `_clamp_gm3` |
+| start-up capacitors: kick 5 um, hold and clamp 8 um, release filter 14 um | `guarded_capacitor` | `capacitor_single_w5`, `_w8` (two instances), `_w14` |
 
 | pin | meaning |
 |---|---|
@@ -360,7 +434,7 @@ The input impedance of 99.2, 108.3 and 90.8 ohm moves S21 from the ac bench's ga
 
 ## Building
 
-`make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive` set to `pair`, `mirror`, `resistor_array`, `capacitor_array`, `guard_ring` or `gm_stage` and its parameters. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
+`make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive` set to `pair`, `mirror`, `resistor_array`, `capacitor_array`, `guarded_capacitor`, `guard_ring`, `group_mirror`, `mos_pair`, `ratio_group`, `guarded_npn` or `gm_stage` and its parameters. `make layouts` builds the library's catalogue and then the amplifier's own table, `cells/opamp/cells.toml`, which `opamp.schematic` writes. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
 
 Each klayout run gets a temp folder of its own (`build/tmp` under make, a fresh one for each build in the tests). When it loads, the kit's PCell library writes preprocessed copies of some PCells under fixed names such as `ptap1_code_pre.py` into the temp folder and deletes them again, so two runs started together in one temp folder can lose each other's files and come up without `SG13_dev`.
 
