@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/miller_opamp.toml
 
-.PHONY: all layouts schematic hand-model crossings mc cells signoff check-layout check-current test clean
+.PHONY: all layouts schematic hand-model crossings mc cells signoff check-layout check-current antenna test clean
 
 all: layouts signoff
 
@@ -74,6 +74,12 @@ check-current: layouts $(VENV)/installed
 	    cell=$$(basename $$table .nets.toml); \
 	    PYTHONPATH=src $(PYTHON) -m sg13layout.current_check build/gds/$$cell.gds $$table || status=1; \
 	done; exit $$status
+
+# The kit's antenna deck, which signoff's DRC leaves out, on every routed cell; the list is read after
+# make layouts has run, and an empty one is refused
+antenna: layouts $(VENV)/installed
+	PYTHONPATH=src $(PYTHON) -m sg13layout.antenna --out build/antenna \
+	    $(patsubst build/route/%.nets.toml,build/gds/%.gds,$(wildcard build/route/*.nets.toml))
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
