@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` whole on every configuration |
 | `make test` | the test command: creates `.venv` if needed and runs pytest |
 
-Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI), `make mc RUNS=N` (the amplifier over N mismatch samples, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current` and `make test`, and prints `signoff/pending`. On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a fresh clone of commit a3cd1ac took 1949 s, of which sign-off 1171 s and the tests 759 s.
+Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make antenna` (the kit's antenna deck on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI), `make mc RUNS=N` (the amplifier over N mismatch samples, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current antenna` and `make test`, and prints `signoff/pending`. On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a fresh clone of commit a3cd1ac took 1949 s, of which sign-off 1171 s and the tests 759 s.
 
 ## Sign-off
 
@@ -285,6 +285,12 @@ The gm stage's legs (route report of commit 675df03) against `signoff extract` w
 
 The router's own Metal2 pads on the stacks from Metal1 pins are not judged yet.
 
+### Antenna check (`sg13layout.antenna`)
+
+`make antenna` runs the kit's antenna deck (`run_drc.py --antenna_only`), which sign-off's DRC leaves out, on every routed cell, that is every cell with a net table in `build/route/`. Each cell gets a run folder of its own under `build/antenna` and its own temp folder. Errors are counted from the items of the deck's report by rule, and a cell passes only with none. A missing GDS, deck or report, a report that can't be read, a run that exits non-zero with a clean report and a run over 600 s all fail. On commit 1c3b3f9 `gm_nx2_u2` passes with 0 errors in 2.5 to 2.7 s.
+
+The deck flags a net whose metal area reaches 200 times its gate area (rule Ant.b, without a protection diode), the limit itself included. It adds each metal level to the ones below, so one wire over the limit breaks Ant.b on every level from Metal1 to TopMetal2.
+
 ### gm stage (`sg13layout.gm_stage`)
 
 A degenerated differential gm stage, the amplifier's basic cell, proves the router. Along the horizontal axis sit an npn13G2 pair, a two-resistor load array, a two-resistor degeneration array and an NMOS tail mirror, each inside its own substrate ring, with the tail's output bus on the axis. The router joins them, and its ports are labelled boxes in the top cell. The subcircuit instances the four primitives' subcircuits, which the same file holds.
@@ -523,6 +529,8 @@ B devices of the pair are flipped about the centre line so that their straps mir
 | oip3_1ghz (stretch) | at least 18 dBm | 8.22 dBm, missed | slow_hot_low | 9.03 dBm |
 
 The start-up of step 6 took the reference's start-up resistor away and added the detector's two reference units, which moved these rows a little. In the CI run of commit a73921d on a fresh clone the worst cases read 11.90 dB of gain, 8.10 GHz, 63.4 deg, 20.34 dBm of OIP3 at slow_hot_low, 23.75 mA, 24.14 mA at 85 C and a VCE of 1.352 V, and over the 5 samples 11.94 to 12.06 dB, 23.03 to 24.09 dBm and 1.240 V.
+
+With every device in the block's cells (step 8), `signoff run signoff/miller_opamp.toml` on the working tree of commit 9bd0395 read the same worst cases to their printed digits (11.90 dB of gain, 8.10 GHz, 63.4 deg, 23.75 mA, 24.14 mA at 85 C and 1.352 V), with OIP3 at 20.35 dBm. The five mismatch samples read 11.96 to 12.06 dB of gain, 23.63 to 23.99 dBm of OIP3 and 1.253 V of VCE. Their draws fall on a netlist that now holds the dummies and the split units as devices of their own, so they are not the same samples as before. The start-up rows read 1.358 V (slow_hot_low) and 1.349 V (typical at -40 C), and every run settled within 0.013 %.
 
 The two-tone records of the same run give OIP3 by the formula at each level, and the fits over the three levels.
 
