@@ -69,6 +69,48 @@ def test_netlist_holds_each_part_once(built, name):
     assert not re.search(r"(?:^|\s)m\s*=", text, re.I | re.M)
 
 
+def labels(layout, cell, layer):
+    """Label text to the boxes of the pin shapes under it, on one metal of a cell."""
+    texts = [shape.dtext for shape in cell.shapes(layout.layer(*TECH.layer(layer, "text"))).each()]
+    pins = [shape.dbox for shape in cell.shapes(layout.layer(*TECH.layer(layer, "pin"))).each()]
+    return {text.string: [box for box in pins if box.contains(text.position())] for text in texts}
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_supplies_are_topmetal2_straps_with_stacks_on_the_pull_ups_and_the_source_bar(built, name):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{name}.gds"))
+    top = layout.cell(name)
+    straps = labels(layout, top, "TopMetal2")
+    assert sorted(straps) == ["GND", "VCC"]
+    (vcc,), (gnd,) = straps["VCC"], straps["GND"]
+    # Both run across the whole cell, VCC on the axis
+    for strap in (vcc, gnd):
+        assert (strap.left, strap.right) == (top.dbbox().left, top.dbbox().right)
+    assert vcc.center().y == 0 and gnd.top < vcc.bottom
+
+    # Each stack's middle lies on the pin it lands on, read from the primitive's own cell
+    lines = (built / "route" / f"{name}.txt").read_text().splitlines()
+    stacks = {}
+    for line in lines:
+        found = re.match(r"^  stack on (\w+) at \(([-0-9.]+), ([-0-9.]+)\) um: (.*) cuts", line)
+        if found:
+            counts = dict(item.split() for item in found.group(4).split(", "))
+            stacks[found.group(1)] = (db.DPoint(float(found.group(2)), float(found.group(3))), counts)
+    assert sorted(stacks) == ["A2", "B2", "GND"]
+    at_4ma = {"Via2": "10", "Via3": "10", "Via4": "10", "TopVia1": "3", "TopVia2": "2"}
+    assert stacks["A2"][1] == stacks["B2"][1] == at_4ma
+    assert stacks["GND"][1] == {"Via1": "10", **at_4ma}
+    assert stacks["B2"][0] == db.DPoint(stacks["A2"][0].x, -stacks["A2"][0].y)
+    for key, cell_name in (("A2", "load"), ("B2", "load"), ("GND", "tail")):
+        (instance,) = [each for each in top.each_inst() if each.cell.name == f"{name}_{cell_name}"]
+        placed = [box.transformed(instance.dcplx_trans) for box in labels(layout, instance.cell, "Metal1" if
+                  key == "GND" else "Metal2")[key]]
+        assert any(box.contains(stacks[key][0]) for box in placed), key
+    assert "strap VCC: TopMetal2 2.00 um wide at y = 0.00 um" in "\n".join(lines)
+    assert f"strap GND: TopMetal2 2.00 um wide at y = {gnd.center().y:.2f} um" in "\n".join(lines)
+
+
 def test_build_prints_both_lengths_of_every_differential_net(tmp_path):
     name = STAGES[0]
     result = run_build(tmp_path / "out", cells=name)

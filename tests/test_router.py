@@ -144,10 +144,11 @@ def test_routed_cell_pairs_have_equal_lengths(routed_cell):
     assert table["TAIL"]["class_ma"] == 4.0 and table["COLLECTOR_P"]["class_ma"] == 2.0
 
 
-def test_routed_cell_passes_the_kits_drc(routed_cell):
+def kit_drc(gds):
+    """The rule categories that the kit's DRC deck finds in a GDS, without density rules."""
     with tempfile.TemporaryDirectory(prefix="router-drc-") as temporary:
         run = Path(temporary) / "run"
-        result = subprocess.run([sys.executable, str(DRC), f"--path={routed_cell / 'router_cell.gds'}",
+        result = subprocess.run([sys.executable, str(DRC), f"--path={gds}",
                                  f"--run_dir={run}", "--no_density", "--mp=1"],
                                 capture_output=True, text=True, timeout=600, cwd=temporary,
                                 env=klayout_environment(TMPDIR=temporary))
@@ -158,5 +159,10 @@ def test_routed_cell_passes_the_kits_drc(routed_cell):
         categories = [category.name() for category in database.each_category()]
         found = sorted({database.category_by_id(item.category_id()).name() for item in database.each_item()})
     assert len(categories) > 100
+    assert result.returncode == 0 or found, result.stderr[-2000:]
+    return found
+
+
+def test_routed_cell_passes_the_kits_drc(routed_cell):
+    found = kit_drc(routed_cell / "router_cell.gds")
     assert found == [], found
-    assert result.returncode == 0, result.stderr[-2000:]

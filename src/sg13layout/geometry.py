@@ -43,19 +43,29 @@ class Drawing:
                 self.rect(cut, x, y, x + size, y + size)
         return count_x * count_y
 
-    def pin(self, name, layer, box):
+    def pin(self, name, layer, box, role=None):
         """Pin shape and label on a metal, as the kit's LVS reads them."""
         self.box(layer, box, "pin")
         text = db.DText(name, db.DTrans(box.center() - db.DPoint()))
         self.cell.shapes(self.index(layer, "text")).insert(text)
-        return Pin(name, layer, box)
+        return Pin(name, layer, box, role)
+
+
+# Pin roles: a supply landing (a source bar or a pull-up pin) may take a supply stack, a ring never
+SUPPLY, RING = "supply", "ring"
 
 
 class Pin:
-    def __init__(self, name, layer, box):
+    def __init__(self, name, layer, box, role=None):
+        if role not in (None, SUPPLY, RING):
+            raise ValueError(f"pin {name}: role must be {SUPPLY!r}, {RING!r} or None, got {role!r}")
         self.name = name
         self.layer = layer
         self.box = box
+        self.role = role
+
+    def moved(self, vector):
+        return Pin(self.name, self.layer, self.box.moved(vector), self.role)
 
     def __repr__(self):
         return f"Pin({self.name}, {self.layer}, {self.box})"

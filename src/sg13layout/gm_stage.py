@@ -26,7 +26,7 @@ class GmStageError(ValueError):
 
 
 def _moved(pins, vector):
-    return {pin.name: Pin(pin.name, pin.layer, pin.box.moved(vector)) for pin in pins}
+    return {pin.name: pin.moved(vector) for pin in pins}
 
 
 def _mirrored(box):
@@ -98,9 +98,7 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
         "INN": port("INN", -1, -base_y, 0.0),
         "OUTP": port("OUTP", 1, collector_y, side_ma),
         "OUTN": port("OUTN", 1, -collector_y, side_ma),
-        "VCC": port("VCC", 1, 0.0, tail_ma),
         "BIAS": bottom_port("BIAS", pins["tail"]["IN"].box.center().x, bias_fast),
-        "GND": bottom_port("GND", pins["pair"]["GND"].box.center().x, tail_ma + bias_fast),
     }
     ports["INN"] = Pin("INN", "Metal3", _mirrored(ports["INP"].box))
     ports["OUTN"] = Pin("OUTN", "Metal3", _mirrored(ports["OUTP"].box))
@@ -115,11 +113,16 @@ def gm_stage(layout, tech, name, nx, units, degeneration, load, tail_ratio, tail
     router.add_differential("INP", [pair_pins["BA"], ports["INP"]],
                             "INN", [pair_pins["BB"], ports["INN"]], 0.0)
     router.add_symmetric("TAIL", [degeneration_pins["A2"], degeneration_pins["B2"], pins["tail"]["OUT"]], tail_ma)
-    router.add_symmetric("VCC", [load_pins["A2"], load_pins["B2"], ports["VCC"]], tail_ma)
+    # Supplies on TopMetal2: VCC on the axis, GND below the cells and clear of every stack, with the rings
+    # joined to GND on the grid
+    rings = [pins[key]["GND"] for key in ("pair", "load", "degeneration")]
+    router.add_supply("VCC", [load_pins["A2"], load_pins["B2"]], tail_ma, "TopMetal2", 0.0)
     router.add_net("BIAS", [pins["tail"]["IN"], ports["BIAS"]], bias_fast)
-    router.add_net("GND", [pins[key]["GND"] for key in parts] + [ports["GND"]], tail_ma + bias_fast)
+    router.add_supply("GND", [pins["tail"]["GND"]], tail_ma + bias_fast, "TopMetal2",
+                      tech.snap(contents.bottom - MARGIN / 2), ties=rings)
     router.route()
     router.draw(layout, cell)
+    ports["VCC"], ports["GND"] = router.strap("VCC"), router.strap("GND")
 
     # The router reaches a port at one grid node, so the whole port box is drawn as metal too
     for net in PORTS:

@@ -5,7 +5,7 @@ import re
 import klayout.db as db
 
 from . import pcells
-from .geometry import Drawing, shapes_on, union
+from .geometry import SUPPLY, Drawing, shapes_on, union
 from .guard_ring import nwell_ring, substrate_ring
 from .mos import (BUS_WIDTH, GATE_LINE, MODELS, RING_GAP, SOURCE_BAR, WIRE_SPACE, Device, MosError,
                   check_size, drain_riser, source_strap, via1, via2)
@@ -292,5 +292,5 @@ def group_mirror(layout, tech, name, kind, diodes, outputs, w, l, fingers, rows=
 
     pins = [drawing.pin(GATE, "Metal1", gate_line)]
     pins += [drawing.pin(group, "Metal3", bus_shapes[group]) for group in outputs]
-    pins.append(drawing.pin(SOURCES[kind], "Metal1", source_bar))
+    pins.append(drawing.pin(SOURCES[kind], "Metal1", source_bar, SUPPLY))
     return Primitive(cell, pins, subcircuit)

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import pcells
-from .geometry import Drawing
+from .geometry import RING, SUPPLY, Drawing
 from .mos import (BUS_WIDTH, GATE_LINE, MODELS, RING_GAP, SOURCE_BAR, WIRE_SPACE, Device, MosError,
                   check_size, drain_riser, source_strap)
 from .netlist import Primitive, Subcircuit
@@ -69,7 +69,7 @@ def substrate_ring(drawing, inner, width=RING_WIDTH, net="GND", label=True):
     implant = max(tech.rule("pSD_c"), tech.rule("pSD_c1"))
     for side in frame(outer.enlarged(implant, implant), inner.enlarged(-implant, -implant)):
         drawing.box("pSD", side)
-    pin = drawing.pin(net, "Metal1", sides[0]) if label else None
+    pin = drawing.pin(net, "Metal1", sides[0], RING) if label else None
     return outer, pin
 
 
@@ -82,7 +82,7 @@ def nwell_ring(drawing, inner, width=RING_WIDTH, net="VCC", label=True):
     inner, outer, sides = _tap_ring(drawing, inner, width)
     well = outer.enlarged(tech.rule("NW_e"), tech.rule("NW_e"))
     drawing.box("NWell", well)
-    pin = drawing.pin(net, "Metal1", sides[0]) if label else None
+    pin = drawing.pin(net, "Metal1", sides[0], RING) if label else None
     return well, pin
 
 
@@ -186,8 +186,9 @@ def guard_ring(layout, tech, name, kind, width=None, height=None, ring_width=RIN
         if width < needed_width - 1e-9 or height < needed_height - 1e-9:
             raise RingError(f"{name}: the {device.model} and its wires need a box of {needed_width:g} x "
                             f"{needed_height:g} um, got {width:g} x {height:g}")
-        pins = [drawing.pin(pin, layer, wire)
-                for pin, layer, wire in zip(DEVICE_PORTS, ("Metal2", "Metal1", "Metal1"), wires)]
+        pins = [drawing.pin(pin, layer, wire, role)
+                for pin, layer, wire, role in zip(DEVICE_PORTS, ("Metal2", "Metal1", "Metal1"), wires,
+                                                  (None, None, SUPPLY))]
     try:
         if kind == "nwell":
             _, ring = nwell_ring(drawing, box, ring_width)

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import pcells
-from .geometry import Drawing
+from .geometry import SUPPLY, Drawing
 from .guard_ring import substrate_ring
 from .mos import (BUS_WIDTH, GATE_LINE, RING_GAP, SOURCE_BAR, WIRE_SPACE, Device, MosError, check_size,
                   drain_riser, source_strap, via1)
@@ -135,7 +135,7 @@ def mirror(layout, tech, name, ratio, fingers, w, l, dummies=1, current_ma=None)
     substrate_ring(drawing, inner, label=False)
     drawing.rect("Metal1", inner.left - 0.1, source_bar[0], bar_left + 0.1, source_bar[1])
     drawing.rect("Metal1", bar_right - 0.1, source_bar[0], inner.right + 0.1, source_bar[1])
-    ground = drawing.pin("GND", "Metal1", source)
+    ground = drawing.pin("GND", "Metal1", source, SUPPLY)
     if dummies:
         left_end = units[dummies - 1][1] + gates[-1].right
         right_start = units[-dummies][1] + gates[0].left

@@ -6,7 +6,7 @@ import string
 import klayout.db as db
 
 from . import pcells
-from .geometry import Drawing, shapes_on, union
+from .geometry import SUPPLY, Drawing, shapes_on, union
 from .guard_ring import substrate_ring
 from .netlist import Primitive, Subcircuit
 from .tech import Tech
@@ -255,10 +255,11 @@ def resistor_array(layout, tech, name, segments, w, l, joining="series", dummies
 
     actives = [offsets[slot] for slot in nets]
     bus_left, bus_right = min(actives) + head[TOP].left, max(actives) + head[TOP].right
+    # Any end may be a pull-up, so every end bus is a supply landing
     ports = []
     for net in pin_names(len(counts))[:-1]:
         low, high = track(net)
-        ports.append(drawing.pin(net, "Metal2", drawing.rect("Metal2", bus_left, low, bus_right, high)))
+        ports.append(drawing.pin(net, "Metal2", drawing.rect("Metal2", bus_left, low, bus_right, high), SUPPLY))
 
     # Dummy heads tied to the ring on Metal1 at each end
     contents = cell.dbbox()

@@ -11,6 +11,7 @@ from ..tech import DBU
 HORIZONTAL, VERTICAL = "Metal3", "Metal4"
 ROUTE_LAYERS = (HORIZONTAL, VERTICAL)
 OBSTACLE_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5")
+STRAP_LAYERS = ("TopMetal1", "TopMetal2")
 # A bend costs six pitches of wire; both layers run one way only, so every bend is a via
 VIA_COST = 6
 # Last vias checked on a path
@@ -92,13 +93,13 @@ class Grid:
         self._huge = self._dbu(rule("Mn_f_w"))
         self._min_area = rule("Mn_d") / DBU ** 2
 
-        self._obstacles = {layer: db.Region() for layer in OBSTACLE_LAYERS}
+        self._obstacles = {layer: db.Region() for layer in OBSTACLE_LAYERS + STRAP_LAYERS}
 
     def add_obstacles(self, layout, cell, transform=None):
-        """Metal2 to Metal5 of a cell and its children, in the parent's um coordinates."""
+        """Metal2 to TopMetal2 of a cell and its children, in the parent's um coordinates."""
         placement = (transform or db.DCplxTrans()).to_itrans(layout.dbu)
         scale = db.ICplxTrans(layout.dbu / DBU)
-        for layer in OBSTACLE_LAYERS:
+        for layer in OBSTACLE_LAYERS + STRAP_LAYERS:
             index = layout.find_layer(*self.tech.layer(layer))
             if index is None:
                 continue

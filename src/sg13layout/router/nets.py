@@ -10,9 +10,12 @@ from ..geometry import Pin
 from ..ratings import RatingError, current_class
 from .grid import (DIFFERENTIAL, HORIZONTAL, OBSTACLE_LAYERS, ROUTE_LAYERS, SINGLE, SYMMETRIC, RouteError,
                    _Context, _Occupied)
-from .stacks import STACKS, _Stack
+from .stacks import STACKS, SUPPLY_METALS, _Stack
 
 AXIS = "axis"
+# Rule of the smallest width of each metal of a supply stack above its pin
+MINIMUM_WIDTH = {"Metal2": "Mn_a", "Metal3": "Mn_a", "Metal4": "Mn_a", "Metal5": "Mn_a", "TopMetal1": "TM1_a",
+                 "TopMetal2": "TM2_a"}
 
 
 class _NetClass:
@@ -23,8 +26,9 @@ class _NetClass:
         self.current = rated.current
         self.name = rated.name
         self.cuts = dict(rated.cuts)
-        # TopVia1 cuts come from the LEF rating here, since the class gives no TopVia1 count
-        self.cuts["TopVia1"] = max(2, math.ceil(rated.current / router.ratings.cut("TopVia1") - 1e-9))
+        # TopVia1 and TopVia2 cuts come from the LEF rating here, since the class gives no count for them
+        for cut in ("TopVia1", "TopVia2"):
+            self.cuts[cut] = max(2, math.ceil(rated.current / router.ratings.cut(cut) - 1e-9))
         minimum = router.tech.rule("Mn_a")
         # Widths of an even number of grid steps keep the wire edges on the grid
         double_grid = 2 * router._dbu(router.tech.grid)
@@ -32,6 +36,13 @@ class _NetClass:
         for layer in ROUTE_LAYERS:
             width = router._dbu(max(rated.widths[layer], minimum))
             self.width[layer] = -(-width // double_grid) * double_grid
+
+        # Pads of supply stacks and straps, each at least the layer's own smallest width
+        self.stack_width = {}
+        for layer in SUPPLY_METALS[1:]:
+            least = max(router.tech.rule(MINIMUM_WIDTH[layer]), router.ratings.layer(layer).width)
+            width = router._dbu(max(router.tech.snap(rated.current / router.ratings.metal(layer)), least))
+            self.stack_width[layer] = -(-width // double_grid) * double_grid
         self.via = router._arrangement("Via3", self.cuts["Via3"])
         enclosure = router._cuts["Via3"].enclosure[HORIZONTAL]
         wide = max(self.width.values())
@@ -137,7 +148,8 @@ class Nets:
     def _check_name(self, name):
         if not isinstance(name, str) or not name:
             raise RouteError(f"net name must be a non-empty string, got {name!r}")
-        taken = {net["name"] for net in self._nets} | {net.get("partner") for net in self._nets}
+        taken = ({net["name"] for net in self._nets} | {net.get("partner") for net in self._nets}
+                 | {supply.name for supply in self._supplies})
         if name in taken:
             raise RouteError(f"net {name} is added twice")
 
@@ -167,11 +179,17 @@ class Nets:
     # Routing
 
     def route(self):
-        """Routes every net: differential pairs, then symmetric nets, then single nets."""
+        """Places the supply straps and their stacks, then routes differential pairs, symmetric nets and
+        single nets in that order."""
         self._routes = None
+        supplies = self._place_supplies()
+        fixed = defaultdict(list)
+        for supply in supplies:
+            for layer, boxes in supply.shapes.items():
+                fixed[layer] += boxes
         order = [net for kind in (DIFFERENTIAL, SYMMETRIC, SINGLE) for net in self._nets if net["kind"] == kind]
-        routed = {layer: [] for layer in OBSTACLE_LAYERS}
-        static = {layer: _Occupied(self._obstacles[layer], self) for layer in OBSTACLE_LAYERS}
+        routed = {layer: list(fixed[layer]) for layer in OBSTACLE_LAYERS}
+        static = {layer: _Occupied(self._obstacles[layer] + db.Region(fixed[layer]), self) for layer in OBSTACLE_LAYERS}
         reserved = [self._reserve(net, static) for net in order]
         routes = {}
         for position, net in enumerate(order):
@@ -184,7 +202,7 @@ class Nets:
                 for layer, boxes in route.shapes.items():
                     if layer in routed:
                         routed[layer] += boxes
-        self._routes = routes
+        self._routes = self._join_supplies(routes, supplies)
         return self
 
     def _route_net(self, net, routed, reserved):

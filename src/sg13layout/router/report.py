@@ -217,6 +217,7 @@ class Results:
             upper, lower = routes[net["name"]].figures, routes[net["partner"]].figures
             lines.append(f"pair {net['name']}/{net['partner']}: length {upper['length_um']:.2f} um and "
                          f"{lower['length_um']:.2f} um")
+        lines += self._strap_lines()
         if measured:
             lines += ["", f"legs pin to pin with the figures of Magic's extraction style {self.magic_rules.style}"]
         for net, first, second, ohms in measured:

@@ -5,7 +5,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from .grid import ROUTE_LAYERS, SINGLE
+from .grid import OBSTACLE_LAYERS, ROUTE_LAYERS, SINGLE
 
 # Via stacks by pin layer
 STACKS = {
@@ -15,6 +15,11 @@ STACKS = {
     "TopMetal1": (("TopVia1", "TopMetal1", "Metal5"), ("Via4", "Metal5", "Metal4")),
 }
 RESERVED_SITES = 3
+# Supply stacks: every level from Metal1 up to TopMetal2
+SUPPLY_LEVELS = (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4"),
+                 ("Via4", "Metal4", "Metal5"), ("TopVia1", "Metal5", "TopMetal1"),
+                 ("TopVia2", "TopMetal1", "TopMetal2"))
+SUPPLY_METALS = tuple(lower for _, lower, _ in SUPPLY_LEVELS) + (SUPPLY_LEVELS[-1][2],)
 
 
 class _Cut:
@@ -86,6 +91,8 @@ class Stacks:
             "Via4": _Cut(*via_n, {"Metal4": upper, "Metal5": upper}),
             "TopVia1": _Cut(self._dbu(rule("TV1_a")), self._dbu(rule("TV1_b")), self._dbu(rule("TV1_b")), None,
                             {"Metal5": self._dbu(rule("TV1_c")), "TopMetal1": self._dbu(rule("TV1_d"))}),
+            "TopVia2": _Cut(self._dbu(rule("TV2_a")), self._dbu(rule("TV2_b")), self._dbu(rule("TV2_b")), None,
+                            {"TopMetal1": self._dbu(rule("TV2_c")), "TopMetal2": self._dbu(rule("TV2_d"))}),
         }
 
     def _reserve(self, net, static):
@@ -208,6 +215,56 @@ class Stacks:
                 state = layer * self._size + row * self._columns + column
                 stacks.append(_Stack(state, layer_name, cuts, pads))
         return stacks, "no grid node within half a pitch of a place for the via array"
+
+    def _supply_stacks(self, net_class, pin, layer):
+        """Stacks from a supply pin up to a strap layer, with the class's cuts and widths on every level.
+
+        Places step by the grid pitch from the middle of the pin outward, nearest first.
+        """
+        levels = SUPPLY_LEVELS[SUPPLY_METALS.index(pin.layer):SUPPLY_METALS.index(layer)]
+        box = self._box(pin.box)
+        first_cut, pin_metal, _ = levels[0]
+        enclosure = self._cuts[first_cut].enclosure[pin_metal]
+        count = net_class.cuts[first_cut]
+        first = self._arrangement(first_cut, count, box.width() - 2 * enclosure, box.height() - 2 * enclosure)
+        if first is None:
+            return [], f"no room for {count} {first_cut} cuts in the pin"
+        arrays = [first] + [self._arrangement(cut, net_class.cuts[cut]) for cut, _, _ in levels[1:]]
+        grid = self._dbu(self.tech.grid)
+        centre = box.center()
+        xs = self._places(box.left + enclosure + first.width // 2, box.right - enclosure - first.width // 2,
+                          centre.x, grid)
+        ys = self._places(box.bottom + enclosure + first.height // 2, box.top - enclosure - first.height // 2,
+                          centre.y, grid)
+        stacks = []
+        for x, y in sorted(((x, y) for x in xs for y in ys),
+                           key=lambda place: (abs(place[0] - centre.x) + abs(place[1] - centre.y), place)):
+            pads = []
+            for position, (_, _, metal) in enumerate(levels):
+                below = arrays[position]
+                half = net_class.stack_width[metal] // 2
+                pad = below.outline(x, y, self._cuts[below.cut].enclosure[metal]) + db.Box(x - half, y - half,
+                                                                                          x + half, y + half)
+                if position + 1 < len(levels):
+                    above = arrays[position + 1]
+                    pad += above.outline(x, y, self._cuts[above.cut].enclosure[metal])
+                pads.append((metal, self._large_enough(pad) if metal in OBSTACLE_LAYERS else pad))
+            cuts = [(array.cut, array.boxes(x, y)) for array in arrays]
+            stacks.append(_Stack(None, layer, cuts, pads))
+        return stacks, None
+
+    def _places(self, low, high, middle, grid):
+        """Grid points from low to high, a pitch apart on either side of the middle, the middle clamped."""
+        if low > high:
+            return []
+        middle = min(max(middle // grid * grid, low), high)
+        places = [middle]
+        for side in (-1, 1):
+            place = middle + side * self._pitch
+            while low <= place <= high:
+                places.append(place)
+                place += side * self._pitch
+        return places
 
     def _large_enough(self, box):
         """A pad grown along its longer side to the kit's smallest metal area."""
