@@ -359,6 +359,6 @@ A cover named for a later step does not exist yet.
        A 2 x 2 stack passes every check while 4.7 to 9.4 times over its rating, and a tail stack landed on a 0.8 um Metal1 ring puts 15 mA through a 0.8 mA ring.
      - Medium
      - Supply stacks are drawn by the router's stack code at their current class and entered in the nets table, the check covers Metal5, TopVia1, TopVia2 and the top metals, and each stack lands on a source bar or a pull-up pin, never on a ring.
-     - Not built.
-       ``make check-current`` on Metal5 to TopMetal2 with a case just past the rating on each new layer, and the gm stage's straps, step 8.
+     - Built for the library, step 8.
+       ``make check-current`` covers Metal5 to TopMetal2 with a case just past the rating on each new layer (``tests/test_current_check.py``), and the gm stage's VCC and GND run on TopMetal2 straps whose stacks the router draws at their class and lands only on declared supply pins (``tests/test_router_straps.py``).
        The same check on the whole block, step 9.

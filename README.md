@@ -40,7 +40,7 @@ Python packages, installed into `.venv` from PyPI: `klayout` (the `klayout.db` m
 
 ## Primitives
 
-Each primitive returns one object with its cell, its pins (name, layer, box) and its SPICE subcircuit, so a block never looks inside it. Dummies are listed in the subcircuit as devices with every terminal on GND, as drawn, and no subcircuit of ours is given `m=`.
+Each primitive returns one object with its cell, its pins (name, layer, box) and its SPICE subcircuit, so a block never looks inside it. A pin may also carry a role. A source bar (of the mirror, the mirror with groups and the guarded device) and every end bus of a resistor array are supply landings, on which the router may land a supply stack. A resistor array marks all its ends, since any of them may be a pull-up. A guard ring's pin is a ring, on which a stack never lands. Dummies are listed in the subcircuit as devices with every terminal on GND, as drawn, and no subcircuit of ours is given `m=`.
 
 ### npn13G2 pair (`sg13layout.pair`)
 
@@ -257,15 +257,17 @@ Differential nets are routed first, on the upper (P) half, clear of the axis, an
 
 The router is a package of four modules along its seams, all building one `Router` object. `grid` holds the grid with its row on the axis, the metal that blocks it and the A* search. `stacks` holds the via stacks from each pin layer up to the grid, the stack sites on each pin and the pads kept free for nets routed later. `nets` takes the nets and their current classes, routes them in order (differential, symmetric, single) and mirrors them about the axis. `report` turns each route into shapes and figures and writes the route report and the net table. Each module has its own tests in `tests/test_router_MODULE.py`, and `tests/test_router.py` keeps the whole-router cases. The split was checked on `gm_nx2_u2`, built before and after it: the GDS XORs clean, and the SPICE, the route report and the net table are byte for byte the same (commit e869e4d).
 
+Supply nets run on straps. A strap is a straight TopMetal2 or TopMetal1 bar across the routing area at a chosen y, as wide as the net's class needs on that layer (16 and 15 mA/um) and at least the kit's smallest width (2.0 um by rule TM2.a, 1.64 um by TM1.a). From it a stack goes down to each landing, with the class's cut array on every level (Via1 to Via4 at 0.4 mA a cut, TopVia1 at 1.4 mA and TopVia2 at 10 mA, two at least), and each of its metals is a pad at least the class's width on that layer. A stack takes the place nearest the middle of its pin that keeps the kit's spaces to the cells' Metal2 to TopMetal2 and to earlier straps, and a landing off the strap is joined to it by a spur as wide as the stack's top pad. Straps and stacks are placed before any grid net, so the grid routes around them. A stack lands only on a pin that its primitive declares a supply landing, and a landing on a guard ring, on any other pin or on none is refused by name. A net's other pins, such as rings, are joined to its landings on the grid at the net's class. The route report lists each strap with its width and each stack with its cuts a level, and the net table probes the strap. At the 16 mA class, which the gm3 tail needs, a stack gets 40 cuts on each of Via1 to Via4, 12 on TopVia1 and 2 on TopVia2.
+
 The build writes `build/route/CELL.txt`, one line a net with its class, routed length, resistance (sheet and cut resistances from the tech LEF), bends and vias, and the lengths of both sides of each differential net, which it also prints. `build/route/CELL.nets.toml` gives each net's current and a point on its routed metal for the current check.
 
 The per-net figure sums a net's whole tree with the tech LEF's 103 mohm/sq and 20 ohm a cut, which is not what extraction holds. For the gain path a cell names legs, each two pins of one net, and the report adds a line for each leg with the resistance from one pin to the other along the routed metal, at the figures of Magic's default extraction style, ngspice(): 88 mohm/sq on Metal2 to Metal5, 9 ohm a cut on Via1 to Via4 and 2.2 ohm a cut on TopVia1. Each grid step of wire counts its squares, each via array its cut resistance over its cut count, and the stacks at both pins count too. Metal inside the primitives does not. `sg13layout.magic_rules` reads these figures from the kit's Magic tech file at run time, and `sg13layout.extraction` solves the wiring resistors of an extracted netlist between two nodes. A net with one pin, an unknown pin and two pins without a routed path between them fail.
 
-The gm stage's legs (route report of commit 675df03) against `signoff extract` with `parasitics = "rc"`, solved between the same two pins, are below. `tests/test_gm_stage.py` holds each resolved leg within 20 %. The router reads low because it leaves out the load array's own metal from its pin to the rppd contact, 2.6 ohm of OUTP's 20.1 ohm. Magic gives the npn13G2 no wire resistance, so the pair's collector and base sit on their port's node and those legs are not resolved.
+The gm stage's legs against `signoff extract` with `parasitics = "rc"`, solved between the same two pins, are below, from the route report of commit 675df03 and again with the straps of commit d13d5b0. `tests/test_gm_stage.py` holds each resolved leg within 20 %. The router reads low because it leaves out the load array's own metal from its pin to the rppd contact, 2.6 ohm of OUTP's 20.1 ohm before the straps. With the straps the output legs miss by 21.5 and 20.2 %, a listed miss (`misses:gm_stage_output_leg`). Magic gives the npn13G2 no wire resistance, so the pair's collector and base sit on their port's node and those legs are not resolved.
 
 | leg | router, Magic's figures | extracted |
 |---|---|---|
-| OUTP, OUTN, load to port | 16.21 ohm | 20.10 and 19.96 ohm |
+| OUTP, OUTN, load to port | 16.21 ohm, with the straps 15.86 ohm | 20.10 and 19.96 ohm, with the straps 20.19 and 19.88 ohm |
 | EP, EN, emitter to degeneration | 13.36 ohm | 15.54 and 15.03 ohm |
 | OUTP, OUTN, collector to load | 11.46 ohm | not resolved |
 | INP, INN, base to port | 10.48 ohm | one node |
@@ -295,6 +297,13 @@ The deck flags a net whose metal area reaches 200 times its gate area (rule Ant.
 
 A degenerated differential gm stage, the amplifier's basic cell, proves the router. Along the horizontal axis sit an npn13G2 pair, a two-resistor load array, a two-resistor degeneration array and an NMOS tail mirror, each inside its own substrate ring, with the tail's output bus on the axis. The router joins them, and its ports are labelled boxes in the top cell. The subcircuit instances the four primitives' subcircuits, which the same file holds.
 
+VCC and GND run on TopMetal2 straps across the cell, VCC on the axis with a stack down to each load's far end, and GND 4 um below the cells with a stack down to the tail's source bar. The rings join GND on the grid. `make check-current` on commit d13d5b0 gave the figures below, and the ring ties are judged at the full GND current, although they carry none.
+
+| net | current | strap | stack | cuts on Via1 to Via4, TopVia1, TopVia2 |
+|---|---|---|---|---|
+| VCC | 2.430 mA (4 mA class) | 2.00 um at y = 0 | on A2 and B2, mirror images | 10 (no Via1, the pins are Metal2), 3, 2 |
+| GND | 3.038 mA (4 mA class) | 2.00 um at y = -13.58 um | on the tail's source bar | 10, 3, 2 |
+
 | parameter | meaning |
 |---|---|
 | `nx`, `units` | of the pair |
@@ -306,9 +315,9 @@ A degenerated differential gm stage, the amplifier's basic cell, proves the rout
 |---|---|---|
 | INP, INN | Metal3 | bases, on the left |
 | OUTP, OUTN | Metal3 | collectors and loads, on the right; OUTP is the collector on the P half, so it falls as INP rises |
-| VCC | Metal3 | the loads' far ends, on the axis on the right |
+| VCC | TopMetal2 | the strap on the axis, with stacks to the loads' far ends |
 | BIAS | Metal4 | the tail mirror's diode input, below |
-| GND | Metal4 | every substrate ring, below |
+| GND | TopMetal2 | the strap below the cells, with a stack to the tail's source bar; every substrate ring joins it on the grid |
 
 ## The amplifier (`opamp`)
 
