@@ -77,3 +77,17 @@ def test_netlist_without_the_cell_fails(tmp_path):
 def test_garbled_netlist_fails(tmp_path):
     text = SCHEMATIC.read_text().replace(".ends miller_opamp\n", "")
     assert run(tmp_path, text) == 2
+
+
+def test_extracted_fingers_count_in_either_terminal_order():
+    """Two diode units of two 2.5 um fingers each, on pieces of the split gate line, half of them written
+    source first as Magic writes them."""
+    text = (ROOT / "tests" / "cases" / "gate_line_extracted.spice").read_text()
+    assert gate_line.diode_units(text) == 2
+
+
+def test_an_output_finger_is_no_diode():
+    # One finger of a diode written as an output leaves half a unit, which is refused
+    text = (ROOT / "tests" / "cases" / "gate_line_extracted.spice").read_text()
+    with pytest.raises(MeasureError, match="not a whole number"):
+        gate_line.diode_units(text.replace("X4 GATE GATE GND", "X4 E2 GATE GND"))

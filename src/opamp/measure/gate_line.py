@@ -39,8 +39,9 @@ def diode_units(text, cell=CELL, net=NET):
     for device in devices:
         if device.model.lower() != MODEL or len(device.nodes) != 4:
             continue
-        drain, gate = device.nodes[:2]
-        if not (in_group(drain, net) and in_group(gate, net)):
+        # Magic writes a finger's drain and source in either order
+        drain, gate, source = device.nodes[:3]
+        if not (in_group(gate, net) and (in_group(drain, net) or in_group(source, net))):
             continue
         w, l = _width(device)
         if abs(l - sizing.BIAS_L) > TOLERANCE:
