@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -60,6 +61,13 @@ def build_into(tmp_path_factory, name, **arguments):
 def built(tmp_path_factory):
     """Every catalogue cell, built once from source for the session."""
     return build_into(tmp_path_factory, "build")
+
+
+@pytest.fixture(scope="session")
+def array_taps(tmp_path_factory):
+    """Each resistor array's pins as built, by cell and pin: the box and the taps (x, y, ohms)."""
+    out = build_into(tmp_path_factory, "taps", script=ROOT / "tests" / "cases" / "resistor_taps.py")
+    return json.loads((out / "taps.json").read_text())
 
 
 @pytest.fixture(scope="session")

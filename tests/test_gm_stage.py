@@ -11,6 +11,7 @@ from conftest import ROOT, run_build
 from sg13layout import current_check, extraction
 from sg13layout.catalogue import CELLS
 from sg13layout.gm_stage import LEGS, PORTS, GmStageError, gm_stage
+from sg13layout.magic_rules import MagicRules
 from sg13layout.tech import Tech
 
 TECH = Tech()
@@ -174,22 +175,31 @@ def extracted_node(extracted, net, kind):
     return node
 
 
+# The array whose A1 or B1 each net's legs end on
+ARRAY_OF_NET = {"OUTP": "load", "OUTN": "load", "EP": "degeneration", "EN": "degeneration"}
+
+
 @pytest.mark.parametrize("name", STAGES)
-def test_report_gives_every_named_leg_alike_on_both_sides(built, name):
+def test_report_gives_every_named_leg_on_both_sides(built, array_taps, name):
     legs = report_legs(built / "route" / f"{name}.txt")
     assert list(legs) == LEGS
-    for (net, first, second), ohms in legs.items():
-        assert ohms > 0
+    assert all(ohms > 0 for ohms in legs.values())
+    sheet = MagicRules().sheet("Metal2")
     for upper, lower in zip(LEGS[::2], LEGS[1::2]):
-        assert legs[upper] == legs[lower]
+        if upper[0] not in ARRAY_OF_NET:
+            assert legs[upper] == legs[lower]
+            continue
+        # The routes mirror, but A and B interleave in the array, so their heads' taps do not: the sides may
+        # differ by the bus between the two heads and the two taps' own ohms, and by the report's rounding
+        pins = array_taps[f"{name}_{ARRAY_OF_NET[upper[0]]}"]
+        (upper_tap,), (lower_tap,) = pins["A1"]["taps"], pins["B1"]["taps"]
+        _, bottom, _, top = pins["A1"]["box"]
+        bound = (abs(upper_tap[0] - lower_tap[0]) / (top - bottom) * sheet + abs(upper_tap[2] - lower_tap[2])
+                 + 0.001)
+        assert abs(legs[upper] - legs[lower]) <= bound, (upper, legs[upper], legs[lower], bound)
 
 
-# The router counts no metal inside a primitive, while the extracted leg runs on to the rppd terminal
-OUTPUT_LEG_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason="misses:gm_stage_output_leg")
-
-
-@pytest.mark.parametrize("leg", [pytest.param(leg, marks=OUTPUT_LEG_MISS) if leg[0] in ("OUTP", "OUTN") else leg
-                                 for leg in RESOLVED], ids=lambda leg: f"{leg[0]}_{leg[1]}_{leg[2]}")
+@pytest.mark.parametrize("leg", RESOLVED, ids=lambda leg: f"{leg[0]}_{leg[1]}_{leg[2]}")
 def test_leg_is_the_solved_extraction_within_twenty_percent(built, extracted_stage, leg):
     net = leg[0]
     first, second = (extracted_node(extracted_stage, net, kind) for kind in RESOLVED[leg])

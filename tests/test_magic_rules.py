@@ -3,8 +3,8 @@ import shutil
 
 import pytest
 
-from sg13layout.magic_rules import TECH_FILE, MagicRules, MagicRulesError
-from sg13layout.tech import kit_root
+from sg13layout.magic_rules import TECH_FILE, MagicRules, MagicRulesError, kit_rules
+from sg13layout.tech import KitError, kit_root
 
 MAGIC = kit_root() / TECH_FILE
 EXTRACT = MAGIC.parent / "ihp-sg13g2-extract.tech"
@@ -128,3 +128,15 @@ def test_tech_file_without_an_extract_section_fails(tmp_path):
     path.write_text(path.read_text().replace("include ihp-sg13g2-extract\n", ""))
     with pytest.raises(MagicRulesError, match="no extract section"):
         MagicRules(path=path)
+
+
+def test_the_kits_rules_are_read_once_with_the_same_figures():
+    assert kit_rules() is kit_rules()
+    read = MagicRules()
+    assert kit_rules().style == read.style
+    assert {layer: kit_rules().line(layer) for layer in FIGURES} == {layer: read.line(layer) for layer in FIGURES}
+
+
+def test_the_rules_of_a_kit_that_is_not_here_fail():
+    with pytest.raises(KitError, match="kit 'nokit' is not supported"):
+        kit_rules("nokit")

@@ -10,6 +10,8 @@ import pytest
 from conftest import ROOT, run_build
 from sg13layout import checks
 from sg13layout.catalogue import CELLS
+from sg13layout.geometry import shapes_on
+from sg13layout.magic_rules import MagicRules
 from sg13layout.resistor_array import (BOTTOM, TOP, ResistorArrayError, bus_levels, head_nets, interleave,
                                        link_levels, pin_names, resistor_array)
 from sg13layout.tech import Tech
@@ -320,6 +322,67 @@ def test_metal3_and_metal4_stay_free(built, name):
             if not db.Region(cell.begin_shapes_rec(index)).is_empty()}
     assert used & free == set()
     assert {TECH.layer("Metal1")[0], TECH.layer("Metal2")[0]} <= used
+
+
+# taps
+
+MAGIC = MagicRules()
+# The gm stage's arrays are cells inside its GDS
+TAPPED = ARRAYS + ["gm_nx2_u2_load", "gm_nx2_u2_degeneration"]
+
+
+def array_cell(built, name):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{name.removesuffix('_load').removesuffix('_degeneration')}.gds"))
+    return layout, layout.cell(name)
+
+
+def own_boxes(layout, cell, layer):
+    return [shape.dbox for shape in cell.shapes(layout.layer(*TECH.layer(layer))).each() if not shape.is_text()]
+
+
+def hand_count(layout, cell, point):
+    """Via1 cuts under the stub that crosses the bus at a tap, and the stub's length and width to the head."""
+    (stub,) = [box for box in own_boxes(layout, cell, "Metal1") if box.contains(point)]
+    (bus,) = [box for box in own_boxes(layout, cell, "Metal2") if box.contains(point)]
+    crossing = stub & bus
+    cuts = [box for box in shapes_on(layout, cell, TECH.layer("Via1")) if crossing.contains(box.center())]
+    (head,) = [box for box in shapes_on(layout, cell, TECH.layer("Metal1", "pin")) if stub.contains(box.center())]
+    length = bus.bottom - head.top if bus.bottom > head.top else head.bottom - bus.top
+    return len(cuts), round(length, 6), round(stub.width(), 6)
+
+
+@pytest.mark.parametrize("name", TAPPED)
+def test_each_tap_is_the_via_array_and_stub_of_one_active_head(built, array_taps, name):
+    layout, cell = array_cell(built, name)
+    found = dict(array_taps[name])
+    assert found.pop("GND")["taps"] == []
+    labelled = checks.pins(layout, cell, TECH)
+    for pin, entry in found.items():
+        assert labelled[pin][1] == db.DBox(*entry["box"]), pin
+        assert entry["taps"], pin
+        for x, y, ohms in entry["taps"]:
+            point = db.DPoint(x, y)
+            assert labelled[pin][1].contains(point), pin
+            cuts, length, width = hand_count(layout, cell, point)
+            assert cuts >= 1 and length > 0
+            assert ohms == pytest.approx(MAGIC.cut("Via1") / cuts + MAGIC.sheet("Metal1") * length / width), pin
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_a_pin_has_a_tap_for_each_head_on_it(array_taps, built, name):
+    _, devices = netlist(built / "spice" / f"{name}.spice")
+    for pin, entry in array_taps[name].items():
+        heads = sum(nodes[:2].count(pin) for nodes, _, _ in devices) if pin != "GND" else 0
+        assert len(entry["taps"]) == heads, pin
+
+
+def test_tap_of_the_gm_stages_load_by_hand(built, array_taps):
+    # A 2 um segment: a 4 by 2 Via1 array and 1.10 um of a 1.96 um stub from the head to the bus
+    layout, cell = array_cell(built, "gm_nx2_u2_load")
+    (tap,) = array_taps["gm_nx2_u2_load"]["A1"]["taps"]
+    assert hand_count(layout, cell, db.DPoint(*tap[:2])) == (8, 1.10, 1.96)
+    assert tap[2] == pytest.approx(9.0 / 8 + 0.110 * 1.10 / 1.96)
 
 
 # bench

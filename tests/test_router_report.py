@@ -5,6 +5,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
+from sg13layout.geometry import Pin, Tap
 from sg13layout.magic_rules import MagicRules
 from sg13layout.ratings import current_class
 from sg13layout.router import ROUTE_LAYERS, RouteError, Router
@@ -200,7 +201,8 @@ def test_report_gives_each_leg_after_the_net_table():
     assert report.startswith(plain)
     ohms = router.leg_ohms("OUT_P", "CA", "A1")
     assert report[len(plain):].splitlines() == [
-        "", f"legs pin to pin with the figures of Magic's extraction style {MAGIC.style}",
+        "", "legs pin to pin, on to the device terminals where the primitive gives taps, with the figures of "
+        f"Magic's extraction style {MAGIC.style}",
         f"leg OUT_P CA to A1: {ohms:.3f} ohm", f"leg OUT_N CB to B1: {ohms:.3f} ohm"]
 
 
@@ -242,3 +244,180 @@ def test_leg_without_a_routed_path_fails():
         router._node_xy(state % router._size)[0] == 0 for state in edge)}
     with pytest.raises(RouteError, match="net SIGNAL: no routed path between pins IN and OUT"):
         router.leg_ohms("SIGNAL", "IN", "OUT")
+
+
+# taps: a leg runs on to a primitive's device terminals
+
+BUS_HALF = 0.4
+
+
+def bus_net(port_side, taps=(), vertical=False):
+    """A Metal2 bus 20 um long with taps, and a Metal3 port 16 um off one end of it."""
+    board = Board(area=(-12, -20, 12, 20)) if vertical else Board()
+    if vertical:
+        box = board.drawing.rect("Metal2", -BUS_HALF, -10, BUS_HALF, 10)
+        port = board.pin("PORT", "Metal3", -0.5, 15.5 * port_side - 0.5, 0.5, 15.5 * port_side + 0.5)
+    else:
+        box = board.drawing.rect("Metal2", -10, -BUS_HALF, 10, BUS_HALF)
+        port = board.pin("PORT", "Metal3", 16.5 * port_side - 0.5, -0.5, 16.5 * port_side + 0.5, 0.5)
+    bus = Pin("BUS", "Metal2", box, taps=taps)
+    router = board.router()
+    router.add_net("SIGNAL", [bus, port], 0.5)
+    router.route()
+    return router
+
+
+def landing(router, net="SIGNAL", name="BUS"):
+    """The middle of the stack's lowest via array on a pin, in um."""
+    (stack,) = [stack for pin, _, stack, _ in router._routed()[net].terminals if pin == name]
+    outline = db.Box()
+    for box in stack.cuts[0][1]:
+        outline += box
+    return outline.center().to_dtype(DBU)
+
+
+def bus_ohms(length):
+    return length / (2 * BUS_HALF) * MAGIC.sheet("Metal2")
+
+
+def test_a_leg_to_a_pin_with_a_tap_adds_the_bus_to_it_and_its_own_ohms():
+    plain = bus_net(-1)
+    tapped = bus_net(-1, [Tap(db.DPoint(6.0, 0.0), 1.25)])
+    assert landing(tapped) == landing(plain)
+    added = bus_ohms(abs(6.0 - landing(plain).x)) + 1.25
+    for first, second in (("BUS", "PORT"), ("PORT", "BUS")):
+        expected = plain.leg_ohms("SIGNAL", first, second) + added
+        assert tapped.leg_ohms("SIGNAL", first, second) == pytest.approx(expected)
+    # The per-net figure is the routed metal alone
+    assert tapped.lengths() == plain.lengths()
+
+
+def test_a_tap_under_the_landing_adds_only_its_own_ohms():
+    plain = bus_net(1)
+    point = landing(plain)
+    tapped = bus_net(1, [Tap(db.DPoint(point.x, 0.0), 0.75)])
+    assert tapped.leg_ohms("SIGNAL", "BUS", "PORT") == pytest.approx(plain.leg_ohms("SIGNAL", "BUS", "PORT") + 0.75)
+
+
+# The nearer tap has the larger own ohms, so that the nearest and the least differ
+NEAR_AND_FAR = {-1: (Tap(db.DPoint(-9.0, 0.0), 5.0), Tap(db.DPoint(9.0, 0.0), 0.5)),
+                1: (Tap(db.DPoint(9.0, 0.0), 5.0), Tap(db.DPoint(-9.0, 0.0), 0.5))}
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["west", "east"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed_near_first", "listed_far_first"])
+def test_a_landing_at_either_end_of_the_bus_takes_the_nearer_tap(side, reverse):
+    near, far = NEAR_AND_FAR[side]
+    plain = bus_net(side)
+    tapped = bus_net(side, [far, near] if reverse else [near, far])
+    point = landing(tapped)
+    assert point.x * side > 5
+    expected = plain.leg_ohms("SIGNAL", "BUS", "PORT") + bus_ohms(abs(near.point.x - point.x)) + near.ohms
+    assert tapped.leg_ohms("SIGNAL", "BUS", "PORT") == pytest.approx(expected)
+    assert tapped.leg_ohms("SIGNAL", "PORT", "BUS") == pytest.approx(expected)
+
+
+def test_the_bus_to_a_tap_runs_along_a_tall_pin():
+    plain = bus_net(1, vertical=True)
+    tapped = bus_net(1, [Tap(db.DPoint(0.0, -7.0), 0.0)], vertical=True)
+    point = landing(tapped)
+    assert point.y > 5
+    expected = plain.leg_ohms("SIGNAL", "BUS", "PORT") + bus_ohms(point.y + 7.0)
+    assert tapped.leg_ohms("SIGNAL", "BUS", "PORT") == pytest.approx(expected)
+
+
+def test_a_tap_on_a_port_counts_from_the_grid_node_where_the_route_reaches_it():
+    routers = []
+    for taps in ([], [Tap(db.DPoint(-17.5, 0.0), 0.2)]):
+        board = Board()
+        port = Pin("WEST", "Metal3", board.drawing.rect("Metal3", -18, -0.5, -14, 0.5), taps=taps)
+        other = board.pin("EAST", "Metal2", 14.5, -0.3, 16.5, 0.3)
+        router = board.router()
+        router.add_net("SIGNAL", [port, other], 0.5)
+        router.route()
+        routers.append(router)
+    plain, tapped = routers
+    ((_, state, stack, _),) = [terminal for terminal in tapped._routed()["SIGNAL"].terminals if terminal[0] == "WEST"]
+    assert stack is None
+    x = tapped._node_xy(state % tapped._size)[0] * DBU
+    assert x > -17.5
+    expected = plain.leg_ohms("SIGNAL", "WEST", "EAST") + (x + 17.5) / 1.0 * MAGIC.sheet("Metal3") + 0.2
+    assert tapped.leg_ohms("SIGNAL", "WEST", "EAST") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("ohms", [-0.001, -1.0, float("nan"), float("inf"), -float("inf"), True, "1.0", None])
+def test_a_tap_without_a_resistance_in_ohm_fails(ohms):
+    with pytest.raises(ValueError, match=r"tap at .*: .* is no resistance in ohm"):
+        Tap(db.DPoint(0, 0), ohms)
+
+
+def test_a_tap_of_zero_ohm_is_taken():
+    assert Tap(db.DPoint(0, 0), 0).ohms == 0.0
+
+
+@pytest.mark.parametrize("point", [db.DPoint(10.001, 0.0), db.DPoint(0.0, -0.401), db.DPoint(-10.5, 0.0)])
+def test_a_tap_off_its_pin_fails(point):
+    with pytest.raises(ValueError, match=r"pin BUS: tap at .* lies off the pin's box"):
+        Pin("BUS", "Metal2", db.DBox(-10, -BUS_HALF, 10, BUS_HALF), taps=[Tap(point, 1.0)])
+    # Its edge is still on it
+    Pin("BUS", "Metal2", db.DBox(-10, -BUS_HALF, 10, BUS_HALF), taps=[Tap(db.DPoint(10.0, BUS_HALF), 1.0)])
+
+
+def test_a_tap_that_is_no_tap_fails():
+    with pytest.raises(ValueError, match=r"pin BUS: \(1.0, 0.0, 2.0\) is no Tap"):
+        Pin("BUS", "Metal2", db.DBox(-10, -BUS_HALF, 10, BUS_HALF), taps=[(1.0, 0.0, 2.0)])
+    with pytest.raises(ValueError, match=r"tap: \(1.0, 0.0\) is no DPoint"):
+        Tap((1.0, 0.0), 2.0)
+
+
+def test_a_moved_pin_moves_its_taps():
+    pin = Pin("BUS", "Metal2", db.DBox(-10, -BUS_HALF, 10, BUS_HALF), "supply", [Tap(db.DPoint(3, 0), 1.5)])
+    moved = pin.moved(db.DVector(2, -1))
+    assert moved.role == "supply" and moved.box == db.DBox(-8, -1 - BUS_HALF, 12, -1 + BUS_HALF)
+    (tap,) = moved.taps
+    assert (tap.point, tap.ohms) == (db.DPoint(5, -1), 1.5)
+
+
+def test_each_side_of_a_differential_net_takes_its_own_pins_taps():
+    axis = 1.25
+    # The two loads' taps are no mirror images, as in a resistor array, where A and B interleave
+    upper_tap, lower_tap = Tap(db.DPoint(15.5, axis + 3.0), 1.0), Tap(db.DPoint(10.5, axis - 3.0), 2.0)
+    routers = []
+    for with_taps in (False, True):
+        board = Board(axis=axis)
+        collector = board.pin("CA", "Metal2", -16, axis + 2.6, -10, axis + 3.4)
+        box = board.drawing.rect("Metal2", 10, axis + 2.6, 16, axis + 3.4)
+        load = Pin("A1", "Metal2", box, taps=[upper_tap] if with_taps else [])
+        image = board.drawing.box("Metal2", board.mirror(box))
+        mirrored = [Pin("CB", "Metal2", board.drawing.box("Metal2", board.mirror(collector.box))),
+                    Pin("B1", "Metal2", image, taps=[lower_tap] if with_taps else [])]
+        router = board.router()
+        router.add_differential("OUT_P", [collector, load], "OUT_N", mirrored, 1.5)
+        router.route()
+        routers.append(router)
+    plain, tapped = routers
+    upper, lower = landing(tapped, "OUT_P", "A1"), landing(tapped, "OUT_N", "B1")
+    assert upper.x == lower.x
+    assert tapped.leg_ohms("OUT_P", "CA", "A1") == pytest.approx(
+        plain.leg_ohms("OUT_P", "CA", "A1") + abs(15.5 - upper.x) / 0.8 * MAGIC.sheet("Metal2") + 1.0)
+    assert tapped.leg_ohms("OUT_N", "CB", "B1") == pytest.approx(
+        plain.leg_ohms("OUT_N", "CB", "B1") + abs(10.5 - lower.x) / 0.8 * MAGIC.sheet("Metal2") + 2.0)
+
+
+def test_the_image_of_a_symmetric_net_takes_its_own_pins_taps():
+    routers = []
+    for ohms in (None, 3.0):
+        board = Board(axis=1.25)
+        above = board.pin("EA", "Metal2", -10, 4.0, -4, 4.8)
+        box = board.drawing.rect("Metal2", -10, 2 * 1.25 - 4.8, -4, 2 * 1.25 - 4.0)
+        below = Pin("EB", "Metal2", box, taps=[] if ohms is None else [Tap(box.center(), ohms)])
+        port = board.pin("TAIL", "Metal4", 9.5, 1.25 - 0.5, 10.5, 1.25 + 0.5)
+        router = board.router()
+        router.add_symmetric("TAIL", [above, below, port], 2.5)
+        router.route()
+        routers.append(router)
+    plain, tapped = routers
+    landing_x = landing(tapped, "TAIL", "EB").x
+    assert tapped.leg_ohms("TAIL", "EA", "TAIL") == pytest.approx(plain.leg_ohms("TAIL", "EA", "TAIL"))
+    assert tapped.leg_ohms("TAIL", "EB", "TAIL") == pytest.approx(
+        plain.leg_ohms("TAIL", "EB", "TAIL") + abs(-7.0 - landing_x) / 0.8 * MAGIC.sheet("Metal2") + 3.0)

@@ -1,5 +1,7 @@
 """Drawing helpers in micrometres on kit layers."""
 
+import math
+
 import klayout.db as db
 
 
@@ -43,29 +45,53 @@ class Drawing:
                 self.rect(cut, x, y, x + size, y + size)
         return count_x * count_y
 
-    def pin(self, name, layer, box, role=None):
+    def pin(self, name, layer, box, role=None, taps=()):
         """Pin shape and label on a metal, as the kit's LVS reads them."""
         self.box(layer, box, "pin")
         text = db.DText(name, db.DTrans(box.center() - db.DPoint()))
         self.cell.shapes(self.index(layer, "text")).insert(text)
-        return Pin(name, layer, box, role)
+        return Pin(name, layer, box, role, taps)
 
 
 # Pin roles: a supply landing (a source bar or a pull-up pin) may take a supply stack, a ring never
 SUPPLY, RING = "supply", "ring"
 
 
+class Tap:
+    """A point on a pin where the primitive's own metal leaves for a device terminal, with that path's ohms."""
+
+    def __init__(self, point, ohms):
+        if not isinstance(point, db.DPoint):
+            raise ValueError(f"tap: {point!r} is no DPoint")
+        if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not math.isfinite(ohms) or ohms < 0:
+            raise ValueError(f"tap at {point}: {ohms!r} is no resistance in ohm")
+        self.point = point
+        self.ohms = float(ohms)
+
+    def moved(self, vector):
+        return Tap(self.point + vector, self.ohms)
+
+    def __repr__(self):
+        return f"Tap({self.point}, {self.ohms:g} ohm)"
+
+
 class Pin:
-    def __init__(self, name, layer, box, role=None):
+    def __init__(self, name, layer, box, role=None, taps=()):
         if role not in (None, SUPPLY, RING):
             raise ValueError(f"pin {name}: role must be {SUPPLY!r}, {RING!r} or None, got {role!r}")
+        for tap in taps:
+            if not isinstance(tap, Tap):
+                raise ValueError(f"pin {name}: {tap!r} is no Tap")
+            if not box.contains(tap.point):
+                raise ValueError(f"pin {name}: tap at {tap.point} lies off the pin's box {box}")
         self.name = name
         self.layer = layer
         self.box = box
         self.role = role
+        self.taps = tuple(taps)
 
     def moved(self, vector):
-        return Pin(self.name, self.layer, self.box.moved(vector), self.role)
+        return Pin(self.name, self.layer, self.box.moved(vector), self.role, [tap.moved(vector) for tap in self.taps])
 
     def __repr__(self):
         return f"Pin({self.name}, {self.layer}, {self.box})"

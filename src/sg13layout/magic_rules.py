@@ -1,5 +1,6 @@
 """Sheet and cut resistances of the kit's Magic extraction rules, read at run time."""
 
+import functools
 import math
 import re
 
@@ -89,6 +90,12 @@ class MagicRules:
         if self._kinds[layer] != kind:
             raise MagicRulesError(f"{self.path}: {layer} is a {self._kinds[layer]} layer, not a {kind} layer")
         return self._figures[layer][0]
+
+
+@functools.cache
+def kit_rules(kit=KIT):
+    """The kit's MagicRules, read once for every primitive that asks."""
+    return MagicRules(kit)
 
 
 def _lines(path, seen):

@@ -6,8 +6,9 @@ import string
 import klayout.db as db
 
 from . import pcells
-from .geometry import SUPPLY, Drawing, shapes_on, union
+from .geometry import SUPPLY, Drawing, Tap, shapes_on, union
 from .guard_ring import substrate_ring
+from .magic_rules import kit_rules
 from .netlist import Primitive, Subcircuit
 from .tech import Tech
 
@@ -238,6 +239,8 @@ def resistor_array(layout, tech, name, segments, w, l, joining="series", dummies
         return band(sides[net], start + buses[net] * (BUS_WIDTH + WIRE_SPACE), BUS_WIDTH)
 
     # Stubs from each head to its track, with a via array where they cross
+    rules = kit_rules(tech.kit)
+    taps = {}
     for slot, ends in sorted(nets.items()):
         for side, net in ends.items():
             pad = head[side]
@@ -245,9 +248,14 @@ def resistor_array(layout, tech, name, segments, w, l, joining="series", dummies
             left, right = offsets[slot] + pad.left, offsets[slot] + pad.right
             if side == TOP:
                 drawing.rect("Metal1", left, pad.bottom, right, high)
+                stub = low - pad.top
             else:
                 drawing.rect("Metal1", left, low, right, pad.top)
-            drawing.cut_array("Via1", db.DBox(left, low, right, high), via, via_space, via_enclosure)
+                stub = pad.bottom - high
+            cuts = drawing.cut_array("Via1", db.DBox(left, low, right, high), via, via_space, via_enclosure)
+            # Each head is a tap of its bus: the Via1 array and the stub's squares from the head to the track
+            ohms = rules.cut("Via1") / cuts + rules.sheet("Metal1") * stub / (right - left)
+            taps.setdefault(net, []).append(Tap(db.DPoint((left + right) / 2, (low + high) / 2), ohms))
 
     for net, (first, last) in links.items():
         low, high = track(net)
@@ -259,7 +267,8 @@ def resistor_array(layout, tech, name, segments, w, l, joining="series", dummies
     ports = []
     for net in pin_names(len(counts))[:-1]:
         low, high = track(net)
-        ports.append(drawing.pin(net, "Metal2", drawing.rect("Metal2", bus_left, low, bus_right, high), SUPPLY))
+        bus = drawing.rect("Metal2", bus_left, low, bus_right, high)
+        ports.append(drawing.pin(net, "Metal2", bus, SUPPLY, taps[net]))
 
     # Dummy heads tied to the ring on Metal1 at each end
     contents = cell.dbbox()

@@ -61,7 +61,7 @@ class _Route:
         self.vias = vias
         self.stacks = stacks
         self.partner = partner
-        # Pin name, the state where the route reaches the pin, and its stack (None for a port)
+        # Pin name, the state where the route reaches the pin, its stack (None for a port) and the pin
         self.terminals = list(terminals)
         self.shapes = None
         self.figures = None
@@ -246,18 +246,18 @@ class Nets:
         # Tree and its images
         label = f"{name} (mirrored onto {net['partner']})" if mode == DIFFERENTIAL else name
         nodes, edges, vias, stacks, reached = self._connect(label, context, sites)
-        terminals = [(pin.name, *reached[position]) for position, pin in enumerate(net["terminals"])]
+        terminals = [(pin.name, *reached[position], pin) for position, pin in enumerate(net["terminals"])]
         route = _Route(name, net_class, net["current_ma"], nodes, edges, vias, stacks, terminals=terminals)
         if mode == SYMMETRIC:
             image = self._mirrored(route, name)
             reaches = {id(pin): terminal for pin, terminal in zip(net["terminals"], image.terminals)}
             route = self._union(route, image)
-            route.terminals += [(pin.name, *reaches[id(upper)][1:]) for pin, upper in net["images"]]
+            route.terminals += [(pin.name, *reaches[id(upper)][1:3], pin) for pin, upper in net["images"]]
         routes = [route]
         if mode == DIFFERENTIAL:
             routes.append(self._mirrored(route, net["partner"]))
             route.partner, routes[1].partner = net["partner"], name
-            routes[1].terminals = [(pin.name, *terminal[1:])
+            routes[1].terminals = [(pin.name, *terminal[1:3], pin)
                                    for pin, terminal in zip(net["partner_terminals"], routes[1].terminals)]
         for each in routes:
             self._finish(each)
@@ -300,8 +300,9 @@ class Nets:
                          [(cut, [self._mirror_box(box) for box in boxes]) for cut, boxes in stack.cuts],
                          [(layer, self._mirror_box(pad)) for layer, pad in stack.pads]) for stack in route.stacks]
         images = {id(stack): mirrored for stack, mirrored in zip(route.stacks, stacks)}
-        terminals = [(pin, image(state), None if stack is None else images[id(stack)])
-                     for pin, state, stack in route.terminals]
+        # The pins stay the upper half's until the caller names each image's own
+        terminals = [(name, image(state), None if stack is None else images[id(stack)], pin)
+                     for name, state, stack, pin in route.terminals]
         return _Route(name, route.net_class, route.current_ma, {image(state) for state in route.nodes},
                       {tuple(sorted((image(start), image(end)))) for start, end in route.edges},
                       {image(node) for node in route.vias}, stacks, terminals=terminals)

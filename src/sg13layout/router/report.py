@@ -158,14 +158,15 @@ class Results:
         """Resistance from one pin of a routed net to another along its routed metal, with Magic's figures.
 
         Each grid step of wire counts its squares at the layer's sheet resistance, each Via3 array and each
-        stack's via arrays their cut resistance over the cut count. The metal inside the primitives and the
-        pads of the stacks are left out.
+        stack's via arrays their cut resistance over the cut count. At a pin with taps the leg runs on to the
+        device terminal of the tap nearest the landing, with the pin's squares between them and the tap's
+        own ohms. Other metal inside the primitives and the pads of the stacks are left out.
         """
         routes = self._routed()
         if net not in routes:
             raise RouteError(f"net {net} is not routed")
         route = routes[net]
-        names = [name for name, _, _ in route.terminals]
+        names = [name for name, _, _, _ in route.terminals]
         if len(names) < 2:
             raise RouteError(f"net {net} has one pin ({', '.join(names) or 'none'}), so it has no leg")
         if first == second:
@@ -190,15 +191,41 @@ class Results:
             else:
                 ohms = rules.cut("Via3") / net_class.via.count
             network.add(("grid", start), ("grid", end), ohms)
-        for pin, (_, state, stack) in ends.items():
+        for name, (_, state, stack, pin) in ends.items():
             ohms = 0.0
             if stack is not None:
                 ohms = sum(rules.cut(cut) / len(boxes) for cut, boxes in stack.cuts)
-            network.add(("pin", pin), ("grid", state), ohms)
+            ohms += self._tap_ohms(pin, state, stack)
+            network.add(("pin", name), ("grid", state), ohms)
         try:
             return network.resistance(("pin", first), ("pin", second))
         except ExtractionError as error:
             raise RouteError(f"net {net}: no routed path between pins {first} and {second}") from error
+
+    def _tap_ohms(self, pin, state, stack):
+        """The pin's metal from the landing to its nearest tap and that tap's own ohms, or 0 without taps.
+
+        The distance runs along the pin's longer side and counts squares of its shorter side.
+        """
+        if not pin.taps:
+            return 0.0
+        if stack is None:
+            landing = db.Point(*self._node_xy(state % self._size))
+        else:
+            landing = db.Box()
+            for box in stack.cuts[0][1]:
+                landing += box
+            landing = landing.center()
+        box = self._box(pin.box)
+        along_x = box.width() >= box.height()
+        width = box.height() if along_x else box.width()
+
+        def distance(tap):
+            point = db.Point(self._dbu(tap.point.x), self._dbu(tap.point.y))
+            return abs(point.x - landing.x) if along_x else abs(point.y - landing.y)
+
+        nearest = min(pin.taps, key=lambda tap: (distance(tap), tap.ohms))
+        return distance(nearest) / width * self.magic_rules.sheet(pin.layer) + nearest.ohms
 
     def report(self, legs=()):
         """The per-net table and pairs, then each leg given as (net, pin, pin) with Magic's figures."""
@@ -219,7 +246,8 @@ class Results:
                          f"{lower['length_um']:.2f} um")
         lines += self._strap_lines()
         if measured:
-            lines += ["", f"legs pin to pin with the figures of Magic's extraction style {self.magic_rules.style}"]
+            lines += ["", "legs pin to pin, on to the device terminals where the primitive gives taps, with the "
+                      f"figures of Magic's extraction style {self.magic_rules.style}"]
         for net, first, second, ohms in measured:
             lines.append(f"leg {net} {first} to {second}: {ohms:.3f} ohm")
         return "\n".join(lines) + "\n"
