@@ -261,15 +261,15 @@ Supply nets run on straps. A strap is a straight TopMetal2 or TopMetal1 bar acro
 
 The build writes `build/route/CELL.txt`, one line a net with its class, routed length, resistance (sheet and cut resistances from the tech LEF), bends and vias, and the lengths of both sides of each differential net, which it also prints. `build/route/CELL.nets.toml` gives each net's current and a point on its routed metal for the current check.
 
-The per-net figure sums a net's whole tree with the tech LEF's 103 mohm/sq and 20 ohm a cut, which is not what extraction holds. For the gain path a cell names legs, each two pins of one net, and the report adds a line for each leg with the resistance from one pin to the other along the routed metal, at the figures of Magic's default extraction style, ngspice(): 88 mohm/sq on Metal2 to Metal5, 9 ohm a cut on Via1 to Via4 and 2.2 ohm a cut on TopVia1. Each grid step of wire counts its squares, each via array its cut resistance over its cut count, and the stacks at both pins count too. Metal inside the primitives does not. `sg13layout.magic_rules` reads these figures from the kit's Magic tech file at run time, and `sg13layout.extraction` solves the wiring resistors of an extracted netlist between two nodes. A net with one pin, an unknown pin and two pins without a routed path between them fail.
+The per-net figure sums a net's whole tree with the tech LEF's 103 mohm/sq and 20 ohm a cut, which is not what extraction holds. For the gain path a cell names legs, each two pins of one net, and the report adds a line for each leg with the resistance from one pin to the other along the routed metal, at the figures of Magic's default extraction style, ngspice(): 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 9 ohm a cut on Via1 to Via4 and 2.2 ohm a cut on TopVia1. Each grid step of wire counts its squares, each via array its cut resistance over its cut count, and the stacks at both pins count too. A primitive may give a pin taps, the points where its own metal leaves the pin for a device terminal, each with the resistance of that inner path at the same figures. At a pin with taps the leg runs on along the pin from the stack's landing to the nearest tap, in squares along the pin's longer side, and adds the tap's own resistance. A resistor array gives a tap at each active head, its Via1 array and its Metal1 stub from the head to the bus, 1.187 ohm at the gm stage's 2 um load (8 cuts, and 1.10 um of a 1.96 um stub). Other metal inside the primitives does not count, and the pair gives no taps, since Magic gives the npn13G2 no wire resistance. `sg13layout.magic_rules` reads these figures from the kit's Magic tech file at run time, and `sg13layout.extraction` solves the wiring resistors of an extracted netlist between two nodes. A net with one pin, an unknown pin, two pins without a routed path between them, and a tap with a negative or non-finite resistance or off its pin fail.
 
-The gm stage's legs against `signoff extract` with `parasitics = "rc"`, solved between the same two pins, are below, from the route report of commit 675df03 and again with the straps of commit d13d5b0. `tests/test_gm_stage.py` holds each resolved leg within 20 %. The router reads low because it leaves out the load array's own metal from its pin to the rppd contact, 2.6 ohm of OUTP's 20.1 ohm before the straps. With the straps the output legs miss by 21.5 and 20.2 %, a listed miss (`misses:gm_stage_output_leg`). Magic gives the npn13G2 no wire resistance, so the pair's collector and base sit on their port's node and those legs are not resolved.
+The gm stage's legs against `signoff extract` with `parasitics = "rc"`, solved between the same two points, are below, from the route report of commit df84aa0. `tests/test_gm_stage.py` holds each resolved leg within 20 %. The output legs read 12 % low, mostly because Magic puts 2.58 ohm in the load head's poly contact, between the rppd terminal and the Metal1 head, which no tap counts (the kit's Magic file gives 15 ohm a poly contact, and the rppd model may already hold its heads' contacts, which was not traced). A and B interleave in each array, so their heads' taps are no mirror images, and the two sides of a leg differ by the bus between the heads, 0.31 ohm on the load, as in the extraction. Magic gives the npn13G2 no wire resistance, so the pair's collector and base sit on their port's node and those legs are not resolved.
 
 | leg | router, Magic's figures | extracted |
 |---|---|---|
-| OUTP, OUTN, load to port | 16.21 ohm, with the straps 15.86 ohm | 20.10 and 19.96 ohm, with the straps 20.19 and 19.88 ohm |
-| EP, EN, emitter to degeneration | 13.36 ohm | 15.54 and 15.03 ohm |
-| OUTP, OUTN, collector to load | 11.46 ohm | not resolved |
+| OUTP, OUTN, load to port | 17.71 and 17.40 ohm | 20.19 and 19.88 ohm |
+| EP, EN, emitter to degeneration | 14.07 and 14.36 ohm | 15.54 and 15.03 ohm |
+| OUTP, OUTN, collector to load | 14.02 and 13.71 ohm | not resolved |
 | INP, INN, base to port | 10.48 ohm | one node |
 
 ### Current check (`sg13layout.current_check`)
