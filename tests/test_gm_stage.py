@@ -213,3 +213,27 @@ def test_magic_leaves_the_input_leg_lumped(built, extracted_stage):
     assert extracted_stage.nodes_of("INP") == ["INP"]
     assert extracted_stage.device_nodes("INP", "npn13g2") == ["INP"]
     assert report_legs(built / "route" / f"{STAGES[0]}.txt")[("INP", "BA", "INP")] > 0
+
+
+def report_lengths(path):
+    return {(net, first, second): float(um) for net, first, second, um in
+            re.findall(r"^length (\S+) (\S+) to (\S+): ([0-9.]+) um$", path.read_text(), re.M)}
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_leg_length_of_a_two_pin_net_is_the_net(built, name):
+    lengths = report_lengths(built / "route" / f"{name}.txt")
+    rows = report_rows(built / "route" / f"{name}.txt")
+    assert list(lengths) == LEGS
+    for net in ("EP", "EN", "INP", "INN"):
+        (leg,) = [leg for leg in lengths if leg[0] == net]
+        assert lengths[leg] == rows[net][1]
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_legs_of_a_tree_share_its_trunk(built, name):
+    """OUTP's two legs run from A1 to each end of one tree, so together they cover it at least once."""
+    lengths = report_lengths(built / "route" / f"{name}.txt")
+    total = report_rows(built / "route" / f"{name}.txt")["OUTP"][1]
+    assert lengths[("OUTP", "CA", "A1")] + lengths[("OUTP", "A1", "OUTP")] >= total
+    assert max(lengths[("OUTP", "CA", "A1")], lengths[("OUTP", "A1", "OUTP")]) < total

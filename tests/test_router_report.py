@@ -200,10 +200,24 @@ def test_report_gives_each_leg_after_the_net_table():
     report = router.report([("OUT_P", "CA", "A1"), ("OUT_N", "CB", "B1")])
     assert report.startswith(plain)
     ohms = router.leg_ohms("OUT_P", "CA", "A1")
+    length = router.leg_length("OUT_P", "CA", "A1")
     assert report[len(plain):].splitlines() == [
         "", "legs pin to pin, on to the device terminals where the primitive gives taps, with the figures of "
         f"Magic's extraction style {MAGIC.style}",
-        f"leg OUT_P CA to A1: {ohms:.3f} ohm", f"leg OUT_N CB to B1: {ohms:.3f} ohm"]
+        f"leg OUT_P CA to A1: {ohms:.3f} ohm", f"leg OUT_N CB to B1: {ohms:.3f} ohm",
+        "", "legs' routed length on the shortest path, grid metal only",
+        f"length OUT_P CA to A1: {length:.2f} um", f"length OUT_N CB to B1: {length:.2f} um"]
+
+
+def test_leg_length_is_the_same_in_either_order_and_needs_a_path():
+    _, router, _ = differential_board()
+    router.route()
+    length = router.leg_length("OUT_P", "CA", "A1")
+    assert length > 0
+    assert router.leg_length("OUT_P", "A1", "CA") == length
+    assert router.leg_length("OUT_N", "CB", "B1") == length
+    with pytest.raises(RouteError, match="no pin NOPE"):
+        router.leg_length("OUT_P", "CA", "NOPE")
 
 
 def test_leg_of_a_net_with_one_pin_fails():
@@ -244,6 +258,8 @@ def test_leg_without_a_routed_path_fails():
         router._node_xy(state % router._size)[0] == 0 for state in edge)}
     with pytest.raises(RouteError, match="net SIGNAL: no routed path between pins IN and OUT"):
         router.leg_ohms("SIGNAL", "IN", "OUT")
+    with pytest.raises(RouteError, match="net SIGNAL: no routed path between pins IN and OUT"):
+        router.leg_length("SIGNAL", "IN", "OUT")
 
 
 # taps: a leg runs on to a primitive's device terminals

@@ -1,6 +1,8 @@
 """Shapes and figures of the routed nets, the route report and the net table."""
 
+import heapq
 import json
+import math
 import re
 from collections import defaultdict
 
@@ -162,24 +164,7 @@ class Results:
         device terminal of the tap nearest the landing, with the pin's squares between them and the tap's
         own ohms. Other metal inside the primitives and the pads of the stacks are left out.
         """
-        routes = self._routed()
-        if net not in routes:
-            raise RouteError(f"net {net} is not routed")
-        route = routes[net]
-        names = [name for name, _, _, _ in route.terminals]
-        if len(names) < 2:
-            raise RouteError(f"net {net} has one pin ({', '.join(names) or 'none'}), so it has no leg")
-        if first == second:
-            raise RouteError(f"net {net}: a leg runs between two pins, got {first} twice")
-        ends = {}
-        for pin in (first, second):
-            found = [terminal for terminal in route.terminals if terminal[0] == pin]
-            if not found:
-                raise RouteError(f"net {net} has no pin {pin} (its pins: {', '.join(names)})")
-            if len(found) > 1:
-                raise RouteError(f"net {net}: pin name {pin} names {len(found)} of its terminals")
-            ends[pin] = found[0]
-
+        route, ends = self._leg_ends(net, first, second)
         rules = self.magic_rules
         net_class = route.net_class
         size = self._size
@@ -201,6 +186,55 @@ class Results:
             return network.resistance(("pin", first), ("pin", second))
         except ExtractionError as error:
             raise RouteError(f"net {net}: no routed path between pins {first} and {second}") from error
+
+    def _leg_ends(self, net, first, second):
+        """The routed net and the terminal of each of the two pins, refused unless both name one terminal."""
+        routes = self._routed()
+        if net not in routes:
+            raise RouteError(f"net {net} is not routed")
+        route = routes[net]
+        names = [name for name, _, _, _ in route.terminals]
+        if len(names) < 2:
+            raise RouteError(f"net {net} has one pin ({', '.join(names) or 'none'}), so it has no leg")
+        if first == second:
+            raise RouteError(f"net {net}: a leg runs between two pins, got {first} twice")
+        ends = {}
+        for pin in (first, second):
+            found = [terminal for terminal in route.terminals if terminal[0] == pin]
+            if not found:
+                raise RouteError(f"net {net} has no pin {pin} (its pins: {', '.join(names)})")
+            if len(found) > 1:
+                raise RouteError(f"net {net}: pin name {pin} names {len(found)} of its terminals")
+            ends[pin] = found[0]
+        return route, ends
+
+    def leg_length(self, net, first, second):
+        """Routed metal in um on the shortest path between two pins of a net, grid steps only.
+
+        The stacks at the pins are vertical and the metal inside the primitives is not the router's, so
+        neither adds length.
+        """
+        route, ends = self._leg_ends(net, first, second)
+        size = self._size
+        neighbours = defaultdict(list)
+        for start, end in route.edges:
+            step = self._pitch * DBU if start // size == end // size else 0.0
+            neighbours[start].append((end, step))
+            neighbours[end].append((start, step))
+        source, target = (ends[pin][1] for pin in (first, second))
+        best = {source: 0.0}
+        queue = [(0.0, source)]
+        while queue:
+            length, state = heapq.heappop(queue)
+            if state == target:
+                return length
+            if length > best.get(state, math.inf):
+                continue
+            for other, step in neighbours[state]:
+                if length + step < best.get(other, math.inf):
+                    best[other] = length + step
+                    heapq.heappush(queue, (length + step, other))
+        raise RouteError(f"net {net}: no routed path between pins {first} and {second}")
 
     def _tap_ohms(self, pin, state, stack):
         """The pin's metal from the landing to its nearest tap and that tap's own ohms, or 0 without taps.
@@ -250,6 +284,10 @@ class Results:
                       f"figures of Magic's extraction style {self.magic_rules.style}"]
         for net, first, second, ohms in measured:
             lines.append(f"leg {net} {first} to {second}: {ohms:.3f} ohm")
+        if measured:
+            lines += ["", "legs' routed length on the shortest path, grid metal only"]
+        for net, first, second, _ in measured:
+            lines.append(f"length {net} {first} to {second}: {self.leg_length(net, first, second):.2f} um")
         return "\n".join(lines) + "\n"
 
     def net_table(self):

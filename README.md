@@ -261,7 +261,7 @@ Supply nets run on straps. A strap is a straight TopMetal2 or TopMetal1 bar acro
 
 The build writes `build/route/CELL.txt`, one line a net with its class, routed length, resistance (sheet and cut resistances from the tech LEF), bends and vias, and the lengths of both sides of each differential net, which it also prints. `build/route/CELL.nets.toml` gives each net's current and a point on its routed metal for the current check.
 
-The per-net figure sums a net's whole tree with the tech LEF's 103 mohm/sq and 20 ohm a cut, which is not what extraction holds. For the gain path a cell names legs, each two pins of one net, and the report adds a line for each leg with the resistance from one pin to the other along the routed metal, at the figures of Magic's default extraction style, ngspice(): 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 9 ohm a cut on Via1 to Via4 and 2.2 ohm a cut on TopVia1. Each grid step of wire counts its squares, each via array its cut resistance over its cut count, and the stacks at both pins count too. A primitive may give a pin taps, the points where its own metal leaves the pin for a device terminal, each with the resistance of that inner path at the same figures. At a pin with taps the leg runs on along the pin from the stack's landing to the nearest tap, in squares along the pin's longer side, and adds the tap's own resistance. A resistor array gives a tap at each active head, its Via1 array and its Metal1 stub from the head to the bus, 1.187 ohm at the gm stage's 2 um load (8 cuts, and 1.10 um of a 1.96 um stub). Other metal inside the primitives does not count, and the pair gives no taps, since Magic gives the npn13G2 no wire resistance. `sg13layout.magic_rules` reads these figures from the kit's Magic tech file at run time, and `sg13layout.extraction` solves the wiring resistors of an extracted netlist between two nodes. A net with one pin, an unknown pin, two pins without a routed path between them, and a tap with a negative or non-finite resistance or off its pin fail.
+The per-net figure sums a net's whole tree with the tech LEF's 103 mohm/sq and 20 ohm a cut, which is not what extraction holds. For the gain path a cell names legs, each two pins of one net, and the report adds a line for each leg with the resistance from one pin to the other along the routed metal, at the figures of Magic's default extraction style, ngspice(): 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 9 ohm a cut on Via1 to Via4 and 2.2 ohm a cut on TopVia1. Each grid step of wire counts its squares, each via array its cut resistance over its cut count, and the stacks at both pins count too. A primitive may give a pin taps, the points where its own metal leaves the pin for a device terminal, each with the resistance of that inner path at the same figures. At a pin with taps the leg runs on along the pin from the stack's landing to the nearest tap, in squares along the pin's longer side, and adds the tap's own resistance. A resistor array gives a tap at each active head, its Via1 array and its Metal1 stub from the head to the bus, 1.187 ohm at the gm stage's 2 um load (8 cuts, and 1.10 um of a 1.96 um stub). Other metal inside the primitives does not count, and the pair gives no taps, since Magic gives the npn13G2 no wire resistance. `sg13layout.magic_rules` reads these figures from the kit's Magic tech file at run time, and `sg13layout.extraction` solves the wiring resistors of an extracted netlist between two nodes. A net with one pin, an unknown pin, two pins without a routed path between them, and a tap with a negative or non-finite resistance or off its pin fail. After the legs the report gives each leg's routed length, the grid metal on the shortest path between its two pins, which the feedback path's length is read from.
 
 The gm stage's legs against `signoff extract` with `parasitics = "rc"`, solved between the same two points, are below, from the route report of commit df84aa0. `tests/test_gm_stage.py` holds each resolved leg within 20 %. The output legs read 12 % low, mostly because Magic puts 2.58 ohm in the load head's poly contact, between the rppd terminal and the Metal1 head, which no tap counts (the kit's Magic file gives 15 ohm a poly contact, and the rppd model may already hold its heads' contacts, which was not traced). A and B interleave in each array, so their heads' taps are no mirror images, and the two sides of a leg differ by the bus between the heads, 0.31 ohm on the load, as in the extraction. Magic gives the npn13G2 no wire resistance, so the pair's collector and base sit on their port's node and those legs are not resolved.
 
