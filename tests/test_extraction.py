@@ -153,3 +153,27 @@ def test_empty_netlist_and_unnamed_choice_fail(tmp_path):
     assert read(path, "two").resistance("A", "B") == pytest.approx(1.0)
     with pytest.raises(ExtractionError, match="no subcircuit three"):
         read(path, "three")
+
+
+WIRING = ROOT / "tests" / "cases" / "extracted_wiring.spice"
+
+
+def test_wiring_capacitance_counts_every_piece_to_other_nets():
+    # 2.5 + 1.5 to ground, 0.25 to C1N and 1 to FBP; 9 fF between two pieces of C1P charges nothing
+    extracted = read(WIRING)
+    assert extracted.wiring_farads("C1P") == pytest.approx(5.25e-15)
+    assert extracted.wiring_farads("C1N") == pytest.approx(3.25e-15)
+    assert extracted.wiring_farads("c1p") == extracted.wiring_farads("C1P")
+
+
+def test_wiring_capacitance_of_a_missing_net_fails():
+    with pytest.raises(ExtractionError, match="no net C2P in subcircuit wiring"):
+        read(WIRING).wiring_farads("C2P")
+
+
+@pytest.mark.parametrize("card", ["Cw9 C1P GND", "Cw9 C1P GND -1f", "Cw9 C1P GND 2q"])
+def test_a_capacitor_without_a_value_in_farads_fails(tmp_path, card):
+    path = tmp_path / "netlist.spice"
+    path.write_text(WIRING.read_text().replace(".ends wiring", card + "\n.ends wiring"))
+    with pytest.raises(ExtractionError, match="a capacitor card needs two nodes and a value in farads"):
+        read(path)

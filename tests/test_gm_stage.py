@@ -7,7 +7,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, run_build
+from conftest import ROOT, ngspice, run_build
 from sg13layout import current_check, extraction
 from sg13layout.catalogue import CELLS
 from sg13layout.gm_stage import LEGS, PORTS, GmStageError, gm_stage
@@ -237,3 +237,28 @@ def test_legs_of_a_tree_share_its_trunk(built, name):
     total = report_rows(built / "route" / f"{name}.txt")["OUTP"][1]
     assert lengths[("OUTP", "CA", "A1")] + lengths[("OUTP", "A1", "OUTP")] >= total
     assert max(lengths[("OUTP", "CA", "A1")], lengths[("OUTP", "A1", "OUTP")]) < total
+
+
+@pytest.mark.parametrize("net", ["OUTP", "EN"])
+def test_wiring_capacitance_matches_an_ac_run_of_the_extraction(extracted_stage, tmp_path, net):
+    """The summed wiring capacitance of a net against ngspice at 1 MHz on the extraction's capacitors alone,
+    every piece of the net driven with 1 V and every other node grounded."""
+    pieces = set(extracted_stage.nodes_of(net))
+    lines = ["wiring", "Vdrive drive 0 dc 0 ac 1"]
+    for index, piece in enumerate(sorted(pieces)):
+        lines.append(f"Rfeed{index} drive {piece} 1e-3")
+
+    def node(name):
+        return name if name in pieces else "0"
+
+    # The capacitor cards as Magic wrote them, so ngspice reads each value itself
+    cards = [line.split() for line in extracted_stage.path.read_text().splitlines() if line[:1] in "Cc"]
+    assert len(cards) == len(extracted_stage.capacitors)
+    for index, (_, first, second, value, *_) in enumerate(cards):
+        if node(first) != node(second):
+            lines.append(f"C{index} {node(first)} {node(second)} {value}")
+    lines += [".control", "ac lin 1 1meg 1meg", "let farads = imag(-i(vdrive)) / (2 * pi * 1e6)",
+              'echo "farads = $&farads"', ".endc", ".end"]
+    simulated = ngspice(tmp_path, "\n".join(lines) + "\n")["farads"]
+    assert extracted_stage.wiring_farads(net) == pytest.approx(simulated, rel=0.01)
+    assert simulated > 1e-15

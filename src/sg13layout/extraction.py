@@ -112,13 +112,14 @@ class Network:
 class Extracted:
     """One flat subcircuit of an extracted netlist: its ports, devices and wiring resistors."""
 
-    def __init__(self, path, name, ports, devices, network, nodes):
+    def __init__(self, path, name, ports, devices, network, nodes, capacitors=()):
         self.path = path
         self.name = name
         self.ports = ports
         self.devices = devices
         self.network = network
         self.all_nodes = nodes
+        self.capacitors = list(capacitors)
 
     def nodes_of(self, net):
         """The net's node and its split pieces, which Magic names NET__PIECE."""
@@ -131,6 +132,16 @@ class Extracted:
         pieces = set(self.nodes_of(net))
         return sorted({node for _, device_model, nodes in self.devices if device_model.lower() == model.lower()
                        for node in nodes if node in pieces})
+
+    def wiring_farads(self, net):
+        """Wiring capacitance of a net and its pieces to every other node, in farads.
+
+        A capacitor between two pieces of the net itself charges nothing, so it is left out.
+        """
+        pieces = set(self.nodes_of(net))
+        if not pieces:
+            raise ExtractionError(f"{self.path}: no net {net} in subcircuit {self.name}")
+        return sum(farads for first, second, farads in self.capacitors if (first in pieces) != (second in pieces))
 
     def resistance(self, first, second):
         for node in (first, second):
@@ -180,7 +191,8 @@ def read(path, cell=None):
                 raise ExtractionError(f"{where}: .subckt inside subcircuit {current['name']}")
             if len(fields) < 2:
                 raise ExtractionError(f"{where}: .subckt without a name")
-            current = {"name": fields[1], "ports": fields[2:], "devices": [], "resistors": [], "nodes": set(fields[2:])}
+            current = {"name": fields[1], "ports": fields[2:], "devices": [], "resistors": [], "capacitors": [],
+                       "nodes": set(fields[2:])}
             continue
         if keyword == ".ends":
             if current is None:
@@ -203,9 +215,11 @@ def read(path, cell=None):
             if GROUND not in fields[1:3]:
                 current["resistors"].append((fields[1], fields[2], value))
         elif letter == "C":
-            if len(fields) < 4 or _number(fields[3]) is None:
-                raise ExtractionError(f"{where}: a capacitor card needs two nodes and a value: {line!r}")
+            value = _number(fields[3]) if len(fields) >= 4 else None
+            if value is None or value < 0:
+                raise ExtractionError(f"{where}: a capacitor card needs two nodes and a value in farads: {line!r}")
             current["nodes"].update(fields[1:3])
+            current["capacitors"].append((fields[1], fields[2], value))
         elif letter in DEVICES:
             nodes = [field for field in fields[1:] if "=" not in field]
             if len(nodes) < 2:
@@ -230,7 +244,8 @@ def read(path, cell=None):
     network = Network()
     for first, second, ohms in chosen["resistors"]:
         network.add(first, second, ohms)
-    return Extracted(path, chosen["name"], chosen["ports"], chosen["devices"], network, chosen["nodes"])
+    return Extracted(path, chosen["name"], chosen["ports"], chosen["devices"], network, chosen["nodes"],
+                     chosen["capacitors"])
 
 
 def _number(text):
