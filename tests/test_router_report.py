@@ -9,6 +9,8 @@ from sg13layout.geometry import Pin, Tap
 from sg13layout.magic_rules import MagicRules
 from sg13layout.ratings import current_class
 from sg13layout.router import ROUTE_LAYERS, RouteError, Router
+from sg13layout.router.nets import _Route
+from sg13layout.router.stacks import _Stack
 from sg13layout.tech import DBU
 from test_router import RATINGS, SPACE, TECH, Board, differential_board, region
 
@@ -94,6 +96,27 @@ def test_own_metal_closer_than_the_space_is_refused():
     notched = SimpleNamespace(name="NOTCHED", shapes={"Metal3": slot})
     with pytest.raises(RouteError, match="net NOTCHED: its own Metal3 comes closer than"):
         router._self_check(notched)
+
+
+@pytest.mark.parametrize("gap, filled", [(0.235, True), (0.24, False)])
+def test_a_gap_in_a_nets_own_metal_under_the_wide_space_is_filled(gap, filled):
+    # A 2 um Metal4 wire up the column at x = 2.5 um, and a stack pad of the same net beside it
+    router = Router(TECH, RATINGS, db.DBox(-10, -10, 10, 10))
+    size, columns = router._size, router._columns
+    column = round(2.5 / router.pitch) - router._column0
+    rows = [round(step / 2 / router.pitch) - router._row0 for step in range(-4, 5)]
+    wire = [size + row * columns + column for row in rows]
+    stack_state = size + rows[4] * columns + column - 5
+    pad = db.Box(-500, -500, round((1.5 - gap) / DBU), 500)
+    stack = _Stack(stack_state, "Metal4", [], [("Metal4", pad)])
+    route = _Route("VCC", router._class(3.0), 3.0, set(wire) | {stack_state}, set(zip(wire, wire[1:])), set(),
+                   [stack])
+    router._finish(route)
+    metal = route.shapes["Metal4"]
+    assert (len(metal) > 2) == filled
+    assert region([box.to_dtype(DBU) for box in metal]).merged().space_check(round(0.24 / DBU)).is_empty()
+    assert all(value % 5 == 0 for box in metal for value in (box.left, box.bottom, box.right, box.top))
+    router._self_check(route)
 
 
 def test_results_before_routing_are_refused():

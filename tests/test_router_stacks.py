@@ -2,8 +2,9 @@
 import klayout.db as db
 import pytest
 
+from sg13layout.geometry import Pin
 from sg13layout.ratings import current_class
-from sg13layout.router import RouteError
+from sg13layout.router import Bus, RouteError
 from sg13layout.tech import DBU
 from test_router import RATINGS, RULE, SPACE, TECH, Board, enclosed, keeps_space, region, space_for
 
@@ -73,6 +74,69 @@ def test_stacks_onto_topmetal1_and_metal5_pins():
     assert "Metal5" not in bottom
     assert enclosed(bottom["Via4"], [minus.box], RULE("Vn_c1"))
     assert enclosed(bottom["Via4"], bottom["Metal4"], RULE("Vn_c1"))
+
+
+@pytest.mark.parametrize("current_ma", [3.0, 3.05])
+def test_a_metal5_pad_under_a_topmetal1_pin_is_as_wide_as_the_net_needs(current_ma):
+    board = Board()
+    plus = board.pin("PLUS", "TopMetal1", -10, 4.4, 10, 6.04)
+    board.block("Metal5", -10, 3.16, 10, 4.16)
+    port = board.pin("P", "Metal4", -15.5, -8.5, -14.5, -7.5)
+    router = board.router()
+    router.add_net("VCC", [plus, port], current_ma)
+    router.route()
+    (pad,) = region(router.shapes("VCC")["Metal5"]).merged().each()
+    needed = current_ma / RATINGS.metal("Metal5")
+    assert min(pad.bbox().width(), pad.bbox().height()) * DBU >= needed - 1e-9
+
+
+# buses on Metal3
+
+def bus_board(current_ma, port_y=-7.5, end=8.0):
+    """A bus between two buses of another net, and a port elsewhere on Metal3."""
+    board = Board()
+    bus = board.pin("GATE", "Metal3", -12, 1.1, end, 1.9)
+    neighbours = [board.block("Metal3", -12, y, end, y + 0.8) for y in (0.0, 2.2)]
+    port = board.pin("OUT", "Metal3", 14.5, port_y - 0.5, 15.5, port_y + 0.5)
+    router = board.router()
+    router.add_net("GATE", [Bus(bus), port], current_ma)
+    router.route()
+    return router, bus, neighbours
+
+
+@pytest.mark.parametrize("current_ma", [0.5, 1.5])
+def test_a_bus_is_reached_through_via3_from_a_metal4_pad(current_ma):
+    router, bus, neighbours = bus_board(current_ma)
+    shapes = router.shapes("GATE")
+    rated = current_class(current_ma, RATINGS, TECH)
+    on_bus = [box for box in shapes["Via3"] if bus.box.contains(box.center())]
+    assert len(on_bus) >= rated.cuts["Via3"]
+    assert enclosed(on_bus, [bus.box], RULE("Vn_c1"))
+    assert enclosed(on_bus, shapes["Metal4"], RULE("Vn_c1"))
+    assert keeps_space(region(shapes["Metal3"]), region(neighbours), space_for(rated.widths["Metal3"]))
+
+
+def test_a_pin_on_metal3_is_a_port_unless_it_is_a_bus():
+    board = Board()
+    pin = board.pin("GATE", "Metal3", -12, 1.1, 8, 1.9)
+    port = board.pin("OUT", "Metal3", 14.5, -8, 15.5, -7)
+    router = board.router()
+    router.add_net("GATE", [pin, port], 0.5)
+    router.route()
+    assert "Via3" not in router.shapes("GATE") or all(
+        not pin.box.contains(box.center()) for box in router.shapes("GATE")["Via3"])
+    with pytest.raises(RouteError, match="pin A1 is on Metal2; a bus is a pin on Metal3"):
+        Bus(Pin("A1", "Metal2", db.DBox(0, 0, 1, 1)))
+
+
+@pytest.mark.parametrize("end", [8.0, 8.32])
+def test_vias_beside_a_bus_keep_the_cut_space(end):
+    # The port on the bus's row invites a via to Metal3 at the bus's stack; a bus ending at 8.32 um holds
+    # the last array 0.03 um short of the grid column at 8 um
+    router, _, _ = bus_board(0.5, port_y=1.5, end=end)
+    cuts = region(router.shapes("GATE")["Via3"])
+    assert cuts.merged().count() == cuts.count()
+    assert cuts.space_check(round(RULE("Vn_b") / DBU)).is_empty()
 
 
 def test_a_pin_too_small_for_its_cut_array_fails_naming_the_pin():

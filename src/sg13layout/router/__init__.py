@@ -4,12 +4,12 @@ from .grid import (DIFFERENTIAL, HORIZONTAL, OBSTACLE_LAYERS, ROUTE_LAYERS, SING
                    VERTICAL, VIA_COST, Grid, RouteError)
 from .nets import AXIS, Nets
 from .report import BARE_KEY, Results
-from .stacks import RESERVED_SITES, STACKS, SUPPLY_LEVELS, Stacks
+from .stacks import RESERVED_SITES, STACKS, SUPPLY_LEVELS, Bus, Stacks
 from .supplies import Supplies
 
-__all__ = ["AXIS", "BARE_KEY", "DIFFERENTIAL", "HORIZONTAL", "OBSTACLE_LAYERS", "RESERVED_SITES", "ROUTE_LAYERS",
-           "SINGLE", "STACKS", "STRAP_LAYERS", "SUPPLY_LEVELS", "SYMMETRIC", "TRAIL", "VERTICAL", "VIA_COST",
-           "RouteError", "Router"]
+__all__ = ["AXIS", "BARE_KEY", "Bus", "DIFFERENTIAL", "HORIZONTAL", "OBSTACLE_LAYERS", "RESERVED_SITES",
+           "ROUTE_LAYERS", "SINGLE", "STACKS", "STRAP_LAYERS", "SUPPLY_LEVELS", "SYMMETRIC", "TRAIL", "VERTICAL",
+           "VIA_COST", "RouteError", "Router"]
 
 
 class Router(Nets, Supplies, Stacks, Results, Grid):

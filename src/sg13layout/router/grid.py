@@ -309,10 +309,18 @@ class Grid:
     def _via_entry(self, context, node):
         x, y = self._node_xy(node)
         width, height = context.net_class.pad
-        return set(ROUTE_LAYERS), db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2), (x, y)
+        pad = db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+        return set(ROUTE_LAYERS), pad, (x, y), context.net_class.via.outline(x, y)
 
     def _stack_entry(self, stack):
-        return {stack.layer}, stack.top, None
+        """A stack's top pad, and the outline of its Via3 array where it lands on a bus."""
+        outline = None
+        for cut, boxes in stack.cuts:
+            if cut == "Via3":
+                outline = db.Box()
+                for box in boxes:
+                    outline += box
+        return {stack.layer}, stack.top, None, outline
 
     def _pad_entry(self, context, pad):
         stack, node = pad
@@ -327,9 +335,9 @@ class Grid:
             for row in range(-reach, reach + 1):
                 for column in range(-reach, reach + 1):
                     if row or column:
-                        layers, box, (x, y) = centre
-                        shifted = box.moved(column * self._pitch, row * self._pitch)
-                        other = (layers, shifted, (x + column * self._pitch, y + row * self._pitch))
+                        layers, box, (x, y), cuts = centre
+                        shift = (column * self._pitch, row * self._pitch)
+                        other = (layers, box.moved(*shift), (x + shift[0], y + shift[1]), cuts.moved(*shift))
                         if self._clash(context, centre, other):
                             clash.add((row, column))
             context.clash = clash
@@ -387,7 +395,8 @@ class Grid:
 
     def _clash(self, context, first, second):
         """Two pads of one net either overlap or keep the metal space; two Via3 arrays keep the cut space."""
-        (first_layers, one, first_centre), (second_layers, other, second_centre) = first, second
+        (first_layers, one, first_centre, first_cuts), (second_layers, other, second_centre, second_cuts) = (
+            first, second)
         if not first_layers & second_layers:
             return False
         if first_centre is not None and first_centre == second_centre:
@@ -399,12 +408,11 @@ class Grid:
         if gap_x >= space or gap_y >= space:
             return False
         if max(gap_x, gap_y) < 0 or (min(gap_x, gap_y) < 0 and max(gap_x, gap_y) == 0):
-            if first_centre is None or second_centre is None:
+            if first_cuts is None or second_cuts is None:
                 return False
-            array = context.net_class.via
             cut_space = self._cuts["Via3"].array_space
-            return (abs(first_centre[0] - second_centre[0]) - array.width < cut_space
-                    and abs(first_centre[1] - second_centre[1]) - array.height < cut_space)
+            return (max(second_cuts.left - first_cuts.right, first_cuts.left - second_cuts.right) < cut_space
+                    and max(second_cuts.bottom - first_cuts.top, first_cuts.bottom - second_cuts.top) < cut_space)
         return True
 
     # Helpers

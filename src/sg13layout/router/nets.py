@@ -10,7 +10,7 @@ from ..geometry import Pin
 from ..ratings import RatingError, current_class
 from .grid import (DIFFERENTIAL, HORIZONTAL, OBSTACLE_LAYERS, ROUTE_LAYERS, SINGLE, SYMMETRIC, RouteError,
                    _Context, _Occupied)
-from .stacks import STACKS, SUPPLY_METALS, _Stack
+from .stacks import RATED_PADS, STACKS, SUPPLY_METALS, _Stack
 
 AXIS = "axis"
 # Rule of the smallest width of each metal of a supply stack above its pin
@@ -43,6 +43,12 @@ class _NetClass:
             least = max(router.tech.rule(MINIMUM_WIDTH[layer]), router.ratings.layer(layer).width)
             width = router._dbu(max(router.tech.snap(rated.current / router.ratings.metal(layer)), least))
             self.stack_width[layer] = -(-width // double_grid) * double_grid
+        # Stack pads on Metal5 carry the net's own current, which the current check rates there too; a pad of
+        # the class's width would not fit on a capacitor's TopMetal1 pin above its Metal5 pin
+        self.pad_width = {}
+        for layer in RATED_PADS:
+            width = router._dbu(router.tech.snap(current_ma / router.ratings.metal(layer)))
+            self.pad_width[layer] = -(-width // double_grid) * double_grid
         self.via = router._arrangement("Via3", self.cuts["Via3"])
         enclosure = router._cuts["Via3"].enclosure[HORIZONTAL]
         wide = max(self.width.values())
@@ -163,7 +169,8 @@ class Nets:
                 raise RouteError(f"net {name}: terminal {pin!r} is not a Pin with a DBox")
             if pin.layer not in STACKS and pin.layer not in ROUTE_LAYERS:
                 raise RouteError(f"net {name}: terminal {pin.name} is on {pin.layer}; the router reaches pins on "
-                                 "Metal1, Metal2, Metal5 and TopMetal1 and ports on Metal3 and Metal4")
+                                 "Metal1, Metal2, Metal5 and TopMetal1, buses on Metal3 and ports on Metal3 and "
+                                 "Metal4")
             box = self._box(pin.box)
             if box.empty() or box.width() <= 0 or box.height() <= 0:
                 raise RouteError(f"net {name}: terminal {pin.name} has an empty box {pin.box}")

@@ -70,6 +70,18 @@ class Results:
             if state not in wired and node not in route.vias and state not in stack_states:
                 shapes[ROUTE_LAYERS[layer]].add(self._via_pad_box(net_class, node))
 
+        # The search keeps a net's own metal apart only at its vias and stacks, so a stack pad can end up
+        # beside a wire of the same net; each such gap under the wide-metal space is filled, out to the grid,
+        # since a gap between corners ends off the grid
+        grid = self._dbu(self.tech.grid)
+        for layer in OBSTACLE_LAYERS:
+            if shapes.get(layer):
+                gaps = db.Region(list(shapes[layer])).space_check(self._space_wide)
+                for pair in gaps.each():
+                    box = pair.bbox()
+                    shapes[layer].add(db.Box(box.left // grid * grid, box.bottom // grid * grid,
+                                             -(-box.right // grid) * grid, -(-box.top // grid) * grid))
+
         # Figures
         wired_nodes = [{state % size for state in wired if state // size == layer} for layer in (0, 1)]
         bends = sum(1 for node in route.vias if node in wired_nodes[0] and node in wired_nodes[1])

@@ -5,12 +5,14 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from .grid import OBSTACLE_LAYERS, ROUTE_LAYERS, SINGLE
+from ..geometry import Pin
+from .grid import OBSTACLE_LAYERS, ROUTE_LAYERS, SINGLE, RouteError
 
-# Via stacks by pin layer
+# Via stacks by pin layer; a Metal3 pin takes its stack only as a Bus
 STACKS = {
     "Metal1": (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3")),
     "Metal2": (("Via2", "Metal2", "Metal3"),),
+    "Metal3": (("Via3", "Metal3", "Metal4"),),
     "Metal5": (("Via4", "Metal5", "Metal4"),),
     "TopMetal1": (("TopVia1", "TopMetal1", "Metal5"), ("Via4", "Metal5", "Metal4")),
 }
@@ -20,6 +22,23 @@ SUPPLY_LEVELS = (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"), ("V
                  ("Via4", "Metal4", "Metal5"), ("TopVia1", "Metal5", "TopMetal1"),
                  ("TopVia2", "TopMetal1", "TopMetal2"))
 SUPPLY_METALS = tuple(lower for _, lower, _ in SUPPLY_LEVELS) + (SUPPLY_LEVELS[-1][2],)
+# Pad layers between two cuts of a stack that the current check rates; the Metal2 pads are not rated yet
+RATED_PADS = ("Metal5",)
+
+
+class Bus(Pin):
+    """A primitive's pin on Metal3, such as a group mirror's output bus, reached from a Metal4 pad through a
+    Via3 array like a pin below the grid, where a plain pin on Metal3 is a port reached at a node inside it."""
+
+    def __init__(self, pin):
+        if pin.layer != "Metal3":
+            raise RouteError(f"pin {pin.name} is on {pin.layer}; a bus is a pin on Metal3")
+        super().__init__(pin.name, pin.layer, pin.box, pin.role, pin.taps)
+
+
+def is_port(pin):
+    """A pin on a routing layer that the route ends in, rather than a pin under a via stack."""
+    return pin.layer in ROUTE_LAYERS and not isinstance(pin, Bus)
 
 
 class _Cut:
@@ -103,7 +122,7 @@ class Stacks:
         net_class = self._class(net["current_ma"])
         boxes = defaultdict(list)
         for pin in net["terminals"] + net.get("partner_terminals", []):
-            if pin.layer in ROUTE_LAYERS:
+            if is_port(pin):
                 boxes[pin.layer].append(self._box(pin.box))
                 continue
             stacks, _ = self._stacks(net_class, pin, range(self._rows))
@@ -128,7 +147,7 @@ class Stacks:
             levels = [-self._row0] if 0 <= -self._row0 < self._rows else []
         else:
             levels = range(max(1 - self._row0, 0), self._rows)
-        if pin.layer in ROUTE_LAYERS:
+        if is_port(pin):
             layer = ROUTE_LAYERS.index(pin.layer)
             found = {}
             for row in levels:
@@ -207,6 +226,9 @@ class Stacks:
                     below, above = arrays[position], arrays[position + 1]
                     pad = (below.outline(centre_x, centre_y, self._cuts[below.cut].enclosure[metal])
                            + above.outline(centre_x, centre_y, self._cuts[above.cut].enclosure[metal]))
+                    if metal in RATED_PADS:
+                        half = net_class.pad_width[metal] // 2
+                        pad += db.Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half)
                     pads.append((metal, self._large_enough(pad)))
                 last = arrays[-1]
                 top = (last.outline(centre_x, centre_y, self._cuts[last.cut].enclosure[layer_name])
