@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from sg13layout import build
-from sg13layout.geometry import Drawing, Pin
+from sg13layout.geometry import SUPPLY, Drawing, Pin
 from sg13layout.netlist import Primitive, Subcircuit
 from sg13layout.ratings import Ratings, current_class
 from sg13layout.router import Bus, Router
@@ -211,8 +211,9 @@ def bias(layout, tech):
 
     # Supply bars along the bottom and top edges, and the gate line and clamp ports on the left edge
     ratings = Ratings(tech.kit)
-    ports = {"GND": Pin("GND", "Metal2", db.DBox(0, 0, width, BAR)),
-             "VCC": Pin("VCC", "Metal2", db.DBox(0, height - BAR, width, height))}
+    # The bars are where the top cell lands its strap stacks
+    ports = {"GND": Pin("GND", "Metal2", db.DBox(0, 0, width, BAR), SUPPLY),
+             "VCC": Pin("VCC", "Metal2", db.DBox(0, height - BAR, width, height), SUPPLY)}
     for net, y in (("GATE", pins["XREFERENCE_MIRROR1"]["GATE"].box.center().y),
                    ("CLAMP", pins["XCLAMP_SENSE1"]["D"].box.center().y)):
         side = max(current_class(current_ma(net), ratings, tech).widths["Metal3"], PORT_LENGTH)
