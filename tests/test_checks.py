@@ -66,6 +66,30 @@ def test_every_primitive_of_a_block_is_checked(built, name):
     assert sum(line.split()[2] == "ring:" for line in lines) == 4
 
 
+@pytest.mark.parametrize("route", [True, False])
+def test_a_routed_block_inside_a_block_is_checked_through(built, tmp_path, route):
+    """The gm stage placed in a wrapper with a route cell of its own: its four primitives are checked, not
+    the stage as one primitive; without the gm stage's route cell it would be one part with no single ring."""
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "gm_nx2_u2.gds"))
+    stage = layout.cell("gm_nx2_u2")
+    if not route:
+        layout.cell("gm_nx2_u2_route").name = "gm_nx2_u2_wires"
+    wrapper = layout.create_cell("wrapper")
+    wrapper.insert(db.CellInstArray(stage.cell_index(), db.Trans()))
+    wrapper.insert(db.CellInstArray(layout.create_cell("wrapper_route").cell_index(), db.Trans()))
+    path = tmp_path / "wrapper.gds"
+    layout.write(str(path))
+    passed, lines = checks.check_cell(path, TECH)
+    if route:
+        assert passed, lines
+        assert {line.split()[1] for line in lines} == {f"gm_nx2_u2_{part}" for part in
+                                                      ("pair", "load", "degeneration", "tail")}
+    else:
+        assert {line.split()[1] for line in lines} == {"gm_nx2_u2"}
+        assert not passed
+
+
 @pytest.mark.parametrize("name", PAIRS)
 def test_pair_order_is_abba_with_end_dummies(built, name):
     layout, cell = checks.load(built / "gds" / f"{name}.gds")

@@ -478,9 +478,18 @@ def mirror_pairs(kind, labels):
 
 
 def parts(layout, cell):
-    """The primitives of a block: child cells that hold instances themselves."""
-    children = [layout.cell(index) for index in cell.each_child_cell()]
-    return [child for child in children if child.child_cells() > 0]
+    """The primitives of a block: child cells that hold instances themselves, and those of every routed
+    block inside it, which the router marks with a child cell NAME_route."""
+    found = {}
+    for index in cell.each_child_cell():
+        child = layout.cell(index)
+        if child.child_cells() == 0:
+            continue
+        names = {layout.cell(inner).name for inner in child.each_child_cell()}
+        inside = parts(layout, child) if f"{child.name}_route" in names else [child]
+        for part in inside:
+            found[part.cell_index()] = part
+    return list(found.values())
 
 
 def check_cell(path, tech, ring_only=False):
