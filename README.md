@@ -261,7 +261,7 @@ Supply nets run on straps. A strap is a straight TopMetal2 or TopMetal1 bar acro
 
 The build writes `build/route/CELL.txt`, one line a net with its class, routed length, resistance (sheet and cut resistances from the tech LEF), bends and vias, and the lengths of both sides of each differential net, which it also prints. `build/route/CELL.nets.toml` gives each net's current and a point on its routed metal for the current check.
 
-The per-net figure sums a net's whole tree with the tech LEF's 103 mohm/sq and 20 ohm a cut, which is not what extraction holds. For the gain path a cell names legs, each two pins of one net, and the report adds a line for each leg with the resistance from one pin to the other along the routed metal, at the figures of Magic's default extraction style, ngspice(): 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 9 ohm a cut on Via1 to Via4 and 2.2 ohm a cut on TopVia1. Each grid step of wire counts its squares, each via array its cut resistance over its cut count, and the stacks at both pins count too. A primitive may give a pin taps, the points where its own metal leaves the pin for a device terminal, each with the resistance of that inner path at the same figures. At a pin with taps the leg runs on along the pin from the stack's landing to the nearest tap, in squares along the pin's longer side, and adds the tap's own resistance. A resistor array gives a tap at each active head, its Via1 array and its Metal1 stub from the head to the bus, 1.187 ohm at the gm stage's 2 um load (8 cuts, and 1.10 um of a 1.96 um stub). Other metal inside the primitives does not count, and the pair gives no taps, since Magic gives the npn13G2 no wire resistance. `sg13layout.magic_rules` reads these figures from the kit's Magic tech file at run time, and `sg13layout.extraction` solves the wiring resistors of an extracted netlist between two nodes. A net with one pin, an unknown pin, two pins without a routed path between them, and a tap with a negative or non-finite resistance or off its pin fail. After the legs the report gives each leg's routed length, the grid metal on the shortest path between its two pins, which the feedback path's length is read from.
+The per-net figure sums a net's whole tree with the tech LEF's 103 mohm/sq and 20 ohm a cut, which is not what extraction holds. For the gain path a cell names legs, each two pins of one net, and the report adds a line for each leg with the resistance from one pin to the other along the routed metal, at the figures of Magic's default extraction style, ngspice(): 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 9 ohm a cut on Via1 to Via4 and 2.2 ohm a cut on TopVia1. Each grid step of wire counts its squares, each via array its cut resistance over its cut count, and the stacks at both pins count too. A primitive may give a pin taps, the points where its own metal leaves the pin for a device terminal, each with the resistance of that inner path at the same figures. At a pin with taps the leg runs on along the pin from the stack's landing to the nearest tap, in squares along the pin's longer side, and adds the tap's own resistance. A resistor array gives a tap at each active head, its Via1 array and its Metal1 stub from the head to the bus, 1.187 ohm at the gm stage's 2 um load (8 cuts, and 1.10 um of a 1.96 um stub). Other metal inside the primitives does not count, and the pair gives no taps, since Magic gives the npn13G2 no wire resistance. `sg13layout.magic_rules` reads these figures from the kit's Magic tech file at run time, and `sg13layout.extraction` solves the wiring resistors of an extracted netlist between two nodes. A net with one pin, an unknown pin, two pins without a routed path between them, and a tap with a negative or non-finite resistance or off its pin fail. After the legs the report gives each leg's routed length, the grid metal on the shortest path between its two pins, which the feedback path's length is read from. A primitive's pin on Metal3, such as a group mirror's output bus, is handed to the router as `router.Bus` and reached through a Via3 array from a Metal4 pad, while a plain pin on Metal3 stays a port. The Metal5 pad of a stack onto TopMetal1 is as wide as the net's own current needs at the LEF's rating, and a gap under the wide-metal space between two shapes of one net is filled out to the grid.
 
 The gm stage's legs against `signoff extract` with `parasitics = "rc"`, solved between the same two points, are below, from the route report of commit df84aa0. `tests/test_gm_stage.py` holds each resolved leg within 20 %. The output legs read 12 % low, mostly because Magic puts 2.58 ohm in the load head's poly contact, between the rppd terminal and the Metal1 head, which no tap counts (the kit's Magic file gives 15 ohm a poly contact, and the rppd model may already hold its heads' contacts, which was not traced). A and B interleave in each array, so their heads' taps are no mirror images, and the two sides of a leg differ by the bus between the heads, 0.31 ohm on the load, as in the extraction. Magic gives the npn13G2 no wire resistance, so the pair's collector and base sit on their port's node and those legs are not resolved.
 
@@ -446,6 +446,36 @@ The ac bench drives the input pins from an ideal source, so its gain A and S21 (
 | ac bench gain at 20 MHz | 12.05 dB | 11.90 dB | 12.15 dB |
 
 The input impedance of 99.2, 108.3 and 90.8 ohm moves S21 from the ac bench's gain by -0.04, +0.34 and -0.43 dB, and with that correction the two benches agree within 0.0003 dB. At typical the least K falls on the band's top point. A scratch run of the deck swept to 100 GHz read 1.391 at 19.8 GHz, 1.436 at 22.2 GHz and 21.8 at 100 GHz, so K dips near 20 GHz and then rises.
+
+### Bias block (`opamp.layout_bias`)
+
+The reference, the start-up and the enable sit in one routed cell, `miller_opamp_bias`, which holds no differential net. Only the gate line, CLAMP, VCC and GND leave it. `opamp.layout_bias.bias(layout, tech)` builds it into a layout shared with the top cell. It takes the block's 22 instances with their nets from `opamp.schematic` and builds each cell with the library's primitive function under the name and parameters that `opamp.cells` gives, so the cells placed are the signed-off ones. `klayout -zz -r scripts/build_bias.py -rd out=DIR`, in the environment of `make layouts`, builds the block alone.
+
+Three rows stand between a GND bar along the bottom edge and a VCC bar along the top, each cell in its own ring as built, 2 um apart.
+
+| row | cells, left to right |
+|---|---|
+| top | the reference's PMOS mirror, the stack diode over the VBE follower, the delta-VBE ratio group, the DELTAC clamp diode over the kick sense, the reference resistors, the kick and the kick capacitor |
+| middle | the gate-line switch, the clamp sense, the clamp capacitor, the two sense diodes one over the other, the comparator, the release filter capacitor, the detector resistors, the three hold logic NMOS and the hold capacitor |
+| bottom | the enable's resistor array |
+
+| pin | layer | meaning |
+|---|---|---|
+| GATE | Metal3 | the reference's ten output units with the gate-line switch and the clamp sense, on the left edge |
+| CLAMP | Metal3 | the clamp line to the four collector switches in the strip, on the left edge |
+| VCC, GND | Metal2 | 2 um bars along the top and bottom edges, as wide as the block, the top cell's supply landings |
+
+The router joins all 19 nets. VCC and GND are classed at 3 mA, the gate line at ten reference units of 0.117 mA taken 1.3 times for fast_cold_high (1.52 mA), and every other net at one unit. Where a stack of the net's class does not fit on a pin, the block draws a little metal inside the cell's ring before routing. A guard-ring NMOS whose source is on GND has its source bar tied down to the ring, and GND lands on that strap. Each guard-ring device's drain bus goes on up across the ring, and its gate line is widened to a column of Via1 and a Metal2 landing over the ring's left side. A diode-connected npn13G2 has its collector and base strapped on Metal2. The five Via1 of a gate landing are the block's and not the router's, so the current check does not see them; they are rated 2 mA and a gate draws no current.
+
+| figure (commit 313af2f) | value |
+|---|---|
+| outline | 218.1 x 100.52 um |
+| routed length, 19 nets | 2061.5 um; VCC 344.0 um, GND 433.0 um, GATE 63.0 um |
+| `signoff run --only drc,lvs,pex` on a configuration of this cell alone | no DRC violation; 292 devices and 4 ports match, dummies included; 1267 fF of wiring |
+| `python -m sg13layout.checks` | all 16 placed cells pass |
+| `python -m sg13layout.current_check` | 89 passed; the closest is VCC's Metal5 stack pads at 1.00 times 3 mA |
+
+The bias block alone, at 21,923 um², is larger than the block's stretch row for area (20,000 um²), so that row will be missed. `tests/test_layout_bias.py` builds the block and holds its lines to the schematic's, its cells to the signed-off ones, its four pins to their layers and edges, and the layout and current checks.
 
 ## Building
 
