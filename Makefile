@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/miller_opamp.toml
 
-.PHONY: all layouts schematic hand-model crossings mc cells signoff check-layout check-current antenna test clean
+.PHONY: all primitives layouts schematic hand-model crossings mc cells signoff check-layout check-current antenna test clean
 
 all: layouts signoff
 
@@ -20,9 +20,13 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # The library's cells, then the amplifier's own from the table that opamp.schematic writes
-layouts:
+primitives:
 	$(KLAYOUT) -r scripts/build_primitives.py -rd out=build
 	$(KLAYOUT) -r scripts/build_primitives.py -rd out=build -rd table=cells/opamp/cells.toml
+
+# Then the amplifier's top cell with its route report and net table; its schematic is the committed one
+layouts: primitives
+	$(KLAYOUT) -r scripts/build_opamp.py -rd out=build
 
 # The amplifier's schematic and VCE net list, from its parameter set
 schematic: $(VENV)/installed
@@ -64,8 +68,10 @@ cells: schematic
 signoff: layouts schematic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# Our own geometric checks on every built cell; PYTHONPATH keeps a fault's copy on its own source
-check-layout: layouts $(VENV)/installed
+# Our own geometric checks on every built cell; PYTHONPATH keeps a fault's copy on its own source. A primitive
+# drawn wrong can leave the top cell unroutable, so the checks need only the primitives, and judge the top cell
+# too where make layouts has built it.
+check-layout: primitives $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m sg13layout.checks build/gds/*.gds
 
 # Our own current-density check on every routed cell, against the kit's tech LEF ratings

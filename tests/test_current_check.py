@@ -558,3 +558,98 @@ def test_command_exit_status(tmp_path):
 
     missing = run_measure("sg13layout.current_check", layout)
     assert missing.returncode == 2
+
+
+# branches of one circuit net
+
+# A wide branch and a narrow one of one net, which meet only through the primitive's Metal2 bar
+BRANCHES = ([("Metal3", db.DBox(0, 0, 10, 2)), ("Metal3", db.DBox(20, 0, 30, 0.5))]
+            + cuts("Via2", 8, 0.5, 3, 2) + cuts("Via2", 21, 0.15, 3))
+BAR = [("Metal2", db.DBox(7.5, 0, 22.5, 2))]
+WIDE, NARROW = ["Metal3", 1, 1], ["Metal3", 25, 0.25]
+
+
+def branch_table(path, entries):
+    """entries maps a name to (circuit net or None, current in mA, probe)."""
+    text = ""
+    for name, (circuit, current, probe) in entries.items():
+        key = json.dumps(name)
+        text += f"[nets.{key}]\n" + (f"net = {json.dumps(circuit)}\n" if circuit is not None else "")
+        text += f"current_ma = {current}\nprobe = {json.dumps(probe)}\n\n"
+    path.write_text(text)
+    return path
+
+
+def branch_results(tmp_path, entries, shapes=BRANCHES, primitive=BAR):
+    layout = routed_cell(tmp_path / "amp.gds", shapes, primitive=primitive)
+    table = branch_table(tmp_path / "amp.toml", entries)
+    return current_check.check(layout, table, TECH, RATINGS)
+
+
+@pytest.mark.parametrize("current, passed", [(1.0, True), (1.001, False)])
+def test_each_branch_is_judged_on_its_own_metal_at_its_own_current(tmp_path, current, passed):
+    results = branch_results(tmp_path, {"COL.main": ("COL", 2.4, WIDE), "COL.tap": ("COL", current, NARROW)})
+    found = {(result.net, result.item): result for result in results}
+    assert list(found) == [("COL.main", "wire Metal3"), ("COL.main", "via Via2"), ("COL.tap", "wire Metal3"),
+                           ("COL.tap", "via Via2")]
+    assert found["COL.main", "wire Metal3"].passed
+    assert found["COL.main", "wire Metal3"].text.startswith("narrowest 2.000 um, needs 1.200 um at 2.400 mA")
+    tap = found["COL.tap", "wire Metal3"]
+    assert tap.passed is passed
+    assert tap.text.startswith("narrowest 0.500 um, needs " + ("0.500" if passed else "0.501") + " um at "
+                               f"{current:.3f} mA")
+
+
+@pytest.mark.parametrize("order", [("COL.main", "COL.tap"), ("COL.tap", "COL.main")])
+def test_without_branches_the_whole_net_takes_the_larger_current(tmp_path, order):
+    currents = {"COL.main": 2.4, "COL.tap": 0.5}
+    probes = {"COL.main": WIDE, "COL.tap": NARROW}
+    # Given as one net of the larger current, its narrow piece fails; given as two nets of their own, they
+    # probe one traced net, which is a short
+    probe = probes[order[0]]
+    results = branch_results(tmp_path, {"COL": (None, 2.4, probe)})
+    wire = next(result for result in results if result.item == "wire Metal3")
+    assert not wire.passed and wire.text.startswith("narrowest 0.500 um, needs 1.200 um at 2.400 mA")
+    results = branch_results(tmp_path, {name: (None, currents[name], probes[name]) for name in order})
+    assert not results[-1].passed and results[-1].net == order[1]
+    assert results[-1].text.endswith("probe one traced net (a short or a wrong probe)")
+
+
+def test_branches_of_two_circuit_nets_on_one_traced_net_are_a_short(tmp_path):
+    results = branch_results(tmp_path, {"COLP.main": ("COLP", 2.4, WIDE), "COLN.tap": ("COLN", 0.5, NARROW)})
+    assert not results[-1].passed
+    assert results[-1].text.endswith("nets COLP.main and COLN.tap of " + str(tmp_path / "amp.toml")
+                                      + " probe one traced net (a short or a wrong probe)")
+
+
+def test_branches_that_meet_in_routed_metal_fail(tmp_path):
+    shapes = BRANCHES + [("Metal3", db.DBox(9, 0, 21, 1))]
+    results = branch_results(tmp_path, {"COL.main": ("COL", 2.4, WIDE), "COL.tap": ("COL", 0.5, NARROW)}, shapes)
+    (tap,) = [result for result in results if result.net == "COL.tap"]
+    assert not tap.passed
+    assert tap.text.endswith("branches COL.main and COL.tap of net COL meet in routed metal")
+
+
+def test_branches_on_two_traced_nets_are_an_open(tmp_path):
+    results = branch_results(tmp_path, {"COL.main": ("COL", 2.4, WIDE), "COL.tap": ("COL", 0.5, NARROW)},
+                             primitive=[("Metal2", db.DBox(7.5, 0, 12, 2)), ("Metal2", db.DBox(18, 0, 22.5, 2))])
+    failed = [result for result in results if not result.passed]
+    assert [result.net for result in failed] == ["COL.tap"]
+    assert failed[0].text.endswith("branches COL.main and COL.tap of net COL lie on two traced nets (an open)")
+
+
+def test_routed_metal_of_a_net_on_none_of_its_branches_fails(tmp_path):
+    # A third piece on the bar that neither probe reaches through routed metal
+    shapes = BRANCHES + [("Metal3", db.DBox(14, 0, 16, 0.6))] + cuts("Via2", 14.3, 0.2, 2)
+    results = branch_results(tmp_path, {"COL.main": ("COL", 2.4, WIDE), "COL.tap": ("COL", 0.5, NARROW)}, shapes)
+    failed = [result for result in results if not result.passed]
+    assert len(failed) == 1 and failed[0].net == "COL"
+    assert "routed Metal3 of net COL near (15.000, 0.300) is on none of its branches" in failed[0].text
+
+
+@pytest.mark.parametrize("circuit", ["", 3, ["COL"]])
+def test_a_garbled_net_of_a_branch_fails(tmp_path, capsys, circuit):
+    text = (NET + f"net = {json.dumps(circuit)}\ncurrent_ma = 1.2\nprobe = [\"Metal3\", 5, 0.5]\n")
+    status, lines, _, table = reported(capsys, tmp_path, GOOD_WIRE, text)
+    assert status == 1
+    assert lines[0].startswith(f"FAIL OUTP: {table}: net OUTP: net must be the name of the circuit net")

@@ -1,4 +1,6 @@
 # Tests of the router's nets, current classes and mirroring
+import tomllib
+
 import klayout.db as db
 import pytest
 
@@ -182,3 +184,49 @@ def test_garbled_nets_are_refused(case, match):
         router.add_net("SIGNAL", [a, b], 1.0)
     with pytest.raises(RouteError, match=match):
         router.add_net("SIGNAL", *arguments)
+
+
+# a class above the current
+
+def class_above_board(class_ma=None):
+    board = Board()
+    left = board.pin("IN", "Metal3", -15.5, 4.5, -14.5, 5.5)
+    right = board.pin("OUT", "Metal2", 10, 4.7, 16, 5.3)
+    router = board.router()
+    router.add_net("SIGNAL", [left, right], 0.3, class_ma)
+    router.route()
+    return router
+
+
+@pytest.mark.parametrize("class_ma, name", [(None, "0.5mA"), (0.3, "0.5mA"), (2.0, "2mA"), (2.01, "4mA")])
+def test_a_class_above_the_current_sizes_the_net_and_keeps_its_current(class_ma, name):
+    router = class_above_board(class_ma)
+    figures = router.lengths()["SIGNAL"]
+    assert figures["class"] == name and figures["current_ma"] == 0.3
+    rated = current_class(0.3 if class_ma is None else class_ma, RATINGS, TECH)
+    shapes = router.shapes("SIGNAL")
+    assert len(shapes["Via2"]) == rated.cuts["Via2"]
+    wires = [box for box in shapes["Metal3"] if box.width() > 2 * box.height()]
+    assert wires and min(box.height() for box in wires) == pytest.approx(max(rated.widths["Metal3"], 0.2))
+    table = tomllib.loads(router.net_table())["nets"]["SIGNAL"]
+    assert table["current_ma"] == 0.3 and table["class_ma"] == rated.current
+
+
+@pytest.mark.parametrize("class_ma, match", [
+    (0.29, "class_ma of 0.29 mA is below its current of 0.3 mA"),
+    (-1.0, "must not be negative"),
+    ("2 mA", "must be a number"),
+    (1000.0, "above the largest class"),
+])
+def test_a_class_below_the_current_or_garbled_is_refused(class_ma, match):
+    board = Board()
+    a = board.pin("A", "Metal2", -10, 2.6, -4, 3.4)
+    b = board.pin("B", "Metal2", 4, 2.6, 10, 3.4)
+    router = board.router()
+    with pytest.raises(RouteError, match=match):
+        router.add_net("SIGNAL", [a, b], 0.3, class_ma)
+    mirrored = [Pin(pin.name + "'", pin.layer, board.mirror(pin.box)) for pin in (a, b)]
+    with pytest.raises(RouteError, match=match):
+        router.add_differential("SIGNAL_P", [a, b], "SIGNAL_N", mirrored, 0.3, class_ma)
+    with pytest.raises(RouteError, match=match):
+        router.add_symmetric("SIGNAL", [a, b] + mirrored, 0.3, class_ma)

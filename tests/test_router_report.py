@@ -460,3 +460,35 @@ def test_the_image_of_a_symmetric_net_takes_its_own_pins_taps():
     assert tapped.leg_ohms("TAIL", "EA", "TAIL") == pytest.approx(plain.leg_ohms("TAIL", "EA", "TAIL"))
     assert tapped.leg_ohms("TAIL", "EB", "TAIL") == pytest.approx(
         plain.leg_ohms("TAIL", "EB", "TAIL") + abs(-7.0 - landing_x) / 0.8 * MAGIC.sheet("Metal2") + 3.0)
+
+
+# branches of one circuit net
+
+def two_branches():
+    board = Board()
+    pins = [board.pin(name, "Metal3", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+            for name, x, y in (("A", -15, 5), ("B", -5, 5), ("C", 5, 5), ("D", 15, 5))]
+    router = board.router()
+    router.add_net("COL.main", pins[:2], 1.5)
+    router.add_net("COL.tap", pins[2:], 0.0)
+    router.route()
+    return router
+
+
+def test_the_net_table_names_the_circuit_net_of_each_branch():
+    router = two_branches()
+    table = tomllib.loads(router.net_table({"COL.main": "COL", "COL.tap": "COL"}))["nets"]
+    assert (table["COL.main"]["net"], table["COL.tap"]["net"]) == ("COL", "COL")
+    assert (table["COL.main"]["current_ma"], table["COL.tap"]["current_ma"]) == (1.5, 0.0)
+    plain = tomllib.loads(router.net_table())["nets"]
+    assert all("net" not in entry for entry in plain.values())
+
+
+@pytest.mark.parametrize("branches, match", [
+    ({"COL.other": "COL"}, "branch COL.other of net COL is not routed"),
+    ({"COL.tap": ""}, "branch COL.tap: its net must be a non-empty name"),
+    ({"COL.tap": 3}, "branch COL.tap: its net must be a non-empty name"),
+])
+def test_a_branch_not_routed_or_without_a_net_is_refused(branches, match):
+    with pytest.raises(RouteError, match=match):
+        two_branches().net_table(branches)

@@ -176,3 +176,59 @@ def test_earlier_nets_leave_room_at_later_pins():
     router.route()
     assert router.lengths()["A"]["bends"] >= 2
     assert len(router.shapes("B")["Via2"]) == current_class(0.5, RATINGS, TECH).cuts["Via2"]
+
+
+# stack shapes
+
+def test_a_stack_on_a_narrow_line_keeps_every_level_in_the_line():
+    board = Board()
+    # A gate line with a drain bus 0.3 um above it, as in the mirrors; the class's five cuts fit the line
+    # only in one row, and a Via2 array of two rows would bring the Metal2 pad onto the bus
+    gate = board.pin("IN", "Metal1", -12, 2.27, -4, 2.67)
+    bus = board.block("Metal2", -12, 2.97, -4, 3.77)
+    port = board.pin("OUT", "Metal3", 9.5, -0.5, 10.5, 0.5)
+    router = board.router()
+    router.add_net("GATE", [gate, port], 1.3)
+    router.route()
+    shapes = router.shapes("GATE")
+    rated = current_class(1.3, RATINGS, TECH)
+    assert len(shapes["Via1"]) == len(shapes["Via2"]) == rated.cuts["Via1"] == 5
+    assert len({round(box.bottom, 4) for box in shapes["Via2"]}) == 1
+    assert keeps_space(region(shapes["Metal2"]), db.Region(bus.to_itype(DBU)), SPACE)
+
+
+@pytest.mark.parametrize("box, rows", [((-10, 2.53, 8, 3.33), 2), ((-10, 2.53, 8, 3.13), 1),
+                                       ((-2, -8, -1.2, 8), 2)])
+def test_landing_width_is_the_first_array_along_the_pin_with_its_enclosure(box, rows):
+    board = Board()
+    bus = board.pin("A1", "Metal2", *box)
+    vertical = bus.box.height() > bus.box.width()
+    width = board.router().landing_width(bus, 8.0)
+    cuts = current_class(8.0, RATINGS, TECH).cuts["Via2"]
+    along = -(-cuts // rows)
+    expected = along * RULE("Vn_a") + (along - 1) * RULE("Vn_b") + 2 * RULE("Vn_c1")
+    assert width == pytest.approx(expected, abs=0.011)
+
+    # A pin narrowed to that width takes its array centred on the middle
+    middle = bus.box.center()
+    if vertical:
+        narrow = db.DBox(bus.box.left, middle.y - width / 2, bus.box.right, middle.y + width / 2)
+    else:
+        narrow = db.DBox(middle.x - width / 2, bus.box.bottom, middle.x + width / 2, bus.box.top)
+    port = board.pin("OUT", "Metal3", 14.5, -10.5, 15.5, -9.5)
+    router = board.router()
+    router.add_net("LOAD", [Pin("A1", "Metal2", narrow), port], 0.0, 8.0)
+    router.route()
+    cuts_drawn = router.shapes("LOAD")["Via2"]
+    outline = db.DBox()
+    for cut in cuts_drawn:
+        outline += cut
+    assert len(cuts_drawn) == cuts
+    found, wanted = (outline.center().y, middle.y) if vertical else (outline.center().x, middle.x)
+    assert found == pytest.approx(wanted, abs=0.003)
+
+
+def test_landing_width_is_none_where_the_pin_has_no_room():
+    board = Board()
+    tap = board.pin("TAP", "Metal2", -10, 2.5, -9.5, 3.0)
+    assert board.router().landing_width(tap, 0.5) is None

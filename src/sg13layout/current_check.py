@@ -30,6 +30,8 @@ class Net:
     layer: str
     x: float
     y: float
+    # The circuit net a branch belongs to; a net of one entry is its own
+    circuit: str = ""
 
 
 @dataclass(frozen=True)
@@ -93,7 +95,10 @@ def parse_net(path, name, entry):
     if probe[0] not in METALS:
         raise CheckError(f"{where}: probe on {probe[0]}, which this check does not trace "
                          f"({METALS[0]} to {METALS[-1]})")
-    return Net(name, float(current), probe[0], float(probe[1]), float(probe[2]))
+    circuit = entry.get("net", name)
+    if not isinstance(circuit, str) or not circuit:
+        raise CheckError(f"{where}: net must be the name of the circuit net it is a branch of, got {circuit!r}")
+    return Net(name, float(current), probe[0], float(probe[1]), float(probe[2]), circuit)
 
 
 def _route_cell(layout, top, path):
@@ -136,6 +141,22 @@ def _trace(layout, top, route, placement, tech):
         l2n.connect(layers[name], routed[name])
     l2n.extract_netlist()
     return l2n, layers, routed
+
+
+def _trace_route(layout, route, placement, tech):
+    """Nets of the route cell's own metal and cuts alone, in which the branches of one circuit net, which
+    meet only through the primitives' metal, stay apart."""
+    l2n = db.LayoutToNetlist(route.name, layout.dbu)
+    layers = {}
+    for name in METALS + CUTS:
+        layers[name] = db.Region(route.begin_shapes_rec(_layer(layout, tech, name))).transformed(placement)
+        l2n.register(layers[name], name)
+        l2n.connect(layers[name])
+    for lower, cut, upper in zip(METALS, CUTS, METALS[1:]):
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers
 
 
 def narrowest(region):
@@ -192,47 +213,117 @@ def check_cuts(net, layer, cuts, rating, reach, dbu):
     return Result(net.name, f"via {layer}", passed, text, margin(count * rating, net.current))
 
 
+def _judge(net, shapes, tech, ratings, dbu):
+    """Each routed wire layer and cut layer of a net's shapes against its current."""
+    items = []
+    for layer in WIRES:
+        region = shapes[layer]
+        if not region.is_empty():
+            items.append(check_wire(net, layer, region, ratings.metal(layer), dbu))
+    for layer in CUTS:
+        cuts = shapes[layer]
+        if not cuts.is_empty():
+            reach = tech.dbu(tech.rule(ARRAY_SPACING[layer]) + ARRAY_SLACK)
+            items.append(check_cuts(net, layer, cuts, ratings.cut(layer), reach, dbu))
+    return items
+
+
 def check(layout_path, table_path, tech, ratings):
-    """Every net of the table against the ratings; a list of results, one per net and item."""
+    """Every net of the table against the ratings; a list of results, one per net and item, in the table's
+    order.
+
+    A circuit net may be given as several branches, each with its own current, which meet only through the
+    primitives' metal: each branch is judged on the routed metal it reaches through routed metal alone.
+    """
     entries = read_table(table_path)
     layout, top = load(layout_path)
     route, placement = _route_cell(layout, top, layout_path)
     dbu = layout.dbu
     l2n, layers, routed = _trace(layout, top, route, placement, tech)
 
-    results = []
-    seen = {}
+    # Each entry's traced net, or the reason it has none
+    found = []
+    owners = {}
     for name, entry in entries.items():
         try:
             net = parse_net(table_path, name, entry)
         except CheckError as error:
-            results.append(Result(name, "", False, str(error)))
+            found.append((name, Result(name, "", False, str(error))))
             continue
         traced = l2n.probe_net(layers[net.layer], db.DPoint(net.x, net.y))
         if traced is None:
-            results.append(Result(name, "", False, f"{layout_path}: net {name}: no {net.layer} shape at the "
-                                                   f"probe ({net.x:.3f}, {net.y:.3f}) um"))
+            found.append((name, Result(name, "", False, f"{layout_path}: net {name}: no {net.layer} shape at the "
+                                                       f"probe ({net.x:.3f}, {net.y:.3f}) um")))
             continue
         key = _net_key(traced)
-        if key in seen:
-            results.append(Result(name, "", False, f"{layout_path}: nets {seen[key]} and {name} of {table_path} "
-                                                   "probe one traced net (a short or a wrong probe)"))
+        owner = owners.setdefault(key, net)
+        if owner.circuit != net.circuit:
+            found.append((name, Result(name, "", False, f"{layout_path}: nets {owner.name} and {name} of "
+                                                       f"{table_path} probe one traced net (a short or a wrong "
+                                                       "probe)")))
             continue
-        seen[key] = name
+        found.append((name, (net, traced, key)))
 
-        items = []
-        for layer in WIRES:
-            region = l2n.shapes_of_net(traced, routed[layer]).merged()
-            if not region.is_empty():
-                items.append(check_wire(net, layer, region, ratings.metal(layer), dbu))
-        for layer in CUTS:
-            cuts = l2n.shapes_of_net(traced, routed[layer]).merged()
-            if not cuts.is_empty():
-                reach = tech.dbu(tech.rule(ARRAY_SPACING[layer]) + ARRAY_SLACK)
-                items.append(check_cuts(net, layer, cuts, ratings.cut(layer), reach, dbu))
+    circuits = {}
+    for _, each in found:
+        if not isinstance(each, Result):
+            circuits.setdefault(each[0].circuit, []).append(each)
+    if any(len(branches) > 1 for branches in circuits.values()):
+        route_l2n, route_layers = _trace_route(layout, route, placement, tech)
+
+    results = []
+    reached = {}
+    covered = {}
+    for name, each in found:
+        if isinstance(each, Result):
+            results.append(each)
+            continue
+        net, traced, key = each
+        branches = circuits[net.circuit]
+        if len(branches) == 1:
+            shapes = {layer: l2n.shapes_of_net(traced, routed[layer]).merged() for layer in WIRES + CUTS}
+            items = _judge(net, shapes, tech, ratings, dbu)
+            if not items:
+                items.append(Result(name, "", False, f"{layout_path}: net {name} has no wires or vias in "
+                                                     f"{route.name}"))
+            results += items
+            continue
+
+        # A branch: on the one traced net of its circuit net, on routed metal that no other branch reaches
+        first = branches[0][0]
+        if key != branches[0][2]:
+            results.append(Result(name, "", False, f"{layout_path}: branches {first.name} and {name} of net "
+                                                   f"{net.circuit} lie on two traced nets (an open)"))
+            continue
+        own = route_l2n.probe_net(route_layers[net.layer], db.DPoint(net.x, net.y))
+        if own is None:
+            results.append(Result(name, "", False, f"{layout_path}: branch {name} of net {net.circuit}: its "
+                                                   f"probe is on no routed {net.layer}"))
+            continue
+        other = reached.setdefault(_net_key(own), net)
+        if other is not net:
+            results.append(Result(name, "", False, f"{layout_path}: branches {other.name} and {name} of net "
+                                                   f"{net.circuit} meet in routed metal"))
+            continue
+        shapes = {layer: route_l2n.shapes_of_net(own, route_layers[layer]).merged() for layer in WIRES + CUTS}
+        union = covered.setdefault(net.circuit, {layer: db.Region() for layer in WIRES + CUTS})
+        for layer, region in shapes.items():
+            union[layer] += region
+        items = _judge(net, shapes, tech, ratings, dbu)
         if not items:
-            items.append(Result(name, "", False, f"{layout_path}: net {name} has no wires or vias in {route.name}"))
+            items.append(Result(name, "", False, f"{layout_path}: branch {name} has no wires or vias in "
+                                                 f"{route.name}"))
         results += items
+
+        # After the last branch, the circuit net's routed metal that none of its branches reached
+        if net is branches[-1][0]:
+            for layer in WIRES + CUTS:
+                left = l2n.shapes_of_net(traced, routed[layer]).merged() - union[layer]
+                if not left.is_empty():
+                    results.append(Result(net.circuit, "", False,
+                                          f"{layout_path}: routed {layer} of net {net.circuit} near "
+                                          f"{_where(left.bbox(), dbu)} is on none of its branches"))
+                    break
     return results
 
 

@@ -79,10 +79,11 @@ class Nets:
 
     # Input
 
-    def add_net(self, name, terminals, current_ma):
-        self._add(name, SINGLE, self._terminals(name, terminals), current_ma)
+    def add_net(self, name, terminals, current_ma, class_ma=None):
+        """class_ma, where given, sizes the wires and cuts for that current rather than the net's own."""
+        self._add(name, SINGLE, self._terminals(name, terminals), current_ma, class_ma)
 
-    def add_differential(self, p_name, p_terminals, n_name, n_terminals, current_ma):
+    def add_differential(self, p_name, p_terminals, n_name, n_terminals, current_ma, class_ma=None):
         p_pins = self._terminals(p_name, p_terminals)
         n_pins = self._terminals(n_name, n_terminals)
         if p_name == n_name:
@@ -106,11 +107,11 @@ class Nets:
         if unmatched:
             raise RouteError(f"net {n_name}: terminal {unmatched[0].name} is not the mirror image of "
                              f"any terminal of {p_name}")
-        net = self._add(p_name, DIFFERENTIAL, p_pins, current_ma)
+        net = self._add(p_name, DIFFERENTIAL, p_pins, current_ma, class_ma)
         net["partner"] = n_name
         net["partner_terminals"] = matched
 
-    def add_symmetric(self, name, terminals, current_ma):
+    def add_symmetric(self, name, terminals, current_ma, class_ma=None):
         pins = self._terminals(name, terminals, least=1)
         upper, below = [], []
         for pin in pins:
@@ -135,18 +136,23 @@ class Nets:
                 raise RouteError(f"net {name}: terminal {pin.name} above the axis has no mirror image below it")
         if len(upper) == 1 and self._on_axis(upper[0]):
             raise RouteError(f"net {name}: its only terminal {upper[0].name} lies on the axis, nothing to route")
-        net = self._add(name, SYMMETRIC, upper, current_ma)
+        net = self._add(name, SYMMETRIC, upper, current_ma, class_ma)
         net["images"] = [(pin, next(other for other in upper if other.layer == pin.layer
                                     and self._box(other.box) == self._mirror_box(self._box(pin.box))))
                          for pin in below]
 
-    def _add(self, name, kind, pins, current_ma):
+    def _add(self, name, kind, pins, current_ma, class_ma=None):
         self._check_name(name)
         try:
             self._class(current_ma)
+            if class_ma is not None:
+                self._class(class_ma)
         except RatingError as error:
             raise RouteError(f"net {name}: {error}") from error
-        net = {"name": name, "kind": kind, "terminals": pins, "current_ma": current_ma}
+        if class_ma is not None and class_ma < current_ma:
+            raise RouteError(f"net {name}: class_ma of {class_ma:g} mA is below its current of {current_ma:g} mA")
+        net = {"name": name, "kind": kind, "terminals": pins, "current_ma": current_ma,
+               "class_ma": current_ma if class_ma is None else class_ma}
         self._nets.append(net)
         self._routes = None
         return net
@@ -214,7 +220,7 @@ class Nets:
 
     def _route_net(self, net, routed, reserved):
         name, mode = net["name"], net["kind"]
-        net_class = self._class(net["current_ma"])
+        net_class = self._class(net["class_ma"])
         terminals = net["terminals"] + net.get("partner_terminals", [])
 
         # Occupied metal

@@ -302,13 +302,27 @@ class Results:
             lines.append(f"length {net} {first} to {second}: {self.leg_length(net, first, second):.2f} um")
         return "\n".join(lines) + "\n"
 
-    def net_table(self):
-        """TOML for the current-density check: each net's currents and a point on its routed metal."""
+    def net_table(self, branches=None):
+        """TOML for the current-density check: each net's currents and a point on its routed metal.
+
+        branches maps a routed net to the circuit net it is a branch of, where several routed nets, each
+        of its own current, meet through the primitives' metal.
+        """
+        routes = self._routed()
+        branches = branches or {}
+        for name, circuit in branches.items():
+            if name not in routes:
+                raise RouteError(f"branch {name} of net {circuit} is not routed")
+            if not isinstance(circuit, str) or not circuit:
+                raise RouteError(f"branch {name}: its net must be a non-empty name, got {circuit!r}")
         lines = []
-        for name, route in self._routed().items():
+        for name, route in routes.items():
             key = name if BARE_KEY.match(name) else json.dumps(name)
             layer, x, y = route.probe
-            lines += [f"[nets.{key}]", f"current_ma = {float(route.current_ma)!r}",
+            lines += [f"[nets.{key}]"]
+            if name in branches:
+                lines.append(f"net = {json.dumps(branches[name])}")
+            lines += [f"current_ma = {float(route.current_ma)!r}",
                       f"class_ma = {float(route.net_class.current)!r}",
                       f"probe = [\"{layer}\", {round(x, 4)!r}, {round(y, 4)!r}]", ""]
         return "\n".join(lines)

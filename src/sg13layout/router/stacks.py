@@ -6,6 +6,7 @@ from collections import defaultdict
 import klayout.db as db
 
 from ..geometry import Pin
+from ..tech import DBU
 from .grid import OBSTACLE_LAYERS, ROUTE_LAYERS, SINGLE, RouteError
 
 # Via stacks by pin layer; a Metal3 pin takes its stack only as a Bus
@@ -119,7 +120,7 @@ class Stacks:
 
         A net routed earlier keeps its space to these, so that no pin is walled in before its turn.
         """
-        net_class = self._class(net["current_ma"])
+        net_class = self._class(net["class_ma"])
         boxes = defaultdict(list)
         for pin in net["terminals"] + net.get("partner_terminals", []):
             if is_port(pin):
@@ -136,6 +137,20 @@ class Stacks:
                 for layer, pad in stack.pads:
                     boxes[layer].append(pad)
         return boxes
+
+    def landing_width(self, pin, current_ma):
+        """How much of a pin's length, in um, the first via array of a net of this current takes with its
+        enclosure, or None where the pin has no room for it."""
+        net_class = self._class(current_ma)
+        first_cut, pin_metal, _ = STACKS[pin.layer][0]
+        enclosure = self._cuts[first_cut].enclosure[pin_metal]
+        box = self._box(pin.box)
+        array = self._arrangement(first_cut, net_class.cuts[first_cut], box.width() - 2 * enclosure,
+                                  box.height() - 2 * enclosure)
+        if array is None:
+            return None
+        along = array.width if box.width() >= box.height() else array.height
+        return (2 * (along // 2) + 2 * enclosure) * DBU
 
     def _sites(self, context, pin, on_axis):
         """Grid states where a terminal can be reached, each with its stack (None for a port)."""
@@ -201,7 +216,10 @@ class Stacks:
         first = self._arrangement(first_cut, count, box.width() - 2 * enclosure, box.height() - 2 * enclosure)
         if first is None:
             return [], f"no room for {count} {first_cut} cuts in the pin"
-        arrays = [first] + [self._arrangement(cut, net_class.cuts[cut]) for cut, _, _ in stack_levels[1:]]
+        # Upper levels keep the first array's outline where they fit in it, so that a stack on a narrow line
+        # stays as narrow as its line and clear of the bus beside it
+        arrays = [first] + [self._arrangement(cut, net_class.cuts[cut], first.width, first.height)
+                            or self._arrangement(cut, net_class.cuts[cut]) for cut, _, _ in stack_levels[1:]]
         x_range = (box.left + enclosure + first.width // 2, box.right - enclosure - first.width // 2)
         y_range = (box.bottom + enclosure + first.height // 2, box.top - enclosure - first.height // 2)
         layer_name = stack_levels[-1][2]
