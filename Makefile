@@ -65,8 +65,11 @@ cells: schematic
 	$(MAKE) layouts
 	cp build/spice/*.spice cells/
 
+# The drawn block's DRC, LVS, extraction and layout fault; its rows are held to the schematic in
+# miller_opamp.toml until its extracted benches fit the CI budget, so this run ends PARTIAL at best
 signoff: layouts schematic
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	    signoff run signoff/miller_opamp_layout.toml --only drc,lvs,pex,faults || status=1; exit $$status
 
 # Our own geometric checks on every built cell; PYTHONPATH keeps a fault's copy on its own source. A primitive
 # drawn wrong can leave the top cell unroutable, so the checks need only the primitives, and judge the top cell

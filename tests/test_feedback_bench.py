@@ -1,6 +1,7 @@
 # The feedback path's length from a route report
 import pytest
 
+from conftest import SCHEMATIC
 from opamp import sizing
 from opamp.measure import feedback
 
@@ -16,10 +17,10 @@ length FBN RF_B2 to GM1_BB: 4.00 um
 SIDES = ["--p", "COLP:GM3_CA:RF_A1", "FBP:RF_A2:GM1_BA", "--n", "COLN:GM3_CB:RF_B1", "FBN:RF_B2:GM1_BB"]
 
 
-def run(tmp_path, text, sides=SIDES):
+def run(tmp_path, text, sides=SIDES, netlist=SCHEMATIC):
     path = tmp_path / "report.txt"
     path.write_text(text)
-    return feedback.main(["--report", str(path), *sides])
+    return feedback.main(["--report", str(path), "--netlist", str(netlist), *sides])
 
 
 def test_each_side_sums_its_legs_and_rf(tmp_path, capsys):
@@ -50,7 +51,31 @@ def test_a_garbled_length_fails(tmp_path, line):
 
 
 def test_a_missing_report_fails(tmp_path):
-    assert feedback.main(["--report", str(tmp_path / "none.txt"), *SIDES]) == 1
+    assert feedback.main(["--report", str(tmp_path / "none.txt"), "--netlist", str(SCHEMATIC), *SIDES]) == 1
+
+
+def test_a_branch_name_reads_as_its_circuit_net(tmp_path):
+    sides = ["--p", "COLP.out:GM3_CA:RF_A1", "FBP:RF_A2:GM1_BA", "--n", "COLN.out:GM3_CB:RF_B1", "FBN:RF_B2:GM1_BB"]
+    report = REPORT.replace("length COLP ", "length COLP.out ").replace("length COLN ", "length COLN.out ")
+    assert run(tmp_path, report, sides) == 0
+
+
+def test_a_netlist_without_the_legs_nets_fails(tmp_path, capsys):
+    other = tmp_path / "other.spice"
+    other.write_text(SCHEMATIC.read_text().replace(" FBP ", " FBQ "))
+    assert run(tmp_path, REPORT, netlist=other) == 1
+    assert "has no net FBP" in capsys.readouterr().err
+
+
+def test_a_netlist_without_the_cell_or_none_at_all_fails(tmp_path, monkeypatch):
+    other = tmp_path / "other.spice"
+    other.write_text(SCHEMATIC.read_text().replace(".subckt miller_opamp ", ".subckt other "))
+    assert run(tmp_path, REPORT, netlist=other) == 1
+    assert run(tmp_path, REPORT, netlist=tmp_path / "none.spice") == 1
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    path = tmp_path / "report.txt"
+    path.write_text(REPORT)
+    assert feedback.main(["--report", str(path), *SIDES]) == 1
 
 
 def test_a_leg_not_net_pin_pin_is_refused(tmp_path):

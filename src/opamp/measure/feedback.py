@@ -1,6 +1,7 @@
 """Length of each side's feedback path, from the block's route report."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ from pathlib import Path
 from opamp import sizing
 from sg13layout.measure import MeasureError
 
+CELL = "miller_opamp"
 REPORT = "build/route/miller_opamp.txt"
 LINE = re.compile(r"^length (\S+) (\S+) to (\S+): (\S+) um$")
 # Both sides are one route mirrored, so they may differ by rounding only
@@ -56,6 +58,31 @@ def side_um(lengths, legs):
     return sum(lengths[name] for name in legs)
 
 
+def check_nets(text, legs, cell=CELL):
+    """Each leg's circuit net (a routed branch NET.PART belongs to NET) is a net of the simulated cell, so
+    the report is the circuit's."""
+    nets = set()
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            if inside:
+                nets.update(fields[2:])
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            nets.update(field.split("__")[0] for field in fields[1:] if "=" not in field)
+    if not nets:
+        raise MeasureError(f"the netlist holds no subcircuit {cell}")
+    missing = sorted({name.split(".")[0] for name, _, _ in legs} - nets)
+    if missing:
+        raise MeasureError(f"the netlist's {cell} has no net {', '.join(missing)}, so the report is not its")
+
+
 def figures(lengths, p_legs, n_legs):
     routed_p, routed_n = side_um(lengths, p_legs), side_um(lengths, n_legs)
     if abs(routed_p - routed_n) > SIDE_TOLERANCE_UM:
@@ -71,8 +98,17 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--p", nargs="+", type=leg, required=True, help="the P side's legs, NET:PIN:PIN each")
     parser.add_argument("--n", nargs="+", type=leg, required=True, help="the N side's legs, NET:PIN:PIN each")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="the simulated netlist, $SIGNOFF_NETLIST under sign-off")
     arguments = parser.parse_args(argv)
     try:
+        if not arguments.netlist:
+            raise MeasureError("no netlist given and no SIGNOFF_NETLIST set")
+        try:
+            text = Path(arguments.netlist).read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read the netlist {arguments.netlist}: {error.strerror}") from error
+        check_nets(text, arguments.p + arguments.n)
         found = figures(read_lengths(arguments.report), arguments.p, arguments.n)
     except MeasureError as error:
         print(f"feedback: {error}", file=sys.stderr)

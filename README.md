@@ -22,7 +22,8 @@ The project needs the `signoff` command (`/usr/local/bin/signoff`), which makes 
 | configuration | holds |
 |---|---|
 | `signoff/primitives.toml` | sixty-one cells: the library's thirty-eight (four pairs, four mirrors, one at the kit's minimum gate length, three resistor arrays, three capacitor arrays, six guard rings, three of each kind, each around the device it guards, the routed gm stage, three mirrors with groups, four npn13G2 ratio groups, three guarded npn13G2, four MOS differential pairs and three guarded cap_cmim) and the amplifier's own twenty-three; the benches `mirror`, `pair`, `resistors` and `capacitors`, and the two layout faults |
-| `signoff/miller_opamp.toml` | the amplifier, held to its schematic until it is drawn, with the benches `op`, `ac`, `loop`, `startup`, `twotone`, `twotone_1ghz`, `noise` and `sparam`, and the faults `enable_stuck`, `miller_quarter` and `feedback_doubled` |
+| `signoff/miller_opamp.toml` | the amplifier, its rows held to its schematic until the drawn block meets its budgets, with the benches `op`, `ac`, `loop`, `startup`, `twotone`, `twotone_1ghz`, `noise` and `sparam`, and `feedback` for the feedback path's length (an own stretch row of 70 um), and the faults `enable_stuck`, `miller_quarter` and `feedback_doubled` |
+| `signoff/miller_opamp_layout.toml` | the drawn block's DRC, LVS and rc extraction and its fault `feedback_open_lvs`, run by `make signoff` with `--only drc,lvs,pex,faults`, so it ends `SIGNOFF PARTIAL` at best and signs nothing off |
 | `signoff/crossings.toml` | the amplifier's configuration with four more corners for the crossing study, run by `make crossings` outside CI |
 | `signoff/*.limits.toml` | unchanged copies of the locked specification |
 
@@ -321,7 +322,7 @@ VCC and GND run on TopMetal2 straps across the cell, VCC on the axis with a stac
 
 ## The amplifier (`opamp`)
 
-`miller_opamp` is a fully differential current-mode amplifier with simple-Miller compensation and shunt-shunt global feedback, held to its schematic until it is drawn. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line. A current reference feeds the gate line, and a start-up detector holds the gate line low until VCC can carry the output stage.
+`miller_opamp` is a fully differential current-mode amplifier with simple-Miller compensation and shunt-shunt global feedback. It is drawn (`opamp.layout`), but its rows are held to its schematic until the drawn block meets its budgets. Each half runs from the input resistor Rin into a transimpedance gm1 stage with its local shunt resistor, then gm2, an emitter follower and the gm3 output pair, whose collector feeds the load through Rpad and the gm1 base through Rf. Cint with its series zero resistor runs from each gm3 collector back to the gm2 collector. Every tail is an sg13_lv_nmos mirror of 5/0.5 um units whose input unit hangs on one gate line. A current reference feeds the gate line, and a start-up detector holds the gate line low until VCC can carry the output stage.
 
 The reference sums two currents in one sg13_lv_pmos mirror. A stack of two diode-connected npn13G2 takes the mirror's second branch. Eight npn13G2 units with their bases at the middle of the stack carry a delta-VBE current into R2, and a follower from the top of the stack carries a VBE current into R3. Both collectors return to the mirror's diode, so the diode carries the sum, which rises with temperature in one term and falls in the other. Ten output units copy the sum into the gate line. `tests/test_reference.py` holds the output within 1 % over the supply range, from -40 to 85 C and at the MOS and npn13G2 corners, all at the typical sheet, and within 2 % of the inverse of the rppd sheet at the corners that move it. A current set by the sheet alone keeps slow_hot_low at 0.82 of the supply-current corner, where the earlier reference of two rppd from VCC kept 0.68, because that one also followed VCC and the MOS corner. A 20 segment rppd in the eight units' collectors keeps their VCE under 1.5 V.
 
@@ -477,6 +478,45 @@ The router joins all 19 nets. VCC and GND are classed at 3 mA, the gate line at 
 
 The bias block alone, at 21,923 um², is larger than the block's stretch row for area (20,000 um²), so that row will be missed. `tests/test_layout_bias.py` builds the block and holds its lines to the schematic's, its cells to the signed-off ones, its four pins to their layers and edges, and the layout and current checks.
 
+### Top cell (`opamp.layout`)
+
+The top cell `miller_opamp` places the strip's cells on one horizontal axis with the bias block at its right end, and the router joins them. `klayout -zz -r scripts/build_opamp.py -rd out=DIR`, the last step of `make layouts`, writes `gds/miller_opamp.gds`, `route/miller_opamp.txt` and `route/miller_opamp.nets.toml`, and the block's schematic is the committed `cells/opamp/miller_opamp.spice`. Each cell is built by the library's primitive function under the name and parameters that `opamp.cells` gives. Cells that hold both halves are centred on the axis with A above and B below. The input array and the follower sinks are flipped, and the gm1 and gm2 tails are turned so that their output bus stands across the axis. The collector clamps sit above and below the right end of their pair.
+
+Differential nets are mirrored pairs and the tails are symmetric nets. The parallel arrays bring one end of each resistor out on the far side of the axis, so INP lies below the axis and INN above, and OUTP, OUTN, ZP and ZN are routed one after the other. The gain path's landings on the arrays sit midway between the A and B heads, so both sides' legs are equal. VCC on the axis and GND below the strip run on TopMetal2 straps with stacks on the gm3 pull-ups and the gm3 tail. The lighter branches run on the grid at their own currents to TopMetal1 rails, which the straps join through TopVia2. The rails, their joins and the gate line's Metal5 spine are the cell's own metal and are not judged by `make check-current`. The router takes a class above a net's current where a leg needs low resistance (`class_ma`). A circuit net may be routed as branches of their own currents that meet only through the primitives' metal; the net table names each branch's net, and the current check judges each branch on the routed metal it reaches and fails branches that meet in routed metal.
+
+| port | layer | where |
+|---|---|---|
+| INN, INP | Metal3 | left edge, INN above the axis |
+| OUTP | Metal4 | top edge, over the padding |
+| OUTN | Metal4 | bottom edge, over the padding |
+| VCC, GND | TopMetal2 | the straps, across the cell |
+
+| order from the left (commit 1d46cef) | cells |
+|---|---|
+| 0 to 346 um | input, gm1 with its clamps, Rf, the gm1 tail, shunt, gm1's load, gm2, the gm2 tail, gm2's load, padding |
+| 349 to 807 um | the gm3 tail, gm3 with its clamps, the pull-ups, zero resistor, Cint, follower, sinks |
+| 819 to 1037 um | the bias block |
+
+| figure (commit 1d46cef) | value |
+|---|---|
+| outline | 1052.14 x 131.50 um |
+| `signoff run signoff/miller_opamp_layout.toml --only drc,lvs,pex,faults` | no DRC violation; LVS matches, dummies included; `feedback_open_lvs` caught (FBP splits into 3 rppd ends and 1 npn13g2 base) |
+| `make check-layout`, `make check-current`, `make antenna` | 108, 506 and 1 items pass |
+| input leg, a side | 2.594 ohm, 19.5 um |
+| feedback path, a side (tap to Rf, Rf to the gm1 base) | 16.575 + 7.028 ohm, 216.0 + 74.5 um; the `feedback` bench reads 293.66 um with Rf's 3.16 um of bodies |
+| output leg, a side | 2.527 ohm, 63.5 um |
+| C1P, C1N routed | 169.5 um a side; 55.9 fF a side on a capacitance-only extraction |
+
+The order misses the plan's budgets. C1 carries 55.9 fF a side against 10 fF, of it 13.6 fF to E1 (which runs within 2 um of C1 for 52 um) and 13.0 fF to FBP. At the plan's sensitivities the legs move the gain by about 1.7 dB against 0.15 dB, most of it in 9 ohm via cuts and the 216 um tap to Rf, and C2 puts 176 ohm in series with Cint against a 35 ohm zero resistor. `signoff sim` on the rc extraction at typical read the figures below, on the configuration with the layout set (a scratch copy, not committed). The block's rows therefore stay held to the schematic, and the floorplan is the next step.
+
+| bench at typical on the rc extraction | figure | CPU time |
+|---|---|---|
+| ac | gain 9.71 dB (schematic 12.05 dB), 10.37 GHz, 2.97 dB of peaking | about 1.5 min a run |
+| op | 17.89 mA (schematic 20.66 mA), largest VCE 1.248 V | about 1.5 min a run |
+| noise | 2.61 nV/sqrt(Hz) | 1.7 min |
+| sparam | least K -0.32 at 8.0 GHz, least mu -0.17 | 4.1 min |
+| loop | none, its ngspice run passed the bench's 300 s limit | over 5 min |
+
 ## Building
 
 `make layouts` runs `scripts/build_primitives.py` under KLayout over the parameter sets in `sg13layout.catalogue`. Another table can be given as TOML with `-rd table=FILE`, one `[cells.NAME]` entry with `primitive` set to `pair`, `mirror`, `resistor_array`, `capacitor_array`, `guarded_capacitor`, `guard_ring`, `group_mirror`, `mos_pair`, `ratio_group`, `guarded_npn` or `gm_stage` and its parameters. `make layouts` builds the library's catalogue and then the amplifier's own table, `cells/opamp/cells.toml`, which `opamp.schematic` writes. A missing kit, a kit other than ihp-sg13g2, a PCell that refuses its parameters, or an unknown primitive, cell or parameter stops the build with a non-zero exit and a message that names it, and the cells of that build are removed from `build/` so that nothing half-written looks good.
@@ -487,7 +527,7 @@ Each klayout run gets a temp folder of its own (`build/tmp` under make, a fresh 
 
 `make check-layout` runs our own geometric checks (`python -m sg13layout.checks GDS...`) on every built cell. Each must show a closed, contacted tap ring (pSD for the substrate, n-well for the n-well ring) that surrounds every device and carries a pin label. Every cell must hold devices, and a guard ring with its one device needs nothing more. For each matched primitive the centroids of all its groups (A, B and so on) must coincide within one grid unit (0.005 um), the order must be the common-centroid one (as many dummies at each end), and for the pair, the resistor array and the capacitor array the B pins must be the A pins mirrored about the centre line. Devices are found by their markers (emitter windows, channels, rppd bodies and MIM plates) and grouped by the pin labels on the net each one reaches, with resistor bodies conducting so that a whole chain is one net. Orders print dummies as `-`, for example `-ABBA-` for the smallest pair, and the capacitor array as rows from the top. A missing or unreadable GDS, a cell with no device markers, a cell it cannot place in a group and a device on no labelled net all fail. Where rings nest, the innermost one around every device is judged. In a block such as the gm stage, each primitive placed in it is checked the same way.
 
-The two layout faults of the specification are patches under `tests/faults/`, planted by sign-off in a copy of the project, rebuilt with `make layouts` and caught by `make check-layout`.
+The two layout faults of the specification are patches under `tests/faults/`, planted by sign-off in a copy of the project, rebuilt with `make primitives` (the cells alone, since a wrongly drawn primitive can leave the top cell unroutable) and caught by `make check-layout`.
 
 | fault | patch | caught as |
 |---|---|---|
