@@ -329,8 +329,9 @@ A cover named for a later step does not exist yet.
      - High
      - gm2 sits next to gm1.
        The order is set by three budgets on the extracted netlist, C1 wiring of at most 10 fF a side, the gain within 0.15 dB of the schematic's and a margin of at least 55 deg, and the feedback path is kept short only as far as those allow.
-     - Not built.
-       A test reading C1's wiring capacitance from the extracted netlist, step 9, and the phase_margin row on the extracted block, step 10.
+     - Not met by the first drawn order, step 9.
+       The block of commit 1d46cef puts gm2 two cells after gm1 (Rf, the gm1 tail, the shunt and gm1's load between them), and C1 runs 169.5 um a side and carries 55.9 fF a side on a capacitance-only extraction, 13.6 fF of it to E1 and 13.0 fF to FBP.
+       ``Extracted.wiring_farads`` reads that figure, held against an ngspice run of the gm stage's extraction; the test on the block's extraction and the phase_margin row on the extracted block are still to come.
    * - 30
      - One diode for both follower sinks takes a diode off the shared gate line.
      - The schematic puts five diode-connected units on the gate line, one in each tail, and they share the reference's 1.17 mA.
@@ -362,3 +363,12 @@ A cover named for a later step does not exist yet.
      - Built for the library, step 8.
        ``make check-current`` covers Metal5 to TopMetal2 with a case just past the rating on each new layer (``tests/test_current_check.py``), and the gm stage's VCC and GND run on TopMetal2 straps whose stacks the router draws at their class and lands only on declared supply pins (``tests/test_router_straps.py``).
        The same check on the whole block, step 9.
+   * - 33
+     - The drawn block's tails starve through the ground, supply and gate-line drops.
+       Found by our own op run of the first drawn block's rc extraction, not by a reviewer.
+     - At typical, every piece of GND sits 27 to 51 mV over the GND port and every piece of VCC 20 to 40 mV under the VCC port, and the gate line's pieces spread from 0.655 to 0.715 V, so tails whose source bars sit on different ground pieces see different gate voltages.
+       The supply current reads 17.89 mA against the schematic's 20.66 mA, and the gain 9.71 dB against 12.05 dB with 2.97 dB of peaking (``signoff sim`` of commit 1d46cef with the layout set).
+     - High
+     - The gate line and the ground under the tails are drawn so that every tail's diode and outputs see one gate voltage over one source potential, as the gate line's budget, with the spread of the gate line and of the tails' source bars measured on the extraction and held by a test.
+     - Not built.
+       The block's layout, step 9, on the pending list under ``plan:layout``.
