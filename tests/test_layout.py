@@ -201,3 +201,54 @@ def test_each_tail_takes_its_diode_units_share_on_the_gate_line_and_its_source_b
     largest = {"tail_e1": 3.2, "tail_e2": 1.1, "sinks": 2.4, "tail_e3": 15.2}[role]
     assert block.diode_ma(parameters, largest) == pytest.approx(diode)
     assert block.source_ma(parameters, largest) == pytest.approx(source)
+
+
+def routed_segments(path, table, net):
+    """Centre-line length of a net's routed wires in the GDS: every Metal3 and Metal4 box of the route cell
+    joined to the net's probe point (through Via3), each counted as its long side less its short side, so a
+    square pad counts nothing."""
+    layout = db.Layout()
+    layout.read(str(path))
+    route = layout.cell(f"{NAME}_route")
+
+    def boxes(name):
+        return [shape.dbbox() for shape in route.shapes(layout.layer(*TECH.layer(name))).each()
+                if not shape.is_text()]
+
+    items = [("Metal3", box) for box in boxes("Metal3")] + [("Metal4", box) for box in boxes("Metal4")]
+    parent = list(range(len(items)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def touch(first, second):
+        return (first.left <= second.right and second.left <= first.right and first.bottom <= second.top
+                and second.bottom <= first.top)
+
+    for index, (layer, box) in enumerate(items):
+        for other in range(index + 1, len(items)):
+            if items[other][0] == layer and touch(box, items[other][1]):
+                parent[root(index)] = root(other)
+    for via in boxes("Via3"):
+        joined = [index for index, (_, box) in enumerate(items) if touch(box, via)]
+        for index in joined[1:]:
+            parent[root(index)] = root(joined[0])
+    layer, x, y = table["nets"][net]["probe"]
+    (start, *_) = [index for index, (name, box) in enumerate(items) if name == layer and box.contains(db.DPoint(x, y))]
+    return sum(max(box.width(), box.height()) - min(box.width(), box.height())
+               for index, (_, box) in enumerate(items) if root(index) == root(start))
+
+
+@pytest.mark.parametrize("net", ["FBP", "FBN", "COLP.out", "COLN.out"])
+def test_feedback_length_matches_the_drawn_segments(amplifier, net):
+    """The report's length of each feedback net against its wire boxes in the GDS; the stacks' pads add a
+    little, so the drawing reads at most 5 % over and never under."""
+    table = tomllib.loads((amplifier / "route" / f"{NAME}.nets.toml").read_text())
+    reported = {fields[0]: float(fields[2]) for fields in
+                (line.split() for line in (amplifier / "route" / f"{NAME}.txt").read_text().splitlines())
+                if len(fields) == 6 and re.fullmatch(r"[0-9.]+", fields[2])}[net]
+    drawn = routed_segments(amplifier / "gds" / f"{NAME}.gds", table, net)
+    assert reported <= drawn <= 1.05 * reported, (reported, drawn)
