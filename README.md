@@ -507,7 +507,7 @@ Differential nets are mirrored pairs and the tails are symmetric nets. The paral
 | output leg, a side | 2.527 ohm, 63.5 um |
 | C1P, C1N routed | 169.5 um a side; 55.9 fF a side on a capacitance-only extraction |
 
-The order misses the plan's budgets. C1 carries 55.9 fF a side against 10 fF, of it 13.6 fF to E1 (which runs within 2 um of C1 for 52 um) and 13.0 fF to FBP. At the plan's sensitivities the legs move the gain by about 1.7 dB against 0.15 dB, most of it in 9 ohm via cuts and the 216 um tap to Rf, and C2 puts 176 ohm in series with Cint against a 35 ohm zero resistor. `signoff sim` on the rc extraction at typical read the figures below, on the configuration with the layout set (a scratch copy, not committed). The block's rows therefore stay held to the schematic, and the floorplan is the next step. Sign-off's rc extraction gives no wire resistance to a net that reaches an npn13G2, so COLP and COLN are one node each there and the feedback tap's 16.575 ohm a side is missing from the extracted netlist; that gap is the `tool:` row `npn_wire_resistance` in `signoff/pending`, and the router's leg figure stands in.
+The order misses the plan's budgets. C1 carries 55.9 fF a side against 10 fF, of it 13.6 fF to E1 (which runs within 2 um of C1 for 52 um) and 13.0 fF to FBP. At the plan's sensitivities the legs move the gain by about 1.7 dB against 0.15 dB, most of it in 9 ohm via cuts and the 216 um tap to Rf, and C2 puts 176 ohm in series with Cint against a 35 ohm zero resistor. `signoff sim` on the rc extraction at typical read the figures below, on the configuration with the layout set (a scratch copy, not committed). The block's rows therefore stay held to the schematic, and the floorplan is the next step. Sign-off's rc extraction notes that Magic extracts no resistance in the wires to an npn13G2, and COLP and COLN come out as one node each and the feedback tap's 16.575 ohm a side is missing from the extracted netlist; that gap is the `tool:` row `npn_wire_resistance` in `signoff/pending`, and the router's leg figure stands in.
 
 | bench at typical on the rc extraction | figure | CPU time |
 |---|---|---|
