@@ -1,6 +1,6 @@
 # noafeedbackcells
 
-`sg13layout` is a Python library of matched layout primitives for IHP SG13G2: npn13G2 common-centroid pairs, sg13_lv_nmos mirrors, interdigitated rppd arrays, unit cap_cmim arrays, substrate and n-well guard rings, and an own two-metal router, proved so far on a routed gm stage. Its real proof is one block, a fully differential current-mode op-amp with simple-Miller compensation and shunt-shunt global feedback for low two-tone intermodulation at 200 MHz (package `opamp`), which is designed and measured on its schematic and is drawn in a later step.
+`sg13layout` is a Python library of matched layout primitives for IHP SG13G2: npn13G2 common-centroid pairs, sg13_lv_nmos mirrors, interdigitated rppd arrays, unit cap_cmim arrays, substrate and n-well guard rings, and an own two-metal router, proved so far on a routed gm stage. Its real proof is one block, a fully differential current-mode op-amp with simple-Miller compensation and shunt-shunt global feedback for low two-tone intermodulation at 200 MHz (package `opamp`), which is designed and measured on its schematic. It is drawn, DRC clean and LVS matched, but its extraction misses the plan's budgets, so its rows are still judged on the schematic.
 
 Every layout is drawn from source with the kit's PCells, and every rule value and layer number is read from the kit at run time.
 
@@ -591,7 +591,7 @@ B devices of the pair are flipped about the centre line so that their straps mir
 
 ### Amplifier on the schematic
 
-`signoff run signoff/miller_opamp.toml` in `.ci/run` on a fresh clone of commit f4f28bf measured every row that has a bench on the schematic, since the block has no layout yet. Every row is met at every corner and sample, and each stays on the pending list until the layout exists. The hand model's figures (`make hand-model` at the same commit) are beside them.
+`signoff run signoff/miller_opamp.toml` in `.ci/run` on a fresh clone of commit f4f28bf measured every row that has a bench on the schematic, since the block had no layout then. Every row is met at every corner and sample, and each stays on the pending list until the drawn block meets them. The hand model's figures (`make hand-model` at the same commit) are beside them.
 
 | row | limit | worst on the schematic | where | hand model at that corner |
 |---|---|---|---|---|
