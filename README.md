@@ -516,6 +516,7 @@ The order misses the plan's budgets. C1 carries 55.9 fF a side against 10 fF, of
 | noise | 2.61 nV/sqrt(Hz) | 1.7 min |
 | sparam | least K -0.32 at 8.0 GHz, least mu -0.17 | 4.1 min |
 | loop | none, its ngspice run passed the bench's 300 s limit | over 5 min |
+| twotone | none, its three-level run had not finished after sign-off's 30 minutes | over 30 min |
 
 ## Building
 
