@@ -25,9 +25,10 @@ BIAS_ROLES = {"reference_mirror", "delta", "diode", "reference", "kick", "kick_s
 PLAIN, FLIPPED, TURNED = db.DTrans.R0, db.DTrans.M0, db.DTrans.R90
 # Cells along the axis from the left edge, each with its orientation. The input array and the follower sinks
 # are flipped so that the nets of the upper half find their pins above the axis, and the two small tails are
-# turned so that their output bus stands across the axis.
+# turned so that their output bus stands across the axis. Rf and the gm1 tail sit left of gm1, so that C1
+# crosses only the shunt and gm1's load on its way to gm2, and E1 and Rf's end of FBP stay clear of it.
 STRIP = [
-    ("input", FLIPPED), ("gm1", PLAIN), ("feedback", PLAIN), ("tail_e1", TURNED), ("shunt", PLAIN),
+    ("input", FLIPPED), ("feedback", PLAIN), ("tail_e1", TURNED), ("gm1", PLAIN), ("shunt", PLAIN),
     ("load1", PLAIN), ("gm2", PLAIN), ("tail_e2", TURNED), ("load2", PLAIN), ("padding", PLAIN),
     ("tail_e3", PLAIN), ("gm3", PLAIN), ("load3", PLAIN), ("zero", PLAIN), ("cint", PLAIN),
     ("follower", PLAIN), ("sinks", FLIPPED),
@@ -62,12 +63,16 @@ TAB_LANDING = 0.6
 # The feedback node's landing on the gm1 base bus starts this far from the bus's end next to Rin, clear of
 # the sites that the router keeps for the collector and emitter at the bus ends
 BASE_CLEARANCE = 3.0
-# The gate line runs on a Metal5 spine below the strip, from which each tail takes its diodes' current
-SPINE_WIDTH = 1.0
+# The gate line runs on a Metal5 spine below the strip, from which each tail takes its diodes' current; it is
+# wide so that the drop along it stays small beside the tails' own gate-to-source spread
+SPINE_WIDTH = 4.0
 SPINE_GAP = 4.0
 # TopVia2 cuts that join the VCC and GND straps to the rails of the lighter branches, which carry what the
 # straps' own landings leave of the supply current, under 10 mA, at 10 mA a cut
 JOIN_CUTS = 2
+# Each rail is doubled on TopMetal2 and stitched to it by a 2 x 2 array of TopVia2 cuts at this pitch, and the
+# lower GND rail to the GND strap over it, so that every tail's source bar sits near the GND port's potential
+STITCH_PITCH = 20.0
 
 # Largest currents at fast process and 85 C, in mA
 GM1_SIDE = sizing.LARGEST_MA["E1"] / 2
@@ -244,6 +249,14 @@ def on_head(router, tech, pin, class_ma, toward):
     return Pin(pin.name, pin.layer, box, pin.role, [Tap(db.DPoint(x, tap.point.y), tap.ohms)])
 
 
+def thirds(pin):
+    """A wide source bar as three landings side by side, so that the strap takes the tail's current at three
+    places along the bar rather than through one end of it."""
+    box, step = pin.box, pin.box.width() / 3
+    return [Pin(pin.name, pin.layer, db.DBox(box.left + index * step, box.bottom, box.left + (index + 1) * step,
+                                              box.top), pin.role) for index in range(3)]
+
+
 def ring_top(layout, tech, each):
     """The side of a centred cell's ring above the axis: its GND pin, or that pin's mirror image."""
     pin = each["GND"]
@@ -396,6 +409,27 @@ def join_cuts(tech, drawing, rail, strap):
         raise LayoutError(f"the rail at {rail} crosses the strap at {strap} with room for {count} TopVia2 cuts")
 
 
+def stitch_rails(layout, tech, drawing, cell, bars):
+    """TopMetal2 over each rail, joined to it by TopVia2 arrays along its length, clear of the straps' stacks."""
+    size, space, enclosure = tech.rule("TV2_a"), tech.rule("TV2_b"), max(tech.rule("TV2_c"), tech.rule("TV2_d"))
+    taken = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("TopVia2"))))
+    span = 2 * size + space
+    for rail in [each for net in ("VCC", "GND") for each in (bars.rails[net], mirrored(bars.rails[net]))]:
+        drawing.box("TopMetal2", rail)
+        if rail.height() < span + 2 * enclosure:
+            raise LayoutError(f"the rail at {rail} is too narrow for a 2 x 2 TopVia2 array")
+        bottom = tech.snap(rail.center().y - span / 2)
+        x = tech.snap(rail.left + enclosure)
+        while x + span <= rail.right - enclosure + 1e-9:
+            array = db.DBox(x, bottom, x + span, bottom + span)
+            keep = db.Region(array.enlarged(space, space).to_itype(layout.dbu))
+            if (keep & taken).is_empty():
+                for left in (x, x + size + space):
+                    for low in (bottom, bottom + size + space):
+                        drawing.rect("TopVia2", left, low, left + size, low + size)
+            x = tech.snap(x + STITCH_PITCH)
+
+
 def miller_opamp(layout, tech, bias=layout_bias.bias):
     """The top cell with its route report and net table; bias(layout, tech) gives the bias block."""
     parts = strip_cells(layout, tech)
@@ -503,7 +537,7 @@ def miller_opamp(layout, tech, bias=layout_bias.bias):
     largest = {"tail_e1": sizing.LARGEST_MA["E1"], "tail_e2": sizing.LARGEST_MA["E2"],
                "sinks": sizing.LARGEST_MA["B3P"] + sizing.LARGEST_MA["B3N"], "tail_e3": sizing.LARGEST_MA["E3"]}
     sources = {role: source_ma(tails[role], largest[role]) for role in tails}
-    router.add_supply("GND", [p["tail_e3"]["GND"]], sources["tail_e3"], "TopMetal2", -bars.ground_y)
+    router.add_supply("GND", thirds(p["tail_e3"]["GND"]), sources["tail_e3"], "TopMetal2", -bars.ground_y)
     for role, pin, current in (("load1", "A1", GM1_SIDE), ("load2", "A1", GM2_SIDE),
                                ("follower", "CA", FOLLOWER_SIDE)):
         differential((f"VCC.{role}.upper", f"VCC.{role}.lower"), [p[role][pin], bars.piece("VCC", p[role][pin])],
@@ -564,6 +598,7 @@ def miller_opamp(layout, tech, bias=layout_bias.bias):
     straps = {net: router.strap(net) for net in ("VCC", "GND")}
     join_cuts(tech, drawing, bars.joins["VCC"], straps["VCC"].box)
     join_cuts(tech, drawing, mirrored(bars.rails["GND"]), straps["GND"].box)
+    stitch_rails(layout, tech, drawing, cell, bars)
     for net, port in ports.items():
         drawing.box(port.layer, port.box)
         drawing.pin(net, port.layer, port.box)
