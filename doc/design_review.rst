@@ -331,7 +331,8 @@ A cover named for a later step does not exist yet.
        The order is set by three budgets on the extracted netlist, C1 wiring of at most 10 fF a side, the gain within 0.15 dB of the schematic's and a margin of at least 55 deg, and the feedback path is kept short only as far as those allow.
      - Not met by the first drawn order, step 9.
        The block of commit 1d46cef puts gm2 two cells after gm1 (Rf, the gm1 tail, the shunt and gm1's load between them), and C1 runs 169.5 um a side and carries 55.9 fF a side on a capacitance-only extraction, 13.6 fF of it to E1 and 13.0 fF to FBP.
-       ``Extracted.wiring_farads`` reads that figure, held against an ngspice run of the gm stage's extraction; the test on the block's extraction and the phase_margin row on the extracted block are still to come.
+       ``Extracted.wiring_farads`` reads that figure, held against an ngspice run of the gm stage's extraction, and ``tests/test_block_extracted.py`` holds it on the block, a listed miss.
+       The second order (commit c5392db) puts Rf and the gm1 tail left of gm1 and reads 50.0 fF a side, of which 30.1 fF is the metal of gm1's collector bus, gm2's base bus and the arrays' ends inside the cells, so those buses must be redrawn before any order meets 10 fF.
    * - 30
      - One diode for both follower sinks takes a diode off the shared gate line.
      - The schematic puts five diode-connected units on the gate line, one in each tail, and they share the reference's 1.17 mA.
@@ -370,5 +371,6 @@ A cover named for a later step does not exist yet.
        The supply current reads 17.89 mA against the schematic's 20.66 mA, and the gain 9.71 dB against 12.05 dB with 2.97 dB of peaking (``signoff sim`` of commit 1d46cef with the layout set).
      - High
      - The gate line and the ground under the tails are drawn so that every tail's diode and outputs see one gate voltage over one source potential, as the gate line's budget, with the spread of the gate line and of the tails' source bars measured on the extraction and held by a test.
-     - Not built.
-       The block's layout, step 9, on the pending list under ``plan:layout``.
+     - In part, step 9.
+       The second order (commit c5392db) doubles the rails on TopMetal2, stitches them to the GND strap, lands the gm3 tail at three places and widens the gate line's spine, and then GND's pieces sit 0.7 to 19.1 mV over the port, the tails' gate-to-source voltages lie within 17.5 mV, and the op reads 19.51 mA and the ac 10.93 dB at typical.
+       VCC still drops 19.8 to 41.2 mV, and no test holds the spreads yet, so the row stays open under ``plan:layout``.

@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` whole on every configuration |
 | `make test` | the test command: creates `.venv` if needed and runs pytest |
 
-Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make antenna` (the kit's antenna deck on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI), `make mc RUNS=N` (the amplifier over N mismatch samples, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current antenna` and `make test`, and prints `signoff/pending`. On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a fresh clone of commit a3cd1ac took 1949 s, of which sign-off 1171 s and the tests 759 s.
+Further targets are `make layouts` (GDS and SPICE only), `make signoff`, `make check-layout` (our own geometric checks on the built GDS), `make check-current` (our own current-density check on every routed cell), `make antenna` (the kit's antenna deck on every routed cell), `make cells` (refreshes the committed schematics in `cells/` from `build/spice/` and `build/opamp/`), `make schematic` and `make hand-model` (the amplifier's schematic and its hand analysis), `make crossings` (the crossing study on the schematic, outside CI), `make mc RUNS=N` (the amplifier over N mismatch samples, outside CI) and `make clean`. CI runs `.ci/run`, which installs what it uses, then runs `make layouts`, `make signoff`, `make check-layout check-current antenna` and `make test`, and prints `signoff/pending`. On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a fresh clone of commit ea358df took 3207 s, of which sign-off 1781 s, the checks 40 s and the tests 1341 s, so CI has about 6 minutes left of its hour.
 
 ## Sign-off
 
@@ -491,11 +491,12 @@ Differential nets are mirrored pairs and the tails are symmetric nets. The paral
 | OUTN | Metal4 | bottom edge, over the padding |
 | VCC, GND | TopMetal2 | the straps, across the cell |
 
-| order from the left (commit 1d46cef) | cells |
+| order from the left (commit c5392db) | cells |
 |---|---|
-| 0 to 346 um | input, gm1 with its clamps, Rf, the gm1 tail, shunt, gm1's load, gm2, the gm2 tail, gm2's load, padding |
-| 349 to 807 um | the gm3 tail, gm3 with its clamps, the pull-ups, zero resistor, Cint, follower, sinks |
-| 819 to 1037 um | the bias block |
+| strip | input, Rf, the gm1 tail, gm1 with its clamps, shunt, gm1's load, gm2, the gm2 tail, gm2's load, padding, the gm3 tail, gm3 with its clamps, the pull-ups, zero resistor, Cint, follower, sinks |
+| right end | the bias block |
+
+Rf and the gm1 tail sit left of gm1, so C1 crosses only the shunt and gm1's load. Each TopMetal1 rail is doubled on TopMetal2 and tied to it by 2 x 2 TopVia2 arrays every 20 um, and the lower GND rail is tied the same way to the GND strap over it. The gm3 tail lands on the strap at three places along its source bar, and the gate line's Metal5 spine is 4 um wide. The figures below are of the first drawn order, commit 1d46cef, unless a line names c5392db.
 
 | figure (commit 1d46cef) | value |
 |---|---|
@@ -506,13 +507,15 @@ Differential nets are mirrored pairs and the tails are symmetric nets. The paral
 | feedback path, a side (tap to Rf, Rf to the gm1 base) | 16.575 + 7.028 ohm, 216.0 + 74.5 um; the `feedback` bench reads 293.66 um with Rf's 3.16 um of bodies |
 | output leg, a side | 2.527 ohm, 63.5 um |
 | C1P, C1N routed | 169.5 um a side; 55.9 fF a side on a capacitance-only extraction |
+| C1P, C1N on the rc extraction, commit c5392db | 50.04 and 48.93 fF, of which 30.1 fF a side is the cells' own metal (gm1's collector bus 13.9 fF, gm2's base bus 7.8 fF, each cell extracted alone) |
+| feedback path, a side, commit c5392db | 21.4 + 4.9 ohm, 285.5 + 58 um |
 
-The order misses the plan's budgets. C1 carries 55.9 fF a side against 10 fF, of it 13.6 fF to E1 (which runs within 2 um of C1 for 52 um) and 13.0 fF to FBP. At the plan's sensitivities the legs move the gain by about 1.7 dB against 0.15 dB, most of it in 9 ohm via cuts and the 216 um tap to Rf, and C2 puts 176 ohm in series with Cint against a 35 ohm zero resistor. `signoff sim` on the rc extraction at typical read the figures below, on the configuration with the layout set (a scratch copy, not committed). The block's rows therefore stay held to the schematic, and the floorplan is the next step. Sign-off's rc extraction notes that Magic extracts no resistance in the wires to an npn13G2, and COLP and COLN come out as one node each and the feedback tap's 16.575 ohm a side is missing from the extracted netlist; that gap is the `tool:` row `npn_wire_resistance` in `signoff/pending`, and the router's leg figure stands in.
+The order misses the plan's budgets. C1 carries 55.9 fF a side against 10 fF, of it 13.6 fF to E1 (which runs within 2 um of C1 for 52 um) and 13.0 fF to FBP. At the plan's sensitivities the legs move the gain by about 1.7 dB against 0.15 dB, most of it in 9 ohm via cuts and the 216 um tap to Rf, and C2 puts 176 ohm in series with Cint against a 35 ohm zero resistor. `signoff sim` on the rc extraction at typical read the figures below, on the configuration with the layout set (a scratch copy, not committed). With the second order every GND piece sits 0.7 to 19.1 mV over the GND port (26.6 to 50.9 mV before), the VCC pieces still 19.8 to 41.2 mV under the VCC port, since the VCC rails join the strap only at their left end, and the tails' gate-to-source voltages lie within 17.5 mV of each other (73 mV before), most of it inside the gm3 tail. No order of today's cells meets C1's budget, so the buses on C1 inside gm1 and gm2 are to be redrawn. The block's rows therefore stay held to the schematic. Sign-off's rc extraction notes that Magic extracts no resistance in the wires to an npn13G2, and COLP and COLN come out as one node each and the feedback tap's 16.575 ohm a side is missing from the extracted netlist; that gap is the `tool:` row `npn_wire_resistance` in `signoff/pending`, and the router's leg figure stands in.
 
 | bench at typical on the rc extraction | figure | CPU time |
 |---|---|---|
-| ac | gain 9.71 dB (schematic 12.05 dB), 10.37 GHz, 2.97 dB of peaking | about 1.5 min a run |
-| op | 17.89 mA (schematic 20.66 mA), largest VCE 1.248 V | about 1.5 min a run |
+| ac | gain 9.71 dB (schematic 12.05 dB), 10.37 GHz, 2.97 dB of peaking; with c5392db 10.93 dB, 11.69 GHz, 3.19 dB | about 1.5 min a run |
+| op | 17.89 mA (schematic 20.66 mA), largest VCE 1.248 V; with c5392db 19.51 mA, 1.230 V | about 1.5 min a run |
 | noise | 2.61 nV/sqrt(Hz) | 1.7 min |
 | sparam | least K -0.32 at 8.0 GHz, least mu -0.17 | 4.1 min |
 | loop | none, its ngspice run passed the bench's 300 s limit | over 5 min |
