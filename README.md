@@ -397,8 +397,8 @@ Every device of the schematic sits in a cell of ours with its dummies and its ri
 
 | pin | meaning |
 |---|---|
-| INP, INN | differential input, at VICM = 1.55 V (`opamp.sizing.VICM`, which a test holds every bench to) |
-| OUTP, OUTN | output after the padding resistors, for 100 ohm differential; OUTP is on the half of INP and falls as INP rises |
+| INP, INN | differential input, at VICM = 1.55 V (`opamp.sizing.VICM`, which a test holds every bench to), driven from a low-impedance source, as every bench but the S-parameter bench drives them; a source resistance lowers the phase margin, and 50 ohm a side brings it to the phase_margin row's limit |
+| OUTP, OUTN | output after the padding resistors, into 100 ohm floating across OUTP and OUTN or AC-coupled, with no DC path from either output to ground or to another level, since such a path pulls the outputs down and the supply current over its row; the outputs sit at 1.539 V at typical, 1.472 V at slow_hot_low and 1.610 V at fast_cold_high (op bench, `signoff sim signoff/miller_opamp.toml op --schematic` on commit eb75119); OUTP is on the half of INP and falls as INP rises |
 | VCC, GND | 2.5 V supply and ground |
 
 `make hand-model` prints the hand analysis at the three corners, then the sizing direction. The analysis follows the reference paper on mm-wave InP DHBT operational amplifiers with strong global negative feedback (Section II, Theory): the closed-loop gain Rf/Rin with the padding divider and T0/(1 + T0), a Miller pole at the gm2 collector, the loop crossover near gm2 Rfi/(2 pi Cint Rf) and the inner unity-gain frequency gm3/(2 pi Cint). Each transconductance takes the npn13G2 model card's high injection, ideality and the temperature exponent of its emitter resistance. OIP3 comes from the distortion of gm3 and gm2 with the loop closed. Each pair's output intercept is its tail current raised by sqrt(1 + gm re), since its emitter resistance is local feedback. A three-node solve of one half at the tone frequency gives the current each stage carries per output volt (gm2's is mostly Cint's current) and the transimpedance from each collector to the output. Through the Miller loop and the global loop together, gm3's distortion is held down by about the DC loop gain rather than by T at 200 MHz. The model also gives the reference's spread, the supply current and the gm3 VCE at 5 to 30 % of the final bias. It refuses a DC loop gain of 1 or less, and `opamp.sizing` refuses a tail of an odd number of bias units, which the mirror would draw with two input units on the shared gate line and so at twice the current.
@@ -518,7 +518,7 @@ The order misses the plan's budgets. C1 carries 55.9 fF a side against 10 fF, of
 | op | 17.89 mA (schematic 20.66 mA), largest VCE 1.248 V; with c5392db 19.51 mA, 1.230 V | about 1.5 min a run |
 | noise | 2.61 nV/sqrt(Hz) | 1.7 min |
 | sparam | least K -0.32 at 8.0 GHz, least mu -0.17 | 4.1 min |
-| loop | none, its ngspice run passed the bench's 300 s limit | over 5 min |
+| loop | fails the phase_margin row at every corner, 42.0 deg at typical (schematic 68.8 deg), 49.6 deg at slow_hot_low and 35.2 deg at fast_cold_high with 6.2 dB of gain margin there, on commit eb75119 (the second order) with `.option klu` added to a scratch copy of the bench | over 5 min a run with the default solver (commit 1d46cef), 2.1 min with `.option klu` for the extraction and all three corners |
 | twotone | none, its three-level run had not finished after sign-off's 30 minutes | over 30 min |
 
 ## Building
@@ -601,7 +601,7 @@ B devices of the pair are flipped about the centre line so that their straps mir
 |---|---|---|---|---|
 | gain | 11.54 to 12.54 dB | 11.91 to 12.15 dB | slow_hot_low, fast_cold_high | 11.91, 12.21 dB |
 | bandwidth | at least 1 GHz | 8.27 GHz | slow_hot_low | |
-| phase_margin | at least 50 deg | 64.3 deg | fast_cold_high | 79.9 deg (a listed miss) |
+| phase_margin | at least 50 deg | 64.3 deg | fast_cold_high, inputs from an ideal source | 79.9 deg (a listed miss) |
 | oip3 | at least 18 dBm | 20.67 dBm | slow_hot_low | 21.13 dBm |
 | supply_current | at most 25 mA | 23.85 mA | fast_cold_high | 22.48 mA (a listed miss) |
 | supply_current_hot (own row) | at most 25 mA | 24.05 mA | fast_cold_high at 85 C | |
@@ -610,6 +610,8 @@ B devices of the pair are flipped about the centre line so that their straps mir
 | oip3_mismatch | at least 18 dBm | 23.34 to 24.39 dBm | typical, 5 samples | |
 | vce_mismatch | at most 1.499 V | 1.245 V | typical, 5 samples | |
 | oip3_1ghz (stretch) | at least 18 dBm | 8.22 dBm, missed | slow_hot_low | 9.03 dBm |
+
+The rows hold with the input pins driven from a low-impedance source, as every bench but the S-parameter bench drives them. A source resistance lowers the phase margin, since it raises the loop gain and the crossover. With 50 ohm a side between each input pin and its source, the loop bench read 57.7, 63.1 and 51.0 deg at typical, slow_hot_low and fast_cold_high, and 49.7 deg in the passives-fast crossing case against 63.1 deg there with an ideal source, so that source brings the margin to the row's limit (`signoff sim` of the loop on the schematic of commit eb75119, with the source resistors added in a scratch copy of the bench).
 
 The start-up of step 6 took the reference's start-up resistor away and added the detector's two reference units, which moved these rows a little. In the CI run of commit a73921d on a fresh clone the worst cases read 11.90 dB of gain, 8.10 GHz, 63.4 deg, 20.34 dBm of OIP3 at slow_hot_low, 23.75 mA, 24.14 mA at 85 C and a VCE of 1.352 V, and over the 5 samples 11.94 to 12.06 dB, 23.03 to 24.09 dBm and 1.240 V.
 
